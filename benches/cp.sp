@@ -1,0 +1,156 @@
+charge pump currents over the control window and trim, and net charge at lock
+
+vsup vdd 0 {vdd}
+ibias vdd nbias {32u*vdd/1.8}
+xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+
+* pfd outputs, 250 ps at half swing every reference cycle
+vup upin 0 dc 0 pulse(0 {vdd} 5n 60p 60p 190p 20n)
+vupb up_bin 0 dc {vdd} pulse({vdd} 0 5n 60p 60p 190p 20n)
+vdn dnin 0 dc 0 pulse(0 {vdd} 5n 60p 60p 190p 20n)
+vdnb dn_bin 0 dc {vdd} pulse({vdd} 0 5n 60p 60p 190p 20n)
+rup upin up 100
+rupb up_bin up_b 100
+rdn dnin dn 100
+rdnb dn_bin dn_b 100
+ven en 0 dc {vdd} pulse({vdd} 0 {toff} 60p 60p 1 2)
+.param toff=1
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 {vdd}
+
+* vctrl is held by vhold for the dc points and left to the filter for the pulsed runs
+vhold vhold 0 0.85
+rhold vhold vctrl 1m
+vsense vcp vctrl 0
+xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 nbias vcp vdd 0 cp
+vforce force 0 0
+xlpf vctrl force vdd 0 lpf
+.param vstart=0.85
+.ic v(vctrl)={vstart} v(xlpf.vc1)={vstart}
+
+.control
+* cp supply power, less the bench bias current
+op
+let supply = v(vdd)
+set vhi = "$&supply"
+let power_uw = -1e6 * supply * (i(vsup) + 32u * supply / 1.8)
+echo "power_uw = $&power_uw"
+
+* window at code 8
+foreach point 0.45 0.55 0.65 0.75 0.85 0.95 1.05 1.15 1.25
+  alter vhold dc = $point
+  alter vup dc = $vhi
+  alter vupb dc = 0
+  op
+  let current = i(vsense)
+  set iup = "$&current"
+  alter vup dc = 0
+  alter vupb dc = $vhi
+  alter vdn dc = $vhi
+  alter vdnb dc = 0
+  op
+  let idn = -i(vsense)
+  let mismatch = 100 * ($iup - idn) / idn
+  echo "window $point V: up $iup A, down $&idn A, mismatch $&mismatch %"
+  if $point = 0.85
+    let iup_ua = 1e6 * $iup
+    let idn_ua = 1e6 * idn
+    echo "iup_ua = $&iup_ua"
+    echo "idn_ua = $&idn_ua"
+  end
+  if $point = 0.45 | $point = 0.85 | $point = 1.25
+    echo "mismatch_pct = $&mismatch"
+  end
+  alter vdn dc = 0
+  alter vdnb dc = $vhi
+end
+
+* trim at vmid
+alter vhold dc = 0.85
+alter vup dc = $vhi
+alter vupb dc = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bits = $code
+  alter vt0 dc = ( bits % 2 ) * $vhi
+  alter vt1 dc = ( floor(bits / 2) % 2 ) * $vhi
+  alter vt2 dc = ( floor(bits / 4) % 2 ) * $vhi
+  alter vt3 dc = ( floor(bits / 8) % 2 ) * $vhi
+  op
+  let current = i(vsense)
+  set itrim$code = "$&current"
+  echo "trim $code: up $&current A"
+end
+let trim_low_pct = 100 * ($itrim0 / $itrim8 - 1)
+let trim_high_pct = 100 * ($itrim15 / $itrim8 - 1)
+let trim_step_pct = 100 * ($itrim15 - $itrim0) / (15 * $itrim8)
+echo "trim_low_pct = $&trim_low_pct"
+echo "trim_high_pct = $&trim_high_pct"
+echo "trim_step_pct = $&trim_step_pct"
+alter vup dc = 0
+alter vupb dc = $vhi
+
+* leakage with the pump off and one switch held on
+alter ven dc = 0
+foreach side up dn
+  alter v{$side} dc = $vhi
+  alter v{$side}b dc = 0
+  foreach point 0.45 1.25
+    alter vhold dc = $point
+    op
+    let off_leak_na = 1e9 * i(vsense)
+    echo "off_leak_na = $&off_leak_na"
+  end
+  alter v{$side} dc = 0
+  alter v{$side}b dc = $vhi
+end
+
+* pulsed at lock on the real filter, charge over the second cycle
+alter rhold r = 1e12
+set best = 8
+set qbest = 1
+foreach code 8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
+  let bits = $code
+  alter vt0 dc = ( bits % 2 ) * $vhi
+  alter vt1 dc = ( floor(bits / 2) % 2 ) * $vhi
+  alter vt2 dc = ( floor(bits / 4) % 2 ) * $vhi
+  alter vt3 dc = ( floor(bits / 8) % 2 ) * $vhi
+  alter ven dc = $vhi
+  tran 1p 40n 20n 5p
+  let charge = integ(i(vsense))
+  let qcycle = 1e15 * charge[length(charge) - 1]
+  echo "lock code $code: net charge $&qcycle fC"
+  if $code = 8
+    echo "net_charge_fc = $&qcycle"
+  end
+  if abs(qcycle) < abs($qbest)
+    set qbest = "$&qcycle"
+    set best = $code
+  end
+end
+echo "best_code = $best"
+echo "net_charge_best_fc = $qbest"
+
+* across the window at code 8
+foreach point 0.45 0.55 0.65 0.75 0.95 1.05 1.15 1.25
+  alterparam vstart = $point
+  reset
+  alter rhold r = 1e12
+  tran 1p 40n 20n 5p
+  let charge = integ(i(vsense))
+  let qcycle = 1e15 * charge[length(charge) - 1]
+  echo "lock at $point V, code 8: net charge $&qcycle fC"
+end
+
+* pump switched off in the first cycle, pulses still running
+alterparam vstart = 0.85
+alterparam toff = 10n
+reset
+alter rhold r = 1e12
+tran 1p 40n 20n 5p
+let charge = integ(i(vsense))
+let off_charge_fc = 1e15 * charge[length(charge) - 1]
+echo "off_charge_fc = $&off_charge_fc"
+.endc
+.end

@@ -1,0 +1,168 @@
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+FAILURE_MARKERS = (
+    "timestep too small",
+    "simulation(s) aborted",
+    "no such vector",
+    "unable to open",
+    "undefined parameter",
+    "could not find a valid modelname",
+)
+
+NAME_PATTERN = re.compile(r"[A-Za-z_][\w.()\[\]]*")
+NUMBER_PATTERN = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(
+    rf"^\s*({NAME_PATTERN.pattern})\s*=\s*({NUMBER_PATTERN})(?:\s+(.*))?$"
+)
+ERROR_LINE = re.compile(r"^\s*(?:Error\b|error:|ERROR\b)")
+FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*\bfailed!")
+
+
+def _variable(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise SimulationError(f"environment variable {name} is not set")
+    return value
+
+
+def _number(name):
+    text = _variable(name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{name}={text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{name}={text!r} is not a finite number")
+    return value
+
+
+def _word(name):
+    text = _variable(name)
+    if not re.fullmatch(r"[\w.+-]+", text):
+        raise SimulationError(f"{name}={text!r} is not a plain name")
+    return text
+
+
+def corner():
+    return {
+        "name": _word("SIGNOFF_CORNER"),
+        "process": _word("SIGNOFF_PROCESS"),
+        "vdd": _number("SIGNOFF_VDD"),
+        "temp": _number("SIGNOFF_TEMP"),
+    }
+
+
+def _include(name):
+    path = pathlib.Path(_variable(name)).expanduser().resolve()
+    if not path.is_file():
+        raise SimulationError(f"{name} names {path}, which is not a file")
+    if '"' in str(path):
+        raise SimulationError(f"{name} path {path} contains a double quote")
+    return path
+
+
+def failure(log_text, limit=3):
+    found = []
+    for line in log_text.splitlines():
+        lowered = line.lower()
+        if (
+            ERROR_LINE.match(line)
+            or lowered.rstrip().endswith("failed!")
+            or any(marker in lowered for marker in FAILURE_MARKERS)
+        ):
+            if line.strip() not in found:
+                found.append(line.strip())
+    if not found:
+        return None
+    return " | ".join(found[:limit])
+
+
+def run_deck(name, body, folder=None):
+    if not re.fullmatch(r"[\w.+-]+", name):
+        raise ValueError(f"deck name {name!r} must be a plain file name")
+
+    header = _include("SIGNOFF_HEADER")
+    netlist = _include("SIGNOFF_NETLIST")
+    if folder is None:
+        folder = os.environ.get("SIGNOFF_DIR") or "."
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    lines = [
+        f"berylpll {name}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        body.rstrip("\n"),
+        ".end",
+        "",
+    ]
+    deck.write_text("\n".join(lines))
+
+    # no timeout: the deck's own stop time bounds the run
+    try:
+        with open(log, "w") as stream:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name],
+                cwd=folder,
+                stdin=subprocess.DEVNULL,
+                stdout=stream,
+                stderr=subprocess.STDOUT,
+            )
+    except OSError as error:
+        raise SimulationError(f"cannot run ngspice on {deck}: {error}") from None
+
+    text = log.read_text(errors="replace")
+    line = failure(text)
+    if line is not None:
+        raise SimulationError(f"{deck.name} failed, see {log}: {line}")
+    if result.returncode != 0:
+        raise SimulationError(
+            f"ngspice exited with code {result.returncode} on {deck.name}, see {log}"
+        )
+    return log
+
+
+def measures(log_path):
+    path = pathlib.Path(log_path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise SimulationError(f"cannot read log {path}: {error}") from None
+
+    values = {}
+    for line in text.splitlines():
+        failed = FAILED_MEASURE.match(line)
+        if failed:
+            values.pop(failed.group(1).lower(), None)
+            continue
+
+        match = VALUE_LINE.match(line)
+        if not match:
+            continue
+        # .meas appends "at=" or "targ= trig=" fields, anything else is prose
+        rest = match.group(3)
+        if rest and not re.match(r"\w+\s*=", rest):
+            continue
+        value = float(match.group(2))
+        if math.isfinite(value):
+            values[match.group(1).lower()] = value
+    return values
+
+
+def measure(log_path, name):
+    values = measures(log_path)
+    key = name.lower()
+    if key not in values:
+        raise SimulationError(f"no value for {name!r} in {log_path}")
+    return values[key]

@@ -1,0 +1,98 @@
+import pathlib
+
+import pytest
+
+from berylpll import spice
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+DIVIDER = """\
+.subckt divider top out bottom
+r1 top out 1k
+r2 out bottom 2k
+.ends
+"""
+
+BENCH = """\
+v1 in 0 pulse(0 {vdd} 1n 0.1n 0.1n 5n 10n)
+x1 in out 0 divider
+.tran 0.1n 10n
+.meas tran vout max v(out)
+.meas tran trise trig v(in) val='0.1*vdd' rise=1 targ v(in) val='0.9*vdd' rise=1
+"""
+
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(DIVIDER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return tmp_path
+
+
+def test_run_deck_measures_divider(signoff_files):
+    log = spice.run_deck("divider", BENCH)
+    assert log == signoff_files / "run" / "divider.log"
+
+    deck = (signoff_files / "run" / "divider.sp").read_text().splitlines()
+    assert deck[0] == "berylpll divider"
+    assert deck[1] == f'.include "{signoff_files / "header.spice"}"'
+    assert deck[2] == f'.include "{signoff_files / "netlist.spice"}"'
+    assert deck[-1] == ".end"
+
+    assert spice.measure(log, "vout") == pytest.approx(1.2, rel=1e-6)
+    assert spice.measure(log, "TRISE") == pytest.approx(80e-12, rel=1e-3)
+
+
+def test_run_deck_in_given_folder(signoff_files):
+    log = spice.run_deck("divider", BENCH, folder=signoff_files / "elsewhere")
+    assert log.parent == signoff_files / "elsewhere"
+    assert log.is_file()
+
+
+def test_run_deck_raises_on_bad_line(signoff_files):
+    with pytest.raises(spice.SimulationError, match=r"Undefined parameter \[nope\]"):
+        spice.run_deck("bad_line", BENCH + "r9 out 0 {nope}\n")
+
+
+def test_run_deck_raises_on_failed_measure(signoff_files):
+    body = BENCH + ".meas tran tnever when v(out)=1.5 rise=1\n"
+    with pytest.raises(spice.SimulationError, match="tnever"):
+        spice.run_deck("failed_measure", body)
+
+
+def test_run_deck_needs_header(signoff_files, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER is not set"):
+        spice.run_deck("divider", BENCH)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(signoff_files / "absent.spice"))
+    with pytest.raises(spice.SimulationError, match="not a file"):
+        spice.run_deck("divider", BENCH)
+
+
+def test_measures_drop_failed_measure():
+    log = CASES / "ngspice_failed_measure.log"
+    values = spice.measures(log)
+    assert values == pytest.approx({"vmax": 1.2, "trise": 6.666667e-10})
+    with pytest.raises(spice.SimulationError, match="tnever"):
+        spice.measure(log, "tnever")
+
+
+def test_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_125c_1v71")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    assert spice.corner() == {"name": "ss_125c_1v71", "process": "ss", "vdd": 1.71, "temp": 125.0}
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71V")
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_VDD='1.71V' is not a number"):
+        spice.corner()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_TEMP is not set"):
+        spice.corner()

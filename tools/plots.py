@@ -1,0 +1,69 @@
+import argparse
+import pathlib
+import re
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from berylpll import measure
+
+
+def lock_transient(folder, output, corner):
+    data = measure.load_wrdata(pathlib.Path(folder) / "loop.txt")
+    time = data["time"]
+    vdd = float(np.max(data["v(ref)"]))
+    stamps, errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], vdd / 2)
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    upper.plot(stamps * 1e6, errors * 1e12, ".-", markersize=3)
+    upper.axhline(0, color="grey", linewidth=0.5)
+    upper.set_ylabel("fb - ref (ps)")
+    upper.set_title(f"closed loop, {corner}, 800 MHz, N = 16, 2 ns start (schematic)", fontsize=10)
+    lower.plot(time * 1e6, data["v(xdut.vctrl)"], linewidth=0.8)
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def tuning(log, output, corner):
+    pattern = re.compile(r"# band (\d) at vctrl ([\d.]+) V \([\d.]+ mA\) from power-up: ([\d.]+) MHz")
+    curves = {}
+    for band, vctrl, megahertz in pattern.findall(pathlib.Path(log).read_text()):
+        curves.setdefault(int(band), []).append((float(vctrl), float(megahertz)))
+    if not curves:
+        raise SystemExit(f"plots: no band lines in {log}")
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.8), dpi=100)
+    for band, points in sorted(curves.items()):
+        points.sort()
+        axes.plot(*zip(*points), "o-", label=f"band {band}")
+    axes.axhspan(600, 800, color="grey", alpha=0.15)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("ring frequency (MHz)")
+    axes.set_title(f"bands at {corner} with the real bias and v2i (schematic)", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the PNG plots of doc/plots, from the run folders of signoff")
+    parser.add_argument("--loop", help="run folder of the loop bench (holds loop.txt)")
+    parser.add_argument("--ring", help="command.log of the ring bench")
+    parser.add_argument("--corner", default="tt_27c_1v80")
+    parser.add_argument("--out", default="doc/plots")
+    options = parser.parse_args()
+    out = pathlib.Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    if options.loop:
+        lock_transient(options.loop, out / "lock_transient.png", options.corner)
+    if options.ring:
+        tuning(options.ring, out / "tuning.png", options.corner)
+
+
+if __name__ == "__main__":
+    main()
