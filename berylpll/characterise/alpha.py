@@ -93,11 +93,8 @@ def run():
     vdd = corner["vdd"]
 
     # hold vring where the real ring sits near 800 MHz at the middle of the window
-    point = ring.analyse(
-        ring.simulate("alpha_vring", ring.fixture(vdd, BAND_800, ring.CURRENTS["mid"])),
-        vdd,
-        ring.CURRENTS["mid"],
-    )
+    source = ring.measure_source(vdd, "mid")
+    point = ring.settle(vdd, BAND_800, "mid", source, ring.VRING_GUESS)
     vring = point["vring"]
     print(f"# vring held at {vring:.3f} V, where band {BAND_800} runs at {point['frequency'] / 1e6:.1f} MHz")
 

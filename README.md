@@ -45,9 +45,7 @@ its cause and fix.
 
 The figures below are the worst over the three corners of the limits file (tt_27c_1v80, ss_125c_1v71 at
 res/cap high, ff_m40c_1v89 at res/cap low). Every one comes from the transistor schematic with estimated wire
-loads, from `signoff sim` of the named bench at each corner on the netlists of this commit (the loop runs used an
-earlier cut of the pfd's output drivers); the CI run of `signoff run` repeats them. None comes from the model,
-which is not built yet.
+loads, from the `signoff run` of `.ci/run` in a clean clone. None comes from the model, which is not built yet.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -56,25 +54,26 @@ which is not built yet.
 | band_overlap | at least 3 % | 9.1 % | ss_125c_1v71 | ring | met |
 | band_mode | mode 1 | 1 at all 48 points | every corner | ring | met |
 | supply_pushing | at most 0.3 %/% | 0.011 %/% | ss_125c_1v71 | pushing | met |
-| lock_typical | at most 200 ps | 32.4 ps | tt_27c_1v80 | loop | met |
-| lock_corners | at most 200 ps | 32.4 ps | tt_27c_1v80 | loop | met |
-| static_phase_error | at most 80 ps | 30.6 ps | ss_125c_1v71 | loop | met |
-| ref_spur | at most -35 dBc | -80.6 dBc | ff_m40c_1v89 | loop | met |
-| power | at most 14 mW | 5.24 mW | tt_27c_1v80 | loop | met |
+| lock_typical | at most 200 ps | 35.4 ps | tt_27c_1v80 | loop | met |
+| lock_corners | at most 200 ps | 40.4 ps | ss_125c_1v71 | loop | met |
+| static_phase_error | at most 80 ps | 39.2 ps | ss_125c_1v71 | loop | met |
+| ref_spur | at most -35 dBc | -70.5 dBc | tt_27c_1v80 | loop | met |
+| power | at most 14 mW | 5.19 mW | tt_27c_1v80 | loop | met |
 | bandwidth, phase_margin, jitter_rms, ripple_jitter, lock_time, model_agreement | | not measured | | model | pending |
 | logic_bench, logic_cases, logic_reset, flow_routing, flow_setup, flow_hold | | not measured | | logic, flow | pending |
 
 The closed loop starts from the band and vctrl that the ring chain gives for 800 MHz at N = 16, with the pump trim
 code taken from the pump's DC mismatch at that vctrl (the logic's SAR does not exist yet), and the first reference
-edge 2 ns late. It settles in about 1.5 us and holds a static error of 23 to 31 ps with fb early. One corner of
-the 3.5 us transistor loop takes 36 to 48 minutes of one core, more than the 30 minutes that the specification
+edge 2 ns late. It settles in about 1.5 us and holds a static error of 30 to 39 ps with fb early. One corner of
+the 3.5 us transistor loop takes 37 to 49 minutes of one core, more than the 30 minutes that the specification
 allows before the loop is split into a behavioural settling run and a short transistor run.
 
 ![lock transient at tt_27c_1v80](doc/plots/lock_transient.png)
 
 ![bands at tt_27c_1v80](doc/plots/tuning.png)
 
-Both plots are made by tools/plots.py from the run folders of the loop bench and the ring bench at tt_27c_1v80.
+Both plots are made by tools/plots.py from development runs (`signoff sim`) of the loop bench and the ring bench at
+tt_27c_1v80, made on an earlier cut of the pfd's output drivers (hold error 32.4 ps there).
 
 ## Use
 
