@@ -48,7 +48,7 @@ rst is asynchronous to the ring clock. It must fall at least 0.13 ns before a ri
 
 ## Results
 
-All figures are from the schematics. The corner rows come from benches/div.sp run by `signoff sim build/dev/div.toml div` at each corner, and the last two rows from benches/div_fmax.sp in the same way. The divider bench drives div2 from a 50 ps-edge source through a kit inv_2 and inv_4 at 1.65 GHz at every corner, which is the fast corner's 1.1 times the ring's highest frequency and leaves the slower corners margin. div2's q drives div678, q_b carries 22 fF as a copy of that load plus 5 fF of wire, fb carries 15 fF of wire and 5 fF for the pfd, and the restorer net also carries outbuf with its 0.5 pF. rst comes through a kit inv_2 and falls 0.3 of a period after a source edge.
+All figures are from the schematics. The corner rows come from benches/div.sp run by `signoff sim signoff/berylpll.toml div` at each corner, and the last two rows from benches/div_fmax.sp in the same way. The divider bench drives div2 from a 50 ps-edge source through a kit inv_2 and inv_4 at 1.65 GHz at every corner, which is the fast corner's 1.1 times the ring's highest frequency and leaves the slower corners margin. div2's q drives div678, q_b carries 22 fF as a copy of that load plus 5 fF of wire, fb carries 15 fF of wire and 5 fF for the pfd, and the restorer net also carries outbuf with its 0.5 pF. rst comes through a kit inv_2 and falls 0.3 of a period after a source edge.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | ss, -40 °C | ff, 125 °C, 1.71 V |
 |---|---|---|---|---|---|

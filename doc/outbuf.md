@@ -21,7 +21,7 @@ Every device has the minimum length of 0.15 µm, and wide devices are split into
 
 ## Results
 
-All figures are from the schematic, from benches/outbuf.sp run by `signoff sim build/dev/div.toml outbuf` at each corner. The bench drives outbuf at 800 MHz from a 50 ps-edge source through a kit inv_4, like the restorer's output stage, and loads it with 0.5 pF. The bench first trims the source width so that the outbuf input is at 50.0% duty, because the driver's own skew would otherwise add 1.4% (design note "outbuf bench measured the driver's duty error"). Power is the average current of outbuf's own supply over eight cycles times vdd, so it includes the load's CV²f.
+All figures are from the schematic, from benches/outbuf.sp run by `signoff sim signoff/berylpll.toml outbuf` at each corner. The bench drives outbuf at 800 MHz from a 50 ps-edge source through a kit inv_4, like the restorer's output stage, and loads it with 0.5 pF. The bench first trims the source width so that the outbuf input is at 50.0% duty, because the driver's own skew would otherwise add 1.4% (design note "outbuf bench measured the driver's duty error"). Power is the average current of outbuf's own supply over eight cycles times vdd, so it includes the load's CV²f.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | ss, -40 °C | ff, 125 °C, 1.71 V |
 |---|---|---|---|---|---|
