@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from berylpll import measure, spice
+from berylpll.characterise import chain
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CELLS = ["pfd", "cp", "lpf", "bias", "v2i", "ring_core", "restorer", "div2", "div678", "outbuf"]
@@ -37,49 +38,20 @@ def controls(vdd, band, trim, force=0, cp_enable=1, reset_until=2e-9):
     return lines
 
 
-def oscillator_frequency(vdd, band, vctrl, name):
-    """The ring chain alone (bias, v2i, ring, restorer) at a held vctrl."""
-    body = "\n".join([
-        f"vsupply vdd 0 {vdd}",
-        f"ven en 0 {vdd}",
-        f"vctrl vctrl 0 {vctrl}",
-        *[f"vband{index} band{index} 0 {vdd * bit}" for index, bit in enumerate(bits(band, 3))],
-        "xbias en nbias pref vdd 0 bias",
-        "xv2i vctrl en pref vring vdd 0 v2i",
-        "xring vring band0 band1 band2 ph0 ph1 ph2 ph3 ph4 vdd 0 ring_core",
-        *[f"xrestore{tap} ph{tap} out{tap} vring vdd 0 restorer" for tap in range(5)],
-        "cload out0 0 25f",
-        *[f"cdummy{tap} out{tap} 0 25f" for tap in range(1, 5)],
-        ".ic v(ph0)=0 v(ph1)=0.2 v(ph2)=0.4 v(ph3)=0.6 v(ph4)=0.8",
-        ".options method=trap",
-        f".tran {STEP} 120n",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.txt v(out0)",
-        ".endc",
-    ])
-    spice.run_deck(name, body)
-    data = measure.load_wrdata(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.txt")
-    keep = data["time"] > 40e-9
-    return measure.frequency(data["time"][keep], data["v(out0)"][keep], vdd / 2)
-
-
 def preset(vdd):
     """Band nearest the target at vmid, as the band search picks it, then vctrl for the target within it."""
-    at_vmid = {band: oscillator_frequency(vdd, band, VMID, f"tune_b{band}") for band in range(8)}
+    at_vmid = {band: chain.frequency(vdd, band, VMID, f"tune_b{band}") for band in range(8)}
     for band, hertz in at_vmid.items():
         print(f"# band {band}: {hertz / 1e6:.1f} MHz at vctrl = {VMID} V")
     band = min(at_vmid, key=lambda key: abs(at_vmid[key] - TARGET_HZ))
 
     low, high = WINDOW[0] + 0.1, WINDOW[1] - 0.1
-    f_low = oscillator_frequency(vdd, band, low, "tune_low")
-    f_high = oscillator_frequency(vdd, band, high, "tune_high")
+    f_low = chain.frequency(vdd, band, low, "tune_low")
+    f_high = chain.frequency(vdd, band, high, "tune_high")
     vctrl = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
     if not WINDOW[0] <= vctrl <= WINDOW[1]:
         raise SystemExit(f"loop: {TARGET_HZ / 1e6:g} MHz needs vctrl = {vctrl:.3f} V in band {band}, outside the window")
-    f_check = oscillator_frequency(vdd, band, vctrl, "tune_check")
+    f_check = chain.frequency(vdd, band, vctrl, "tune_check")
     kvco = (f_high - f_low) / (high - low)
     vctrl += (TARGET_HZ - f_check) / kvco
     print(f"# preset: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V (ring chain at held vctrl)")
