@@ -1,0 +1,615 @@
+import copy
+import json
+import os
+import pathlib
+
+import cocotb
+import numpy as np
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
+
+from berylpll.cycle import RATIOS, CycleModel, load_parameters
+
+CTRL, TRIM, STATUS = range(3)
+STATES = {0: "OFF", 1: "START", 2: "SEARCH", 3: "ACQUIRE", 4: "LOCKED"}
+RATIO_CODES = {12: 0, 14: 1, 16: 2}
+
+# SAR: four steps of 32 cycles of settling and 64 samples, plus the synchroniser
+SAR_CYCLES = 4 * 96 + 8
+LOCK_BUDGET = 40e-6
+FB_HIGH = 2e-9
+
+
+def ctrl_word(enable=True, ratio=16, override=None):
+    word = int(enable) | RATIO_CODES[ratio] << 1
+    if override is not None:
+        word |= 1 << 3 | override << 4
+    return word
+
+
+def nearest_band(parameters, target):
+    errors = [abs(parameters.frequency(band, parameters.vmid) - target) for band in range(8)]
+    return int(np.argmin(errors))
+
+
+def expected_code(parameters, vctrl):
+    # the highest code that leaves fb settling after the arbiter's flip point
+    offset = parameters.arbiter_offset
+    late = [code for code in range(16)
+            if -parameters.net_charge(vctrl, code) > offset * parameters.up_current(code)]
+    return max(late) if late else 0
+
+
+class Bench:
+    def __init__(self, dut, parameters, name):
+        self.dut = dut
+        self.parameters = parameters
+        self.name = name
+        self.period = 1 / parameters.reference_hz
+        self.model = CycleModel(parameters, ratio=16, vctrl=0.0, band=4, trim=8)
+        self.model.set_controls(en=False, cp_en=False, force=False, div_rst=True)
+        self.origin = 0
+        self.next_rise = self.period
+        self.next_fall = None
+        self.fb_fall = None
+        self.reference_running = True
+        self.writes = []
+        self.write_active = False
+        self.write_times = []
+        self.status = 0
+        self.pins = {}
+        self.pin_changes = []
+        self.history = []
+        self.failures = []
+        self.figures = {}
+
+    @classmethod
+    async def start(cls, dut, parameters, name):
+        bench = cls(dut, parameters, name)
+        dut.rst_n.value = 0
+        dut.clk_ref.value = 0
+        dut.clk_fb.value = 0
+        dut.early.value = 0
+        dut.slip.value = 0
+        dut.address.value = STATUS
+        dut.write_data.value = 0
+        dut.write_enable.value = 0
+        await Timer(5, unit="ns")
+        dut.rst_n.value = 1
+        await Timer(1, unit="ns")
+        bench.origin = get_sim_time(unit="ps")
+        bench.read_pins(0.0)
+        # the reset synchroniser releases the register port on the second clk_ref edge
+        await bench.run(4 * bench.period)
+        return bench
+
+    # checks and figures
+
+    def check(self, condition, message):
+        if not condition:
+            self.failures.append(message)
+            self.dut._log.error("%s: %s", self.name, message)
+        return bool(condition)
+
+    def finish(self):
+        out = os.environ.get("BERYLPLL_OUT")
+        if out:
+            folder = pathlib.Path(out) / "cases"
+            folder.mkdir(parents=True, exist_ok=True)
+            transitions = []
+            for entry in self.history:
+                if not transitions or transitions[-1][1] != entry["state"]:
+                    transitions.append((round(entry["time"] * 1e6, 3), entry["state"]))
+            record = {"case": self.name, "failures": self.failures, "figures": self.figures,
+                      "transitions": transitions,
+                      "pin_changes": [(round(t * 1e6, 4), n, v) for t, n, v in self.pin_changes]}
+            (folder / f"{self.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        assert not self.failures, "; ".join(self.failures)
+
+    # pins
+
+    def read_pins(self, time):
+        dut = self.dut
+        values = {}
+        for name in ("en", "cp_en", "force_vmid", "div_rst", "band", "trim", "ratio", "locked", "lol"):
+            handle = getattr(dut, name)
+            if not handle.value.is_resolvable:
+                self.check(False, f"{name} is unknown ({handle.value}) at {time * 1e6:.3f} us")
+                raise AssertionError(f"{name} is unknown")
+            values[name] = int(handle.value)
+        for name, value in values.items():
+            if self.pins.get(name) != value:
+                self.pin_changes.append((time, name, value))
+        self.pins = values
+        self.model.set_controls(en=bool(values["en"]), cp_en=bool(values["cp_en"]),
+                                force=bool(values["force_vmid"]), div_rst=bool(values["div_rst"]),
+                                band=values["band"], trim=values["trim"], ratio=RATIOS[values["ratio"]])
+
+    def state(self):
+        return STATES.get(self.status >> 4 & 7, "?")
+
+    @property
+    def search_fail(self):
+        return bool(self.status >> 2 & 1)
+
+    @property
+    def trim_fail(self):
+        return bool(self.status >> 3 & 1)
+
+    @property
+    def status_lol(self):
+        return bool(self.status >> 1 & 1)
+
+    # stimulus
+
+    def write(self, address, data):
+        self.writes.append((address, data))
+
+    def stop_reference(self):
+        self.reference_running = False
+
+    def restart_reference(self, delay):
+        self.reference_running = True
+        self.next_rise = self.model.time + delay
+
+    def shift_reference(self, delay):
+        self.next_rise += delay
+
+    async def _wait_until(self, time):
+        target = self.origin + round(time * 1e12)
+        now = get_sim_time(unit="ps")
+        if target > now:
+            await Timer(target - now, unit="ps")
+
+    async def run(self, duration, until=None):
+        """Runs the loop for duration, or until until() holds at an edge; returns whether it held."""
+        stop = self.model.time + duration
+        while self.model.time < stop:
+            target = stop
+            if self.reference_running:
+                target = min(target, self.next_rise)
+            if self.next_fall is not None:
+                target = min(target, self.next_fall)
+            if self.fb_fall is not None:
+                target = min(target, self.fb_fall)
+            edge = self.model.advance(target)
+            now = self.model.time
+            await self._wait_until(now)
+
+            reference = False
+            if edge is not None:
+                self.dut.clk_fb.value = 1
+                self.fb_fall = now + FB_HIGH
+            elif self.reference_running and target == self.next_rise:
+                self.dut.clk_ref.value = 1
+                self.model.reference_edge()
+                self.next_fall = now + self.period / 2
+                self.next_rise = now + self.period
+                reference = True
+            elif target == self.next_fall:
+                self.dut.clk_ref.value = 0
+                self.next_fall = None
+            elif target == self.fb_fall:
+                self.dut.clk_fb.value = 0
+                self.fb_fall = None
+            else:
+                continue
+
+            await Timer(1, unit="ps")
+            self.read_pins(now)
+            self.dut.early.value = int(self.model.early)
+            self.dut.slip.value = int(self.model.slip)
+            if reference:
+                self._reference_edge(now)
+                if until is not None and until():
+                    return True
+        return until is not None and until()
+
+    def _reference_edge(self, now):
+        dut = self.dut
+        if self.write_active:
+            self.write_times.append(now)
+            dut.write_enable.value = 0
+            dut.address.value = STATUS
+            self.write_active = False
+        elif self.writes:
+            address, data = self.writes.pop(0)
+            dut.address.value = address
+            dut.write_data.value = data
+            dut.write_enable.value = 1
+            self.write_active = True
+        else:
+            value = dut.read_data.value
+            if not value.is_resolvable:
+                self.check(False, f"read_data is unknown at {now * 1e6:.3f} us")
+            else:
+                self.status = int(value)
+        comparison = self.model.comparisons[-1] if self.model.comparisons else None
+        self.history.append({
+            "time": now,
+            "state": self.state(),
+            "vctrl": self.model.vctrl,
+            "frequency": self.model.ring_frequency,
+            "error": comparison.error if comparison else None,
+            "search_fail": self.search_fail,
+            "trim_fail": self.trim_fail,
+            **self.pins,
+        })
+
+    async def settle_write(self):
+        while self.writes or self.write_active:
+            await self.run(self.period)
+
+    # common phases
+
+    async def enable(self, ratio=16, override=None):
+        self.write(CTRL, ctrl_word(True, ratio, override))
+        await self.settle_write()
+        return self.write_times[-1]
+
+    async def lock(self, ratio=16, calibrate=True):
+        enabled = await self.enable(ratio)
+        locked = await self.run(LOCK_BUDGET, until=lambda: self.pins["locked"] == 1)
+        self.check(locked, f"no lock within {LOCK_BUDGET * 1e6:.0f} us at N = {ratio}")
+        lock_time = self.model.time - enabled
+        if locked and calibrate:
+            await self.run(SAR_CYCLES * self.period)
+        return locked, lock_time
+
+    def states_since(self, time):
+        return [record["state"] for record in self.history if record["time"] >= time]
+
+    def mean_error(self, count):
+        errors = [comparison.error for comparison in self.model.comparisons[-count:]]
+        return float(np.mean(errors)) if errors else float("nan")
+
+
+def load():
+    path = os.environ.get("BERYLPLL_PARAMS")
+    if not path:
+        raise RuntimeError("BERYLPLL_PARAMS names no parameter file")
+    return load_parameters(path)
+
+
+def variant(parameters, change):
+    data = copy.deepcopy(parameters)
+    change(data)
+    return data
+
+
+def check_locked_loop(bench, ratio):
+    p = bench.parameters
+    target = ratio * p.reference_hz
+    frequency = bench.model.ring_frequency
+    band = bench.pins["band"]
+    bench.check(bench.pins["locked"] == 1 and bench.state() == "LOCKED",
+                f"not LOCKED after calibration (state {bench.state()})")
+    bench.check(bench.pins["lol"] == 0, "lol set in a clean lock")
+    bench.check(abs(frequency / target - 1) < 1e-3,
+                f"ring at {frequency / 1e6:.2f} MHz, not {target / 1e6:.0f} MHz")
+    bench.check(band == nearest_band(p, target),
+                f"band {band}, but band {nearest_band(p, target)} is nearest at vmid")
+    code = expected_code(p, bench.model.vctrl)
+    bench.check(abs(bench.pins["trim"] - code) <= 1, f"trim code {bench.pins['trim']}, expected {code} +-1")
+    bench.check(not bench.trim_fail and not bench.search_fail,
+                f"trim_fail {bench.trim_fail}, search_fail {bench.search_fail}")
+    error = bench.mean_error(32)
+    bench.check(abs(error) < 20e-12, f"static phase error {error * 1e12:.1f} ps after trim")
+    bench.figures.update(band=band, trim_code=bench.pins["trim"], vctrl_v=round(bench.model.vctrl, 4),
+                         static_error_ps=round(error * 1e12, 2))
+
+
+# lock at each ratio
+
+async def lock_at(dut, ratio):
+    bench = await Bench.start(dut, load(), f"lock_{ratio}")
+    locked, lock_time = await bench.lock(ratio)
+    if locked:
+        bench.figures["lock_time_us"] = round(lock_time * 1e6, 3)
+        check_locked_loop(bench, ratio)
+    bench.finish()
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def lock_12(dut):
+    await lock_at(dut, 12)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def lock_14(dut):
+    await lock_at(dut, 14)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def lock_16(dut):
+    await lock_at(dut, 16)
+
+
+# a pump mismatch beyond the trim range
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def trim_fail(dut):
+    p = load()
+    excess = 8e-15
+    p = variant(p, lambda data: setattr(data, "charge", data.charge + excess))
+    bench = await Bench.start(dut, p, "trim_fail")
+    locked, _ = await bench.lock(16)
+    if locked:
+        bench.check(bench.trim_fail, "trim_fail not set with 8 fC more UP charge than the trim can take out")
+        bench.check(bench.pins["trim"] == 0, f"end code {bench.pins['trim']}, not 0")
+        bench.check(bench.pins["locked"] == 1, "lock lost while the trim saturated")
+        await bench.run(64 * bench.period)
+        bench.check(bench.pins["trim"] == 0, "end code not kept")
+        bench.figures.update(trim_code=bench.pins["trim"], trim_fail=int(bench.trim_fail),
+                             static_error_ps=round(bench.mean_error(32) * 1e12, 1))
+    bench.finish()
+
+
+# reference stopped while locked
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def reference_stop(dut):
+    bench = await Bench.start(dut, load(), "reference_stop")
+    locked, _ = await bench.lock(16)
+    if locked:
+        await bench.run(bench.next_rise - bench.model.time + bench.period / 4)
+        stopped = bench.model.time
+        last_reference = bench.model.reference_edges[-1]
+        vctrl = bench.model.vctrl
+        charge_voltage = bench.model.charge_voltage
+        bench.stop_reference()
+        await bench.run(300e-9)
+
+        missing = last_reference + bench.period
+        fb_after = [edge for edge in bench.model.fb_edges if edge > missing - bench.period / 2]
+        second_fb = fb_after[1] if len(fb_after) > 1 else None
+        changes = {name: [time for time, pin, value in bench.pin_changes if pin == name and time > stopped]
+                   for name in ("locked", "lol", "cp_en")}
+        for name in ("locked", "lol", "cp_en"):
+            bench.check(changes[name], f"{name} pin did not change with clk_ref stopped")
+        if second_fb is not None and all(changes.values()):
+            for name in ("locked", "lol", "cp_en"):
+                bench.check(changes[name][0] <= second_fb + 1e-12,
+                            f"{name} changed {(changes[name][0] - second_fb) * 1e9:.1f} ns after the second fb edge")
+        drift = bench.model.vctrl - vctrl
+        held = bench.model.charge_voltage - charge_voltage
+        bench.check(abs(drift) <= 20e-3, f"vctrl moved {drift * 1e3:.1f} mV before the pump stopped")
+        bench.figures.update(vctrl_step_mv=round(drift * 1e3, 2), held_step_mv=round(held * 1e3, 2))
+        if changes["cp_en"]:
+            bench.figures["pump_stop_ns"] = round((changes["cp_en"][0] - missing) * 1e9, 2)
+
+        await bench.run(2e-6)
+        bench.check(bench.pins["locked"] == 0 and bench.pins["lol"] == 1, "pins moved back while clk_ref was stopped")
+        bench.restart_reference(bench.period)
+        back = bench.model.time
+        relocked = await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
+        bench.check(relocked, "no relock after the reference came back")
+        bench.check("SEARCH" in bench.states_since(back), "no SEARCH after the reference came back")
+        bench.check(bench.status_lol, "sticky lol not kept after relock")
+        bench.write(STATUS, 0b10)
+        await bench.settle_write()
+        await bench.run(2 * bench.period)
+        bench.check(not bench.status_lol and bench.pins["lol"] == 0, "writing 1 did not clear lol")
+    bench.finish()
+
+
+# band override out of reach
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def override_unreachable(dut):
+    bench = await Bench.start(dut, load(), "override_unreachable")
+    await bench.enable(16, override=0)
+    await bench.run(30e-6)
+    states = bench.states_since(0.0)
+    bench.check(bench.search_fail, "search_fail not set with band 0 at N = 16")
+    bench.check(bench.state() == "ACQUIRE", f"state {bench.state()}, not ACQUIRE")
+    if "ACQUIRE" in states:
+        after = states[states.index("ACQUIRE"):]
+        bench.check("SEARCH" not in after, "searched again although the band is overridden")
+    bench.check(all(record["locked"] == 0 for record in bench.history), "locked at an unreachable band")
+    bench.check(all(record["band"] == 0 for record in bench.history if record["state"] == "ACQUIRE"),
+                "band moved from the override")
+    flagged = [record["time"] for record in bench.history if record["search_fail"]]
+    if flagged:
+        bench.figures["search_fail_us"] = round(flagged[0] * 1e6, 2)
+    bench.finish()
+
+
+# bands that overlap by 3 %
+
+def narrow_plan(parameters, top):
+    # the plan's band shape, f proportional to vctrl + 1.65 V, with 3 % overlap across the window
+    # and band 3 ending at top; each band follows vctrl up to the v2i's 0.2 V of headroom above
+    # the window and is flat beyond
+    p = copy.deepcopy(parameters)
+    span = (1.25 + 1.65) / (0.45 + 1.65)
+    step = span / 1.03
+    p.band_frequency = []
+    for band in range(8):
+        low = top / span * step ** (band - 3)
+        reach = np.clip(p.band_vctrl[band], 0.2, 1.45)
+        p.band_frequency.append(low * (reach + 1.65) / (0.45 + 1.65))
+    return p
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def overlap_3pct(dut):
+    # the target lies 0.3 % either side of the top of band 3, within one count of the decision
+    target = 16 * 50e6
+    for side, top in (("above", target / 1.003), ("below", target * 1.003)):
+        p = narrow_plan(load(), top)
+        bench = await Bench.start(dut, p, "overlap_3pct")
+        if side == "below":
+            bench.failures, bench.figures = previous.failures, previous.figures
+        enabled = await bench.enable(16)
+        done = await bench.run(60e-6, until=lambda: bench.pins["locked"] == 1 or bench.search_fail)
+        bench.check(done, f"target {side} band 3: neither locked nor search_fail after 60 us")
+        runs = []
+        for record in bench.history:
+            if runs and runs[-1][0] == record["state"]:
+                runs[-1][1] += 1
+            else:
+                runs.append([record["state"], 1])
+        limits = {"START": 52, "SEARCH": 245, "ACQUIRE": 2 * 300 + 4}
+        for state, cycles in runs:
+            if state in limits:
+                bench.check(cycles <= limits[state], f"target {side} band 3: {state} lasted {cycles} cycles")
+        if bench.pins["locked"]:
+            await bench.run(64 * bench.period)
+            offset = bench.model.ring_frequency / target - 1
+            bench.check(abs(offset) < 1e-3 and bench.pins["locked"],
+                        f"target {side} band 3: {offset * 100:.2f} % off target, locked {bench.pins['locked']}")
+        bands = [record["band"] for record in bench.history if record["state"] == "ACQUIRE"]
+        bench.figures[side] = (f"locked {bench.pins['locked']} search_fail {int(bench.search_fail)} "
+                               f"bands tried {'/'.join(str(b) for b in dict.fromkeys(bands))} "
+                               f"in {(bench.model.time - enabled) * 1e6:.2f} us")
+        previous = bench
+    bench.finish()
+
+
+# a band that cannot reach, tried once on each side
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def neighbour_band(dut):
+    # the bands move up by 30 % once the search is over, so band 4 cannot come down to 800 MHz
+    bench = await Bench.start(dut, load(), "neighbour_band")
+    await bench.enable(16)
+    searched = await bench.run(LOCK_BUDGET, until=lambda: bench.state() == "ACQUIRE")
+    bench.check(searched, "no ACQUIRE after the search")
+    first = bench.pins["band"]
+    bench.model.frequency_scale = 1.3
+    acquiring = bench.model.time
+    locked = await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
+    bench.check(locked, "no lock in the neighbouring band")
+    bands = [record["band"] for record in bench.history if record["time"] >= acquiring]
+    tried = list(dict.fromkeys(bands))
+    bench.check(tried == [first, first - 1], f"bands {tried} in ACQUIRE, not {first} then {first - 1}")
+    bench.check("SEARCH" not in bench.states_since(acquiring), "searched again before the neighbour was tried")
+    bench.check(not bench.search_fail, "search_fail set although the neighbour locked")
+    target = 16 * bench.parameters.reference_hz
+    bench.check(abs(bench.model.ring_frequency / target - 1) < 1e-3, "locked off target")
+    bench.figures.update(bands="/".join(str(band) for band in tried),
+                         lock_us=round((bench.model.time - acquiring) * 1e6, 2))
+    bench.finish()
+
+
+# reference phase step while locked
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def reference_step(dut):
+    bench = await Bench.start(dut, load(), "reference_step")
+    locked, _ = await bench.lock(16)
+    if locked:
+        band = bench.pins["band"]
+        start = len(bench.model.comparisons)
+        bench.shift_reference(2e-9)
+        stepped = bench.model.time
+        await bench.run(20e-6)
+        states = bench.states_since(stepped)
+        bench.check("ACQUIRE" in states, "no return to ACQUIRE after a 2 ns step")
+        bench.check("SEARCH" not in states, "a 2 ns step sent the loop back to SEARCH")
+        bench.check(bench.pins["lol"] == 1, "lol not set by the slips")
+        bench.check(bench.pins["locked"] == 1, "no relock after the step")
+        bench.check(bench.pins["band"] == band, "band changed after the step")
+        slips = sum(comparison.slip for comparison in bench.model.comparisons[start:start + 16])
+        bench.figures["slips_in_16"] = slips
+    bench.finish()
+
+
+# enable cleared by a register write
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def enable_clear(dut):
+    bench = await Bench.start(dut, load(), "enable_clear")
+    locked, _ = await bench.lock(16, calibrate=False)
+    if locked:
+        bench.write(CTRL, ctrl_word(False, 16))
+        await bench.settle_write()
+        written = bench.write_times[-1]
+        await bench.run(3 * bench.period)
+        bench.check(bench.state() == "OFF", f"state {bench.state()} after enable was cleared")
+        pins = bench.pins
+        bench.check(pins["en"] == 0 and pins["cp_en"] == 0 and pins["locked"] == 0 and pins["div_rst"] == 1,
+                    f"outputs not off: {pins}")
+        await bench.run(5e-6)
+        bench.check(set(bench.states_since(written + 2 * bench.period)) == {"OFF"}, "left OFF with enable low")
+    bench.finish()
+
+
+# relock after the bands moved away, which resets the dividers
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def relock(dut):
+    # the bands drop by 30 %, so band 4 cannot reach 800 MHz; fb stays slower than the
+    # reference, the watchdog keeps quiet, and the count must send the loop back to SEARCH
+    bench = await Bench.start(dut, load(), "relock")
+    locked, _ = await bench.lock(16)
+    if locked:
+        band = bench.pins["band"]
+        moved = bench.model.time
+        bench.model.frequency_scale = 0.7
+        lost = await bench.run(5e-6, until=lambda: bench.pins["locked"] == 0)
+        bench.check(lost, "lock not lost after the bands moved down by 30 %")
+        lost_at = bench.model.time
+        relocked = await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
+        bench.check(relocked, "no relock after the bands moved down by 30 %")
+        search = [record for record in bench.history if record["time"] > moved and record["state"] == "SEARCH"]
+        bench.check(search and search[0]["div_rst"] == 1, "dividers not reset on entry to SEARCH")
+        bench.check(search and search[0]["time"] - lost_at <= (2 * 32 + 4) * bench.period,
+                    "SEARCH more than two count windows after the loss of lock")
+        bench.check(not bench.search_fail, "search_fail set on the way back to SEARCH")
+        resets = [time for time, pin, value in bench.pin_changes if pin == "div_rst" and time > moved]
+        if len(resets) >= 2:
+            quiet = [edge for edge in bench.model.fb_edges if resets[0] < edge < resets[1]]
+            bench.check(not quiet, "fb edges while the dividers were held in reset")
+            first = [edge for edge in bench.model.fb_edges if edge > resets[1]][0]
+            ring = 1 / (bench.model.frequency_scale * bench.parameters.frequency(4, bench.parameters.vmid))
+            bench.check(first - resets[1] < 1.5 * ring, "first fb edge not one ring cycle after the divider reset")
+        else:
+            bench.check(False, "div_rst did not pulse after the bands moved")
+        bench.check(bench.pins["band"] > band, f"band {bench.pins['band']} after the bands moved down from band {band}")
+        target = 16 * bench.parameters.reference_hz
+        bench.check(abs(bench.model.ring_frequency / target - 1) < 1e-3, "relocked off target")
+        path = [state for state in dict.fromkeys(bench.states_since(moved))]
+        bench.figures.update(old_band=band, new_band=bench.pins["band"], path="/".join(path))
+    bench.finish()
+
+
+# ratio changed while enabled
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def ratio_change(dut):
+    bench = await Bench.start(dut, load(), "ratio_change")
+    locked, _ = await bench.lock(16, calibrate=False)
+    if locked:
+        bench.write(CTRL, ctrl_word(True, 12))
+        await bench.settle_write()
+        written = bench.write_times[-1]
+        await bench.run(2 * bench.period)
+        states = bench.states_since(written)
+        bench.check(states[:2] and "START" in states[:2], f"states {states[:2]} after the ratio write, not START")
+        ratio_changes = [time for time, pin, value in bench.pin_changes if pin == "ratio" and time > written]
+        held = all(record["div_rst"] == 1 for record in bench.history
+                   if ratio_changes and abs(record["time"] - ratio_changes[0]) < bench.period / 2)
+        bench.check(ratio_changes and held, "ratio changed outside the divider reset")
+        relocked = await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
+        bench.check(relocked, "no relock at N = 12")
+        target = 12 * bench.parameters.reference_hz
+        bench.check(abs(bench.model.ring_frequency / target - 1) < 1e-3, "relocked off 600 MHz")
+    bench.finish()
+
+
+# cold start from vctrl = 0
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def cold_start(dut):
+    ratio = int(os.environ.get("BERYLPLL_RATIO", "16"))
+    bench = await Bench.start(dut, load(), "cold_start")
+    bench.check(bench.model.vctrl == 0.0, "model did not start at vctrl = 0")
+    locked, lock_time = await bench.lock(ratio)
+    bench.figures.update(ratio=ratio, locked=int(locked), search_fail=int(bench.search_fail))
+    if locked:
+        bench.check(bench.pins["locked"] == 1, "lock lost during calibration")
+        bench.figures.update(lock_time_us=round(lock_time * 1e6, 3), band=bench.pins["band"],
+                             trim_code=bench.pins["trim"], trim_fail=int(bench.trim_fail))
+    bench.finish()

@@ -1,0 +1,162 @@
+# Control logic
+
+berylpll_ctrl starts the analog blocks in order, finds the band by counting fb against the reference, closes the loop, detects lock, trims the pump's UP current for zero static phase error, and watches for loss of lock and for a missing reference. It runs on clk_ref, with a small clk_fb domain for the fb edge counter and the reference watchdog. The RTL is in rtl/, one module a file, written for the kit's stock OpenROAD flow on sky130hd with an asynchronous active-low reset, no initial blocks and no latches. A generic Yosys synthesis (no kit cells) gives 201 flip-flops and 817 other cells.
+
+| Module | Function |
+|---|---|
+| berylpll_ctrl | top level, reset synchronisers, watchdog gating of the pins |
+| berylpll_sequencer | states, band search, acquisition, lock and loss-of-lock detection |
+| berylpll_trim_sar | 4-step SAR of the pump trim |
+| berylpll_fb_count | Gray-coded fb edge counter and its crossing to clk_ref |
+| berylpll_watchdog | missing-reference detection in the clk_fb domain |
+| berylpll_regs | register block |
+| berylpll_sync | two-flop synchroniser |
+| berylpll_reset_sync | reset synchroniser, asserted at once and released on the second clock edge |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref | in | 50 MHz reference, the main clock |
+| rst_n | in | asynchronous reset, active low |
+| address[1:0], write_data[7:0], write_enable | in | register port, sampled on the rising edge of clk_ref |
+| read_data[7:0] | out | the register that address selects, combinational |
+| clk_fb | in | fb from the dividers |
+| early | in | the pfd's bang-bang decision, 1 when fb came first |
+| slip | in | the pfd's flag, 1 after a comparison beyond the slip threshold |
+| en | out | bias, v2i, ring and pfd on |
+| cp_en | out | pump on |
+| force_vmid | out | the analog top's force input, holds vctrl at vmid (force is a Verilog keyword) |
+| div_rst | out | dividers held in reset |
+| band[2:0] | out | ring band |
+| trim[3:0] | out | pump UP trim code |
+| ratio[1:0] | out | divider ratio: 00 for 12, 01 for 14, 10 and 11 for 16 |
+| locked | out | dedicated pin, high in LOCKED |
+| lol | out | dedicated pin, the sticky loss of lock or a missing reference |
+
+The register port can be used from the third rising edge of clk_ref after rst_n rises, when the reset synchroniser has released it.
+
+## States
+
+| State | Code | Outputs high | Leaves when |
+|---|---|---|---|
+| OFF | 0 | div_rst | enable is set (to START) |
+| START | 1 | en, force_vmid, div_rst | 50 cycles have passed (to SEARCH) |
+| SEARCH | 2 | en, force_vmid, and div_rst for its first 3 cycles | the band is chosen (to ACQUIRE) |
+| ACQUIRE | 3 | en, cp_en | lock is found (to LOCKED), or a time-out leaves no band to try (to SEARCH) |
+| LOCKED | 4 | en, cp_en, locked | lock is lost (to ACQUIRE or SEARCH) |
+
+From any state, enable low goes to OFF. A write to CTRL that changes the ratio or the band override while enable stays set goes to START. Every entry to SEARCH holds the dividers in reset. The outputs are registered with the state. force_vmid is already high in START, so vctrl has settled at vmid before the first count (the lpf bench settles within 0.54 µs at typical). The ratio output follows CTRL only in OFF and START, while the dividers are held.
+
+### Band search
+
+With vctrl held at vmid and the pump off, the search decides one band bit a step, from bit 2 down. Each step switches to the trial band, waits 16 cycles and counts fb edges over 32, 32 and 128 reference cycles. A count below the length of its window means that the trial band is slow at vmid, and its bit is kept. The last slow band and the last fast band counted lie on either side of the target, and the nearer of the two, in counts scaled to 128 cycles, is taken. Band 0 is never counted, and it is taken when every step counts fast. With the band override set, the search keeps the override band through the reset and settling cycles and moves on. SEARCH lasts 243 cycles (4.86 µs), or 19 cycles with the override.
+
+fb edges are counted by a 4-bit Gray counter in the clk_fb domain. Its value crosses to clk_ref through a two-flop synchroniser, is turned back into binary and is differenced each cycle, which stays exact up to 15 fb edges a reference cycle. Window counts saturate at 1023.
+
+### Acquisition and lock
+
+In ACQUIRE the loop is closed from vmid. Lock is declared at the end of a 32-cycle window that holds 31 to 33 fb edges and no slip. The windows are back to back, so lock is found 32 to 64 cycles after the loop has settled.
+
+After 300 cycles without lock, the fb edges of the whole time-out are compared with 300. Fewer means that the band is too slow, and the next band up is tried once, while more means the next band down. A count of exactly 300, a band at the end of the range, or a second time-out sets search_fail and starts SEARCH again. With the band override set, each time-out sets search_fail and ACQUIRE goes on in the override band.
+
+### Pump trim
+
+In LOCKED the SAR trims the UP current, starting from code 8. For each bit from 3 down it sets the bit, waits 32 cycles and counts the synchronised early over the next 64. More than 32 early samples mean that fb settles ahead of the arbiter's flip point, so the UP charge is too large and the bit is cleared. After the fourth step the code is frozen until the next START. When all four decisions had the same sign, the trim has saturated at code 0 or 15, trim_fail is set and that end code is kept. The SAR takes 384 cycles (7.68 µs), and it starts again from code 8 if lock is lost before it has finished. The trim override in TRIM replaces the code and holds the SAR off.
+
+### Loss of lock
+
+LOCKED keeps counting in 32-cycle windows. A window off by more than one count clears locked, sets lol and returns to SEARCH. Four slips within 16 cycles of the first one also clear locked and set lol. If the last complete window was within one count, the loop goes back to ACQUIRE with the loop closed, and otherwise to SEARCH. Because the last complete window was usually counted before the disturbance, ACQUIRE goes on to SEARCH at once when its first full window after a loss of lock is still off by more than one count.
+
+### Missing reference
+
+The watchdog runs on clk_fb, so it acts while clk_ref is stopped. A 2-bit Gray marker advances on every falling edge of clk_ref. In lock that edge lies half a reference period from every fb edge, so in LOCKED the marker is compared unsynchronised at each fb edge with its value at the previous one, and a missing reference is flagged on the second fb edge without a reference edge between them. Outside LOCKED the marker passes a two-flop synchroniser, and eight fb cycles without a change flag it. The flag clears cp_en and locked and sets lol directly at the pins, so C1 holds the frequency. When clk_ref is back, the flag crosses to clk_ref, sets the sticky lol and starts SEARCH, and a four-phase handshake clears it in the clk_fb domain.
+
+The unsynchronised compare is a deliberate crossing for the flow's constraints. It can go metastable only when a falling reference edge meets an fb edge, which in LOCKED needs a phase error near half a period.
+
+## Registers
+
+Unused bits read 0.
+
+CTRL, address 0, read and write:
+
+| Bits | Field | Reset |
+|---|---|---|
+| 0 | enable | 0 |
+| 2:1 | ratio: 00 for 12, 01 for 14, 10 and 11 for 16 | 10 |
+| 3 | band_override_en | 0 |
+| 6:4 | band_override | 000 |
+
+TRIM, address 1, read and write:
+
+| Bits | Field | Reset |
+|---|---|---|
+| 0 | trim_override_en | 0 |
+| 4:1 | trim_override | 1000 |
+
+STATUS, address 2, read. Writing 1 to bit 1 clears lol, and a new loss of lock in the same cycle wins.
+
+| Bits | Field |
+|---|---|
+| 0 | locked |
+| 1 | lol, sticky |
+| 2 | search_fail, cleared on entry to START |
+| 3 | trim_fail, cleared on entry to START |
+| 6:4 | state, as coded in the state table |
+
+CODES, address 3, read:
+
+| Bits | Field |
+|---|---|
+| 2:0 | band |
+| 6:3 | trim |
+
+## Loop model
+
+berylpll/cycle.py is the loop that the testbench closes around the RTL. CycleModel moves from edge to edge, so that the bench can stop or move the reference and apply cp_en the moment the watchdog drops it. The ring frequency comes from the band curves of the parameter file, interpolated linearly in vctrl and held at the table ends, and the fb phase is integrated over steps of at most 0.5 ns. The pfd is the tri-state kind: UP runs with the trimmed current from the reference edge to the fb edge, DN with the pump current from the fb edge to the reference edge, and each completed comparison adds the net charge of the table at that vctrl and code over the reset width. Every current passes through Filter.step of the loop model, and vctrl is clipped to the rails. early is 1 when the error is below the arbiter offset, and slip when its magnitude exceeds the slip threshold. force holds both capacitors at vmid, div_rst stops fb and the first fb edge comes one ring period after its release, and the ring starts start_time after en. cp_en low stops the pump while the pfd keeps its state, so with clk_ref stopped the DN that the first lone fb edge starts runs until cp_en falls. tests/test_cycle.py holds it to known answers.
+
+The testbench reads tests/cases/model_typical.json unless told otherwise. It was typed in from the first cut's figures at tt_27c_1v80 (schematic with estimated wire loads), not fitted, and its source key says which. The bands join the ring bench's window ends with straight lines (471.7 MHz for band 0 at 0.45 V to 1303.6 MHz for band 7 at 1.25 V, at least 11.6 % overlap) and extend them to 0.2 and 1.6 V. The pump gives 32 µA with a 3 % trim step, the reset width is 256 ps, the slip threshold 988 ps and the arbiter offset 3 ps. The net charge is 1.0 fC at code 8 and 0.85 V, the charge that held fb 30 ps early in the first closed loop, with 0.41 fC a code and the vctrl slope of the cp bench. `python3 -m berylpll.characterise model` writes a fitted file in the same schema.
+
+## Testbench
+
+tb/ctrl_bench.py is a cocotb 2.1 testbench that runs berylpll_ctrl in Icarus around CycleModel. The reference is a 50 MHz clock with 50 % duty, fb has 2 ns high pulses at the model's edges, and early and slip follow each completed comparison. Every case resets the RTL and starts the model at vctrl = 0 with the ring off.
+
+`python3 tb/run.py [--params FILE] [--case NAME ...] [--ratio 12|14|16] [--out DIR]` runs it, prints one line a case and then `failures = N` and `cases = N`. A case that fails stays in the count and its failed checks are listed. `--case cold_start` also prints lock_time_us, band, trim_code, trim_fail and search_fail, and exits with 1 if the loop does not lock. `python3 tb/reset.py` runs tb/reset_test.sv in Icarus. It drops rst_n from unknown before any clock edge, releases it, enables the PLL with fb and both pfd flags running, and resets again, and at every reference cycle reads every output bit and each register. It prints `unknown_outputs = N`, the number of output bits ever seen unknown. The logic bench in signoff/berylpll.toml runs both.
+
+| Case | Stimulus | Checked |
+|---|---|---|
+| lock_12, lock_14, lock_16 | enable at each ratio | lock within 40 µs, the band nearest the target at vmid, ring within 0.1 % of N·50 MHz, trim code within one of the highest code that leaves fb settling after the arbiter's flip point, static phase error under 20 ps, no flag |
+| trim_fail | 8 fC more UP charge at every code than the typical file | trim_fail set, end code 0 kept, lock held |
+| reference_stop | clk_ref stopped low for 2 µs after LOCKED and the trim | locked, lol and cp_en change with clk_ref stopped by the second fb edge, vctrl moves at most 20 mV, SEARCH and relock when clk_ref is back, sticky lol cleared by writing 1 |
+| override_unreachable | band override 0 at N = 16 | search_fail set, ACQUIRE kept in band 0, no SEARCH and no lock |
+| overlap_3pct | bands of the plan's shape with 3 % overlap, band 3 ending 0.3 % above and below 800 MHz | lock or search_fail within 60 µs, no state longer than its time-out |
+| neighbour_band | the bands move up by 30 % as ACQUIRE starts | band 4 and then band 3 tried in ACQUIRE, lock without SEARCH and without search_fail |
+| reference_step | reference delayed by 2 ns while locked | ACQUIRE and relock, no SEARCH, lol set, band kept |
+| enable_clear | CTRL written with enable low while locked | OFF within three cycles with the outputs off, and it stays OFF |
+| relock | the bands move down by 30 % while locked | SEARCH within two count windows of the loss of lock, dividers held with no fb edge, first fb edge one ring period after the release, relock in a faster band, no search_fail |
+| ratio_change | ratio 12 written while locked at 16 | START, the ratio output changing only under div_rst, relock at 600 MHz |
+| cold_start | enable at the ratio of --ratio (16 by default) | lock, then the figures after the trim |
+
+The 3 % overlap bands follow vctrl up to 1.45 V, where the v2i still has its gain, and stay flat beyond. The note "logic: pull-in winds up where a band stops at its window end" gives the reason.
+
+## Results
+
+The figures below come from one run of `signoff sim signoff/berylpll.toml logic --out /tmp/logic/sim`, with the RTL around the model and the typed-in typical parameter file (model, no transistors). It passed all 13 cases (failures = 0, cases = 13) and the reset test (unknown_outputs = 0), and took 13 s on one core.
+
+| Case | Figures |
+|---|---|
+| lock_12 | lock in 7.16 µs, band 1 at vctrl 0.951 V, trim code 5, static phase error 12.4 ps |
+| lock_14 | lock in 7.16 µs, band 3 at vctrl 0.868 V, trim code 5, static phase error 8.7 ps |
+| lock_16 | lock in 7.16 µs, band 4 at vctrl 0.884 V, trim code 5, static phase error 9.4 ps |
+| trim_fail | end code 0, trim_fail 1, static phase error -176.8 ps |
+| reference_stop | cp_en low 20.96 ns after the first missing reference edge, vctrl 19.29 mV lower |
+| override_unreachable | search_fail at 7.52 µs |
+| overlap_3pct | locked in band 3 at both placements, in 9.72 and 9.08 µs from enable |
+| neighbour_band | bands 4 then 3, locked 7.92 µs after ACQUIRE began |
+| reference_step | 6 slips in the 16 cycles after the step, back to LOCKED through ACQUIRE |
+| relock | band 4 to band 7 through ACQUIRE and SEARCH |
+| cold_start | lock in 7.16 µs, band 4, trim code 5, no flag |
+
+Lock takes 7.16 µs at every ratio: 1 µs of START, 4.86 µs of SEARCH and two count windows (1.28 µs) of ACQUIRE. The pump stops 0.96 ns later than one reference period after the missing edge because the DN current lowers the ring frequency while it flows, which lengthens that fb period.
+
+The fault logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a reference edge. Run by hand on a copy of the project, the testbench then failed 6 of its 13 cases (lock_12, lock_14, overlap_3pct, neighbour_band, relock and ratio_change), because the watchdog flags a missing reference whenever the ring runs faster than the reference during the search.
