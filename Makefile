@@ -3,7 +3,6 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := pfd cp lpf bias v2i ring_core restorer div2 div678 outbuf
 SCHEMATICS := $(wildcard $(LEAVES:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
-GENERATED := $(filter $(LEAVES),$(basename $(notdir $(wildcard tools/schematic/*.py))))
 PYTHON ?= python3
 
 .PHONY: all netlist test signoff clean
@@ -20,11 +19,6 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 
 build/netlist:
 	mkdir -p $@ $(HOME)/.xschem
-
-# the sheets are committed, so netlist does not depend on this target
-.PHONY: schematics
-schematics:
-	for leaf in $(GENERATED); do PDK_ROOT=$(PDK_ROOT) $(PYTHON) tools/schematic/$$leaf.py || exit 1; done
 
 # the model, the measurement code and the test tools, from pyproject.toml
 build/python.stamp: pyproject.toml | build/netlist
