@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard $(LEAVES:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff clean
+.PHONY: all netlist test signoff crossings clean
 
 all: netlist
 
@@ -30,6 +30,17 @@ test: netlist build/python.stamp
 
 signoff: netlist build/python.stamp
 	signoff run signoff/berylpll.toml
+
+# corner crossings, run once outside CI
+CROSSINGS := ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high
+CROSSING_BENCHES ?= bias v2i pfd cp lpf div div_fmax outbuf ring
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_JOBS ?= 1
+
+crossings: netlist build/python.stamp
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim doc/crossings/crossings.toml $$bench --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$$bench || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
