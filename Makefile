@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard $(LEAVES:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff crossings clean
+.PHONY: all netlist test signoff crossings loop-transistor clean
 
 all: netlist
 
@@ -16,6 +16,9 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
 	rm -f build/netlist/$*.raw.spice
+
+# the ring core's stage and bank sheets are netlisted into its file
+build/netlist/ring_core.spice: $(wildcard xschem/ring_core_*.sch xschem/ring_core_*.sym)
 
 build/netlist:
 	mkdir -p $@ $(HOME)/.xschem
@@ -40,6 +43,22 @@ CROSSINGS_JOBS ?= 1
 crossings: netlist build/python.stamp
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim doc/crossings/crossings.toml $$bench --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$$bench || status=1; \
+	done; exit $$status
+
+# the whole transistor loop for 3.5 us at each corner, 40 to 50 min of one core apiece, run once outside CI;
+# its bench is written into build/ so that signoff run never takes it
+LOOP_CORNERS ?= tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89
+LOOP_OUT ?= build/loop-transistor
+
+loop-transistor: netlist build/python.stamp
+	mkdir -p $(LOOP_OUT)
+	printf '%s\n' 'include = "signoff/berylpll.toml"' '' '[[bench]]' 'name = "loop_transistor"' \
+	  'command = "python3 -m berylpll.characterise loop --whole"' \
+	  'cell = [$(foreach leaf,$(LEAVES),"$(leaf)",)]' 'minutes = 120' > $(LOOP_OUT)/loop.toml
+	status=0; for corner in $(LOOP_CORNERS); do \
+	  signoff sim $(LOOP_OUT)/loop.toml loop_transistor --corner $$corner --out $(LOOP_OUT)/$$corner \
+	    > $(LOOP_OUT)/$$corner.txt 2>&1 || status=1; \
+	  cat $(LOOP_OUT)/$$corner.txt; \
 	done; exit $$status
 
 clean:

@@ -23,7 +23,7 @@ ecopy dcopy 0 nbias 0 1
 cnbias nbias 0 0.2p
 
 * a replica of the pump resistor rb: the pump current should be vdd/rb at every corner
-xrb rbt 0 0 sky130_fd_pr__res_high_po W=1 L=172 mult=1 m=1
+xrb rbt 0 0 sky130_fd_pr__res_high_po W=1 L=143 mult=1 m=1
 vrb rbt 0 1
 
 .control

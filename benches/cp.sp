@@ -1,7 +1,7 @@
 charge pump currents over the control window and trim, and net charge at lock
 
 vsup vdd 0 {vdd}
-ibias vdd nbias {32u*vdd/1.8}
+ibias vdd nbias {38.5u*vdd/1.8}
 xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * pfd outputs, 250 ps at half swing every reference cycle
@@ -35,7 +35,7 @@ xlpf vctrl force vdd 0 lpf
 op
 let supply = v(vdd)
 set vhi = "$&supply"
-let power_uw = -1e6 * supply * (i(vsup) + 32u * supply / 1.8)
+let power_uw = -1e6 * supply * (i(vsup) + 38.5u * supply / 1.8)
 echo "power_uw = $&power_uw"
 
 * window at code 8

@@ -1,7 +1,7 @@
 charge pump up and down mismatch over the control window, dc only for mismatch samples
 
 vsup vdd 0 {vdd}
-ibias vdd nbias {32u*vdd/1.8}
+ibias vdd nbias {38.5u*vdd/1.8}
 xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 vup up 0 0
 vupb up_b 0 {vdd}

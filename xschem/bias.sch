@@ -373,7 +373,7 @@ C {lab_pin.sym} 2390 -620 0 0 {name=l60 lab=en_b}
 C {lab_pin.sym} 2490 -620 0 1 {name=l61 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 -720 0 0 {name=M45 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2670 -720 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2640 -580 0 0 {name=R14 W=1 L=172 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2640 -580 0 0 {name=R14 W=1 L=143 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2680 -650 0 1 {name=l63 lab=rb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 -800 0 1 {name=M46 L=8 W=20 nf=4 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2790 -800 0 0 {name=l64 lab=vdd}

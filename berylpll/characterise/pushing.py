@@ -2,6 +2,7 @@ import resource
 import sys
 
 from berylpll import measure, spice
+from berylpll.characterise import chain
 
 TARGET = 800e6
 VMID = 0.85
@@ -9,71 +10,31 @@ WINDOW = (0.45, 1.25)
 OFFSET = 1.65
 DELTA_PCT = 1.0
 TOLERANCE = 0.005
-STEP = 20e-12
-SEARCH_STOP = 60e-9
-SEARCH_SETTLED = 40e-9
-STOP = 170e-9
-SETTLED = 130e-9
-SKIP = 2
-CLOCK_LOAD = 20e-15
-PUMP_LOAD = 0.2e-12
-NOISE_CHARGE = 2e-15
+BAND_STEP = 1.12
+SUPPLY_STEPS = 200
 
 
-def deck(vdd, band, vctrl, stop):
-    lines = [f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", f"vctrl vctrl 0 {vctrl}"]
-    for index in range(3):
-        lines.append(f"vband{index} band{index} 0 {vdd * ((band >> index) & 1)}")
-    lines += [
-        "xbias en nbias pref vdd 0 bias",
-        f"cnbias nbias 0 {PUMP_LOAD}",
-        "xv2i vctrl en pref vring vdd 0 v2i",
-        "xring vring band0 band1 band2 ph0 ph1 ph2 ph3 ph4 vdd 0 ring_core",
-        "xtap0 ph0 clk vring vdd 0 restorer",
-    ]
-    lines += [f"xtap{tap} ph{tap} dummy{tap} vring vdd 0 restorer" for tap in range(1, 5)]
-    lines.append(f"cclock clk 0 {CLOCK_LOAD}")
-
-    # the operating point leaves a symmetric ring on its balanced point, so one small
-    # charge on one tap stands in for the noise that starts a real one
-    rate = NOISE_CHARGE / 20e-12
-    lines.append(f"inoise 0 ph0 pwl(0 0 1.5n 0 1.51n {rate:.4e} 1.53n {rate:.4e} 1.54n 0)")
-
-    # the ring starts from an operating point with vring near 1.4 V and pulls it to about
-    # 1.1 V; the v2i's cascode gate and amplifier take over 100 ns to recover from that step,
-    # so the search reads the frequency after 40 ns and the supply runs only after 130 ns
-    lines += [
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP} {stop} 0 {STEP}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata {name}.data v(ph0) v(vring)",
-        ".endc",
-    ]
-    return lines
-
-
-def oscillate(name, vdd, band, vctrl, stop=SEARCH_STOP, settled=SEARCH_SETTLED):
-    body = "\n".join(deck(vdd, band, vctrl, stop)).replace("{name}", name)
-    log = spice.run_deck(name, body)
-    data = measure.load_wrdata(log.with_name(f"{name}.data"))
-    time = data["time"]
-    window = time >= settled
-    vring = data["v(vring)"][window].mean()
-    frequency = measure.frequency(time[window], data["v(ph0)"][window], vring / 2, skip=SKIP)
-    print(f"# band {band}, vctrl {vctrl:.4f} V, vdd {vdd:.4f} V: {frequency / 1e6:.2f} MHz, vring {vring:.3f} V")
+def oscillate(name, vdd, band, vctrl, guess=(chain.VRING_GUESS, chain.FREQUENCY_GUESS), steps=chain.STEPS_PER_CYCLE):
+    """Frequency and vring of the running chain; guess is the (vring, frequency) that the run starts from."""
+    result = chain.oscillate(vdd, band, vctrl, name, *guess, steps=steps)
+    if result["mode"] != 1:
+        raise spice.SimulationError(f"band {band} at vctrl {vctrl:.4f} V runs in mode {result['mode']}, not mode 1")
+    frequency, vring = result["frequency"], result["vring"]
+    print(f"# band {band}, vctrl {vctrl:.4f} V, vdd {vdd:.4f} V: {frequency / 1e6:.3f} MHz, vring {vring:.3f} V")
     return frequency, vring
 
 
 def pick_band(vdd):
     # the logic's own search: three binary steps on the frequency at vmid
     seen = {}
+    last = [chain.VRING_GUESS, None, None]
 
     def at(band):
         if band not in seen:
-            seen[band] = oscillate(f"band{band}", vdd, band, VMID)[0]
+            vring, frequency, known = last
+            guess = (vring, frequency * BAND_STEP ** (band - known)) if known is not None else (vring, chain.FREQUENCY_GUESS)
+            seen[band], vring = oscillate(f"band{band}", vdd, band, VMID, guess)
+            last[:] = [vring, seen[band], band]
         return seen[band]
 
     band = 0
@@ -81,19 +42,19 @@ def pick_band(vdd):
         if at(band | bit) <= TARGET:
             band |= bit
     if at(band) > TARGET:
-        return band, seen[band]
+        return band, seen[band], last[0]
     if band < 7 and abs(at(band + 1) - TARGET) < abs(seen[band] - TARGET):
         band += 1
-    return band, seen[band]
+    return band, seen[band], last[0]
 
 
-def solve_vctrl(vdd, band, f_mid):
+def solve_vctrl(vdd, band, f_mid, vring=chain.VRING_GUESS):
     # the ring frequency follows iring, which is linear in vctrl + 1.65 V
     points = [(VMID, f_mid)]
     vctrl = TARGET / f_mid * (VMID + OFFSET) - OFFSET
     for attempt in range(4):
         vctrl = min(max(vctrl, WINDOW[0] - 0.2), WINDOW[1] + 0.2)
-        frequency, vring = oscillate(f"solve{attempt}", vdd, band, vctrl)
+        frequency, vring = oscillate(f"solve{attempt}", vdd, band, vctrl, (vring, TARGET))
         points.append((vctrl, frequency))
         if abs(frequency / TARGET - 1) < TOLERANCE:
             return vctrl, frequency, vring
@@ -104,19 +65,23 @@ def solve_vctrl(vdd, band, f_mid):
     raise spice.SimulationError(f"no vctrl gives {TARGET / 1e6:.0f} MHz in band {band}: {points}")
 
 
-def main():
+def run():
     corner = spice.corner()
     vdd = corner["vdd"]
 
-    band, f_mid = pick_band(vdd)
-    vctrl = solve_vctrl(vdd, band, f_mid)[0]
-    f_nom, vring = oscillate("supply_nominal", vdd, band, vctrl, STOP, SETTLED)
-    f_low = oscillate("supply_low", vdd * (1 - DELTA_PCT / 100), band, vctrl, STOP, SETTLED)[0]
-    f_high = oscillate("supply_high", vdd * (1 + DELTA_PCT / 100), band, vctrl, STOP, SETTLED)[0]
+    band, f_mid, vring = pick_band(vdd)
+    vctrl, frequency, vring = solve_vctrl(vdd, band, f_mid, vring)
 
-    for label, frequency in (("low", f_low), ("high", f_high)):
-        side = 100 * abs(frequency - f_nom) / f_nom / DELTA_PCT
-        print(f"# {label} side: {frequency / 1e6:.3f} MHz, {side:.4f} %/%")
+    # the supply runs share the held vring and a finer time step, so that their difference is
+    # the supply's effect and not the integration's
+    guess = (vring, frequency)
+    f_nom, vring = oscillate("supply_nominal", vdd, band, vctrl, guess, SUPPLY_STEPS)
+    f_low = oscillate("supply_low", vdd * (1 - DELTA_PCT / 100), band, vctrl, guess, SUPPLY_STEPS)[0]
+    f_high = oscillate("supply_high", vdd * (1 + DELTA_PCT / 100), band, vctrl, guess, SUPPLY_STEPS)[0]
+
+    for label, value in (("low", f_low), ("high", f_high)):
+        side = 100 * abs(value - f_nom) / f_nom / DELTA_PCT
+        print(f"# {label} side: {value / 1e6:.4f} MHz, {side:.4f} %/%")
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"vring_v = {vring:.4f}")
@@ -125,6 +90,15 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
+
+
+def main():
+    try:
+        run()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"pushing bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

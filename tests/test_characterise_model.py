@@ -1,0 +1,132 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from berylpll import spice
+from berylpll.characterise import model
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_device_noise_splits_flicker():
+    raw = model.read_raw(CASES / "noise_devices.raw")
+    assert raw["frequency"] == pytest.approx([1e4, 1e5])
+    devices = model.device_noise(raw)
+    assert set(devices) == {
+        "m.xbias.xm30.msky130_fd_pr__nfet_01v8",
+        "m.xv2i.xm45.msky130_fd_pr__nfet_01v8",
+        "r.xbias.xr2.rsky130_fd_pr__res_high_po",
+    }
+    flicker, rest = devices["m.xbias.xm30.msky130_fd_pr__nfet_01v8"]
+    # the file holds root densities (V/rtHz); the parts add in power
+    assert flicker == pytest.approx([16e-14, 0.25e-14])
+    assert rest == pytest.approx([25e-14 - 16e-14, 1.69e-14 - 0.25e-14])
+    flicker, rest = devices["r.xbias.xr2.rsky130_fd_pr__res_high_po"]
+    assert flicker == pytest.approx([0.0, 0.0])
+    assert rest == pytest.approx([1e-14, 1e-14])
+
+
+def test_groups_by_instance():
+    devices = model.device_noise(model.read_raw(CASES / "noise_devices.raw"))
+    sums = model.grouped(devices, {"bias": "xbias", "v2i": "xv2i"})
+    assert sums["bias"] == pytest.approx([25e-14 + 1e-14, 1.69e-14 + 1e-14])
+    assert sums["v2i"] == pytest.approx([4e-14, 1e-14])
+    with pytest.raises(spice.SimulationError):
+        model.grouped(devices, {"pump": "xcp"})
+
+
+def test_bad_rawfiles(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        model.read_raw(tmp_path / "absent.raw")
+    text = (CASES / "noise_devices.raw").read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[: text.index("Values:")])
+    with pytest.raises(spice.SimulationError):
+        model.read_raw(cut)
+    short = tmp_path / "short.raw"
+    short.write_text(text.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(spice.SimulationError):
+        model.read_raw(short)
+    with pytest.raises(spice.SimulationError):
+        model.device_noise({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+def low_pass(frequency, *poles):
+    response = np.full(frequency.shape, 0.07 + 0j)
+    for pole in poles:
+        response = response / (1 + 1j * frequency / pole)
+    return response
+
+
+def test_fit_one_pole():
+    frequency = np.logspace(4, 9, 51)
+    poles, departure = model.fit_poles(frequency, low_pass(frequency, 30e6))
+    assert poles == pytest.approx((30e6,), rel=1e-3)
+    assert departure < 1e-3
+
+
+def test_fit_keeps_phase_of_two_poles():
+    frequency = np.logspace(4, 9, 51)
+    poles, _ = model.fit_poles(frequency, low_pass(frequency, 25e6, 60e6))
+    fitted = low_pass(frequency, *poles) / 0.07
+    exact = low_pass(frequency, 25e6, 60e6) / 0.07
+    band = frequency <= model.POLE_FIT_HZ
+    assert np.max(np.abs(np.angle(fitted[band] / exact[band]))) < math.radians(0.5)
+    # a pole that halves the frequency would show
+    assert sum(1 / pole for pole in poles) == pytest.approx(1 / 25e6 + 1 / 60e6, rel=0.05)
+
+
+def test_fit_refuses_a_lead():
+    frequency = np.logspace(4, 9, 51)
+    with pytest.raises(ValueError):
+        model.fit_poles(frequency, 0.07 * (1 + 1j * frequency / 3e6))
+    with pytest.raises(ValueError):
+        model.fit_poles(frequency, -low_pass(frequency, 30e6))
+
+
+def test_lock_point_from_two_runs():
+    step = model.SLOPE_STEP
+    # 250 MHz/V through 790 MHz at 0.85 V, so 800 MHz sits 40 mV higher
+    frequency = (790e6 - 250e6 * step, 790e6 + 250e6 * step)
+    vring = (1.09 - 0.07 * step, 1.09 + 0.07 * step)
+    current = (1.0e-3 - 0.44e-3 * step, 1.0e-3 + 0.44e-3 * step)
+    point = model.LockPoint(16, 4, 0.85, frequency, vring, current)
+    assert point.kvco == pytest.approx(250e6)
+    assert point.vctrl == pytest.approx(0.89)
+    assert point.vring == pytest.approx(1.09 + 0.07 * 0.04)
+    assert point.current == pytest.approx(1.0e-3 + 0.44e-3 * 0.04)
+    assert point.load == pytest.approx(0.07 / 0.44e-3)
+    assert point.ring_gain == pytest.approx(250e6 / 0.07)
+    with pytest.raises(ValueError):
+        model.LockPoint(16, 4, 0.85, frequency[::-1], vring, current)
+
+
+class FakeBand:
+    def __init__(self, number, at_vmid):
+        self.number = number
+        self.at_vmid = at_vmid
+
+    def f(self, vctrl):
+        return self.at_vmid
+
+
+class FakePoint:
+    def __init__(self, ratio, band):
+        self.ratio = ratio
+        self.band = band
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_picks_the_band_nearest_at_vmid(order):
+    bands = [FakeBand(3, 760e6), FakeBand(4, 812e6), FakeBand(5, 900e6)][::order]
+    points = [FakePoint(16, 3), FakePoint(16, 4), FakePoint(14, 4)]
+    assert model.searched(bands, points, 16).band == 4
+    with pytest.raises(ValueError):
+        model.searched(bands, [FakePoint(16, 3)], 16)
+
+
+def test_supply_range():
+    assert model.supply_scales(1.8) == pytest.approx([1.71 / 1.8, 1.0, 1.89 / 1.8])
+    assert model.supply_scales(1.71) == pytest.approx([1.0, 1.89 / 1.71])

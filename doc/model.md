@@ -1,0 +1,115 @@
+# Phase-domain model
+
+The model describes the locked loop by its phase. The pump delivers Icp·Δt of charge for a phase error Δt, the filter turns that charge into vctrl, the v2i and the ring turn vctrl into frequency, and the divider compares 1/N of the output phase with the reference. Every parameter is measured on the transistor netlists of the corner that is being judged (berylpll/characterise/model.py), and the figures of the model bench come from the model, not from a closed-loop transistor run. The loop's equations are in berylpll/loop.py and the noise model in berylpll/noise.py.
+
+## Loop
+
+The filter seen by the pump, with R in series with C1 and C2 across both, is
+
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+
+and the open loop, with Kvco in Hz/V at the lock point, is
+
+    G(s) = Icp Z(s) Kvco H(s) exp(-s Td) / (N s),   Td = 1 / (2 fref) + tr
+
+where H(s) is the v2i-to-frequency response as a product of real poles 1/(1 + s/(2π p)), and Td is the pump's sampling delay of half a reference period plus the PFD's reset width tr. The closed loop is N·G/(1 + G), the output phase over the reference phase. The bandwidth is the highest frequency at which it falls through N/√2, and the phase margin is 180° plus the phase of G where |G| = 1, taken from its poles, zero and delay so that it never wraps.
+
+For the textbook loop without C2, delay or v2i, ωn² = Icp·Kvco/(N·C1) and ζ = R·C1·ωn/2. The unit tests hold the code to that loop's natural frequency, damping, phase margin (65.5° at ζ = 0.707) and bandwidth (2.058·ωn at ζ = 0.707).
+
+`transient` steps the loop once per reference cycle. At each reference edge the pump runs for |error| (UP when fb is late) and then, over the reset width, adds the net charge that the pump delivers at zero phase error. Filter.step gives the exact voltages on C1 and vctrl for each constant current, and the rest of the cycle is cut into 16 steps. Over each step vctrl is taken as linear in time, and the v2i poles and the fb phase are advanced by the exact matrix exponential, so the phase error at the next edge is
+
+    e(k+1) = e(k) - (1 / (N fref)) ∫ (f_error + Kvco (x - v0)) dt
+
+where x is vctrl through the v2i poles and v0 the vctrl at the start. A PFD error longer than a period less the reset width drives the pump for that long, as a tri-state PFD does while it slips. For a loop far slower than the reference, the response to a phase step matches the continuous-time one within 2 % of the step, and a frequency step is pulled back with zero phase error and vctrl moved by -f_error/Kvco.
+
+## Noise
+
+Each source is shaped by its own transfer to the output and the phase densities are added:
+
+| Source | Density | Transfer to output phase |
+|---|---|---|
+| ring devices | ring model below | 1/(1 + G) |
+| v2i and its cascoded source | S_vring from .noise, times (df/dvring)², over f² | 1/(1 + G) |
+| pump | current density with both switches on, times tr·fref | (2π/Icp)·N G/(1 + G) |
+| loop resistor | 4kTR | C1/(C1 + C2 + s R C1 C2) · Kvco H(s)/(j f) · 1/(1 + G) |
+| reference | -130 dBc/Hz at 10 kHz falling as 1/f, on a -150 dBc/Hz floor | N G/(1 + G) |
+| pfd | white timing jitter σ of each comparison, (2π fref σ)²·2/fref | N G/(1 + G) |
+| bias | its share of the v2i run and of the pump run | as v2i and as pump |
+
+The ring's density comes from the impulse sensitivity function and the device noise at the cycle's bias points. With h(x) the phase shift per unit charge injected into a node at phase x of the cycle (the impulse sensitivity over q_max), S_w(x) the white current density into that node and F_d(x) the flicker density of device d at 10 kHz, falling as f^-β_d,
+
+    S_φ(Δf) = 5 [ mean(h² S_w) + Σ_d mean(h √F_d)² (10 kHz/Δf)^β_d ] / (2π Δf)²
+
+for the five equal nodes. White noise is weighted by the mean square of h, and each device's flicker by the square of the mean of h times its noise amplitude over the part of the cycle where it conducts. Jitter is the square root of the integral of the total single-sided phase density from 10 kHz to 100 MHz, over 2π·800 MHz, each segment of the spectrum taken as a power law.
+
+Peak-to-peak jitter for a supply tone of 3 mV peak to peak at f_m is Δf/(π f_m f0)·|1/(1 + G(f_m))|, with Δf = |K_s(f_m)|·1.5 mV and K_s the supply-to-frequency gain.
+
+All jitter and phase noise figures are estimates from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient runs, so no jitter figure here comes from a noiseless transient.
+
+## Inputs
+
+Each quantity is measured at the corner by berylpll/characterise/model.py through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+| Input | Where it is measured |
+|---|---|
+| f(vctrl) of every band | bias, v2i, ring core and restorers together (chain.oscillate) at vctrl 0.2, 0.45, 0.85, 1.25 V and vdd - 0.2 V |
+| lock points | every band whose window of 0.45 to 1.25 V holds 600, 700 or 800 MHz, and the band nearest at vmid where none does |
+| Kvco, vring and the ring's load at a lock point | the same chain 30 mV either side of the lock point, with the v2i's dc current at the measured vring |
+| v2i-to-frequency poles | .ac of bias and v2i from vctrl to vring, the ring standing as its small-signal resistance along the band and its capacitance on vring (.ac with the taps held at snapshots of a cycle). One or two real poles are fitted to the phase below 10 MHz |
+| filter R, C1, C2 | the lpf of the run's netlist, fitted to its impedance from 10 kHz to 100 MHz |
+| pump current and trim step | dc runs of bias and cp with UP or DN held on, at 0.45, 0.85 and 1.25 V and every code at 0.85 V |
+| net pump charge at zero phase error | pfd, cp and bias with ref and fb rising at the same instant, one whole cycle, at codes 0, 8 and 15 and vctrl 0.45, 0.85 and 1.25 V. Codes between are interpolated |
+| reset width, arbiter offset, slip threshold | the same pfd and cp deck: the UP and DN widths at zero error, a bisection of the fb delay at which early flips (0.5 ps), and of the error that sets slip on each side (40 ps) |
+| start time | bias and v2i from en rising with vctrl at 0, until the ring current stays within 1 % |
+| supply-to-frequency gain | the chain at the 800 MHz lock point with vdd ±1 % (bias, v2i and ring on the moving supply), and the .ac response of vring to vdd for its frequency dependence |
+| ring impulse sensitivity | 24 charge kicks of 5 fC into ph0 in one transient of ring core and restorers at the lock point's vring, every edge of every tap fitted with one step per kick |
+| device noise | .noise at 16 bias points of the same cycle, the taps and vring held, the current into ph0 device by device |
+| v2i, bias and pump noise | .noise of bias and v2i at the lock point (output vring) and of bias and cp with both switches on (output the current into vctrl), device by device |
+| pfd timing noise | .noise of the pfd's ref and fb input buffers held at their threshold, over the buffers' edge rate |
+
+The dividers' own stages, the restorers and the output buffer are not in the jitter estimate, and the v2i's response is represented by real poles that follow its phase below 10 MHz while its peak near 20 MHz is left out (the bench prints the size of that peak at each lock point).
+
+The bench writes the parameters as JSON (model_params.json in the run folder) for the logic bench's per-cycle model, and the phase noise by source as phase_noise.csv. The cold-start lock time comes from `tb/run.py --case cold_start` at each ratio with that file.
+
+| Key | Content |
+|---|---|
+| source | the command, corner and netlist kind that made the file |
+| reference_hz, vdd, vmid | 50 MHz, the corner's supply, 0.85 V |
+| filter | resistance, c1, c2 |
+| pump_current, trim_step | mean of UP at code 8 and DN at 0.85 V, and the share of it per trim code |
+| net_charge | vctrl, code and the net pump charge per comparison in coulomb, UP positive |
+| reset_width, arbiter_offset, slip_threshold | seconds; the offset is the fb delay at which early flips |
+| bands | vctrl and frequency of each band |
+| kvco_lock | Kvco at the lock point that the band search picks, by ratio |
+| v2i_poles | poles of the v2i at the 800 MHz lock point, Hz |
+| start_time | seconds |
+
+## Results
+
+Runs: `signoff sim signoff/berylpll.toml model --corner CORNER` at each corner, schematic netlists with estimated wire loads as they stood in the working tree before the v2i and ring core sheets then being redrawn were committed, pump at 38.5 uA·vdd/1.8 V and the first filter. Bandwidth and phase margin are taken at every lock point with the pump scaled to vdd of 1.71 and 1.89 V as well. All figures are model figures, and jitter figures are estimates.
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| lock points | 7 | 5 | 7 |
+| Kvco/f at the lock points (/V) | 0.293 to 0.386 | 0.278 to 0.347 | 0.287 to 0.397 |
+| pump current at 0.85 V (uA) | 37.5 | 30.0 | 47.2 |
+| trim step (%) | 3.00 | 2.98 | 3.02 |
+| filter R, C1, C2 | 13.38 kOhm, 33.05 pF, 1.77 pF | 15.97 kOhm, 37.09 pF, 1.99 pF | 11.21 kOhm, 29.22 pF, 1.57 pF |
+| reset width (ps) | 256 | 370 | 182 |
+| arbiter offset (ps) | -0.5 | -0.5 | -0.5 |
+| net charge at code 8, 0.45 / 0.85 / 1.25 V (fC) | 1.13 / 0.38 / -0.19 | 1.22 / 0.38 / -0.62 | 1.13 / 0.56 / 0.14 |
+| v2i poles at 800 MHz (MHz) | 46, 46 | 29, 29 | 29 |
+| bandwidth (MHz) | 1.81 to 2.83 | 1.71 to 2.54 | 1.83 to 2.90 |
+| phase margin (deg) | 54.1 to 56.5 | 54.0 to 57.5 | 53.8 to 54.6 |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 60.3 | 79.5 | 49.8 |
+| of it ring devices / v2i / bias (ps rms) | 3.3 / 20.5 / 56.6 | 4.6 / 25.7 / 75.1 | 2.5 / 17.5 / 46.5 |
+| static supply gain at 800 MHz (%/%) | -0.023 | -0.037 | -0.012 |
+| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 11.0 | 16.2 | 8.7 |
+| lock time from cold start (us) | 7.8 | 7.2 to 7.8 | 7.2 to 7.8 |
+| CPU (minutes of one core) | 5.0 | 4.3 | 4.9 |
+
+The bandwidth, ripple and lock-time rows are met at every corner. The phase margin misses 55° at 8 of 21 points at typical and at every point at the fast corner, and the jitter estimate is four to seven times the specification's 12 ps. The design notes on the phase margin of the first filter and on the offset reference's noise give the causes and the fixes.
+
+![Phase noise by source](plots/phase_noise.png)
+
+The plot is made by tools/plot_noise.py from the phase_noise.csv of the typical run above.
