@@ -65,7 +65,7 @@ def test_table_deck_sweeps_one_grid_past_both_rails():
     assert start + (alpha.TABLE_POINTS - 1) * step == pytest.approx(1.1 + alpha.TABLE_MARGIN, abs=1e-5)
     assert "vsense outf out 0" in lines
     widths = sorted(float(re.search(r"W=([\d.]+)", line).group(1)) for line in lines if line.startswith("xf"))
-    assert widths == [pytest.approx(15.0), pytest.approx(30.0)]
+    assert widths == [pytest.approx(13.5), pytest.approx(27.0)]
     assert sum(line.startswith("xdn") for line in lines) == alpha.DIRECT_UNITS
 
 

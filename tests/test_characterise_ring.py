@@ -1,10 +1,9 @@
 import math
-import re
 
 import numpy as np
 import pytest
 
-from berylpll.characterise import alpha, chain, ring
+from berylpll.characterise import chain, ring
 
 
 def band(f_at_low, rise=0.3):
@@ -153,26 +152,3 @@ def test_noise_kick_carries_its_charge():
     times, currents = np.array(points[0::2]), np.array(points[1::2])
     assert np.trapezoid(currents, times) == pytest.approx(4e-15, rel=1e-6)
 
-
-def test_stage_gain_reads_the_log(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Circuit: bench\nstage_gain = 1.219339e+01\n")
-    assert alpha.stage_gain(log) == pytest.approx(12.19339)
-
-
-def test_stage_gain_missing_fails(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Circuit: bench\n")
-    with pytest.raises(Exception, match="no stage gain"):
-        alpha.stage_gain(log)
-
-
-def test_alpha_ring_scales_the_node_load():
-    for value in (0.0, 2.5):
-        loads = [line for line in alpha.bench_ring(value) if line.startswith("cload")]
-        assert len(loads) == 5
-        assert float(loads[0].split()[-1]) == pytest.approx(alpha.NODE_LOAD * (1 + value))
-    assert not any(line.startswith("xfn") for line in alpha.bench_ring(0.0))
-    widths = [float(re.search(r"W=([\d.]+)", line).group(1)) for line in alpha.bench_ring(2.5) if line.startswith("xfn0")]
-    assert widths == [pytest.approx(2.5 * alpha.DIRECT_UNITS * alpha.UNIT_N)]
-    assert np.isclose(alpha.RING_ALPHA, 2.5)

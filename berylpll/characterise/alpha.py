@@ -8,8 +8,8 @@ from berylpll import ffring, measure, spice
 from berylpll.characterise import ring
 
 ALPHAS = (0.0, 0.1, 0.2, 0.3, 0.8, 1.5, 2.0, 2.5, 2.6)
-UNIT_N = 3.0
-UNIT_P = 6.0
+UNIT_N = 2.7
+UNIT_P = 5.4
 LENGTH = 0.15
 DIRECT_UNITS = 2
 NODE_LOAD = 40e-15
