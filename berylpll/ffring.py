@@ -11,6 +11,7 @@ MODE23_GAIN_MAX = 0.5
 MODE1_GAIN_MIN = 2.0
 LATCH = -1
 SKIP = 2
+EDGES = 4
 
 
 def _alpha(alpha):
@@ -252,6 +253,15 @@ def classify(time, taps, level, still, skip=SKIP):
     swing = max(float(np.ptp(np.asarray(tap, dtype=float))) for tap in taps)
     if swing < still:
         return LATCH, math.nan
+
+    # a moving ring with too few edges left after the skip could be a slow mode as well as a
+    # wandering one, so the window is called too short instead of naming it unsteady
+    edges = min(measure.crossings(time, tap, level, "rise").size for tap in taps)
+    if edges < skip + EDGES:
+        raise ValueError(
+            f"the ring moves but a tap rises through {level:.3f} V only {edges} times in the window, "
+            f"{skip + EDGES} are needed to name its mode"
+        )
     mode = measure.ring_mode(time, taps, level, skip=skip)
     if mode == 0:
         return 0, math.nan

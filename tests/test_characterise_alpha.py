@@ -191,3 +191,46 @@ def test_describe():
     assert alpha.describe((ffring.LATCH, math.nan)) == "latched"
     assert alpha.describe((0, math.nan)) == "no steady mode"
     assert alpha.describe((1, 730.8e6)) == "mode 1 at 730.8 MHz"
+
+
+def test_schedule_counts_periods_of_the_held_point():
+    timing = alpha.schedule(625e6)
+    assert timing.step == pytest.approx(16e-12)
+    assert timing.steps == 9600
+    assert timing.settled == pytest.approx(32 * 1.6e-9)
+    assert timing.stop == pytest.approx(96 * 1.6e-9)
+    assert alpha.schedule(1250e6).stop == pytest.approx(timing.stop / 2)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -625e6, math.nan, math.inf])
+def test_schedule_rejects_a_bad_frequency(frequency):
+    with pytest.raises(ValueError, match="must be positive"):
+        alpha.schedule(frequency)
+
+
+def test_control_runs_the_schedule():
+    lines = alpha.control("run", alpha.schedule(625e6))
+    assert "tran 1.6000e-11 1.5360e-07 0 1.6000e-11" in lines
+    assert "op" not in lines
+
+
+def test_judged_window_names_a_mode_at_a_tenth_of_the_held_frequency():
+    # at ss_125c_1v71 the ring runs mode 2 at 0.23 of the held frequency at alpha 0.3, and the
+    # judged window must still hold six edges of a mode twice as slow as that
+    held = 625e6
+    timing = alpha.schedule(held)
+    time = timing.settled + timing.step * np.arange(alpha.JUDGE_PERIODS * alpha.STEPS_PER_PERIOD + 1)
+    frequency = 0.1 * held
+    taps = [0.55 + 0.5 * np.sin(2 * np.pi * frequency * time + tap * 4 * np.pi / 5) for tap in range(5)]
+    mode, found = ffring.classify(time, taps, 0.55, 0.05)
+    assert mode == 2
+    assert found == pytest.approx(frequency, rel=1e-3)
+
+
+def test_resolved_needs_50_steps_a_cycle():
+    outcome = (1, 1.2e9)
+    assert alpha.resolved(outcome, 16e-12, "the bench") == outcome
+    with pytest.raises(ValueError, match="the model runs at 1300.0 MHz, under 50 steps of 16.0 ps"):
+        alpha.resolved((1, 1.3e9), 16e-12, "the model")
+    assert alpha.resolved((ffring.LATCH, math.nan), 1e-9, "the bench")[0] == ffring.LATCH
+    assert alpha.resolved((0, math.nan), 1e-9, "the bench")[0] == 0

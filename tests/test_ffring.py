@@ -227,6 +227,35 @@ def test_classify_synthetic_taps():
     assert ffring.classify(time, mixed, 0.5, 0.05)[0] == 0
 
 
+def mode_2_taps(time, frequency):
+    # ph(i+1) trails ph(i) by 4 pi/5, and every tap rises through 0.5 once a cycle after t = 0
+    return [0.5 + 0.5 * np.sin(2 * np.pi * frequency * time + tap * 4 * np.pi / 5) for tap in range(5)]
+
+
+def test_classify_names_a_slow_mode_with_six_edges():
+    time = np.linspace(0.0, 20e-9, 8001)
+    frequency = 6.1 / 20e-9
+    mode, found = ffring.classify(time, mode_2_taps(time, frequency), 0.5, 0.05)
+    assert mode == 2
+    assert found == pytest.approx(frequency, rel=1e-3)
+
+
+def test_classify_calls_a_window_of_five_edges_too_short():
+    # 5.1 cycles leave three edges on each tap after the skip, too few to tell a slow mode 2
+    # from a ring without a steady mode
+    time = np.linspace(0.0, 20e-9, 8001)
+    with pytest.raises(ValueError, match="only 5 times in the window, 6 are needed"):
+        ffring.classify(time, mode_2_taps(time, 5.1 / 20e-9), 0.5, 0.05)
+
+
+def test_classify_with_one_tap_standing_still_is_too_short():
+    time = np.linspace(0.0, 20e-9, 8001)
+    taps = mode_2_taps(time, 700e6)
+    taps[3] = np.full(time.size, 0.04)
+    with pytest.raises(ValueError, match="only 0 times"):
+        ffring.classify(time, taps, 0.5, 0.05)
+
+
 @pytest.mark.parametrize(
     "voltages, current, match",
     [

@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -13,11 +14,11 @@ UNIT_P = 5.4
 LENGTH = 0.15
 DIRECT_UNITS = 2
 NODE_LOAD = 40e-15
-STOP = 80e-9
-SETTLED = 40e-9
+STEPS_PER_PERIOD = 100
+SETTLE_PERIODS = 32
+JUDGE_PERIODS = 64
+STEPS_PER_CYCLE_MIN = 50
 START_CHARGE = 50e-15
-STEP = 5e-12
-MODEL_STEP = 10e-12
 PATTERN_AMPLITUDE = 0.4
 PATTERN_PHASE = 0.4
 BAND_800 = 4
@@ -118,7 +119,38 @@ def read_tables(data, points=TABLE_POINTS):
     return grid, total - forward, forward
 
 
-def control(name, devices=()):
+class Schedule(NamedTuple):
+    step: float
+    steps: int
+    settled: float
+
+    @property
+    def stop(self):
+        return self.step * self.steps
+
+
+def schedule(frequency):
+    # bench and model runs are counted in periods of band 4 at the held vring, so the judged
+    # window holds as many cycles of a slow mode at every corner
+    frequency = float(frequency)
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"the held point's frequency must be positive, got {frequency}")
+    period = 1 / frequency
+    steps = STEPS_PER_PERIOD * (SETTLE_PERIODS + JUDGE_PERIODS)
+    return Schedule(period / STEPS_PER_PERIOD, steps, SETTLE_PERIODS * period)
+
+
+def resolved(outcome, step, what):
+    mode, frequency = outcome
+    if mode >= 1 and frequency * step * STEPS_PER_CYCLE_MIN > 1:
+        raise ValueError(
+            f"{what} runs at {frequency / 1e6:.1f} MHz, under {STEPS_PER_CYCLE_MIN} steps of "
+            f"{step * 1e12:.1f} ps a cycle"
+        )
+    return outcome
+
+
+def control(name, timing, devices=()):
     vectors = " ".join(f"v(ph{tap})" for tap in range(5))
     lines = [".options method=trap", ".control", "set num_threads=1"]
     if devices:
@@ -133,7 +165,7 @@ def control(name, devices=()):
             for figure in FIGURES:
                 lines += [f"let {prefix}_{figure} = @m.{DEVICES[prefix]}[{figure}]", f"print {prefix}_{figure}"]
     lines += [
-        f"tran {STEP} {STOP} 0 {STEP}",
+        f"tran {timing.step:.4e} {timing.stop:.4e} 0 {timing.step:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.data {vectors}",
@@ -142,11 +174,11 @@ def control(name, devices=()):
     return lines
 
 
-def waveforms(name, lines):
+def waveforms(name, lines, settled):
     log = spice.run_deck(name, "\n".join(lines))
     data = measure.load_wrdata(log.with_name(f"{name}.data"))
     time = data["time"]
-    window = time >= SETTLED
+    window = time >= settled
     if np.count_nonzero(window) < 10:
         raise ValueError(f"{name} holds no samples after the settling time")
     return log, time[window], [data[f"v(ph{tap})"][window] for tap in range(5)]
@@ -217,6 +249,11 @@ def run():
     vring = point["vring"]
     level = vring / 2
     print(f"# vring held at {vring:.3f} V, where band {BAND_800} runs at {point['frequency'] / 1e6:.1f} MHz")
+    timing = schedule(point["frequency"])
+    print(
+        f"# every run settles for {SETTLE_PERIODS} periods of that band ({timing.settled * 1e9:.1f} ns) and is "
+        f"judged over the next {JUDGE_PERIODS}, in steps of {timing.step * 1e12:.2f} ps"
+    )
 
     plain = None
     for alpha in ALPHAS:
@@ -224,17 +261,17 @@ def run():
         # held near 1.1 V the balanced point is close to threshold at the cold corner, and a
         # noise-sized kick grows too slowly, so the power-up run gets one larger kick on one tap
         supply = [f"vring vring 0 pwl(0 0 1n 0 1.1n {vring:.4f})"] + ring.noise_kick(charge=START_CHARGE)
-        _, time, taps = waveforms(f"alpha{label}_rise", supply + bench_ring(alpha) + control(f"alpha{label}_rise"))
-        rising = ffring.classify(time, taps, level, STILL * vring)
+        deck = supply + bench_ring(alpha) + control(f"alpha{label}_rise", timing)
+        _, time, taps = waveforms(f"alpha{label}_rise", deck, timing.settled)
+        rising = resolved(ffring.classify(time, taps, level, STILL * vring), timing.step, "the bench")
 
         held = [f"vring vring 0 {vring:.4f}"]
         values = pattern_values(vring)
         start = [".ic " + " ".join(f"v(ph{tap})={value:.4f}" for tap, value in enumerate(values))]
         devices = [prefix for prefix in DEVICES if alpha > 0 or prefix.startswith("d")]
-        log, time, taps = waveforms(
-            f"alpha{label}_pattern", held + bench_ring(alpha) + start + control(f"alpha{label}_pattern", devices)
-        )
-        patterned = ffring.classify(time, taps, level, STILL * vring)
+        deck = held + bench_ring(alpha) + start + control(f"alpha{label}_pattern", timing, devices)
+        log, time, taps = waveforms(f"alpha{label}_pattern", deck, timing.settled)
+        patterned = resolved(ffring.classify(time, taps, level, STILL * vring), timing.step, "the bench")
         gain = stage_gain(log)
         figures = device_figures(log, devices)
 
@@ -242,9 +279,9 @@ def run():
         table = spice.run_deck(name, "\n".join(table_deck(alpha, vring)).replace("{name}", name))
         grid, direct, forward = read_tables(measure.load_wrdata(table.with_name(f"{name}.data")))
         model = model_ring(alpha, grid, direct, forward, figures)
-        steps = round(STOP / MODEL_STEP)
         starts = model_starts(model, values)
-        predicted, _ = ffring.settle(model, starts, level, STILL * vring, MODEL_STEP, steps, SETTLED)
+        predicted, _ = ffring.settle(model, starts, level, STILL * vring, timing.step, timing.steps, timing.settled)
+        predicted = [resolved(outcome, timing.step, "the model") for outcome in predicted]
 
         linear = ffring.dominant_mode(alpha, gain)
         if alpha == RING_ALPHA:
