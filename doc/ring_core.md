@@ -35,25 +35,25 @@ The wire loads are estimated from a floorplan sketch (see the ring_core floorpla
 
 ## Modes
 
-By the linear mode analysis (Analysis and Speed Optimization of Feed-Forward Ring Oscillators, section II.1), the per-stage gain of mode 1 is A(0.809 alpha - 0.309)/(1 + alpha) and that of modes 2 and 3 is A(0.809 - 0.309 alpha)/(1 + alpha), where A is the inverter gain. At alpha 2.5 these are 0.49 A and 0.0104 A. For the first cut's units the inverter gain that .op gives with vring held at the level of the 800 MHz point lies between 7.8 (ff_m40c_1v89) and 13.7 (ss_125c_1v71), so mode 1 has a stage gain of at least 3.8 and modes 2 and 3 at most 0.14, against the limits of 2 and 0.5. The narrower units keep the same length and ratio, so their gain is of the same order.
+By the linear mode analysis (Analysis and Speed Optimization of Feed-Forward Ring Oscillators, section II.1), the per-stage gain of mode 1 is A(0.809 alpha - 0.309)/(1 + alpha) and that of modes 2 and 3 is A(0.809 - 0.309 alpha)/(1 + alpha), where A is the inverter gain. At alpha 2.5 these are 0.49 A and 0.0104 A. For the ring core's unit inverter the gain that .op gives with vring held at the level of the 800 MHz point lies between 8.05 (ff_m40c_1v89) and 13.88 (ss_125c_1v71), so mode 1 has a stage gain of at least 3.94 and modes 2 and 3 at most 0.145, against the limits of 2 and 0.5 (alpha bench, `signoff sim signoff/berylpll.toml alpha` at each corner, schematic).
 
 The ring bench starts the ring, with the real bias and v2i, from five states in every band at both ends of the window: the mode-2 pattern cos(k 4 pi/5 + phi) at phi = 0, 2 pi/15 and 4 pi/15, vring rising from 0 V with a 2 fC kick on ph0, and the balanced point followed by charge kicks in two rounds of the mode-2 and two of the mode-3 firing order. The middle of the window is started from the pattern at phi = 0. All 88 starts ended in mode 1 at each of the three corners (ring bench, `signoff sim`, schematic). A step of 2 pi/5 in phi renumbers the taps, so the phases are chosen inside one such step. An earlier development run of the first cut from 36 random node voltages at the three corners also ended in mode 1 every time.
 
-The linear analysis predicts the mode wherever the inverter ring oscillates, but it overstates the mode-1 speed-up. The alpha bench holds a ring of the first cut's unit inverters (n 3/0.15, p 6/0.15) at the vring of the 800 MHz point, scales every node load with 1 + alpha, and starts it from power-up and from the mode-2 pattern. The table gives the mode it settled in and its frequency over that of the plain ring (schematic). "none" means a static latch or no steady mode.
+The single-pole analysis overstates the mode-1 speed-up and misses the latch and the unsteady ring at small alpha, because at the held vring the inverters' balanced point lies below threshold and the ring switches rather than oscillating linearly (see the alpha sweep note). ffring therefore also carries a large-signal model of the ring, built from the inverters' dc characteristic and their .op capacitances at the corner. The alpha bench holds a ring of the ring core's unit inverters (n 2.7/0.15, p 5.4/0.15) at the vring of the 800 MHz point, scales every node load with 1 + alpha, starts it from power-up and from the mode-2 pattern, and holds it to that model, judging both over 64 periods of band 4 after 32. The table gives the mode (the same from both starts) and f(alpha)/f(0), bench (schematic) against model, from `signoff sim signoff/berylpll.toml alpha` at each corner. "latch" is a static state and "none" means no steady mode.
 
-| alpha | predicted mode | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | analysis f/f(0) |
-|---|---|---|---|---|---|
-| 0 | 2 | 2 | 2 | 2 | 1 |
-| 0.1 | 2 | 2, 0.755 | 2, 0.787 | 2, 0.699 | 0.871 |
-| 0.2 | 2 | 2, 0.534 | 2, 0.587 | none | 0.732 |
-| 0.3 | 2 | none | 2, 0.352 | none | 0.581 |
-| 0.8 | 3 | none | none | none | 0.424 |
-| 1.5 | 1 | 1, 1.612 | 1, 1.696 | 1, 1.531 | 2.789 |
-| 2.0 | 1 | 1, 1.543 | 1, 1.599 | 1, 1.496 | 2.236 |
-| 2.5 | 1 | 1, 1.479 | 1, 1.517 | 1, 1.454 | 1.944 |
-| 2.6 | 1 | 1, 1.467 | 1, 1.503 | 1, 1.446 | 1.902 |
+| alpha | tt_27c_1v80 bench | model | ss_125c_1v71 bench | model | ff_m40c_1v89 bench | model | single-pole |
+|---|---|---|---|---|---|---|---|
+| 0 | 2 | 2 | 2 | 2 | 2 | 2 | 1 |
+| 0.1 | 2, 0.759 | 2, 0.746 | 2, 0.787 | 2, 0.775 | 2, 0.723 | 2, 0.710 | 0.871 |
+| 0.2 | 2, 0.544 | 2, 0.524 | 2, 0.586 | 2, 0.569 | 2, 0.466 | 2, 0.447 | 0.732 |
+| 0.3 | latch | latch | 2, 0.345 | 2, 0.332 | latch | latch | 0.581 |
+| 0.8 | none | none | none | none | none | none | 0.424 |
+| 1.5 | 1, 1.623 | 1, 1.550 | 1, 1.692 | 1, 1.621 | 1, 1.577 | 1, 1.506 | 2.789 |
+| 2.0 | 1, 1.552 | 1, 1.500 | 1, 1.600 | 1, 1.552 | 1, 1.531 | 1, 1.479 | 2.236 |
+| 2.5 | 1, 1.486 | 1, 1.448 | 1, 1.521 | 1, 1.487 | 1, 1.479 | 1, 1.441 | 1.944 |
+| 2.6 | 1, 1.474 | 1, 1.438 | 1, 1.507 | 1, 1.475 | 1, 1.469 | 1, 1.433 | 1.902 |
 
-The mode rows of this bench fail between alpha 0.2 and 0.8, and its frequency rows hold within 20 % only at alpha 0.1 and, at the slow corner, 0.2 (see the alpha sweep note). Neither failure touches ring_core, which never leaves mode 1, but the analysis must not be used for the oscillator's frequency or gain.
+The mode agrees at every alpha and corner, and the ratio within 4.8 %. ring_core never leaves mode 1, and the loop takes its oscillator gain from the ring chain, not from either analysis.
 
 ## Bands
 
