@@ -56,7 +56,7 @@ loop-transistor: netlist build/python.stamp
 	  'command = "python3 -m berylpll.characterise loop --whole"' \
 	  'cell = [$(foreach leaf,$(LEAVES),"$(leaf)",)]' 'minutes = 120' > $(LOOP_OUT)/loop.toml
 	status=0; for corner in $(LOOP_CORNERS); do \
-	  signoff sim $(LOOP_OUT)/loop.toml loop_transistor --corner $$corner --out $(LOOP_OUT)/$$corner \
+	  signoff sim $(LOOP_OUT)/loop.toml loop_transistor --corner $$corner --out $(LOOP_OUT)/$$corner -j 1 \
 	    > $(LOOP_OUT)/$$corner.txt 2>&1 || status=1; \
 	  cat $(LOOP_OUT)/$$corner.txt; \
 	done; exit $$status

@@ -29,6 +29,25 @@ def lock_transient(folder, output, corner):
     figure.savefig(output)
 
 
+def settling(folder, output, corner):
+    data = measure.load_wrdata(pathlib.Path(folder) / "settling.txt")
+    time = data["time"]
+    vdd = float(np.max(data["v(ref)"]))
+    stamps, errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], vdd / 2)
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    upper.plot(stamps * 1e6, errors * 1e12, ".-", markersize=3)
+    upper.axhline(0, color="grey", linewidth=0.5)
+    upper.set_ylabel("fb - ref (ps)")
+    upper.set_title(f"settling run, {corner}, 800 MHz, N = 16, 2 ns start\n"
+                    "(schematic pfd, cp, lpf, bias and v2i, fitted behavioural ring and dividers)", fontsize=9)
+    lower.plot(time * 1e6, data["v(xdut.vctrl)"], linewidth=0.8)
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def tuning(log, output, corner):
     pattern = re.compile(r"# band (\d) at vctrl ([\d.]+) V \([\d.]+ mA\) from power-up: ([\d.]+) MHz")
     curves = {}
@@ -52,7 +71,8 @@ def tuning(log, output, corner):
 
 def main():
     parser = argparse.ArgumentParser(description="the PNG plots of doc/plots, from the run folders of signoff")
-    parser.add_argument("--loop", help="run folder of the loop bench (holds loop.txt)")
+    parser.add_argument("--loop", help="run folder of a whole transistor loop (holds loop.txt)")
+    parser.add_argument("--settling", help="run folder of the loop bench (holds settling.txt)")
     parser.add_argument("--ring", help="command.log of the ring bench")
     parser.add_argument("--corner", default="tt_27c_1v80")
     parser.add_argument("--out", default="doc/plots")
@@ -61,6 +81,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     if options.loop:
         lock_transient(options.loop, out / "lock_transient.png", options.corner)
+    if options.settling:
+        settling(options.settling, out / "lock_transient.png", options.corner)
     if options.ring:
         tuning(options.ring, out / "tuning.png", options.corner)
 

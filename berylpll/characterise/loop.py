@@ -1,34 +1,343 @@
 import argparse
+import json
+import math
 import os
 import pathlib
+import re
 import resource
+import subprocess
 import sys
 
 import numpy as np
 
-from berylpll import measure, spice
-from berylpll.characterise import chain
+from berylpll import cycle, measure, spice
+from berylpll import loop as model
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-CELLS = ["pfd", "cp", "lpf", "bias", "v2i", "ring_core", "restorer", "div2", "div678", "outbuf"]
 
-TARGET_HZ = 800e6
-RATIO_CODE = 2
 REFERENCE_HZ = 50e6
-VMID = 0.85
+PERIOD = 1 / REFERENCE_HZ
+RATIO = 16
+RATIO_CODE = 2
+TARGET_HZ = REFERENCE_HZ * RATIO
 WINDOW = (0.45, 1.25)
-STOP = 3.5e-6
+REFERENCE_EDGE = 60e-12
+SOURCE_RESISTANCE = 100
+LINK_LOAD = 0.5e-12
+EARLY_LOAD = 5e-15
+
+# ring fit
+FIT_OFFSETS = (-0.02, -0.01, 0.0, 0.01, 0.02)
+FIT_STOP = 40e-9
+FIT_SETTLED = 10e-9
+FIT_STEP = 20e-12
+FIT_TOLERANCE = 0.002
+VRING_GUESS = 1.1
+SLOPE_GUESS = 3e9
+PROBE_HZ = 50e6
+PROBE_AMPLITUDE = 0.01
+PROBE_DELAY = 10e-9
+PROBE_PERIODS = 6
+V2I_STEP = 0.025
+
+# settling run
 START_ERROR = 2e-9
-STEP = 25e-12
+FIRST_FB = 5e-9
+FIRST_STEP = 20e-12
+SETTLE_STOP = 3.5e-6
+HELD = 1e-6
+COMPARED = 2.5e-6
+SETTLE_STEP = 50e-12
+SETTLE_MAX_STEP = 1e-9
+PACE_GAP = 100e-12
+ACQUIRE_WINDOW = (-2.5e-9, 2.0e-9)
+ACQUIRE_CYCLES = 75
+HOLD_WINDOW = (-0.6e-9, 1.6e-9)
+WINDOW_MARGIN = (0.2e-9, 1.2e-9)
+
+# ten-cycle run
+CYCLES = 10
+OFFSET = 300e-12
+PLACEMENT_LIMIT = 100e-12
+RESET_RELEASE = 8e-9
+FIRST_PASS = 6e-9
+WHOLE_STEP = 25e-12
+SPUR_CYCLES = 5
+
+OSCILLATOR_CELLS = ("ring_core", "restorer", "div2", "outbuf")
+OSCILLATOR_PORTS = ("vring", "band0", "band1", "band2", "div_rst", "vdd", "vss")
+SETTLING_OMITTED = ("ring_core", "restorer", "div2", "div678", "outbuf")
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def controls(vdd, band, trim, force=0, cp_enable=1, reset_until=2e-9):
-    lines = [f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", f"vcpen cp_en 0 {vdd * cp_enable}", f"vforce force 0 {vdd * force}"]
-    lines.append(f"vrst div_rst 0 pwl(0 {vdd} {reset_until} {vdd} {reset_until + 100e-12} 0)")
+def folder():
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+# measurements
+
+def _edges(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} holds no edges")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not in rising order")
+    return array
+
+
+def placement_error(placed, first_fb, limit=PLACEMENT_LIMIT):
+    """Distance of the first fb edge from where the reference was placed; beyond the limit it fails."""
+    placed, first_fb = float(placed), float(first_fb)
+    if not (math.isfinite(placed) and math.isfinite(first_fb)):
+        raise ValueError("the placed and found edges must be finite times")
+    error = first_fb - placed
+    if abs(error) > limit:
+        raise ValueError(
+            f"first fb edge at {first_fb * 1e9:.4f} ns lies {error * 1e12:+.1f} ps from where it was placed "
+            f"({placed * 1e9:.4f} ns), more than {limit * 1e12:.0f} ps"
+        )
+    return error
+
+
+def count_errors(clock_edges, fb_edges, ratio):
+    """fb periods that do not hold exactly `ratio` rising clock edges, and every period's count."""
+    clock_edges = _edges("the clock", clock_edges)
+    fb_edges = _edges("fb", fb_edges)
+    if fb_edges.size < 2:
+        raise ValueError("fb needs two edges for one period")
+    if clock_edges[0] > fb_edges[0] or clock_edges[-1] < fb_edges[-1]:
+        raise ValueError("the clock record does not cover every fb period")
+    counts = np.diff(np.searchsorted(clock_edges, fb_edges))
+    return int(np.count_nonzero(counts != ratio)), counts
+
+
+def correction_sign(errors, free_errors, vctrl_start, vctrl_end):
+    """1 when the loop pulls the phase error and vctrl back toward lock, else 0.
+
+    errors are the phase errors (fb minus ref) of the closed loop at its reference edges and
+    free_errors those of the same ring with the pump off against the same edges. Lock lies on
+    the side opposite the first error: a late fb must end earlier than it would unpumped and
+    nearer the reference than it began, and vctrl must rise.
+    """
+    errors = np.asarray(errors, dtype=float)
+    free_errors = np.asarray(free_errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or errors.shape != free_errors.shape:
+        raise ValueError("the closed and open errors need the same two or more edges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(free_errors))):
+        raise ValueError("a phase error is not finite")
+    if not (math.isfinite(vctrl_start) and math.isfinite(vctrl_end)):
+        raise ValueError("vctrl must be finite")
+    sign = np.sign(errors[0])
+    if sign == 0:
+        raise ValueError("the first phase error is zero, so no direction toward lock exists")
+    pulled = sign * (errors[-1] - free_errors[-1]) < 0
+    shrinks = abs(errors[-1]) < abs(errors[0])
+    steered = sign * (vctrl_end - vctrl_start) > 0
+    return int(pulled and shrinks and steered)
+
+
+def early_share(sample_times, early, reference_edges, start, stop, level):
+    """Share (%) of early decisions captured after the reference edges that lie in [start, stop].
+
+    Each comparison is read half a reference period after its edge, when the capture flip-flop
+    has settled and the next comparison has not begun.
+    """
+    time = np.asarray(sample_times, dtype=float)
+    values = np.asarray(early, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("early needs one sample for every time, two at least")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) < 0):
+        raise ValueError("the early record is not a finite, time-ordered trace")
+    edges = _edges("the reference", reference_edges)
+    if edges.size < 2:
+        raise ValueError("the reference needs two edges")
+    half = 0.5 * np.median(np.diff(edges))
+    chosen = edges[(edges >= start) & (edges <= stop)]
+    if chosen.size < 5:
+        raise ValueError(f"{chosen.size} reference edges lie between {start:g} and {stop:g} s, at least 5 are needed")
+    reads = chosen + half
+    if reads[-1] > time[-1]:
+        raise ValueError("the record ends before the last decision is read")
+    decisions = np.interp(reads, time, values) > level
+    return 100.0 * np.count_nonzero(decisions) / decisions.size
+
+
+def model_difference(measured, predicted, step):
+    """Largest |measured - predicted| phase error, as a share (%) of the step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.ndim != 1 or measured.size == 0 or measured.shape != predicted.shape:
+        raise ValueError(f"measured ({measured.shape}) and predicted ({predicted.shape}) errors must pair up")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise ValueError("a phase error is not finite")
+    step = float(step)
+    if not math.isfinite(step) or step == 0:
+        raise ValueError("the step must be a finite, non-zero time")
+    return float(100.0 * np.max(np.abs(measured - predicted)) / abs(step))
+
+
+def paired_errors(reference_edges, fb_edges):
+    """Phase error (fb minus ref) at every reference edge, from the fb edge nearest to it."""
+    reference_edges = _edges("the reference", reference_edges)
+    fb_edges = _edges("fb", fb_edges)
+    if reference_edges.size < 2:
+        raise ValueError("the reference needs two edges")
+    half = 0.5 * np.median(np.diff(reference_edges))
+    index = np.clip(np.searchsorted(fb_edges, reference_edges), 1, max(fb_edges.size - 1, 1))
+    before, after = fb_edges[index - 1], fb_edges[np.minimum(index, fb_edges.size - 1)]
+    nearest = np.where(np.abs(before - reference_edges) <= np.abs(after - reference_edges), before, after)
+    errors = nearest - reference_edges
+    if np.any(np.abs(errors) > half):
+        missing = int(np.count_nonzero(np.abs(errors) > half))
+        raise ValueError(f"{missing} reference edges have no fb edge within half a period")
+    return errors
+
+
+def last_cycle_mean(data, name):
+    time = data["time"]
+    window = time >= time[-1] - PERIOD
+    return float(np.trapezoid(data[name][window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+# netlists
+
+def logical_lines(text):
+    lines = []
+    for raw in text.split("\n"):
+        line = "" if raw.lstrip().startswith("*") else raw.rstrip()
+        if not line.strip():
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Ports and element lines of every subcircuit in a netlist, by lower-case name."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            current = found.setdefault(words[1].lower(), (ports, []))
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current[1].append(words)
+    return found
+
+
+def element_nodes(words):
+    """Nodes of an element line, and for a subcircuit call the name of the subcircuit."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        names = []
+        for word in words[1:]:
+            if "=" in word or word.lower() == "params:":
+                break
+            names.append(word.lower())
+        return names[:-1], names[-1]
+    counts = {"m": 4, "q": 3, "j": 3, "e": 4, "g": 4}
+    return [word.lower() for word in words[1:1 + counts.get(kind, 2)]], None
+
+
+def internal_nodes(cells, name, prefix=""):
+    """Nodes inside a subcircuit that are none of its ports, with the hierarchical prefix."""
+    if name not in cells:
+        raise ValueError(f"the netlist holds no subcircuit {name}")
+    ports, elements = cells[name]
+    nodes = []
+    for words in elements:
+        connected, child = element_nodes(words)
+        for node in connected:
+            if node not in ports and node not in ("0", "gnd") and f"{prefix}{node}" not in nodes:
+                nodes.append(f"{prefix}{node}")
+        if child in cells:
+            inner = internal_nodes(cells, child, f"{prefix}{words[0].lower()}.")
+            nodes += [node for node in inner if node not in nodes]
+    return nodes
+
+
+def top_level():
+    return logical_lines((ROOT / "spice" / "berylpll.spice").read_text())
+
+
+def oscillator_top():
+    """The ring core, restorers, div2 and outbuf of the top level with their wire loads, as one subcircuit.
+
+    Instance and net names are those of the top level, so a node of this subcircuit placed as
+    xdut has the same name as in the whole deck.
+    """
+    kept, nets = [], set()
+    for line in top_level():
+        words = line.split()
+        if words[0].lower().startswith("x") and words[-1] in OSCILLATOR_CELLS:
+            kept.append(line)
+            nets.update(word.lower() for word in words[1:-1])
+    for line in top_level():
+        words = line.split()
+        if words[0].lower().startswith("cw_") and words[1].lower() in nets - set(OSCILLATOR_PORTS):
+            kept.append(line)
+    if not any(line.split()[-1] == "ring_core" for line in kept):
+        raise ValueError("the top level places no ring_core")
+    return [f".subckt oscillator {' '.join(OSCILLATOR_PORTS)}", *kept, f"cload clk_out vss {LINK_LOAD}",
+            ".ends oscillator"]
+
+
+def settling_top(fit):
+    """The top level with ring core, restorers, dividers and outbuf replaced by the fitted stand-in."""
+    parameters = " ".join(f"{key}={value:.10g}" for key, value in fit.parameters().items())
+    lines = [f".include \"{ROOT / 'benches' / 'behavioural.spice'}\""]
+    removed = set()
+    for line in top_level():
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            line = line.replace("berylpll ref clk_out", "berylpll_settling ref", 1)
+        elif words[0].lower() == ".ends":
+            line = ".ends berylpll_settling"
+        elif words[0].lower().startswith("x") and words[-1] in SETTLING_OMITTED:
+            if not removed:
+                lines.append(f"xosc vring fb vdd vss ring_divider_fit {parameters}")
+            removed.update(word.lower() for word in words[1:-1])
+            continue
+        lines.append(line)
+    if not removed:
+        raise ValueError(f"the top level places none of {', '.join(SETTLING_OMITTED)}")
+
+    # wires on nets that only the removed cells touch would float
+    kept = " ".join(line for line in lines if not line.split()[0].lower().startswith("cw_"))
+    orphans = {net for net in removed if not re.search(rf"\s{re.escape(net)}(\s|$)", kept)}
+    return [line for line in lines if not (line.split()[0].lower().startswith("cw_")
+                                            and line.split()[1].lower() in orphans)]
+
+
+# stimulus
+
+def controls(vdd, band, trim, cp_enable=True, reset_until=None):
+    lines = [
+        f"vsupply vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        f"vcpen cp_en 0 {vdd if cp_enable else 0}",
+        "vforce force 0 0",
+    ]
+    if reset_until is None:
+        lines.append("vrst div_rst 0 0")
+    else:
+        lines.append(f"vrst div_rst 0 pwl(0 {vdd} {reset_until} {vdd} {reset_until + REFERENCE_EDGE} 0)")
     for index, bit in enumerate(bits(band, 3)):
         lines.append(f"vband{index} band{index} 0 {vdd * bit}")
     for index, bit in enumerate(bits(trim, 4)):
@@ -38,156 +347,564 @@ def controls(vdd, band, trim, force=0, cp_enable=1, reset_until=2e-9):
     return lines
 
 
-def preset(vdd):
-    """Band nearest the target at vmid, as the band search picks it, then vctrl for the target within it."""
-    at_vmid = {band: chain.frequency(vdd, band, VMID, f"tune_b{band}") for band in range(8)}
-    for band, hertz in at_vmid.items():
-        print(f"# band {band}: {hertz / 1e6:.1f} MHz at vctrl = {VMID} V")
-    band = min(at_vmid, key=lambda key: abs(at_vmid[key] - TARGET_HZ))
-
-    low, high = WINDOW[0] + 0.1, WINDOW[1] - 0.1
-    f_low = chain.frequency(vdd, band, low, "tune_low")
-    f_high = chain.frequency(vdd, band, high, "tune_high")
-    vctrl = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
-    if not WINDOW[0] <= vctrl <= WINDOW[1]:
-        raise SystemExit(f"loop: {TARGET_HZ / 1e6:g} MHz needs vctrl = {vctrl:.3f} V in band {band}, outside the window")
-    f_check = chain.frequency(vdd, band, vctrl, "tune_check")
-    kvco = (f_high - f_low) / (high - low)
-    vctrl += (TARGET_HZ - f_check) / kvco
-    print(f"# preset: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V (ring chain at held vctrl)")
-    return band, vctrl, kvco
+def reference(vdd, first_edge):
+    if first_edge is None:
+        return ["vref ref_src 0 0", f"rref ref_src ref {SOURCE_RESISTANCE}"]
+    high = 0.5 * PERIOD - REFERENCE_EDGE
+    # the pulse starts half an edge early so that its mid-level crossing falls on first_edge
+    return [
+        f"vref ref_src 0 pulse(0 {vdd} {first_edge - REFERENCE_EDGE / 2:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} "
+        f"{high:.6e} {PERIOD})",
+        f"rref ref_src ref {SOURCE_RESISTANCE}",
+    ]
 
 
-def pump_currents(vdd, vctrl, code):
-    body = "\n".join([
-        *controls(vdd, 0, code),
-        "vup up 0 0", f"vupb up_b 0 {vdd}", "vdn dn 0 0", f"vdnb dn_b 0 {vdd}",
-        f"vhold vctrl 0 {vctrl}",
-        "xbias en nbias pref vdd 0 bias",
-        "xcp up up_b dn dn_b cp_en trim0 trim1 trim2 trim3 nbias vctrl vdd 0 cp",
-        ".control",
-        "op",
-        "let held_idle = i(vhold)",
-        "print held_idle",
-        f"alter vup {vdd}", "alter vupb 0",
-        "op",
-        "let held_up = i(vhold)",
-        "print held_up",
-        "alter vup 0", f"alter vupb {vdd}", f"alter vdn {vdd}", "alter vdnb 0",
-        "op",
-        "let held_down = i(vhold)",
-        "print held_down",
-        ".endc",
-    ])
-    log = spice.run_deck(f"pump_code{code}", body)
-    idle = spice.measure(log, "held_idle")
-    return spice.measure(log, "held_up") - idle, idle - spice.measure(log, "held_down")
+# ring fit
 
-
-def choose_trim(vdd, vctrl):
-    """Until the logic exists, the code comes from the pump's mismatch at the preset vctrl."""
-    best = None
-    for code in range(16):
-        up, down = pump_currents(vdd, vctrl, code)
-        mismatch = 100 * (up - down) / down
-        print(f"# trim {code}: up {up * 1e6:.2f} uA, dn {down * 1e6:.2f} uA, mismatch {mismatch:+.2f} %")
-        if best is None or abs(mismatch) < abs(best[1]):
-            best = (code, mismatch)
-    print(f"# trim code {best[0]} taken from the pump's mismatch at vctrl = {vctrl:.3f} V ({best[1]:+.2f} %), not from the logic")
-    return best[0]
-
-
-OSCILLATOR = ("v2i", "ring_core", "restorer", "div2", "div678")
-
-
-def top_level(behavioural):
-    """The top level, with the named leaves swapped for the stand-ins of benches/behavioural.spice."""
-    path = ROOT / "spice" / "berylpll.spice"
-    if not behavioural:
-        return [f".include \"{path}\""]
-    lines = []
-    for line in path.read_text().split("\n"):
-        words = line.split()
-        cell = words[-1] if line.startswith("x") else ""
-        if "osc" in behavioural and (cell in OSCILLATOR or line.startswith(("cw_dummy", "cw_half"))):
-            if cell == "v2i":
-                lines.append("xosc vctrl div_rst ratio0 ratio1 clk fb vdd vss osc_beh")
-            continue
-        if cell in behavioural:
-            line = f"{line}_beh"
-        lines.append(line)
-    return [f".include \"{ROOT / 'benches' / 'behavioural.spice'}\"", *lines]
-
-
-def loop_deck(vdd, band, trim, vctrl, reference_delay, stop, behavioural=()):
+def ring_deck(vdd, band, vring, name, stop=FIT_STOP, probe=False, saved=()):
+    vectors = " ".join(dict.fromkeys(["v(xdut.clk)", "i(vhold)", *[f"v({node})" for node in saved]]))
+    probe_source = f"sin(0 {PROBE_AMPLITUDE} {PROBE_HZ} {PROBE_DELAY})" if probe else "0"
     return "\n".join([
-        *top_level(behavioural),
-        *controls(vdd, band, trim),
-        f"vref ref_src 0 pulse(0 {vdd} {reference_delay} 60p 60p {0.5 / REFERENCE_HZ - 60e-12} {1 / REFERENCE_HZ})",
-        "rref ref_src ref 100",
-        "xdut ref clk_out en cp_en force div_rst band0 band1 band2 trim0 trim1 trim2 trim3 ratio0 ratio1 fb early slip vdd 0 berylpll",
-        "cload clk_out 0 0.5p",
-        f".ic v(xdut.vctrl)={vctrl} v(xdut.xlpf.vc1)={vctrl}",
-        ".ic v(xdut.xosc.cycles)=0" if "osc" in behavioural else ".ic v(xdut.ph0)=0 v(xdut.ph1)=0.2 v(xdut.ph2)=0.4 v(xdut.ph3)=0.6 v(xdut.ph4)=0.8",
+        *oscillator_top(),
+        f"vsupply vdd 0 {vdd}",
+        f"vhold held 0 {vring}",
+        f"vprobe vring held {probe_source}",
+        *[f"vband{index} band{index} 0 {vdd * bit}" for index, bit in enumerate(bits(band, 3))],
+        f"vrst div_rst 0 {vdd}",
+        f"xdut {' '.join(OSCILLATOR_PORTS[:-1])} 0 oscillator",
+        # the operating point is solved with the taps held off the balanced point, where a
+        # noiseless ring would stay
+        ".ic " + " ".join(f"v(xdut.ph{tap})={0.2 * tap:.1f}" for tap in range(5)),
         ".options method=trap",
-        f".tran {STEP} {stop}",
+        f".tran {FIT_STEP} {stop} 0 {FIT_STEP}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata loop.txt v(ref) v(fb) v(clk_out) v(xdut.vctrl) i(vsupply)",
+        f"wrdata {name}.txt {vectors}",
         ".endc",
     ])
 
 
-def main():
-    parser = argparse.ArgumentParser(description="closed loop at 800 MHz, N = 16")
-    parser.add_argument("--behavioural", default="", help="development only: leaves in stand-ins, of pfd cp lpf bias osc")
-    parser.add_argument("--stop", type=float, default=STOP, help="development only: a shorter run")
-    options = parser.parse_args()
-    behavioural = tuple(filter(None, options.behavioural.split(",")))
-    if unknown := set(behavioural) - {"pfd", "cp", "lpf", "bias", "osc"}:
-        raise SystemExit(f"loop: no stand-in for {', '.join(sorted(unknown))}")
-    if behavioural:
-        print(f"# development run, not a sign-off figure: stand-ins for {', '.join(behavioural)}")
-    stop = options.stop
-
-    corner = spice.corner()
-    vdd = corner["vdd"]
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-
-    band, vctrl = (4, VMID) if "osc" in behavioural else preset(vdd)[:2]
-    trim = 8 if "cp" in behavioural else choose_trim(vdd, vctrl)
-
-    # a short run without the reference finds the divider's first edge
-    spice.run_deck("first_edge", loop_deck(vdd, band, trim, vctrl, 1.0, 40e-9, behavioural).replace("loop.txt", "first_edge.txt"))
-    data = measure.load_wrdata(folder / "first_edge.txt")
-    edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
-    if not len(edges):
-        raise SystemExit("loop: the divider gave no edge in the first 40 ns")
-    reference_delay = edges[0] + START_ERROR
-    print(f"# first fb edge at {edges[0] * 1e9:.3f} ns; first reference edge {START_ERROR * 1e9:g} ns later")
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run_deck("loop", loop_deck(vdd, band, trim, vctrl, reference_delay, stop, behavioural))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    print(f"# closed loop: {stop * 1e6:g} us of transistor loop took {cpu / 60:.1f} min of one core at {corner['name']}")
-
-    data = measure.load_wrdata(folder / "loop.txt")
+def cycle_means(data, vdd, settled=FIT_SETTLED):
+    """Frequency of the restored tap and mean current from vring, over whole cycles after settled."""
     time = data["time"]
-    times, errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], vdd / 2)
-    for stamp, error in zip(times[::10], errors[::10]):
-        print(f"# {stamp * 1e9:8.1f} ns  phase error {error * 1e12:+8.1f} ps")
-    settled = (stop - 1e-6, stop)
-    hold, static = measure.settle_stats(times, errors, *settled)
-    spur = measure.spur_dbc(time, data["v(clk_out)"], TARGET_HZ, REFERENCE_HZ, *settled)
-    window = (time >= settled[0]) & (time <= settled[1])
-    current = np.trapezoid(-data["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
-    print(f"hold_error_ps = {hold * 1e12:.2f}")
-    print(f"static_phase_error_ps = {abs(static) * 1e12:.2f}")
-    print(f"ref_spur_dbc = {spur:.2f}")
-    print(f"power_mw = {current * vdd * 1e3:.3f}")
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    keep = time >= settled
+    rises = measure.crossings(time[keep], data["v(xdut.clk)"][keep], vdd / 2)
+    if rises.size < 5:
+        raise ValueError(f"the ring gave {rises.size} cycles after {settled * 1e9:g} ns")
+    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+    grid = np.linspace(rises[0], rises[-1], 20001)
+    return frequency, -float(np.interp(grid, time, data["i(vhold)"]).mean())
+
+
+def ring_point(vdd, band, vring, name):
+    spice.run_deck(name, ring_deck(vdd, band, vring, name))
+    return cycle_means(measure.load_wrdata(folder() / f"{name}.txt"), vdd)
+
+
+def ring_admittance(vdd, band, vring):
+    """Conductance and capacitance that the running ring shows on vring, by a small sine on it."""
+    name = "ring_probe"
+    stop = PROBE_DELAY + (PROBE_PERIODS + 1) / PROBE_HZ
+    spice.run_deck(name, ring_deck(vdd, band, vring, name, stop=stop, probe=True))
+    data = measure.load_wrdata(folder() / f"{name}.txt")
+    start = PROBE_DELAY + 1 / PROBE_HZ
+    grid = np.linspace(start, start + PROBE_PERIODS / PROBE_HZ, 200000 * PROBE_PERIODS, endpoint=False)
+    current = -np.interp(grid, data["time"], data["i(vhold)"])
+    angle = 2 * math.pi * PROBE_HZ * (grid - PROBE_DELAY)
+    conductance = 2 * np.mean(current * np.sin(angle)) / PROBE_AMPLITUDE
+    capacitance = 2 * np.mean(current * np.cos(angle)) / (PROBE_AMPLITUDE * 2 * math.pi * PROBE_HZ)
+    return float(conductance), float(capacitance)
+
+
+class RingFit:
+    """Frequency and mean current of the ring, each a quadratic in vring about vcenter."""
+
+    def __init__(self, band, vcenter, vring, frequency, current, capacitance):
+        self.band = band
+        self.vcenter = float(vcenter)
+        self.vring = np.asarray(vring, dtype=float)
+        self.measured_frequency = np.asarray(frequency, dtype=float)
+        self.measured_current = np.asarray(current, dtype=float)
+        if np.any(np.diff(self.vring) <= 0):
+            raise ValueError("the ring fit needs rising vring points")
+        if np.any(np.diff(self.measured_frequency) <= 0) or np.any(np.diff(self.measured_current) <= 0):
+            raise ValueError("the ring's frequency and current must rise with vring across the fit")
+        if not capacitance > 0:
+            raise ValueError(f"the ring shows {capacitance * 1e12:.3f} pF on vring, not a capacitance")
+        offsets = self.vring - self.vcenter
+        self.span = float(np.max(np.abs(offsets)))
+        # constant, linear and square terms about vcenter
+        self.frequency_terms = np.polyfit(offsets, self.measured_frequency, 2)[::-1]
+        self.current_terms = np.polyfit(offsets, self.measured_current, 2)[::-1]
+        self.capacitance = float(capacitance)
+
+    def _quadratic(self, terms, vring):
+        offset = np.asarray(vring, dtype=float) - self.vcenter
+        return terms[0] + terms[1] * offset + terms[2] * offset * offset
+
+    def frequency(self, vring):
+        return self._quadratic(self.frequency_terms, vring)
+
+    def current(self, vring):
+        return self._quadratic(self.current_terms, vring)
+
+    def vring_for(self, frequency):
+        constant, linear, square = self.frequency_terms
+        roots = np.roots([square, linear, constant - frequency])
+        real = [root.real for root in roots if abs(root.imag) < 1e-12 and abs(root.real) <= self.span]
+        if not real:
+            raise ValueError(f"{frequency / 1e6:.1f} MHz lies outside the ring fit")
+        return self.vcenter + min(real, key=abs)
+
+    def residual(self):
+        return float(np.max(np.abs(self.frequency(self.vring) / self.measured_frequency - 1)))
+
+    def parameters(self):
+        return {
+            "vcenter": self.vcenter,
+            "span": self.span,
+            "i0": self.current_terms[0],
+            "i1": self.current_terms[1],
+            "i2": self.current_terms[2],
+            "f0": self.frequency_terms[0],
+            "f1": self.frequency_terms[1],
+            "f2": self.frequency_terms[2],
+            "cring": self.capacitance,
+            "ratio": RATIO,
+            # the behavioural edge takes about one reference edge from 10 to 90 %
+            "sharpness": 2.2 / (2 * math.pi * REFERENCE_HZ * REFERENCE_EDGE),
+        }
+
+
+def fit_ring(vdd, band):
+    """The ring core and its loads held about the vring that gives the target in the chosen band."""
+    vring, previous = VRING_GUESS, None
+    for attempt in range(6):
+        frequency, current = ring_point(vdd, band, vring, f"ring_search{attempt}")
+        print(f"# ring search: vring {vring:.4f} V gives {frequency / 1e6:.2f} MHz in band {band}")
+        if abs(frequency / TARGET_HZ - 1) < FIT_TOLERANCE:
+            break
+        slope = SLOPE_GUESS if previous is None else (frequency - previous[1]) / (vring - previous[0])
+        if not slope > 0:
+            raise ValueError(f"the ring frequency does not rise with vring near {vring:.3f} V")
+        previous = (vring, frequency)
+        vring += (TARGET_HZ - frequency) / slope
+    else:
+        raise ValueError(f"no vring near {vring:.3f} V gives {TARGET_HZ / 1e6:g} MHz in band {band}")
+
+    points = [vring + offset for offset in FIT_OFFSETS]
+    measured = [(frequency, current) if offset == 0 else ring_point(vdd, band, point, f"ring_fit{index}")
+                for index, (offset, point) in enumerate(zip(FIT_OFFSETS, points))]
+    conductance, capacitance = ring_admittance(vdd, band, vring)
+    fit = RingFit(band, vring, points, *zip(*measured), capacitance)
+    for point, (frequency, current) in zip(points, measured):
+        print(f"# ring fit: vring {point:.4f} V, {frequency / 1e6:.2f} MHz, {current * 1e3:.4f} mA")
+    print(f"# ring on vring: {conductance * 1e3:.3f} mS and {capacitance * 1e12:.3f} pF by a {PROBE_HZ / 1e6:g} MHz "
+          f"probe, {fit.current_terms[1] * 1e3:.3f} mS from the held points, frequency fit within "
+          f"{fit.residual() * 100:.4f} %")
+    return fit
+
+
+def preset_vctrl(vdd, fit):
+    """vctrl at which the v2i delivers into the vring for the target the current that the ring draws there."""
+    vring = fit.vring_for(TARGET_HZ)
+    current = float(fit.current(vring))
+    name = "v2i_preset"
+    spice.run_deck(name, "\n".join([
+        f"vsupply vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        f"vctrl vctrl 0 {WINDOW[0]}",
+        "xbias en nbias pref vdd 0 bias",
+        "xv2i vctrl en pref vring vdd 0 v2i",
+        f"vhold vring 0 {vring}",
+        ".control",
+        f"dc vctrl {WINDOW[0] - 0.1} {WINDOW[1] + 0.1} {V2I_STEP}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt i(vhold)",
+        ".endc",
+    ]))
+    data = measure.load_wrdata(folder() / f"{name}.txt")
+    vctrl, delivered = data["time"], data["i(vhold)"]
+    if np.any(np.diff(delivered) <= 0):
+        raise ValueError("the v2i current does not rise with vctrl across the sweep")
+    if not delivered[0] < current < delivered[-1]:
+        raise ValueError(f"the v2i cannot deliver {current * 1e3:.3f} mA into vring at {vring:.3f} V")
+    preset = float(np.interp(current, delivered, vctrl))
+    if not WINDOW[0] <= preset <= WINDOW[1]:
+        raise ValueError(f"{TARGET_HZ / 1e6:g} MHz needs vctrl = {preset:.3f} V, outside the window")
+    print(f"# preset: vring {vring:.4f} V, {current * 1e3:.4f} mA, vctrl {preset:.4f} V")
+    return preset, vring
+
+
+# settling run
+
+def windows(first_reference, stop):
+    """Paced windows about the reference edges: wide while the loop acquires, then narrow."""
+    count = int(math.ceil((stop - first_reference) / PERIOD)) + 1
+    bounds = []
+    for number in range(count):
+        low, high = ACQUIRE_WINDOW if number < ACQUIRE_CYCLES else HOLD_WINDOW
+        edge = first_reference + number * PERIOD
+        bounds.append((edge + low, edge + high))
+    return bounds
+
+
+def pacer(first_reference):
+    # ngspice lets a behavioural edge fall between two long time steps, and its error control
+    # does not catch it, so a dummy source puts a breakpoint every PACE_GAP inside the windows
+    # that hold every edge of the loop; the last window repeats to the end
+    points, level = ["0 0"], 0
+    for start, stop in windows(first_reference, first_reference + (ACQUIRE_CYCLES - 1) * PERIOD):
+        for time in np.arange(start, stop, PACE_GAP):
+            level = 1 - level
+            points.append(f"{time:.6e} {level}")
+    repeat = first_reference + (ACQUIRE_CYCLES - 0.5) * PERIOD
+    points.append(f"{repeat:.6e} 0")
+    for time in np.arange(repeat + 0.5 * PERIOD + HOLD_WINDOW[0], repeat + 0.5 * PERIOD + HOLD_WINDOW[1], PACE_GAP):
+        level = 1 - level
+        points.append(f"{time:.6e} {level}")
+    points.append(f"{repeat + PERIOD:.6e} 0")
+    return [f"vpace pace 0 pwl({' '.join(points)}) r={repeat:.6e}", "rpace pace 0 1k"]
+
+
+def outside_windows(fb_edges, first_reference, stop):
+    """fb edges that left the paced windows, less their margins."""
+    bounds = windows(first_reference, stop)
+    return [
+        edge for edge in fb_edges
+        if edge >= bounds[0][0]
+        and not any(start + WINDOW_MARGIN[0] <= edge <= end - WINDOW_MARGIN[1] for start, end in bounds)
+    ]
+
+
+def settling_deck(vdd, fit, band, trim, vctrl, first_reference, stop, name):
+    periods = -FIRST_FB * REFERENCE_HZ
+    paced = first_reference is not None
+    return "\n".join([
+        *settling_top(fit),
+        *controls(vdd, band, trim),
+        *reference(vdd, first_reference),
+        "xdut ref en cp_en force div_rst band0 band1 band2 trim0 trim1 trim2 trim3 ratio0 ratio1 "
+        "fb early slip vdd 0 berylpll_settling",
+        f"cearly early 0 {EARLY_LOAD}",
+        *(pacer(first_reference) if paced else []),
+        f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlpf.vc1)={vctrl:.6f} v(xdut.xosc.periods)={periods:.6f}",
+        ".options method=trap",
+        f".tran {SETTLE_STEP} {stop} 0 {SETTLE_MAX_STEP if paced else FIRST_STEP}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {name}.txt v(ref) v(fb) v(early) v(xdut.vctrl) v(xdut.xlpf.vc1) v(xdut.vring)",
+        ".endc",
+    ])
+
+
+def settling_run(vdd, fit, band, trim, vctrl):
+    name = "settling_first"
+    spice.run_deck(name, settling_deck(vdd, fit, band, trim, vctrl, None, FIRST_FB + 3e-9, name))
+    data = measure.load_wrdata(folder() / f"{name}.txt")
+    edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
+    if not edges.size:
+        raise ValueError("the behavioural divider gave no fb edge in the first pass")
+    first_reference = edges[0] + START_ERROR
+
+    spice.run_deck("settling", settling_deck(vdd, fit, band, trim, vctrl, first_reference, SETTLE_STOP, "settling"))
+    return measure.load_wrdata(folder() / "settling.txt"), first_reference
+
+
+def settling_figures(data, vdd, first_reference, stop=SETTLE_STOP, paced=True):
+    time = data["time"]
+    reference_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
+    fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
+    if paced:
+        stray = outside_windows(fb_edges, first_reference, stop)
+        if stray:
+            raise ValueError(f"{len(stray)} fb edges left the paced windows, the first at {stray[0] * 1e9:.2f} ns")
+    errors = paired_errors(reference_edges, fb_edges)
+    held = reference_edges >= stop - HELD
+    if np.count_nonzero(held) < 5:
+        raise ValueError("the run holds too few reference edges in its last microsecond")
+    return {
+        "edges": reference_edges,
+        "errors": errors,
+        "hold": float(np.max(np.abs(errors[held]))),
+        "static": float(abs(np.mean(errors[held]))),
+        "early": early_share(time, data["v(early)"], reference_edges, stop - HELD, stop - PERIOD / 2, vdd / 2),
+    }
+
+
+# ten-cycle run
+
+def snapshot_nodes():
+    netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text(errors="replace")
+    cells = subcircuits(netlist + "\n" + "\n".join(oscillator_top()))
+    return [f"xdut.{node}" for node in internal_nodes(cells, "oscillator")]
+
+
+def snapshot(vdd, band, vring):
+    """Every node of the running ring core, restorers, div2 and outbuf at the end of a held-vring run."""
+    nodes = snapshot_nodes()
+    name = "ring_snapshot"
+    spice.run_deck(name, ring_deck(vdd, band, vring, name, saved=nodes))
+    data = measure.load_wrdata(folder() / f"{name}.txt")
+    values = {node: float(data[f"v({node})"][-1]) for node in nodes}
+    values["xdut.vring"] = vring
+    return values
+
+
+def whole_deck(vdd, band, trim, vctrl, state, first_reference, stop, name, cp_enable=True):
+    """The whole transistor deck from a running ring, with the dividers in reset until RESET_RELEASE."""
+    values = {"xdut.vctrl": vctrl, "xdut.xlpf.vc1": vctrl, **state}
+    initial = [f"v({node})={value:.6f}" for node, value in values.items()]
+    return "\n".join([
+        f".include \"{ROOT / 'spice' / 'berylpll.spice'}\"",
+        *controls(vdd, band, trim, cp_enable=cp_enable, reset_until=RESET_RELEASE),
+        *reference(vdd, first_reference),
+        "xdut ref clk_out en cp_en force div_rst band0 band1 band2 trim0 trim1 trim2 trim3 ratio0 ratio1 "
+        "fb early slip vdd 0 berylpll",
+        f"cload clk_out 0 {LINK_LOAD}",
+        f"cearly early 0 {EARLY_LOAD}",
+        *[".ic " + " ".join(initial[index:index + 8]) for index in range(0, len(initial), 8)],
+        ".options method=trap",
+        f".tran {WHOLE_STEP} {stop} 0 {WHOLE_STEP}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {name}.txt v(ref) v(fb) v(early) v(xdut.clk) v(clk_out) v(xdut.vctrl) v(xdut.xlpf.vc1) "
+        "v(xdut.vring) i(vsupply)",
+        ".endc",
+    ])
+
+
+def whole_run(vdd, band, trim, vctrl, vring, offset, stop_after, name):
+    """A pump-off pass over the first fb period, then the loop with its reference placed offset before that edge."""
+    state = snapshot(vdd, band, vring)
+    spice.run_deck("free", whole_deck(vdd, band, trim, vctrl, state, None, RESET_RELEASE + FIRST_PASS + PERIOD,
+                                      "free", cp_enable=False))
+    free = measure.load_wrdata(folder() / "free.txt")
+    edges = measure.crossings(free["time"], free["v(fb)"], vdd / 2)
+    if edges.size < 2:
+        raise ValueError(f"the pump-off pass gave {edges.size} fb edges, not two")
+    # the first whole fb period gives the ring frequency; shorter spans of ring cycles carry the
+    # few picoseconds by which single ring periods differ
+    ring_hz = RATIO / (edges[1] - edges[0])
+
+    first_reference = edges[0] - offset
+    spice.run_deck(name, whole_deck(vdd, band, trim, vctrl, state, first_reference, first_reference + stop_after, name))
+    return measure.load_wrdata(folder() / f"{name}.txt"), edges[0], ring_hz
+
+
+def supply_power(data, vdd, start, stop):
+    time = data["time"]
+    window = (time >= start) & (time <= stop)
+    current = -np.trapezoid(data["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
+    return float(current * vdd)
+
+
+def ten_cycle_figures(data, vdd, placed, ring_hz):
+    time = data["time"]
+    reference_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
+    fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
+    clock_edges = measure.crossings(time, data["v(xdut.clk)"], vdd / 2)
+    if not fb_edges.size:
+        raise ValueError("the second pass gave no fb edge")
+    placement = placement_error(placed, fb_edges[0])
+    if reference_edges.size < CYCLES:
+        raise ValueError(f"the second pass holds {reference_edges.size} reference edges, not {CYCLES}")
+    reference_edges = reference_edges[:CYCLES]
+    errors = paired_errors(reference_edges, fb_edges)
+    miscounts, counts = count_errors(clock_edges, fb_edges[fb_edges <= reference_edges[-1] + PERIOD / 2], RATIO)
+
+    # the unpumped ring keeps its pass-one frequency against the same reference edges
+    free = errors[0] + np.arange(CYCLES) * (RATIO / ring_hz - PERIOD)
+    before = reference_edges - 5 * WHOLE_STEP
+    vctrl = np.interp(before, time, data["v(xdut.vctrl)"])
+    vc1 = np.interp(before, time, data["v(xdut.xlpf.vc1)"])
+
+    span = (time[-1] - SPUR_CYCLES * PERIOD, time[-1])
+    return {
+        "placement": placement,
+        "errors": errors,
+        "free": free,
+        "counts": counts,
+        "count_errors": miscounts,
+        "correction": correction_sign(errors, free, vctrl[0], vctrl[-1]),
+        "vctrl": vctrl,
+        "vc1": vc1,
+        "spur": measure.spur_dbc(time, data["v(clk_out)"], TARGET_HZ, REFERENCE_HZ, *span),
+        "power": supply_power(data, vdd, *span),
+    }
+
+
+# the model and the logic
+
+def start_point(vdd):
+    """Model parameters at this corner, and the band and trim code that the logic picks around them."""
+    from berylpll.characterise import model as characterised
+
+    before = cpu_seconds()
+    parameters = characterised.fit(vdd)
+    cycle.Parameters(parameters)
+    path = folder() / "loop_params.json"
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
+    print(f"# model fit: {(cpu_seconds() - before) / 60:.1f} min of one core, parameters in {path.name}")
+
+    out = folder() / "cold_start"
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "tb" / "run.py"), "--params", str(path), "--case", "cold_start",
+         "--ratio", str(RATIO), "--out", str(out)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    (folder() / "cold_start.log").write_text(result.stdout + result.stderr)
+    figures = dict(re.findall(r"^(band|trim_code|trim_fail|search_fail)\s*=\s*(\d+)\s*$", result.stdout, re.M))
+    if result.returncode != 0 or len(figures) != 4:
+        raise ValueError("the cold start of the logic around the model failed, see cold_start.log")
+    if figures["search_fail"] != "0":
+        raise ValueError("the band search around the model set search_fail, see cold_start.log")
+    band, trim = int(figures["band"]), int(figures["trim_code"])
+    print(f"# cold start of the logic around the model at N = {RATIO}: band {band}, trim code {trim}, "
+          f"trim_fail {figures['trim_fail']}")
+    return parameters, band, trim
+
+
+def kvco_at(parameters, band, vctrl):
+    """Kvco of the model at its lock point for the ratio, else the local slope of the band's curve."""
+    lock = parameters.get("kvco_lock", {}).get(str(RATIO))
+    if lock is not None:
+        return float(lock)
+    curve = parameters["bands"][band]
+    points, frequencies = np.asarray(curve["vctrl"], dtype=float), np.asarray(curve["frequency"], dtype=float)
+    nearest = np.sort(np.argsort(np.abs(points - vctrl))[:3])
+    square, linear, _ = np.polyfit(points[nearest], frequencies[nearest], 2)
+    return float(2 * square * vctrl + linear)
+
+
+def model_loop(parameters, band, vctrl):
+    return model.Loop(
+        reference_hz=REFERENCE_HZ,
+        ratio=RATIO,
+        pump_current=parameters["pump_current"],
+        filter=model.Filter(**parameters["filter"]),
+        kvco=kvco_at(parameters, band, vctrl),
+        reset_width=parameters["reset_width"],
+        v2i_poles=tuple(parameters["v2i_poles"]),
+    )
+
+
+# the benches
+
+def run():
+    corner = spice.corner()
+    vdd, name = corner["vdd"], corner["name"]
+    parameters, band, trim = start_point(vdd)
+    charge = cycle.Parameters(parameters).net_charge
+    begin = cpu_seconds()
+
+    ring = fit_ring(vdd, band)
+    vctrl, _ = preset_vctrl(vdd, ring)
+    data, first_reference = settling_run(vdd, ring, band, trim, vctrl)
+    settled = settling_figures(data, vdd, first_reference)
+    final_vctrl = last_cycle_mean(data, "v(xdut.vctrl)")
+    final_vring = last_cycle_mean(data, "v(xdut.vring)")
+    if abs(final_vring - ring.vcenter) > ring.span:
+        raise ValueError(f"vring settled at {final_vring:.4f} V, outside the ring fit about {ring.vcenter:.4f} V")
+
+    compared = int(np.count_nonzero(settled["edges"] <= COMPARED))
+    start = settled["errors"][0]
+    predicted = model.transient(model_loop(parameters, band, vctrl), vctrl, vctrl, start, compared - 1,
+                                net_charge=charge(vctrl, trim))
+    settling_agreement = model_difference(settled["errors"][1:compared], predicted, start)
+
+    ten, placed, ring_hz = whole_run(vdd, band, trim, final_vctrl, final_vring, OFFSET, CYCLES * PERIOD, "ten")
+    whole = ten_cycle_figures(ten, vdd, placed, ring_hz)
+    step = whole["errors"][0]
+    expected = model.transient(model_loop(parameters, band, final_vctrl), whole["vc1"][0], whole["vctrl"][0], step,
+                               CYCLES - 1, frequency_error=ring_hz - TARGET_HZ,
+                               net_charge=charge(whole["vctrl"][0], trim))
+    ten_agreement = model_difference(whole["errors"][1:], expected, step)
+    spent = cpu_seconds() - begin
+
+    settling = (f"settling run at {name} (schematic pfd, cp, lpf, bias and v2i, behavioural ring and dividers "
+                f"fitted at this corner, band {band}, trim code {trim})")
+    tenfold = f"ten-cycle run at {name} (the whole schematic, band {band}, trim code {trim})"
+    print(f"# settling run: vctrl {vctrl:.4f} V at the start and {final_vctrl:.4f} V at the end")
+    for stamp, error, guess in zip(settled["edges"][:compared:10], settled["errors"][:compared:10],
+                                   np.concatenate([[start], predicted])[::10]):
+        print(f"# {stamp * 1e9:8.1f} ns  phase error {error * 1e12:+9.2f} ps, model {guess * 1e12:+9.2f} ps")
+    print(f"# {settling}, largest phase error over the last microsecond")
+    print(f"hold_error_ps = {settled['hold'] * 1e12:.2f}")
+    print(f"# {settling}, mean time from ref to fb at the pfd inputs over the last microsecond, magnitude")
+    print(f"static_phase_error_ps = {settled['static'] * 1e12:.2f}")
+    print(f"# {settling}, share of the pfd's captured early decisions over the last microsecond")
+    print(f"early_pct = {settled['early']:.1f}")
+
+    print(f"# ten-cycle run: ring at {ring_hz / 1e6:.4f} MHz with the pump off, first fb edge "
+          f"{whole['placement'] * 1e12:+.2f} ps from where the reference was placed")
+    for edge, (error, free, guess) in enumerate(zip(whole["errors"], whole["free"],
+                                                   np.concatenate([[step], expected]))):
+        print(f"# edge {edge}: phase error {error * 1e12:+8.2f} ps, {free * 1e12:+8.2f} ps unpumped, "
+              f"model {guess * 1e12:+8.2f} ps, vctrl {whole['vctrl'][edge]:.5f} V")
+    print(f"# {tenfold}, ring cycles in each fb period: {' '.join(str(value) for value in whole['counts'])}")
+    print(f"count_errors = {whole['count_errors']}")
+    print(f"# {tenfold}, phase error and vctrl after fb is placed {OFFSET * 1e12:.0f} ps late")
+    print(f"correction_sign = {whole['correction']}")
+    print(f"# {tenfold}, reference sidebands of clk_out over the last {SPUR_CYCLES} cycles")
+    print(f"ref_spur_dbc = {whole['spur']:.2f}")
+    print(f"# {tenfold}, supply power over the last {SPUR_CYCLES} cycles, clk_out into {LINK_LOAD * 1e12:g} pF")
+    print(f"power_mw = {whole['power'] * 1e3:.3f}")
+    print(f"# model against the settling run over its first {COMPARED * 1e6:g} us: {settling_agreement:.2f} % "
+          f"of the step")
+    print(f"# model against the ten-cycle run: {ten_agreement:.2f} % of the step")
+    print(f"# the larger of the two, from the {'ten-cycle' if ten_agreement >= settling_agreement else 'settling'} run")
+    print(f"step_error_pct = {max(settling_agreement, ten_agreement):.2f}")
+    print(f"# {spent / 60:.1f} min of one core at {name} beyond the model fit")
+
+
+def run_whole():
+    corner = spice.corner()
+    vdd, name = corner["vdd"], corner["name"]
+    _, band, trim = start_point(vdd)
+    begin = cpu_seconds()
+    vctrl, vring = preset_vctrl(vdd, fit_ring(vdd, band))
+    data, placed, ring_hz = whole_run(vdd, band, trim, vctrl, vring, -START_ERROR, SETTLE_STOP, "whole")
+    time = data["time"]
+    stop = time[-1]
+    settled = settling_figures(data, vdd, None, stop=stop, paced=False)
+    spent = cpu_seconds() - begin
+
+    label = f"whole transistor loop at {name} (schematic, band {band}, trim code {trim}, {SETTLE_STOP * 1e6:g} us)"
+    print(f"# whole loop: ring at {ring_hz / 1e6:.4f} MHz with the pump off, first fb edge at {placed * 1e9:.3f} ns")
+    for stamp, error in zip(settled["edges"][::10], settled["errors"][::10]):
+        print(f"# {stamp * 1e9:8.1f} ns  phase error {error * 1e12:+9.2f} ps")
+    print(f"# {label}, largest phase error over the last microsecond")
+    print(f"hold_error_ps = {settled['hold'] * 1e12:.2f}")
+    print(f"# {label}, mean time from ref to fb at the pfd inputs over the last microsecond, magnitude")
+    print(f"static_phase_error_ps = {settled['static'] * 1e12:.2f}")
+    print(f"# {label}, share of captured early decisions over the last microsecond")
+    print(f"early_pct = {settled['early']:.1f}")
+    print(f"# {label}, reference sidebands of clk_out over the last microsecond")
+    print(f"ref_spur_dbc = {measure.spur_dbc(time, data['v(clk_out)'], TARGET_HZ, REFERENCE_HZ, stop - HELD, stop):.2f}")
+    print(f"# {label}, supply power over the last microsecond")
+    print(f"power_mw = {supply_power(data, vdd, stop - HELD, stop) * 1e3:.3f}")
+    print(f"# {label}, CPU beyond the model fit")
+    print(f"cpu_minutes = {spent / 60:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed loop at 800 MHz, N = 16: settling and ten-cycle runs")
+    parser.add_argument("--whole", action="store_true", help="the whole transistor loop for 3.5 us instead")
+    options = parser.parse_args()
+    try:
+        run_whole() if options.whole else run()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -6,6 +6,6 @@ others from the resistor and capacitor model cards; the same deck with the branc
 also expands every subcircuit call in a branch that is not taken, so a stand-in alone could not be run before the
 leaf existed.
 
-Fix: the loop script composes the deck itself. `python3 -m berylpll.characterise loop --behavioural pfd,cp,osc`
-rewrites the top level so that the named leaves use the stand-ins of benches/behavioural.spice, and prints that the
-run is a development run and no sign-off figure.
+Fix: the loop script composes the deck itself. The settling run of `python3 -m berylpll.characterise loop`
+rewrites the top level so that the fitted stand-in of benches/behavioural.spice takes the place of the ring core,
+restorers, dividers and outbuf, and no deck holds a branch that is not taken.

@@ -1,0 +1,56 @@
+# Closed loop
+
+The closed loop is proved at 800 MHz (N = 16) at each corner by two runs of one command bench, `python3 -m berylpll.characterise loop` (bench `loop` of signoff/berylpll.toml, every leaf in `cell`). The settling run follows a 2 ns phase step for 3.5 us with the ring and dividers replaced by a behavioural stand-in fitted at that corner. The ten-cycle run is the whole transistor deck, started in lock, for ten reference cycles. The whole transistor loop of 3.5 us, which takes 40 to 50 minutes of one core a corner, is the make target `make loop-transistor`.
+
+## Start point
+
+Both runs start from the band and pump trim code that the logic would pick. The bench fits the phase-domain model at the corner (`berylpll.characterise.model.fit`), writes its parameters to loop_params.json in the run folder and runs the logic's cold start around the model (`tb/run.py --case cold_start --ratio 16`). The bench fails if that case fails to lock or sets search_fail.
+
+## Settling run
+
+| Part | Form |
+|---|---|
+| pfd, cp, lpf, bias, v2i and its cascoded source | schematic, as placed by spice/berylpll.spice with its wire loads |
+| ring core and restorers | behavioural load on vring and phase integrator (`ring_divider_fit`, benches/behavioural.spice) |
+| div2 and div678 | behavioural divider in the same stand-in, ending in a copy of the div678 output stage |
+| outbuf | left out, since nothing in the loop depends on it |
+| reference | 50 MHz pulse with 60 ps edges through 100 ohm |
+
+The stand-in is fitted at the corner to the ring core, restorers, div2 and outbuf of the top level, loaded as there, with vring held by a source. A search finds the vring at which the restored tap runs at 800 MHz within 0.2 %, and the ring is then held at that vring and 10 and 20 mV either side. The mean current from vring and the frequency are each fitted by a quadratic in vring, which the stand-in continues with its end slopes outside the fitted span. A 10 mV sine at 50 MHz on vring gives the capacitance that the running ring shows there. The stand-in integrates f(vring)/16 on a 1 F capacitor, and fb rises each time that phase passes a whole number.
+
+vctrl is preset on C1 and C2 to the value at which the schematic v2i delivers, into the vring for 800 MHz, the current that the ring draws there (a dc sweep of bias and v2i with vring held). The run therefore starts at 800 MHz. A short first pass finds the first fb edge, and the first reference edge is placed 2 ns after it.
+
+ngspice lets an edge computed from a smooth node fall between two long time steps. A dummy PWL source therefore places a breakpoint every 100 ps in windows about each reference edge (-2.5 to +2 ns for the first 75 cycles, -0.6 to +1.6 ns after), and the bench fails if an fb edge comes within 0.2 ns of a window's start or 1.2 ns of its end. The paced run stays within 5 ps of a run at a fixed 10 ps step over its first 150 ns.
+
+| Figure | Definition |
+|---|---|
+| hold_error_ps | largest \|t_fb - t_ref\| at the pfd inputs over the reference edges of the last microsecond |
+| static_phase_error_ps | magnitude of the mean t_fb - t_ref over the same edges |
+| early_pct | share of the pfd's early output read half a reference period after each of those edges, after the capture flip-flop has taken that comparison |
+
+The model (`berylpll.loop.transient`) is run from the same start (vc1 and vctrl at the preset, the first measured phase error, no frequency error, and the net charge of the model's pump at that vctrl and code) and compared at every reference edge of the first 2.5 us.
+
+## Ten-cycle run
+
+The whole deck of spice/berylpll.spice runs from the settling run's final state. vctrl is set on both capacitors to the mean of vctrl over the last reference cycle of the settling run. The ring core, restorers, div2 and outbuf start from every node of a held-vring run at the settling run's final vring (a snapshot of its last time point, found by reading the netlist of those cells), and div_rst holds the dividers until 8 ns.
+
+A first pass runs with the pump off (cp_en low) and no reference until the second fb edge. Its first fb edge places the reference of the second pass 300 ps earlier, so that fb starts 300 ps late, and its first fb period gives the free-running ring frequency. The second pass runs for ten reference cycles with the pump on, and fails if its first fb edge lies more than 100 ps from the first pass's. Both passes use a largest time step of 25 ps (50 a ring cycle).
+
+| Figure | Definition |
+|---|---|
+| count_errors | fb periods of the second pass whose count of rising edges of the restored clock differs from 16 |
+| correction_sign | 1 when, at the tenth reference edge, the phase error is smaller than at the first and earlier than the unpumped ring would put it (the first pass's frequency carried on), and vctrl has risen; else 0 |
+| ref_spur_dbc | larger sideband at 800 ± 50 MHz of clk_out over the last five reference cycles |
+| power_mw | vdd times the mean supply current over the last five cycles, clk_out into 0.5 pF |
+
+The model is run from the state at the first reference edge (vc1, vctrl, the measured error, the first pass's frequency offset and the pump's net charge) and compared at each of the ten edges. step_error_pct is the larger of the two comparisons, each the largest difference of model and transistor phase error as a share of its step.
+
+## Results
+
+RESULTS
+
+## Whole transistor loop
+
+`make loop-transistor` writes a configuration that includes signoff/berylpll.toml and adds the bench `loop_transistor` (`python3 -m berylpll.characterise loop --whole`) into build/loop-transistor/, and runs it with `signoff sim` at the three corners into build/loop-transistor/CORNER/, so that `signoff run` never takes it. It starts as the ten-cycle run does, from the model's band and code, the preset vctrl and a running ring, with the first reference edge 2 ns after the first fb edge of a pump-off pass, and runs the whole deck for 3.5 us.
+
+WHOLE
