@@ -37,6 +37,38 @@ def test_groups_by_instance():
         model.grouped(devices, {"pump": "xcp"})
 
 
+def test_resistors_and_bipolars_in_ngspice_names():
+    # ngspice writes onoise_r.NAME_thermal and onoise_q.NAME_ic beside onoise.m.NAME.id
+    devices = model.device_noise(model.read_raw(CASES / "noise_devices_ngspice.raw"))
+    assert set(devices) == {
+        "m.xbias.xm30.msky130_fd_pr__nfet_01v8",
+        "r.xv2i.xr1.rbody",
+        "q.xbias.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40",
+        "rring",
+    }
+    flicker, rest = devices["r.xv2i.xr1.rbody"]
+    assert flicker == pytest.approx([0.0, 0.0])
+    assert rest == pytest.approx([9e-14, 9e-14])
+    flicker, rest = devices["q.xbias.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40"]
+    assert flicker == pytest.approx([1e-14, 1e-14])
+    assert rest == pytest.approx([3e-14, 3e-14])
+    sums = model.grouped(devices, {"bias": "xbias", "v2i": "xv2i"})
+    assert sums["bias"] == pytest.approx([16e-14 + 4e-14, 1e-14 + 4e-14])
+    assert sums["v2i"] == pytest.approx([9e-14, 9e-14])
+
+
+def test_devices_must_add_up(tmp_path):
+    text = (CASES / "noise_devices_ngspice.raw").read_text()
+    short = tmp_path / "short.raw"
+    short.write_text(text.replace("\t5.477226e-07", "\t4.0e-07"))
+    with pytest.raises(spice.SimulationError):
+        model.device_noise(model.read_raw(short))
+    orphan = tmp_path / "orphan.raw"
+    orphan.write_text(text.replace("onoise_r.xv2i.xr1.rbody_1overf", "onoise_r.xv2i.xr2.rbody_1overf"))
+    with pytest.raises(spice.SimulationError):
+        model.device_noise(model.read_raw(orphan))
+
+
 def test_bad_rawfiles(tmp_path):
     with pytest.raises(spice.SimulationError):
         model.read_raw(tmp_path / "absent.raw")

@@ -19,8 +19,8 @@ T {8/2 lvt: keeps ma1 saturated at 1.25 v} -1100 -870 0 0 0.2 0.2 {}
 T {matches ma3} -560 -860 0 0 0.2 0.2 {}
 T {10/2: n pair for the top, long against dibl offset} -1140 -725 0 0 0.2 0.2 {}
 T {matches ma1} -520 -740 0 0 0.2 0.2 {}
-T {2/1: 16 ua tail, on while the pump is off} -690 -615 0 0 0.2 0.2 {}
-T {16 units: 16 ua tail} -690 -525 0 0 0.2 0.2 {}
+T {1/1: a quarter of icp, on while the pump is off} -690 -615 0 0 0.2 0.2 {}
+T {8 units: a quarter of icp} -690 -525 0 0 0.2 0.2 {}
 T {20/2: p pair for the bottom} -1100 -330 0 0 0.2 0.2 {}
 T {matches mb1} -520 -350 0 0 0.2 0.2 {}
 T {4/2: long for a low mirror error} -1100 -190 0 0 0.2 0.2 {}
@@ -263,11 +263,11 @@ C {lab_pin.sym} -930 -760 0 0 {name=l8 lab=vctrl}
 C {lab_pin.sym} -830 -760 0 1 {name=l9 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 -760 0 1 {name=MA2 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -630 -760 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -750 -640 0 0 {name=MA5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -750 -640 0 0 {name=MA5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -800 -640 0 0 {name=l11 lab=nbias}
 C {lab_pin.sym} -700 -640 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} -730 -590 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 -480 0 0 {name=MB5 L=2 W=32 nf=16 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 -480 0 0 {name=MB5 L=2 W=16 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -730 -530 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} -800 -480 0 0 {name=l15 lab=pbias}
 C {lab_pin.sym} -700 -480 0 1 {name=l16 lab=vdd}

@@ -5,32 +5,32 @@ K {}
 V {}
 S {}
 E {}
-T {v2i: the amplifier holds x at vctrl - 0.15 V across rv, the reference cell carries x/rv plus a 25 uA bleed,
-and 12 copies of it plus 6.3 cells of the offset reference flow into vring through cascoded pfet cells} -1900 -720 0 0 0.35 0.35 {}
+T {v2i: the amplifier holds x at vctrl - 0.15 V across rv, the reference cell carries x/rv,
+and 4 copies of it plus 10.6 cells of the filtered offset reference flow into vring through cascoded pfet cells} -1900 -720 0 0 0.35 0.35 {}
 T {amplifier} -1900 -560 0 0 0.3 0.3 {}
 T {folded cascode with a native nfet_03v3_nvt pair, which works with inputs from 0.3 V to above 1.45 V} -1900 -520 0 0 0.2 0.2 {}
-T {r3 degenerates the pair and sets the bandwidth from vctrl to iring (26 to 44 MHz); 14 uA tails} -1900 -495 0 0 0.2 0.2 {}
+T {r3 degenerates the pair and sets the bandwidth from vctrl to iring (35 to 66 MHz), 16 uA tails} -1900 -495 0 0 0.2 0.2 {}
 T {folding sources 80/2 for gain, wide short cascodes (100/0.5) keep them saturated} -1900 -470 0 0 0.2 0.2 {}
-T {small mirror (2/1) keeps its pole above 100 MHz; the dominant pole is the 10 pF of cell gates on g} -1900 -445 0 0 0.2 0.2 {}
-T {reference cell, level shift and bleed} -900 -560 0 0 0.3 0.3 {}
+T {tails and mirror 4 um and 2 um long against flicker, the dominant pole is the 8 pF of cell gates on g} -1900 -445 0 0 0.2 0.2 {}
+T {reference cell and level shift} -900 -560 0 0 0.3 0.3 {}
 T {m30 and m31 are cascoded as an array cell, so their vsd matches the array's} -900 -520 0 0 0.2 0.2 {}
-T {rv (r1) about 29 kohm of res_high_po: gm = 12 / rv, 0.414 mA/V at typical} -900 -495 0 0 0.2 0.2 {}
-T {a 3 uA slice of pref through r2 sets x 0.15 V below vctrl, room for m31 up to vctrl = 1.45 V at 1.71 V} -900 -470 0 0 0.2 0.2 {}
-T {c1 (0.8 pF) bypasses r2, so its pole stays out of the loop} -900 -445 0 0 0.2 0.2 {}
-T {the 25 uA bleed keeps the cell current within 2:1 across the window; its diode sees the sink's vds (0.15 V)} -900 -420 0 0 0.2 0.2 {}
+T {rv (r1) about 9.7 kohm of res_high_po: gm = 4 / rv, 0.413 mA/V at typical} -900 -495 0 0 0.2 0.2 {}
+T {a 3 uA slice of pf through r2 sets x 0.15 V below vctrl, room for m31 up to vctrl = 1.45 V at 1.71 V} -900 -470 0 0 0.2 0.2 {}
+T {c1 (5 pF) bypasses r2, keeps its pole out of the loop and shunts its noise and the slice's} -900 -445 0 0 0.2 0.2 {}
+T {m30: two cells, so 4 copies give the gm that 12 copies of one cell gave, with a third of the noise power at x} -900 -420 0 0 0.2 0.2 {}
 T {cells into vring} 160 -560 0 0 0.3 0.3 {}
-T {m10 and m11: diode of the 25 uA offset reference from the bias block, 0.4 of a cell} 160 -520 0 0 0.2 0.2 {}
-T {offset: m12 and m14, 6.3 cells of 130/1; 6 and not 7 cells widen each band's span} 160 -495 0 0 0.2 0.2 {}
-T {vctrl: m32, m34 and m36, 12 cells of 130/1 under 130/0.5 cascodes on vcas} 160 -470 0 0 0.2 0.2 {}
+T {m10 and m11: diode of the 25 uA offset reference from the bias block, 0.4 of a cell, seen by the cells through the pf filter} 160 -520 0 0 0.2 0.2 {}
+T {offset: m12, m14 and m16, 10.6 cells of 130/1 on pf, set for the offset equivalent of 1.50 V} 160 -495 0 0 0.2 0.2 {}
+T {vctrl: m32 and m34, 8 cells of 130/1 under 130/0.5 cascodes on vcas} 160 -470 0 0 0.2 0.2 {}
 T {every cell keeps its own cascode, so the copy does not follow vring} 160 -445 0 0 0.2 0.2 {}
-T {local bias from pref} -500 880 0 0 0.3 0.3 {}
-T {vbn 14 uA, vbnc about 1 V, vbp 22 uA} -500 920 0 0 0.2 0.2 {}
-T {m74 (8/2 at 8 uA) sets vcas 1.15 to 1.4 V below vdd, about 0.2 V across each cell} -500 945 0 0 0.2 0.2 {}
+T {local bias from pf} -500 880 0 0 0.3 0.3 {}
+T {vbn 14 uA, vbnc about 1 V, vbp 22 uA, the vbn line 4 um long} -500 920 0 0 0.2 0.2 {}
+T {m74 (8/2 at 8 uA) sets vcas 1.15 to 1.4 V below vdd through r8 and r9, about 0.2 V across each cell} -500 945 0 0 0.2 0.2 {}
 T {c2 (2.9 pF) holds vcas to vdd against steps on vring} -500 970 0 0 0.2 0.2 {}
 T {enable} -1900 1380 0 0 0.3 0.3 {}
-T {en low: m3 and m4 lift pref and g, m5 to m7 rest vcas, vbn and vbnc at vss,
-and m8 opens the supply of the vcas diode; vcas starting from vss gives a fast start} -1500 1440 0 0 0.2 0.2 {}
-T {estimated wire loads on vctrl, g, x, pref, vcas and vring} -500 1010 0 0 0.2 0.2 {}
+T {en low: m3 and m4 lift pref and g, m18 takes pf with pref, m5 to m7 rest vcas, vbn and vbnc at vss,
+and m8 opens the supply of the vcas diode. vcas starting from vss gives a fast start} -1500 1440 0 0 0.2 0.2 {}
+T {estimated wire loads on vctrl, g, x, pref, pf, vcas and vring} -500 1010 0 0 0.2 0.2 {}
 C {ipin.sym} -1620 60 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -1860 1510 0 0 {name=p2 lab=en}
 C {iopin.sym} 220 0 0 0 {name=p3 lab=pref}
@@ -77,16 +77,16 @@ N -660 40 -600 40 {lab=xs}
 N -1680 180 -1680 230 {lab=sa}
 N -1680 230 -1580 230 {lab=sa}
 N -1680 230 -1680 370 {lab=sa}
-C {sky130_fd_pr/res_high_po.sym} -1580 260 0 0 {name=R3 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1580 260 0 0 {name=R3 W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1600 260 0 0 {name=l14 lab=vss}
 N -1480 180 -1480 290 {lab=sb}
 N -1580 290 -1480 290 {lab=sb}
 N -1480 290 -1480 370 {lab=sb}
-C {sky130_fd_pr/nfet_01v8.sym} -1700 400 0 0 {name=M52 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 400 0 0 {name=M52 L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1720 400 0 0 {name=l15 lab=vbn}
 C {lab_pin.sym} -1680 430 2 0 {name=l16 lab=vss}
 C {lab_pin.sym} -1680 400 2 0 {name=l17 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -1500 400 0 0 {name=M53 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1500 400 0 0 {name=M53 L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1520 400 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} -1480 430 2 0 {name=l19 lab=vss}
 C {lab_pin.sym} -1480 400 2 0 {name=l20 lab=vss}
@@ -95,7 +95,7 @@ N -1780 480 -1780 530 {lab=oa}
 C {sky130_fd_pr/nfet_01v8.sym} -1800 560 0 0 {name=M58 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1820 560 0 0 {name=l21 lab=vbnc}
 C {lab_pin.sym} -1780 560 2 0 {name=l22 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -1800 680 0 0 {name=M59 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1800 680 0 0 {name=M59 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1780 710 2 0 {name=l23 lab=vss}
 C {lab_pin.sym} -1780 680 2 0 {name=l24 lab=vss}
 N -1780 590 -1780 650 {lab=na}
@@ -109,7 +109,7 @@ N -1460 680 -1420 680 {lab=oa}
 C {sky130_fd_pr/nfet_01v8.sym} -1400 560 0 0 {name=M60 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1420 560 0 0 {name=l25 lab=vbnc}
 C {lab_pin.sym} -1380 560 2 0 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -1400 680 0 0 {name=M61 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 680 0 0 {name=M61 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1380 710 2 0 {name=l27 lab=vss}
 C {lab_pin.sym} -1380 680 2 0 {name=l28 lab=vss}
 N -1380 590 -1380 650 {lab=nb}
@@ -127,15 +127,14 @@ C {lab_pin.sym} -1100 -160 2 0 {name=l30 lab=vdd}
 C {lab_pin.sym} -1100 -130 2 0 {name=l31 lab=vdd}
 C {lab_pin.sym} -1140 -130 0 0 {name=l32 lab=en}
 N -1200 -270 -840 -270 {lab=g}
-N -840 -270 780 -270 {lab=g}
-N 780 -270 940 -270 {lab=g}
-N 940 -270 1100 -270 {lab=g}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -200 0 0 {name=M30 L=1 W=130 nf=26 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -840 -270 860 -270 {lab=g}
+N 860 -270 1020 -270 {lab=g}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -200 0 0 {name=M30 L=1 W=260 nf=52 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -230 2 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -780 -200 2 0 {name=l34 lab=vdd}
 N -820 -200 -840 -200 {lab=g}
 N -840 -200 -840 -270 {lab=g}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -60 0 0 {name=M31 L=0.5 W=130 nf=26 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -60 0 0 {name=M31 L=0.5 W=260 nf=52 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -60 2 0 {name=l35 lab=vdd}
 C {lab_pin.sym} -820 -60 0 0 {name=l36 lab=vcas}
 N -780 -170 -780 -90 {lab=s0}
@@ -143,70 +142,26 @@ N -780 -30 -780 100 {lab=x}
 N -780 100 -780 170 {lab=x}
 N -780 100 -700 100 {lab=x}
 N -700 100 -600 100 {lab=x}
-C {sky130_fd_pr/res_high_po.sym} -780 200 0 0 {name=R1 W=1 L=89.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -780 200 0 0 {name=R1 W=1 L=28.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -780 230 2 0 {name=l37 lab=vss}
 C {lab_pin.sym} -800 200 0 0 {name=l38 lab=vss}
 C {capa.sym} -700 130 0 0 {name=C14 m=1 value=4f}
 C {lab_pin.sym} -700 160 2 0 {name=l39 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -600 70 0 0 {name=R2 W=1 L=123 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -620 70 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -480 70 2 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -480 70 2 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 N -600 100 -480 100 {lab=x}
-N -480 100 -380 100 {lab=x}
 N -600 40 -500 40 {lab=xs}
 N -500 40 -480 40 {lab=xs}
 C {sky130_fd_pr/pfet_01v8.sym} -520 -200 0 0 {name=M40 L=1 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -500 -230 2 0 {name=l41 lab=vdd}
 C {lab_pin.sym} -500 -200 2 0 {name=l42 lab=vdd}
-C {lab_pin.sym} -540 -200 0 0 {name=l43 lab=pref}
+C {lab_pin.sym} -540 -200 0 0 {name=l43 lab=pf}
 C {sky130_fd_pr/pfet_01v8.sym} -520 -60 0 0 {name=M41 L=0.5 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -500 -60 2 0 {name=l44 lab=vdd}
 C {lab_pin.sym} -540 -60 0 0 {name=l45 lab=vcas}
 N -500 -170 -500 -90 {lab=ssh}
 N -500 -30 -500 40 {lab=xs}
-N -380 100 -380 220 {lab=x}
-C {sky130_fd_pr/nfet_01v8.sym} -400 250 0 0 {name=M46 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -420 250 0 0 {name=l46 lab=ncb}
-C {lab_pin.sym} -380 250 2 0 {name=l47 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -400 370 0 0 {name=M47 L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -420 370 0 0 {name=l48 lab=nbl}
-C {lab_pin.sym} -380 400 2 0 {name=l49 lab=vss}
-C {lab_pin.sym} -380 370 2 0 {name=l50 lab=vss}
-N -380 280 -380 340 {lab=dbs}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -200 0 0 {name=M42 L=1 W=25.8 nf=5 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -200 -230 2 0 {name=l51 lab=vdd}
-C {lab_pin.sym} -200 -200 2 0 {name=l52 lab=vdd}
-C {lab_pin.sym} -240 -200 0 0 {name=l53 lab=pref}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -60 0 0 {name=M43 L=0.5 W=25.8 nf=5 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -200 -60 2 0 {name=l54 lab=vdd}
-C {lab_pin.sym} -240 -60 0 0 {name=l55 lab=vcas}
-N -200 -170 -200 -90 {lab=sbl}
-N -200 -30 -200 160 {lab=nbl}
-N -200 160 -200 220 {lab=nbl}
-N -200 160 -160 160 {lab=nbl}
-C {lab_pin.sym} -160 160 2 0 {name=l56 lab=nbl}
-C {sky130_fd_pr/nfet_01v8.sym} -220 250 0 0 {name=M44 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -240 250 0 0 {name=l57 lab=ncb}
-C {lab_pin.sym} -200 250 2 0 {name=l58 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -220 370 0 0 {name=M45 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -240 370 0 0 {name=l59 lab=nbl}
-C {lab_pin.sym} -200 400 2 0 {name=l60 lab=vss}
-C {lab_pin.sym} -200 370 2 0 {name=l61 lab=vss}
-N -200 280 -200 340 {lab=dbl}
-C {sky130_fd_pr/pfet_01v8.sym} -20 -200 0 0 {name=M48 L=1 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 0 -230 2 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 0 -200 2 0 {name=l63 lab=vdd}
-C {lab_pin.sym} -40 -200 0 0 {name=l64 lab=pref}
-N 0 -170 0 200 {lab=ncb}
-N 0 200 0 220 {lab=ncb}
-N -40 250 -60 250 {lab=ncb}
-N -60 250 -60 200 {lab=ncb}
-N -60 200 0 200 {lab=ncb}
-N 0 200 40 200 {lab=ncb}
-C {lab_pin.sym} 40 200 2 0 {name=l65 lab=ncb}
-C {sky130_fd_pr/nfet_01v8.sym} -20 250 0 0 {name=M49 L=2 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 0 280 2 0 {name=l66 lab=vss}
-C {lab_pin.sym} 0 250 2 0 {name=l67 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M10 L=1 W=52 nf=10 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 2 0 {name=l68 lab=vdd}
 C {lab_pin.sym} 220 -200 2 0 {name=l69 lab=vdd}
@@ -229,15 +184,15 @@ N 320 130 320 160 {lab=pref}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M12 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -230 2 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 420 -200 2 0 {name=l78 lab=vdd}
-C {lab_pin.sym} 380 -200 0 0 {name=l79 lab=pref}
+C {lab_pin.sym} 380 -200 0 0 {name=l79 lab=pf}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M13 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -60 2 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 380 -60 0 0 {name=l81 lab=vcas}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -200 0 0 {name=M14 L=1 W=300 nf=60 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -200 0 0 {name=M14 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -230 2 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 580 -200 2 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 540 -200 0 0 {name=l84 lab=pref}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -60 0 0 {name=M15 L=0.5 W=300 nf=60 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 -200 0 0 {name=l84 lab=pf}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -60 0 0 {name=M15 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -60 2 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 540 -60 0 0 {name=l86 lab=vcas}
 N 420 -170 420 -130 {lab=sao}
@@ -245,53 +200,53 @@ N 420 -130 420 -90 {lab=sao}
 N 580 -170 580 -130 {lab=sao}
 N 580 -130 580 -90 {lab=sao}
 N 420 -130 580 -130 {lab=sao}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M32 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -230 2 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 820 -200 2 0 {name=l88 lab=vdd}
-N 780 -270 780 -200 {lab=g}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=M33 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -60 2 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 780 -60 0 0 {name=l90 lab=vcas}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -200 0 0 {name=M34 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -230 2 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 980 -200 2 0 {name=l92 lab=vdd}
-N 940 -270 940 -200 {lab=g}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -60 0 0 {name=M35 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -60 2 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 940 -60 0 0 {name=l94 lab=vcas}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -200 0 0 {name=M36 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 -230 2 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 1140 -200 2 0 {name=l96 lab=vdd}
-N 1100 -270 1100 -200 {lab=g}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -60 0 0 {name=M37 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 -60 2 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 1100 -60 0 0 {name=l98 lab=vcas}
-N 820 -170 820 -130 {lab=sat}
-N 820 -130 820 -90 {lab=sat}
-N 980 -170 980 -130 {lab=sat}
-N 980 -130 980 -90 {lab=sat}
-N 1140 -170 1140 -130 {lab=sat}
-N 1140 -130 1140 -90 {lab=sat}
-N 820 -130 980 -130 {lab=sat}
-N 980 -130 1140 -130 {lab=sat}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=M16 L=1 W=335 nf=67 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 -230 2 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 740 -200 2 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 700 -200 0 0 {name=l147 lab=pf}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -60 0 0 {name=M17 L=0.5 W=335 nf=67 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 -60 2 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 700 -60 0 0 {name=l149 lab=vcas}
+N 740 -170 740 -130 {lab=sao}
+N 740 -130 740 -90 {lab=sao}
+N 580 -130 740 -130 {lab=sao}
+N 740 -30 740 40 {lab=vring}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=M32 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 -230 2 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 900 -200 2 0 {name=l88 lab=vdd}
+N 860 -270 860 -200 {lab=g}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -60 0 0 {name=M33 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 -60 2 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 860 -60 0 0 {name=l90 lab=vcas}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=M34 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 -230 2 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 1060 -200 2 0 {name=l92 lab=vdd}
+N 1020 -270 1020 -200 {lab=g}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -60 0 0 {name=M35 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 -60 2 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 1020 -60 0 0 {name=l94 lab=vcas}
+N 900 -170 900 -130 {lab=sat}
+N 900 -130 900 -90 {lab=sat}
+N 1060 -170 1060 -130 {lab=sat}
+N 1060 -130 1060 -90 {lab=sat}
+N 900 -130 1060 -130 {lab=sat}
 N 420 -30 420 40 {lab=vring}
 N 580 -30 580 40 {lab=vring}
-N 820 -30 820 40 {lab=vring}
-N 980 -30 980 40 {lab=vring}
-N 1140 -30 1140 40 {lab=vring}
+N 900 -30 900 40 {lab=vring}
+N 1060 -30 1060 40 {lab=vring}
 N 420 40 580 40 {lab=vring}
-N 580 40 820 40 {lab=vring}
-N 820 40 980 40 {lab=vring}
-N 980 40 1140 40 {lab=vring}
-N 1140 40 1260 40 {lab=vring}
+N 580 40 740 40 {lab=vring}
+N 740 40 900 40 {lab=vring}
+N 900 40 1060 40 {lab=vring}
+N 1060 40 1260 40 {lab=vring}
 N 1260 40 1300 40 {lab=vring}
 C {capa.sym} 1260 70 0 0 {name=C10 m=1 value=30f}
 C {lab_pin.sym} 1260 100 2 0 {name=l99 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -1700 1000 0 0 {name=M70 L=1 W=31 nf=6 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1680 970 2 0 {name=l100 lab=vdd}
 C {lab_pin.sym} -1680 1000 2 0 {name=l101 lab=vdd}
-C {lab_pin.sym} -1720 1000 0 0 {name=l102 lab=pref}
-C {sky130_fd_pr/nfet_01v8.sym} -1700 1150 0 0 {name=M71 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1720 1000 0 0 {name=l102 lab=pf}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 1150 0 0 {name=M71 L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1680 1180 2 0 {name=l103 lab=vss}
 C {lab_pin.sym} -1680 1150 2 0 {name=l104 lab=vss}
 N -1680 1030 -1680 1080 {lab=vbn}
@@ -304,7 +259,7 @@ C {lab_pin.sym} -1620 1080 2 0 {name=l105 lab=vbn}
 C {sky130_fd_pr/pfet_01v8.sym} -1400 1000 0 0 {name=M72 L=1 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1380 970 2 0 {name=l106 lab=vdd}
 C {lab_pin.sym} -1380 1000 2 0 {name=l107 lab=vdd}
-C {lab_pin.sym} -1420 1000 0 0 {name=l108 lab=pref}
+C {lab_pin.sym} -1420 1000 0 0 {name=l108 lab=pf}
 C {sky130_fd_pr/nfet_01v8.sym} -1400 1150 0 0 {name=M73 L=6 W=1 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1380 1180 2 0 {name=l109 lab=vss}
 C {lab_pin.sym} -1380 1150 2 0 {name=l110 lab=vss}
@@ -322,16 +277,17 @@ C {lab_pin.sym} -1120 870 0 0 {name=l114 lab=en_b}
 N -1080 900 -1080 970 {lab=vdc}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 1000 0 0 {name=M74 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1080 1000 2 0 {name=l115 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 1150 0 0 {name=M75 L=1 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 1150 0 0 {name=M75 L=4 W=14.4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1120 1150 0 0 {name=l116 lab=vbn}
 C {lab_pin.sym} -1080 1180 2 0 {name=l117 lab=vss}
 C {lab_pin.sym} -1080 1150 2 0 {name=l118 lab=vss}
-N -1080 1030 -1080 1080 {lab=vcas}
-N -1080 1080 -1080 1120 {lab=vcas}
-N -1120 1000 -1140 1000 {lab=vcas}
-N -1140 1000 -1140 1080 {lab=vcas}
-N -1140 1080 -1080 1080 {lab=vcas}
-N -1080 1080 -1000 1080 {lab=vcas}
+N -1080 1030 -1080 1080 {lab=vcd}
+N -1080 1080 -1080 1120 {lab=vcd}
+N -1120 1000 -1140 1000 {lab=vcd}
+N -1140 1000 -1140 1080 {lab=vcd}
+N -1140 1080 -1080 1080 {lab=vcd}
+N -1080 1080 -1040 1080 {lab=vcd}
+C {lab_pin.sym} -1040 1080 2 0 {name=l150 lab=vcd}
 N -1000 1080 -900 1080 {lab=vcas}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 1110 2 0 {name=C2 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1000 1140 2 0 {name=l119 lab=vdd}
@@ -341,7 +297,7 @@ C {lab_pin.sym} -900 1080 2 0 {name=l121 lab=vcas}
 C {sky130_fd_pr/pfet_01v8.sym} -700 1000 0 0 {name=M76 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 970 2 0 {name=l122 lab=vdd}
 C {lab_pin.sym} -680 1000 2 0 {name=l123 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -700 1150 0 0 {name=M77 L=1 W=9 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -700 1150 0 0 {name=M77 L=4 W=36 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -720 1150 0 0 {name=l124 lab=vbn}
 C {lab_pin.sym} -680 1180 2 0 {name=l125 lab=vss}
 C {lab_pin.sym} -680 1150 2 0 {name=l126 lab=vss}
@@ -382,3 +338,89 @@ N -1680 1480 -1680 1510 {lab=en_b}
 N -1680 1510 -1680 1540 {lab=en_b}
 N -1680 1510 -1600 1510 {lab=en_b}
 C {lab_pin.sym} -1600 1510 2 0 {name=l144 lab=en_b}
+T {offset and cascode bias filters} -440 180 0 0 0.3 0.3 {}
+T {r4 to r7, 4 mohm: with the 7.4 pf of cell gates on pf, a 5 khz low pass on the offset reference} -440 220 0 0 0.2 0.2 {}
+T {r8 and r9, 2 mohm: keep the noise of m75 and the swing of g off vcas} -440 245 0 0 0.2 0.2 {}
+T {m18 and m19 (1/0.15) short both filters while tsw is high} -440 460 0 0 0.2 0.2 {}
+C {lab_pin.sym} -420 300 0 0 {name=l151 lab=pref}
+N -420 300 -380 300 {lab=pref}
+C {sky130_fd_pr/res_high_po.sym} -350 300 3 0 {name=R4 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+N -320 300 -280 300 {lab=rf1}
+C {sky130_fd_pr/res_high_po.sym} -250 300 3 0 {name=R5 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+N -220 300 -180 300 {lab=rf2}
+C {sky130_fd_pr/res_high_po.sym} -150 300 3 0 {name=R6 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+N -120 300 -80 300 {lab=rf3}
+C {sky130_fd_pr/res_high_po.sym} -50 300 3 0 {name=R7 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+N -20 300 60 300 {lab=pf}
+N 60 300 100 300 {lab=pf}
+C {lab_pin.sym} 60 300 2 0 {name=l152 lab=pf}
+C {lab_pin.sym} -350 320 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} -250 320 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} -150 320 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} -50 320 0 0 {name=l156 lab=vss}
+C {capa.sym} 100 330 0 0 {name=C16 m=1 value=20f}
+C {lab_pin.sym} 100 360 2 0 {name=l157 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -200 400 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 370 2 0 {name=l158 lab=pref}
+C {lab_pin.sym} -220 400 0 0 {name=l159 lab=tsw}
+C {lab_pin.sym} -180 430 2 0 {name=l160 lab=pf}
+C {lab_pin.sym} -180 400 2 0 {name=l161 lab=vss}
+C {lab_pin.sym} -420 520 0 0 {name=l162 lab=vcd}
+N -420 520 -380 520 {lab=vcd}
+C {sky130_fd_pr/res_high_po.sym} -350 520 3 0 {name=R8 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+N -320 520 -280 520 {lab=rc1}
+C {sky130_fd_pr/res_high_po.sym} -250 520 3 0 {name=R9 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+N -220 520 -140 520 {lab=vcas}
+C {lab_pin.sym} -140 520 2 0 {name=l163 lab=vcas}
+C {lab_pin.sym} -350 540 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} -250 540 0 0 {name=l165 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -200 620 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 590 2 0 {name=l166 lab=vcd}
+C {lab_pin.sym} -220 620 0 0 {name=l167 lab=tsw}
+C {lab_pin.sym} -180 650 2 0 {name=l168 lab=vcas}
+C {lab_pin.sym} -180 620 2 0 {name=l169 lab=vss}
+T {start-up timer} 400 140 0 0 0.3 0.3 {}
+T {m20 holds t at vdd while en is low, m21 (1/30 of the vbn diode) then discharges c3 (0.5 pf):} 400 180 0 0 0.2 0.2 {}
+T {tsw falls 0.8 to 1.4 us after en, once pref and pf have settled} 400 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 250 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 220 2 0 {name=l170 lab=vdd}
+C {lab_pin.sym} 470 250 2 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 430 250 0 0 {name=l172 lab=en}
+N 470 280 470 350 {lab=t}
+N 470 350 470 420 {lab=t}
+C {sky130_fd_pr/nfet_01v8.sym} 450 450 0 0 {name=M21 L=4 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 430 450 0 0 {name=l173 lab=vbn}
+C {lab_pin.sym} 470 480 2 0 {name=l174 lab=vss}
+C {lab_pin.sym} 470 450 2 0 {name=l175 lab=vss}
+N 470 350 540 350 {lab=t}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 380 0 0 {name=C3 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 540 410 2 0 {name=l176 lab=vss}
+N 540 350 610 350 {lab=t}
+C {lab_wire.sym} 510 350 0 0 {name=l177 lab=t}
+C {sky130_fd_pr/pfet_01v8.sym} 650 300 0 0 {name=M22 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 670 270 2 0 {name=l178 lab=vdd}
+C {lab_pin.sym} 670 300 2 0 {name=l179 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 650 420 0 0 {name=M23 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 670 450 2 0 {name=l180 lab=vss}
+C {lab_pin.sym} 670 420 2 0 {name=l181 lab=vss}
+N 630 300 610 300 {lab=t}
+N 610 300 610 350 {lab=t}
+N 610 350 610 420 {lab=t}
+N 610 420 630 420 {lab=t}
+N 670 330 670 360 {lab=tb}
+N 670 360 670 390 {lab=tb}
+N 670 360 770 360 {lab=tb}
+C {sky130_fd_pr/pfet_01v8.sym} 810 300 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 830 270 2 0 {name=l182 lab=vdd}
+C {lab_pin.sym} 830 300 2 0 {name=l183 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 810 420 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 830 450 2 0 {name=l184 lab=vss}
+C {lab_pin.sym} 830 420 2 0 {name=l185 lab=vss}
+N 790 300 770 300 {lab=tb}
+N 770 300 770 360 {lab=tb}
+N 770 360 770 420 {lab=tb}
+N 770 420 790 420 {lab=tb}
+N 830 330 830 360 {lab=tsw}
+N 830 360 830 390 {lab=tsw}
+N 830 360 900 360 {lab=tsw}
+C {lab_pin.sym} 900 360 2 0 {name=l186 lab=tsw}

@@ -90,18 +90,32 @@ def read_raw(path):
 def device_noise(raw):
     """Per-device output noise (V²/Hz) as flicker and the rest, keyed by device.
 
-    A device's own entry holds its total, and its parts (1overf, id and so on) hang below it.
+    A device's own entry holds its total, and its parts hang below it. ngspice writes a
+    MOS device as onoise.m.NAME with parts .1overf, .id and so on, but a resistor or a
+    bipolar as onoise_r.NAME or onoise_q.NAME with parts _1overf, _thermal, _ic and so on.
+    The devices must add up to the run's total output noise.
     """
-    names = {name for name in raw if name.startswith("onoise.")}
+    names = {name for name in raw if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"}
+    parts = {name for name in names
+             if any(name.rsplit(mark, 1)[0] in names for mark in (".", "_") if mark in name)}
     devices = {}
-    for name in names:
-        if name.rsplit(".", 1)[0] in names:
-            continue
+    for name in names - parts:
         total = raw[name] ** 2
-        flicker = raw[f"{name}.1overf"] ** 2 if f"{name}.1overf" in names else np.zeros_like(total)
+        flicker = np.zeros_like(total)
+        for mark in (".", "_"):
+            if f"{name}{mark}1overf" in parts:
+                flicker = raw[f"{name}{mark}1overf"] ** 2
         devices[name[len("onoise."):]] = (flicker, np.maximum(total - flicker, 0.0))
+    orphans = [name for name in names if name.endswith("1overf") and name not in parts]
+    if orphans:
+        raise spice.SimulationError(f"the noise run holds flicker parts without their device: {', '.join(sorted(orphans))}")
     if not devices:
         raise spice.SimulationError("the noise run lists no device contributions")
+    if "onoise_spectrum" in raw:
+        summed = sum(flicker + rest for flicker, rest in devices.values())
+        total = raw["onoise_spectrum"] ** 2
+        if np.any(np.abs(summed - total) > 0.01 * total):
+            raise spice.SimulationError("the devices of the noise run do not add up to its total output noise")
     return devices
 
 

@@ -1,6 +1,8 @@
 # Loop filter
 
-The loop filter (lpf) is a second-order passive network on vctrl: the zero resistor R in series with C1, and C2 in parallel with both. R is four res_high_po segments of W = 1.41 um and L = 13.32 um, 3.35 kOhm each, 13.4 kOhm in all. C1 is 20 cap_mim_m3_1 units of 28.57 um square, 1.65 pF each and 33.0 pF in all, placed as separate instances. C2 is one 29.43 um square unit of 1.75 pF. The zero lies at 1/(2 pi R C1) = 0.36 MHz.
+The loop filter (lpf) is a second-order passive network on vctrl: the zero resistor R in series with C1, and C2 in parallel with both. R is four res_high_po segments of W = 1.41 um and L = 13.32 um, 3.35 kOhm each, 13.4 kOhm in all. C1 is 20 cap_mim_m3_1 units of 28.57 um square, 1.65 pF each and 33.0 pF in all, placed as separate instances. C2 is one 22.76 um square unit of 1.05 pF. The zero lies at 1/(2 pi R C1) = 0.36 MHz and the pole at 1/(2 pi R C1 C2/(C1 + C2)) = 11.7 MHz.
+
+C2 sets the phase margin. With the first value of 1.75 pF the pole sat near 7 MHz and the model found 53.8 degrees at the fast corner, where the resistor and the capacitors are at their low end and the zero moves up toward the crossover. At 1.05 pF the model keeps at least 58 degrees at every lock point of the three corners with vdd of 1.71 to 1.89 V (see Results). A smaller C2 passes more of the pump's switching charge to vctrl as ripple, so it was not taken lower than the margin needed.
 
 A force input holds vctrl at vmid for the band search. A res_high_po divider from vdd (R5, R6) sets vmid to 0.472 vdd, 0.85 V at 1.8 V, and its bottom end is switched by MN1, so it draws current only while force is high. Two nfet_01v8_lvt switches connect vmid to vctrl (MN3) and to the C1 node (MN4), so C1 charges through the divider's 3 kOhm Thevenin resistance and not through R.
 
@@ -18,15 +20,15 @@ With force low, MN1 is off and vmid rests at vdd through R5. The gates of MN3 an
 
 ## Results
 
-Bench lpf (benches/lpf.sp), schematic with estimated wire loads. The settling time is measured from the force edge until vctrl stays within 5 mV of its final value, starting from both ends of the control window with C1 and C2 at the same voltage. The zero is taken from the ratio of the C1 node voltage to vctrl at 0.36 MHz.
+Bench lpf (benches/lpf.sp), `signoff sim signoff/berylpll.toml lpf` at each corner with C2 of 1.05 pF, schematic with estimated wire loads. The supply current while forced comes from the first filter's runs and does not depend on C2. The settling time is measured from the force edge until vctrl stays within 5 mV of its final value, starting from both ends of the control window with C1 and C2 at the same voltage. The zero is taken from the ratio of the C1 node voltage to vctrl at 0.36 MHz.
 
 | Figure | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
 |---|---|---|---|
 | vmid (V) | 0.851 | 0.810 | 0.891 |
-| settling from 1.25 V / 0.45 V (us) | 0.48 / 0.54 | 0.64 / 0.81 | 0.36 / 0.36 |
+| settling from 1.25 V / 0.45 V (us) | 0.47 / 0.53 | 0.63 / 0.80 | 0.35 / 0.35 |
 | step after force falls (mV) | -0.35 | -0.29 | -0.46 |
 | current out of the filter at 0.45 and 1.25 V, force low (nA) | -0.003 | -0.18 | -0.002 |
 | zero (MHz) | 0.360 | 0.269 | 0.486 |
 | supply current while forced (uA) | 150 | 120 | 187 |
 
-The zero moves with the kit's resistor and MIM corners, which the slow and fast corners take at their high and low ends. At the crossing corners the settling time stayed under 0.87 us (ss, -40 C, 1.71 V) and the leakage under 0.18 nA (ff, 125 C, 1.71 V). Because vmid is a fraction of vdd, it moves by 42 mV over the supply range.
+The zero moves with the kit's resistor and MIM corners, which the slow and fast corners take at their high and low ends. The crossing figures that follow were measured with the first filter and have not been repeated. At the crossing corners the settling time stayed under 0.87 us (ss, -40 C, 1.71 V) and the leakage under 0.18 nA (ff, 125 C, 1.71 V). Because vmid is a fraction of vdd, it moves by 42 mV over the supply range.

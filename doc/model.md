@@ -86,29 +86,35 @@ The bench writes the parameters as JSON (model_params.json in the run folder) fo
 
 ## Results
 
-Runs: `signoff sim signoff/berylpll.toml model --corner CORNER` at each corner, schematic netlists with estimated wire loads as they stood in the working tree before the v2i and ring core sheets then being redrawn were committed, pump at 38.5 uA·vdd/1.8 V and the first filter. Bandwidth and phase margin are taken at every lock point with the pump scaled to vdd of 1.71 and 1.89 V as well. All figures are model figures, and jitter figures are estimates.
+Runs: `signoff sim signoff/berylpll.toml model --corner CORNER` at each corner, schematic netlists with estimated wire loads, with C2 of 1.05 pF in the filter, the offset reference filtered in the v2i and the pump's follower tails halved. Bandwidth and phase margin are taken at every lock point with the pump scaled to vdd of 1.71 and 1.89 V as well. All figures are model figures, and jitter figures are estimates.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | lock points | 7 | 5 | 7 |
-| Kvco/f at the lock points (/V) | 0.293 to 0.386 | 0.278 to 0.347 | 0.287 to 0.397 |
+| Kvco/f at the lock points (/V) | 0.292 to 0.383 | 0.278 to 0.345 | 0.287 to 0.395 |
 | pump current at 0.85 V (uA) | 37.5 | 30.0 | 47.2 |
 | trim step (%) | 3.00 | 2.98 | 3.02 |
-| filter R, C1, C2 | 13.38 kOhm, 33.05 pF, 1.77 pF | 15.97 kOhm, 37.09 pF, 1.99 pF | 11.21 kOhm, 29.22 pF, 1.57 pF |
+| filter R, C1, C2 | 13.38 kOhm, 33.05 pF, 1.07 pF | 15.97 kOhm, 37.09 pF, 1.20 pF | 11.21 kOhm, 29.22 pF, 0.94 pF |
 | reset width (ps) | 256 | 370 | 182 |
 | arbiter offset (ps) | -0.5 | -0.5 | -0.5 |
-| net charge at code 8, 0.45 / 0.85 / 1.25 V (fC) | 1.13 / 0.38 / -0.19 | 1.22 / 0.38 / -0.62 | 1.13 / 0.56 / 0.14 |
-| v2i poles at 800 MHz (MHz) | 46, 46 | 29, 29 | 29 |
-| bandwidth (MHz) | 1.81 to 2.83 | 1.71 to 2.54 | 1.83 to 2.90 |
-| phase margin (deg) | 54.1 to 56.5 | 54.0 to 57.5 | 53.8 to 54.6 |
-| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 60.3 | 79.5 | 49.8 |
-| of it ring devices / v2i / bias (ps rms) | 3.3 / 20.5 / 56.6 | 4.6 / 25.7 / 75.1 | 2.5 / 17.5 / 46.5 |
-| static supply gain at 800 MHz (%/%) | -0.023 | -0.037 | -0.012 |
-| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 11.0 | 16.2 | 8.7 |
+| net charge at code 8, 0.45 / 0.85 / 1.25 V (fC) | 1.25 / 0.38 / -0.37 | 1.38 / 0.39 / -0.86 | 1.24 / 0.56 / 0.01 |
+| v2i poles at 800 MHz (MHz) | 29.6 | 30, 30 | 40.8 |
+| start time of the ring current (us) | 0.60 | 1.00 | 0.46 |
+| bandwidth (MHz) | 1.73 to 2.74 | 1.63 to 2.49 | 1.77 to 2.78 |
+| phase margin (deg) | 58.3 to 61.0 | 59.3 to 62.4 | 57.3 to 58.6 |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 6.76 | 8.65 | 5.51 |
+| of it ring devices / v2i / bias (ps rms) | 3.12 / 5.68 / 0.61 | 4.33 / 7.07 / 0.82 | 2.46 / 4.67 / 0.47 |
+| of it pump / loop resistor / reference / pfd (ps rms) | 1.50 / 0.91 / 0.43 / 0.23 | 1.87 / 1.25 / 0.43 / 0.43 | 1.22 / 0.73 / 0.44 / 0.13 |
+| static supply gain at 800 MHz (%/%) | -0.024 | -0.039 | -0.014 |
+| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 5.9 | 7.9 | 10.2 |
 | lock time from cold start (us) | 7.8 | 7.2 to 7.8 | 7.2 to 7.8 |
-| CPU (minutes of one core) | 5.0 | 4.3 | 4.9 |
+| CPU (minutes of one core) | 4.7 | 6.4 | 6.3 |
 
-The bandwidth, ripple and lock-time rows are met at every corner. The phase margin misses 55° at 8 of 21 points at typical and at every point at the fast corner, and the jitter estimate is four to seven times the specification's 12 ps. The design notes on the phase margin of the first filter and on the offset reference's noise give the causes and the fixes.
+Every row of the model is met at every corner, the jitter estimate within the specification's stretch of 9 ps. The first filter (C2 of 1.75 pF) and the unfiltered offset reference gave 53.8 to 57.5 degrees and 49.8 to 79.5 ps rms in the same bench, of which 46.5 to 75.1 ps came from the bias block (see the design notes on the phase margin of the first filter and on the offset reference's noise, and the record of attempts for jitter_rms).
+
+The noise estimate was checked by hand for its two largest sources before the redesign (see the design note on resistor and bipolar noise in the sums). The device noise of M30 of bias, worked through its mirror ratio, the v2i's gain from pref to the ring current, Kvco/Gm and the loop's high pass, gives 34.5 ps against the model's 36.1 ps, and M45 of the v2i gives 9.3 ps against 9.5 ps. The check found that the sums left out every resistor and bipolar, which is mended.
+
+The v2i's response at the lock points with the highest vctrl now peaks by up to 1.48 at 50 MHz at the fast corner (the real poles follow its phase within 3 degrees below 10 MHz), against 1.19 before, because its amplifier is less degenerated.
 
 ![Phase noise by source](plots/phase_noise.png)
 

@@ -10,4 +10,6 @@ Development runs of the model bench at the three corners, schematic, with the v2
 | 38.5 uA | 1.63 to 2.98 MHz | 53.5 deg |
 | 38.5 uA, C2 at 0.7 of its value in the model | 1.59 to 2.94 MHz | 56.0 deg |
 
-The pump was recentred to 38.5 uA (R14 of bias from L = 172 to 143 um), which also gives the best least margin that the first filter allows. The model bench (`signoff sim signoff/berylpll.toml model` at each corner) then reads 1.71 to 2.90 MHz and 53.8 to 57.5 degrees, the least at the fast corner. The remaining step is a smaller C2, about 1.2 pF of cap_mim_m3_1 in lpf, after which the development runs above give 1.59 to 2.94 MHz and at least 56 degrees over all three corners. A smaller C2 raises the ripple on vctrl, so the reference spur must be checked again on the loop bench. Kvco/f spreads by 1.43 to 1 over the lock points of all three corners (0.278 to 0.397/V), under the 1.7 to 1 at which a pump-current code would be needed.
+The pump was recentred to 38.5 uA (R14 of bias from L = 172 to 143 um), which also gives the best least margin that the first filter allows. The model bench (`signoff sim signoff/berylpll.toml model` at each corner) then read 1.71 to 2.90 MHz and 53.8 to 57.5 degrees, the least at the fast corner. Kvco/f spreads by 1.43 to 1 over the lock points of all three corners (0.278 to 0.397/V), under the 1.7 to 1 at which a pump-current code would be needed.
+
+C2 of lpf is now 1.05 pF, which moves the filter's pole to 11.7 MHz at typical. The model bench at the three corners, with the v2i redesigned for noise, gives 1.63 to 2.78 MHz and 57.3 to 62.4 degrees (see the record of attempts for phase_margin). A smaller C2 raises the ripple on vctrl, so the reference spur must be checked again on the loop bench.
