@@ -24,35 +24,36 @@ Findings on the plan
      - serious
      - The offset comes from a supply-independent reference in bias. k·vdd/Rb feeds the pump only.
      - Row supply_pushing (pushing bench with the real bias, v2i and ring), rows bias_pref_supply (bias bench)
-       and v2i_supply (v2i bench). ripple_jitter waits under ``berylpll:spec:ripple_jitter`` and ``model``.
+       and v2i_supply (v2i bench), row ripple_jitter (model bench).
    * - R2
      - A kit flip-flop sampling fb on ref decides 30 to 200 ps off zero, so the trim parks the loop past 80 ps or
        saturates.
      - serious
      - A symmetric NAND2 arbiter on the PFD's own buffered nets, with its decision captured after both inputs rise.
      - Rows pfd_arbiter_offset at every corner (pfd bench) and pfd_arbiter_mismatch over 30 mismatch samples
-       (pfd_arbiter bench), row static_phase_error (loop bench, trim code from the pump's mismatch until the
-       logic exists).
+       (pfd_arbiter bench), row static_phase_error (settling run of the loop bench, at the trim code that the
+       logic's SAR picks around the model).
    * - R3
      - The closed-loop run stopped on its own settling and measured the tail of the start step as static error.
      - serious
      - A fixed 3.5 µs run, with both figures taken over the last microsecond.
-     - Loop bench, and the settle_stats tests in tests/test_measure.py on a synthetic settling waveform with a
-       known offset.
+     - The settling run of the loop bench (3.5 µs, figures over the last microsecond), and the settle_stats
+       tests in tests/test_measure.py on a synthetic settling waveform with a known offset.
    * - R4
      - A 920 MHz schematic target for band 7 leaves too little room for the layout's loss at the slow corner.
      - serious
      - Band 7 must reach 1100 MHz at the slow corner with estimated wire loads, Cu about 0.25·C0, band 0 below
        580 MHz at the fast corner.
      - Rows band_low, band_high and band_overlap at every corner and ring_band_high_schematic and
-       ring_band_low_schematic (ring bench with the real bias and v2i, schematic). band_low and both schematic
-       targets miss at a corner and wait in ``signoff/pending``. The extracted core waits under ``layout``.
+       ring_band_low_schematic (ring bench with the real bias, v2i and ring run together, schematic), met at
+       every corner after the bands were widened. The extracted core waits under ``layout``.
    * - R5
      - 40 µA with 300 MHz/V put the bandwidth at 2.55 MHz, and 3.3 MHz at the fast corner.
      - serious
      - 32 µA and 320 MHz/V, with the PFD's half-period delay in the model.
-     - Rows pump_up_current and pump_down_current (cp bench) and v2i_gm (v2i bench). bandwidth, phase_margin and
-       model_agreement wait under ``model``.
+     - Rows pump_up_current and pump_down_current (cp bench) and v2i_gm (v2i bench), rows bandwidth and
+       phase_margin (model bench, every ratio and lock point with vdd ±5%), row model_agreement (loop bench).
+       The pump was later recentred to 38.5 µA and C2 reduced to 1.05 pF from the measured gain (R15).
    * - R6
      - A degenerated nfet_01v8 transconductor barely conducts below 0.6 V at -40 °C, halving Kvco near the
        bottom of the window.
@@ -63,41 +64,42 @@ Findings on the plan
      - With the watchdog on clk_ref, a lost reference left locked high while vctrl ran to 0 V.
      - serious
      - The watchdog runs on clk_fb, clears locked and cp_en at once and sets lol.
-     - Waits under ``logic``.
+     - Case reference_stop of the logic bench (row logic_bench).
    * - R8
      - ACQUIRE had no exit but lock, so an unreachable band override hung it with no flag.
      - serious
      - A 128-cycle last search step, a 300-cycle ACQUIRE time-out, one try of the neighbouring band, then
        search_fail.
-     - Waits under ``logic``.
+     - Cases override_unreachable, overlap_3pct and neighbour_band of the logic bench (row logic_bench).
    * - R9
      - A 2 ns reference step while locked gave four slips in 16 cycles and restarted the search.
      - serious
      - Slips with the count in range return to ACQUIRE with the loop closed.
-     - Waits under ``logic``.
+     - Case reference_step of the logic bench (row logic_bench).
    * - R10
      - At α = 2.0 to 2.2 the modes 2 and 3 stage gain stays under 0.5 only for stage gains below 8 to 12.
      - serious
      - α between 2.45 and 2.62.
      - Row band_mode (ring bench: power-up, mode-2 pattern at several phases, charge kicks, every band and
        window end, every corner), rows ring_mode1_gain and ring_mode23_gain (alpha bench, from the stage gain
-       that .op gives). The alpha sweep rows alpha_mode and alpha_ratio are listed misses in
-       ``signoff/pending``.
+       that .op gives). The alpha sweep rows alpha_mode and alpha_ratio hold the bench to the large-signal
+       model of ffring at every corner.
    * - R11
      - The v2i and source line of the jitter budget was 4 ps, and 5.4 to 6.2 ps is closer.
      - minor
      - The budget line is 6 ps, 9.4 ps in all.
-     - Waits under ``model`` (noise by source).
+     - Row jitter_rms (model bench, noise by source at every corner, an estimate from simulated sensitivities
+       and device noise).
    * - R12
      - Clearing enable by a register write restarted the PLL.
      - minor
      - enable low goes to OFF, and only a change of ratio or band override restarts.
-     - Waits under ``logic``.
+     - Cases enable_clear and ratio_change of the logic bench (row logic_bench).
    * - R13
      - Relock did not reset the dividers.
      - minor
      - Every entry to SEARCH resets them.
-     - Waits under ``logic``.
+     - Case relock of the logic bench (row logic_bench).
    * - R14
      - Forced mode-2 and mode-3 starts are the same set of node voltages.
      - minor
@@ -128,16 +130,84 @@ Second review of the plan
        warms.
      - serious
      - The offset is made from a temperature-flat voltage across res_high_po.
-     - Rows v2i_offset and v2i_offset_temperature at -40 and 125 °C (v2i bench). A row that keeps the band found
-       at one temperature extreme and checks vctrl at the other waits under ``band_drift``.
+     - Rows v2i_offset and v2i_offset_temperature at -40 and 125 °C (v2i bench), row band_drift (drift bench,
+       the band found at one temperature extreme and vctrl at the other, every ratio and corner).
    * - S3
      - The ripple row used a static supply gain, while the rejection of bias, v2i and mirror falls with
        frequency.
      - serious
      - The model takes a transistor supply-to-frequency gain from 100 kHz to 20 MHz at each corner.
-     - Waits under ``model`` and ``berylpll:spec:ripple_jitter``.
+     - Row ripple_jitter (model bench, every ripple frequency at every corner).
    * - S4
      - The register port needs clk_ref, so a lost reference leaves STATUS reading locked.
      - serious
      - berylpll_ctrl gets locked and lol pins updated by the clk_fb watchdog.
-     - Waits under ``logic``.
+     - Case reference_stop of the logic bench, which reads the pins with clk_ref stopped (row logic_bench).
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first loop measured its oscillator gain, its reset width and the CPU time of its
+closed-loop run, and then read again against those figures. The findings below came from the s-domain loop and
+hand arithmetic, with no circuit simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The first cut's Kvco/f of 0.31/V gives Kvco/N = 15.5 MHz/V, and at 32 µA only 1.65 MHz of bandwidth, at
+       the edge of the row.
+     - serious
+     - The model reads Kvco at every lock point that the band search can pick. The pump was recentred to
+       38.5 µA, and C2 cut to 1.05 pF for phase margin. Kvco/f spreads by 1.43 to 1 over the lock points, so no
+       pump-current code is needed.
+     - Rows bandwidth and phase_margin (model bench, every ratio, band and corner with vdd ±5%).
+   * - R16
+     - With the v2i behavioural in the settling run, a v2i pole at 10 MHz takes the margin from 59.5° to 43°
+       unseen.
+     - serious
+     - The settling run keeps pfd, cp, lpf, bias, v2i and its cascoded source in transistors, with a ring on
+       vring fitted to I(vring), f(vring) and its capacitance. The model takes the v2i-to-frequency response from
+       an .ac bench.
+     - Rows lock_typical, lock_corners and static_phase_error (settling run of the loop bench), row
+       model_agreement.
+   * - R17
+     - A model compared with a run that shares its oscillator reads near 0% against a 3 MHz v2i pole that moves
+       the step response by 26%.
+     - serious
+     - The model is also compared with the ten-cycle whole-transistor run from the same state, and
+       step_error_pct is the larger of the two comparisons.
+     - Row model_agreement (loop bench).
+   * - R18
+     - A model without the pump's UP and DN mismatch lets its SAR stay near code zero, leaving 74 to 92 ps at the
+       slow corner.
+     - serious
+     - The model takes the pump's net charge per comparison at zero phase error against vctrl and code from a
+       pfd and cp transient, and the logic's SAR picks the code around the model. The captured early decisions
+       of the settling run are counted at that code.
+     - Rows static_phase_error and loop_early_balance (settling run). loop_early_balance is listed in
+       ``signoff/pending``.
+   * - R19
+     - A ten-cycle run from an operating point lands its first fb edge anywhere within 16 ring periods, so the
+       sign check shows nothing and the spur reads -29 to -33 dBc.
+     - serious
+     - A first pass of ring and dividers with the pump off places the reference of the second pass, which
+       fails if its first fb edge lies more than 100 ps from where it was placed.
+     - Rows lock_count, lock_correction, ref_spur and power (ten-cycle run of the loop bench).
+   * - R20
+     - With the watchdog at 8 fb cycles, DN ran for about 160 ns after the reference stopped and pulled vctrl
+       147 mV.
+     - minor
+     - In LOCKED two fb edges with no reference edge between them stop the pump.
+     - Case reference_stop of the logic bench (row logic_bench), which checks the model's vctrl step.
+   * - R21
+     - clk_fb was constrained at 20 ns, while a railed vctrl at the fast corner runs fb near 6 ns.
+     - minor
+     - clk_fb is constrained at the fastest fb of a railed vctrl at the fast corner.
+     - Waits for the logic's flow, under ``flow`` in ``signoff/pending``.

@@ -373,8 +373,19 @@ async def reference_stop(dut):
                             f"{name} changed {(changes[name][0] - second_fb) * 1e9:.1f} ns after the second fb edge")
         drift = bench.model.vctrl - vctrl
         held = bench.model.charge_voltage - charge_voltage
-        bench.check(abs(drift) <= 20e-3, f"vctrl moved {drift * 1e3:.1f} mV before the pump stopped")
-        bench.figures.update(vctrl_step_mv=round(drift * 1e3, 2), held_step_mv=round(held * 1e3, 2))
+        # two fb edges with no reference edge between them stop the pump, so DN runs for at
+        # most one fb period, which DN itself stretches: its I*R step of about 0.5 V on vctrl
+        # slows the ring by some 8 %. I * T / (C1 + C2) over that period is the bound (the
+        # plan's "about 20 mV" assumed 32 uA and an unstretched 20 ns); 5 % on top holds the
+        # filter's own R-C1 redistribution
+        p = bench.parameters
+        dn_period = second_fb - fb_after[0] if second_fb is not None else bench.period
+        bound = 1.05 * p.pump_current * dn_period / (p.filter.c1 + p.filter.c2)
+        bench.check(abs(drift) <= bound,
+                    f"vctrl moved {drift * 1e3:.1f} mV before the pump stopped, more than one fb period of DN "
+                    f"({bound * 1e3:.1f} mV)")
+        bench.figures.update(vctrl_step_mv=round(drift * 1e3, 2), held_step_mv=round(held * 1e3, 2),
+                             bound_mv=round(bound * 1e3, 2), dn_period_ns=round(dn_period * 1e9, 2))
         if changes["cp_en"]:
             bench.figures["pump_stop_ns"] = round((changes["cp_en"][0] - missing) * 1e9, 2)
 
@@ -471,13 +482,21 @@ async def overlap_3pct(dut):
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def neighbour_band(dut):
-    # the bands move up by 30 % once the search is over, so band 4 cannot come down to 800 MHz
+    # once the search is over, every band moves up until the chosen band's lowest tabulated
+    # frequency lies 5 % above 800 MHz, so that band cannot come down to the target while
+    # the band below it still spans it
     bench = await Bench.start(dut, load(), "neighbour_band")
     await bench.enable(16)
     searched = await bench.run(LOCK_BUDGET, until=lambda: bench.state() == "ACQUIRE")
     bench.check(searched, "no ACQUIRE after the search")
     first = bench.pins["band"]
-    bench.model.frequency_scale = 1.3
+    p = bench.parameters
+    target = 16 * p.reference_hz
+    scale = 1.05 * target / p.band_frequency[first][0]
+    below = p.band_frequency[first - 1] if first > 0 else None
+    bench.check(below is not None and scale * below[0] < target < scale * below[-1],
+                f"band {first - 1} does not span {target / 1e6:.0f} MHz once the bands move up by {scale:.3f}")
+    bench.model.frequency_scale = scale
     acquiring = bench.model.time
     locked = await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
     bench.check(locked, "no lock in the neighbouring band")
@@ -486,9 +505,8 @@ async def neighbour_band(dut):
     bench.check(tried == [first, first - 1], f"bands {tried} in ACQUIRE, not {first} then {first - 1}")
     bench.check("SEARCH" not in bench.states_since(acquiring), "searched again before the neighbour was tried")
     bench.check(not bench.search_fail, "search_fail set although the neighbour locked")
-    target = 16 * bench.parameters.reference_hz
     bench.check(abs(bench.model.ring_frequency / target - 1) < 1e-3, "locked off target")
-    bench.figures.update(bands="/".join(str(band) for band in tried),
+    bench.figures.update(bands="/".join(str(band) for band in tried), scale=round(scale, 4),
                          lock_us=round((bench.model.time - acquiring) * 1e6, 2))
     bench.finish()
 

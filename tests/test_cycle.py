@@ -6,12 +6,13 @@ import pytest
 
 from berylpll.cycle import CycleModel, Parameters, load_parameters
 
-TYPICAL = pathlib.Path(__file__).parent / "cases" / "model_typical.json"
+FIRST_CUT = pathlib.Path(__file__).parent / "cases" / "model_first_cut.json"
+FITTED = pathlib.Path(__file__).parent / "cases" / "model_typical.json"
 PERIOD = 20e-9
 
 
 def data(**changes):
-    values = json.loads(TYPICAL.read_text())
+    values = json.loads(FIRST_CUT.read_text())
     values.update(changes)
     return values
 
@@ -30,8 +31,18 @@ def locked_model(parameters, ratio=16, band=4, offset=0.0):
 
 # parameter file
 
-def test_typical_file_reads():
-    p = load_parameters(TYPICAL)
+def test_fitted_file_reads():
+    # the file that the logic bench runs on: a model bench fit at the typical corner
+    p = load_parameters(FITTED)
+    assert "characterise model" in p.source
+    assert p.frequency(4, 0.85) == pytest.approx(773.75e6, rel=1e-6)
+    assert p.vctrl_for(4, 800e6) == pytest.approx(0.954, abs=0.005)
+    assert 30e-6 < p.up_current(8) == p.pump_current < 45e-6
+    assert p.net_charge(0.85, 0) < 0 < p.net_charge(0.85, 15)
+
+
+def test_first_cut_file_reads():
+    p = load_parameters(FIRST_CUT)
     assert p.frequency(4, 0.45) == pytest.approx(692e6)
     assert p.frequency(4, 0.85) == pytest.approx(791.5e6)
     assert p.frequency(0, 0.0) == pytest.approx(428.7e6)
@@ -42,7 +53,7 @@ def test_typical_file_reads():
 
 
 def test_trim_scales_up_current_only():
-    p = load_parameters(TYPICAL)
+    p = load_parameters(FIRST_CUT)
     assert p.up_current(8) == pytest.approx(32e-6)
     assert p.up_current(0) == pytest.approx(32e-6 * 0.76)
     assert p.up_current(15) == pytest.approx(32e-6 * 1.21)
@@ -55,7 +66,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "garbled.json"
-    path.write_text(TYPICAL.read_text()[:400])
+    path.write_text(FIRST_CUT.read_text()[:400])
     with pytest.raises(ValueError, match="not JSON"):
         load_parameters(path)
 
@@ -117,7 +128,7 @@ def test_frequency_error_pulls_back(offset):
 
 
 def test_net_charge_holds_fb_early():
-    p = load_parameters(TYPICAL)
+    p = load_parameters(FIRST_CUT)
     model = locked_model(p)
     for _ in range(600):
         model.cycle()
@@ -129,7 +140,7 @@ def test_net_charge_holds_fb_early():
 
 @pytest.mark.parametrize("ratio, frequency, count", [(16, 900e6, 36), (12, 900e6, 48), (16, 700e6, 28)])
 def test_count_at_known_frequency(ratio, frequency, count):
-    p = load_parameters(TYPICAL)
+    p = load_parameters(FIRST_CUT)
     model = CycleModel(p, ratio=ratio, vctrl=p.vctrl_for(4, frequency), band=4, phase=0.5)
     model.set_controls(cp_en=False)
     edges = sum(len(model.cycle()) for _ in range(32))
@@ -138,7 +149,7 @@ def test_count_at_known_frequency(ratio, frequency, count):
 
 
 def test_force_holds_vmid():
-    p = load_parameters(TYPICAL)
+    p = load_parameters(FIRST_CUT)
     model = CycleModel(p, vctrl=0.2, band=4)
     model.set_controls(force=True)
     assert model.vctrl == model.vc1 == pytest.approx(0.85)
@@ -173,7 +184,7 @@ def test_stopped_reference_runs_dn_until_cp_en_falls():
 
 
 def test_divider_reset_holds_fb():
-    p = load_parameters(TYPICAL)
+    p = load_parameters(FIRST_CUT)
     model = locked_model(p)
     model.set_controls(div_rst=True, cp_en=False)
     assert sum(len(model.cycle()) for _ in range(10)) == 0
@@ -184,7 +195,7 @@ def test_divider_reset_holds_fb():
 
 
 def test_ring_waits_for_start_time():
-    p = load_parameters(TYPICAL)
+    p = load_parameters(FIRST_CUT)
     model = locked_model(p)
     model.set_controls(en=False, cp_en=False)
     model.cycle()
@@ -212,7 +223,7 @@ def test_early_and_slip(error, early, slip):
 
 
 def test_bad_controls():
-    model = CycleModel(load_parameters(TYPICAL))
+    model = CycleModel(load_parameters(FIRST_CUT))
     with pytest.raises(ValueError):
         model.set_controls(band=8)
     with pytest.raises(ValueError):

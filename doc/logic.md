@@ -115,7 +115,7 @@ CODES, address 3, read:
 
 berylpll/cycle.py is the loop that the testbench closes around the RTL. CycleModel moves from edge to edge, so that the bench can stop or move the reference and apply cp_en the moment the watchdog drops it. The ring frequency comes from the band curves of the parameter file, interpolated linearly in vctrl and held at the table ends, and the fb phase is integrated over steps of at most 0.5 ns. The pfd is the tri-state kind: UP runs with the trimmed current from the reference edge to the fb edge, DN with the pump current from the fb edge to the reference edge, and each completed comparison adds the net charge of the table at that vctrl and code over the reset width. Every current passes through Filter.step of the loop model, and vctrl is clipped to the rails. early is 1 when the error is below the arbiter offset, and slip when its magnitude exceeds the slip threshold. force holds both capacitors at vmid, div_rst stops fb and the first fb edge comes one ring period after its release, and the ring starts start_time after en. cp_en low stops the pump while the pfd keeps its state, so with clk_ref stopped the DN that the first lone fb edge starts runs until cp_en falls. tests/test_cycle.py holds it to known answers.
 
-The testbench reads tests/cases/model_typical.json unless told otherwise. It was typed in from the first cut's figures at tt_27c_1v80 (schematic with estimated wire loads), not fitted, and its source key says which. The bands join the ring bench's window ends with straight lines (471.7 MHz for band 0 at 0.45 V to 1303.6 MHz for band 7 at 1.25 V, at least 11.6 % overlap) and extend them to 0.2 and 1.6 V. The pump gives 32 µA with a 3 % trim step, the reset width is 256 ps, the slip threshold 988 ps and the arbiter offset 3 ps. The net charge is 1.0 fC at code 8 and 0.85 V, the charge that held fb 30 ps early in the first closed loop, with 0.41 fC a code and the vctrl slope of the cp bench. `python3 -m berylpll.characterise model` writes a fitted file in the same schema.
+The testbench reads tests/cases/model_typical.json unless told otherwise. It is the parameter file that the model bench (`python3 -m berylpll.characterise model`, run by `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80`) fitted at tt_27c_1v80 on the schematic with estimated wire loads, copied unchanged but for its source key; a circuit change calls for the same run again. Its bands are the v2i and ring run together at 0.2, 0.45, 0.85, 1.25 and 1.6 V (band 4 from 598.1 to 959.5 MHz), the pump gives 37.5 µA with a 3.0 % trim step, the reset width is 256 ps, the slip threshold 990 ps and the arbiter offset -0.47 ps. The net charge per comparison runs from -7.3 fC at code 0 to 5.4 fC at code 15 at 0.85 V, 0.82 fC a code, from the pfd and cp transient of the model bench. The first cut of the file was typed in from hand figures of the first loop (32 µA, straight-line bands), and it stays as tests/cases/model_first_cut.json for the known answers of tests/test_cycle.py.
 
 ## Testbench
 
@@ -127,10 +127,10 @@ tb/ctrl_bench.py is a cocotb 2.1 testbench that runs berylpll_ctrl in Icarus aro
 |---|---|---|
 | lock_12, lock_14, lock_16 | enable at each ratio | lock within 40 µs, the band nearest the target at vmid, ring within 0.1 % of N·50 MHz, trim code within one of the highest code that leaves fb settling after the arbiter's flip point, static phase error under 20 ps, no flag |
 | trim_fail | 8 fC more UP charge at every code than the typical file | trim_fail set, end code 0 kept, lock held |
-| reference_stop | clk_ref stopped low for 2 µs after LOCKED and the trim | locked, lol and cp_en change with clk_ref stopped by the second fb edge, vctrl moves at most 20 mV, SEARCH and relock when clk_ref is back, sticky lol cleared by writing 1 |
+| reference_stop | clk_ref stopped low for 2 µs after LOCKED and the trim | locked, lol and cp_en change with clk_ref stopped by the second fb edge, vctrl moves by no more than one fb period of DN into C1 + C2 (plus 5 %), SEARCH and relock when clk_ref is back, sticky lol cleared by writing 1 |
 | override_unreachable | band override 0 at N = 16 | search_fail set, ACQUIRE kept in band 0, no SEARCH and no lock |
 | overlap_3pct | bands of the plan's shape with 3 % overlap, band 3 ending 0.3 % above and below 800 MHz | lock or search_fail within 60 µs, no state longer than its time-out |
-| neighbour_band | the bands move up by 30 % as ACQUIRE starts | band 4 and then band 3 tried in ACQUIRE, lock without SEARCH and without search_fail |
+| neighbour_band | as ACQUIRE starts, every band moves up until the chosen band's lowest tabulated frequency lies 5 % above the target; the case checks that the band below still spans it | the chosen band and then the one below tried in ACQUIRE, lock without SEARCH and without search_fail |
 | reference_step | reference delayed by 2 ns while locked | ACQUIRE and relock, no SEARCH, lol set, band kept |
 | enable_clear | CTRL written with enable low while locked | OFF within three cycles with the outputs off, and it stays OFF |
 | relock | the bands move down by 30 % while locked | SEARCH within two count windows of the loss of lock, dividers held with no fb edge, first fb edge one ring period after the release, relock in a faster band, no search_fail |
@@ -141,22 +141,22 @@ The 3 % overlap bands follow vctrl up to 1.45 V, where the v2i still has its gai
 
 ## Results
 
-The figures below come from one run of `signoff sim signoff/berylpll.toml logic --out /tmp/logic/sim`, with the RTL around the model and the typed-in typical parameter file (model, no transistors). It passed all 13 cases (failures = 0, cases = 13) and the reset test (unknown_outputs = 0), and took 13 s on one core.
+The figures below come from one run of `signoff sim signoff/berylpll.toml logic` (run folder build/signoff/berylpll.sim.logic), with the RTL around the model and the fitted typical parameter file (model, no transistors). It passed all 13 cases (failures = 0, cases = 13) and the reset test (unknown_outputs = 0), and took 17 s on one core.
 
 | Case | Figures |
 |---|---|
-| lock_12 | lock in 7.16 µs, band 1 at vctrl 0.951 V, trim code 5, static phase error 12.4 ps |
-| lock_14 | lock in 7.16 µs, band 3 at vctrl 0.868 V, trim code 5, static phase error 8.7 ps |
-| lock_16 | lock in 7.16 µs, band 4 at vctrl 0.884 V, trim code 5, static phase error 9.4 ps |
-| trim_fail | end code 0, trim_fail 1, static phase error -176.8 ps |
-| reference_stop | cp_en low 20.96 ns after the first missing reference edge, vctrl 19.29 mV lower |
+| lock_12 | lock in 7.8 µs, band 2 at vctrl 0.842 V, trim code 7, static phase error 6.5 ps |
+| lock_14 | lock in 7.8 µs, band 3 at vctrl 1.037 V, trim code 7, static phase error 19.6 ps |
+| lock_16 | lock in 7.8 µs, band 4 at vctrl 0.955 V, trim code 7, static phase error 14.0 ps |
+| trim_fail | end code 0, trim_fail 1, static phase error -70.7 ps |
+| reference_stop | cp_en low at the second fb edge, 21.74 ns after the first missing reference edge; vctrl 23.9 mV lower against a bound of 25.1 mV |
 | override_unreachable | search_fail at 7.52 µs |
-| overlap_3pct | locked in band 3 at both placements, in 9.72 and 9.08 µs from enable |
-| neighbour_band | bands 4 then 3, locked 7.92 µs after ACQUIRE began |
-| reference_step | 6 slips in the 16 cycles after the step, back to LOCKED through ACQUIRE |
+| overlap_3pct | locked in band 3 at both placements, in 9.08 µs from enable |
+| neighbour_band | bands moved up by 1.4045, bands 4 then 3, locked 7.92 µs after ACQUIRE began |
+| reference_step | 4 slips in the 16 cycles after the step, back to LOCKED through ACQUIRE |
 | relock | band 4 to band 7 through ACQUIRE and SEARCH |
-| cold_start | lock in 7.16 µs, band 4, trim code 5, no flag |
+| cold_start | lock in 7.8 µs, band 4, trim code 7, no flag |
 
-Lock takes 7.16 µs at every ratio: 1 µs of START, 4.86 µs of SEARCH and two count windows (1.28 µs) of ACQUIRE. The pump stops 0.96 ns later than one reference period after the missing edge because the DN current lowers the ring frequency while it flows, which lengthens that fb period.
+DN runs for one fb period after the reference stops, as the two-fb-edge rule allows, and that period is 21.73 ns rather than 20 ns because DN's I·R step of about 0.5 V on vctrl slows the ring while it flows. At the fitted 37.5 µA into C1 + C2 = 34.1 pF this lowers vctrl by 23.9 mV. The plan's "about 20 mV" was worked out for 32 µA and an unstretched period; the case now holds vctrl to the charge of the period that it measures, with 5 % for the filter's redistribution, so it still fails if the pump runs past the second fb edge.
 
-The fault logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a reference edge. Run by hand on a copy of the project, the testbench then failed 6 of its 13 cases (lock_12, lock_14, overlap_3pct, neighbour_band, relock and ratio_change), because the watchdog flags a missing reference whenever the ring runs faster than the reference during the search.
+The fault logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a reference edge. Run on a copy of the project with the fitted parameter file (`python3 tb/run.py` after `patch -p1`), the testbench then failed 12 of its 13 cases (all but override_unreachable), because the watchdog flags a missing reference whenever the ring runs faster than the reference during the search.
