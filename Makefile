@@ -45,9 +45,14 @@ crossings: netlist build/python.stamp
 	  signoff sim doc/crossings/crossings.toml $$bench --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$$bench || status=1; \
 	done; exit $$status
 
-# the whole transistor loop for 3.5 us at each corner, 40 to 50 min of one core apiece, run once outside CI;
+# the whole transistor loop for 3.5 us at each corner, 30 to 50 min of one core apiece, run once outside CI
+# with the corners side by side;
 # its bench is written into build/ so that signoff run never takes it
 LOOP_CORNERS ?= tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89
+LOOP_JOBS ?= 3
+empty :=
+space := $(empty) $(empty)
+comma := ,
 LOOP_OUT ?= build/loop-transistor
 
 loop-transistor: netlist build/python.stamp
@@ -55,11 +60,8 @@ loop-transistor: netlist build/python.stamp
 	printf '%s\n' 'include = "signoff/berylpll.toml"' '' '[[bench]]' 'name = "loop_transistor"' \
 	  'command = "python3 -m berylpll.characterise loop --whole"' \
 	  'cell = [$(foreach leaf,$(LEAVES),"$(leaf)",)]' 'minutes = 120' > $(LOOP_OUT)/loop.toml
-	status=0; for corner in $(LOOP_CORNERS); do \
-	  signoff sim $(LOOP_OUT)/loop.toml loop_transistor --corner $$corner --out $(LOOP_OUT)/$$corner -j 1 \
-	    > $(LOOP_OUT)/$$corner.txt 2>&1 || status=1; \
-	  cat $(LOOP_OUT)/$$corner.txt; \
-	done; exit $$status
+	signoff sim $(LOOP_OUT)/loop.toml loop_transistor --corner $(subst $(space),$(comma),$(strip $(LOOP_CORNERS))) \
+	  --out $(LOOP_OUT)/runs -j $(LOOP_JOBS) > $(LOOP_OUT)/loop.txt 2>&1; status=$$?; cat $(LOOP_OUT)/loop.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -555,17 +555,24 @@ def windows(first_reference, stop):
 def pacer(first_reference):
     # ngspice lets a behavioural edge fall between two long time steps, and its error control
     # does not catch it, so a dummy source puts a breakpoint every PACE_GAP inside the windows
-    # that hold every edge of the loop; the last window repeats to the end
-    points, level = ["0 0"], 0
+    # that hold every edge of the loop, falling ones too; the last period repeats to the end.
+    # A fall taken in one long step rang the pfd's fb input through a false DN at the fast corner
+    spans = []
     for start, stop in windows(first_reference, first_reference + (ACQUIRE_CYCLES - 1) * PERIOD):
+        spans += [(start, stop), (start + PERIOD / 2, stop + PERIOD / 2)]
+    repeat = first_reference + (ACQUIRE_CYCLES - 0.25) * PERIOD
+    hold_edge = repeat + PERIOD / 4
+    spans += [(hold_edge + HOLD_WINDOW[0], hold_edge + HOLD_WINDOW[1]),
+              (hold_edge + PERIOD / 2 + HOLD_WINDOW[0], hold_edge + PERIOD / 2 + HOLD_WINDOW[1])]
+
+    points, level = ["0 0"], 0
+    for index, (start, stop) in enumerate(spans):
+        if index == len(spans) - 2:
+            points.append(f"{repeat:.6e} 0")
+            level = 0
         for time in np.arange(start, stop, PACE_GAP):
             level = 1 - level
             points.append(f"{time:.6e} {level}")
-    repeat = first_reference + (ACQUIRE_CYCLES - 0.5) * PERIOD
-    points.append(f"{repeat:.6e} 0")
-    for time in np.arange(repeat + 0.5 * PERIOD + HOLD_WINDOW[0], repeat + 0.5 * PERIOD + HOLD_WINDOW[1], PACE_GAP):
-        level = 1 - level
-        points.append(f"{time:.6e} {level}")
     points.append(f"{repeat + PERIOD:.6e} 0")
     return [f"vpace pace 0 pwl({' '.join(points)}) r={repeat:.6e}", "rpace pace 0 1k"]
 

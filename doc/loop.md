@@ -20,7 +20,7 @@ The stand-in is fitted at the corner to the ring core, restorers, div2 and outbu
 
 vctrl is preset on C1 and C2 to the value at which the schematic v2i delivers, into the vring for 800 MHz, the current that the ring draws there (a dc sweep of bias and v2i with vring held). The run therefore starts at 800 MHz. A short first pass finds the first fb edge, and the first reference edge is placed 2 ns after it.
 
-ngspice lets an edge computed from a smooth node fall between two long time steps. A dummy PWL source therefore places a breakpoint every 100 ps in windows about each reference edge (-2.5 to +2 ns for the first 75 cycles, -0.6 to +1.6 ns after), and the bench fails if an fb edge comes within 0.2 ns of a window's start or 1.2 ns of its end. The paced run stays within 5 ps of a run at a fixed 10 ps step over its first 150 ns.
+ngspice lets an edge computed from a smooth node fall between two long time steps. A dummy PWL source therefore places a breakpoint every 100 ps in windows about each reference edge (-2.5 to +2 ns for the first 75 cycles, -0.6 to +1.6 ns after) and in the same windows half a period later, where fb falls, and the bench fails if an fb rising edge comes within 0.2 ns of a window's start or 1.2 ns of its end. A fall taken in one long step once rang the pfd's fb input into a false DN at the fast corner (see the note on the unpaced fb fall). The paced run stays within 5 ps of a run at a fixed 10 ps step over its first 150 ns.
 
 | Figure | Definition |
 |---|---|
@@ -51,6 +51,6 @@ RESULTS
 
 ## Whole transistor loop
 
-`make loop-transistor` writes a configuration that includes signoff/berylpll.toml and adds the bench `loop_transistor` (`python3 -m berylpll.characterise loop --whole`) into build/loop-transistor/, and runs it with `signoff sim` at the three corners into build/loop-transistor/CORNER/, so that `signoff run` never takes it. It starts as the ten-cycle run does, from the model's band and code, the preset vctrl and a running ring, with the first reference edge 2 ns after the first fb edge of a pump-off pass, and runs the whole deck for 3.5 us.
+`make loop-transistor` writes a configuration that includes signoff/berylpll.toml and adds the bench `loop_transistor` (`python3 -m berylpll.characterise loop --whole`) into build/loop-transistor/, and runs it with `signoff sim` at the three corners side by side into build/loop-transistor/runs/ (summary in build/loop-transistor/loop.txt), so that `signoff run` never takes it. It starts as the ten-cycle run does, from the model's band and code, the preset vctrl and a running ring, with the first reference edge 2 ns after the first fb edge of a pump-off pass, and runs the whole deck for 3.5 us.
 
 WHOLE
