@@ -9,7 +9,10 @@ ven enin 0 dc {vdd} pulse(0 {vdd} 200n 80p 80p 1 2)
 ren enin en 100
 
 xbias en nbias prefb vdd 0 bias
-vpref prefb pref 0
+* estimated wire resistance of the pref route; without it the ammeter closes a loop of
+* capacitances alone, whose current the trapezoidal rule leaves ringing from step to step
+rwpref prefb prefm 100
+vpref prefm pref 0
 
 * the offset reference feeds the real v2i, parked at vmid with the ring held at 1.1 V
 vctrl vctrl 0 0.85
@@ -88,8 +91,11 @@ meas tran pref_end avg pref_now from=2.8u to=3u
 meas tran ib_end avg ib_now from=2.8u to=3u
 let pref_err = abs(pref_now / pref_end - 1)
 let ib_err = abs(ib_now / ib_end - 1)
-meas tran pref_in when pref_err=0.01 fall=last
-meas tran ib_in when ib_err=0.01 fall=last
+* the last sample outside 1 %, so that a current that never settles reads late
+let pref_late = time * (pref_err gt 0.01)
+let ib_late = time * (ib_err gt 0.01)
+meas tran pref_in max pref_late
+meas tran ib_in max ib_late
 let settle_us = 1e6 * (pref_in - 200n)
 if ib_in > pref_in
   let settle_us = 1e6 * (ib_in - 200n)

@@ -15,13 +15,13 @@ pref is a current interface. The bias block sinks 25 uA at typical through a cas
 
 ## Pump reference
 
-Four identical res_high_po units divide vdd to vk = vdd/4. An amplifier with a native nfet_03v3_nvt input pair, which works at an input of 0.45 V, drives the follower M45 so that the top of Rb (R14, about 47 kohm) sits at vk. The 9.6 uA through Rb is mirrored four times by pfet_01v8_lvt devices of L = 8 um into the nbias diode. Ib therefore scales with vdd and with 1/Rb, and the resistor corner and temperature coefficient move it from 38.5 uA times vdd/1.8 V by -17 % at the slow corner and +18 % at the fast corner, as intended. Against vdd/Rb, measured on a replica of Rb in the bench, it stays within 1.6 % at the three corners and 4 % at the cold slow crossing (first cut). Ib rises by 1.15 % per 1 % of supply rather than 1 %, because the mirror output sees the supply change across its source and drain.
+Four identical res_high_po units divide vdd to vk = vdd/4. An amplifier with a native nfet_03v3_nvt input pair, which works at an input of 0.45 V, drives the follower M45 so that the top of Rb (R14, about 47 kohm) sits at vk. The 9.6 uA through Rb is mirrored four times by pfet_01v8_lvt devices of L = 8 um into the nbias diode. Ib therefore scales with vdd and with 1/Rb, and the resistor corner and temperature coefficient move it from 38.5 uA times vdd/1.8 V by -17 % at the slow corner and +18 % at the fast corner, as intended. Against vdd/Rb, measured on a replica of Rb in the bench, it stays within 1.6 % at the three corners and 4.2 % at the cold slow crossing. Ib rises by 1.15 % per 1 % of supply rather than 1 %, because the mirror output sees the supply change across its source and drain.
 
 ## Offset reference
 
 The offset reference is a current-mode bandgap. Each of the two branches (M10, M11) carries VBE/R1 + VT ln(8)/R2, from one pnp_05v5 of 3.4 by 3.4 um in branch qa and eight in parallel in branch qb. R1 is 240 kohm in each branch and R2 sets the share of the PTAT term, so that the current times any res_high_po resistance is flat in temperature. The v2i sets its transconductance with res_high_po as well, so its offset equivalent becomes a resistor ratio times a flat voltage, and neither the process corner nor the temperature coefficient of the resistor moves it. The design note on the temperature-flat offset reference records the choice and the offset equivalent over temperature.
 
-The amplifier holding qa and qb equal uses a native input pair, which works at VBE from 0.5 to 0.85 V, over pfet_01v8_lvt loads at the same current density as the core devices, so that its output and its diode node sit at the same voltage and it has no systematic offset. Its 1 pF MIM capacitor on pg sets the dominant pole. M12 copies the branch current into the nb diode, and the sink M31 pulls four times that from pref through the cascode M32. All core and load devices have L = 4 um for gain, which keeps the supply sensitivity of pref below 0.011 % per 1 % at every corner and crossing.
+The amplifier holding qa and qb equal uses a native input pair, which works at VBE from 0.5 to 0.85 V, over pfet_01v8_lvt loads at the same current density as the core devices, so that its output and its diode node sit at the same voltage and it has no systematic offset. Its 1 pF MIM capacitor on pg sets the dominant pole. M12 copies the branch current into the nb diode, and the sink M31 pulls four times that from pref through the cascode M32. All core and load devices have L = 4 um for gain, which keeps the supply sensitivity of pref below 0.014 % per 1 % at every corner and crossing.
 
 ## Start-up and enable
 
@@ -50,4 +50,4 @@ Bench bias (benches/bias.sp), `signoff sim signoff/berylpll.toml bias` at each c
 
 The settling figure is sensitive to the ringing of the trapezoidal method in the kit's body-resistance networks, which the en edge excites (see the design note on trapezoidal ringing in the bias bench). With start-up switches of 2/0.15 in the v2i the same bench gave 2.49 us at typical, and 0.52 us with the gear method.
 
-The crossing figures that follow were measured on the 32 uA first cut and have not been repeated. At the crossing ss, -40 C, 1.71 V the bench gave Ib = 26.67 uA (-4.0 % against vdd/Rb), 0.011 %/% on the offset reference and 0.54 us of settling. At ff, 125 C, 1.71 V it gave Ib = 33.45 uA (+0.6 %), 0.010 %/%, 0.58 us and 0.60 uA with en low. The 25 uA of the offset reference comes from the v2i's supply and is counted in the v2i's power.
+The same bench ran at the four crossing corners of the crossings page (`make crossings`, out folder /tmp/crossings2/bias, schematic). Ib ran from 31.97 uA at ss, -40 C, 1.71 V to 40.04 uA at ff, 125 C, 1.71 V, within -4.2 to +0.3 % of vdd/Rb. The offset reference moved by at most 0.014 %/% (ss, 125 C, 1.71 V with res and cap low), and the block drew at most 0.60 uA with en low (ff, 125 C, 1.71 V). The settling figure read 1.64 us at ff, 125 C, 1.71 V and 1.04 us at ss, 125 C, 1.71 V with res and cap low, over the limit of 1 us, although both references settle within 0.57 us there. That figure followed a numerical ringing of the current in the bench's ammeter on pref, described in the design note on settling read on a ringing ammeter. The bench now has 100 ohm of wire resistance in series with that ammeter and takes the last sample outside 1 %, and gives 0.41 to 0.63 us at the three corners and the four crossings (runs /tmp/coord/bias3 and /tmp/coord/biasx, schematic). The 25 uA of the offset reference comes from the v2i's supply and is counted in the v2i's power.

@@ -51,7 +51,7 @@ Bench cp (benches/cp.sp) and bench cp_match (benches/cp_match.sp), `signoff sim 
 | charge per cycle with en low (fC) | -0.04 | -0.09 | 0.002 |
 | supply power, en high, switches idle (uW) | 169.2 | 152.1 | 188.1 |
 
-Before the tails were halved the same benches gave 199.6 uW at tt_27c_1v80 and 223.4 uW at ff_m40c_1v89, and every other figure within 0.15 fC or 0.05 % of the table. The crossing figures that follow were measured on the 32 uA first cut and have not been repeated. At the crossing corners the mismatch stayed within -6.0 to -0.8 % (ss, -40 C, 1.71 V) and -2.4 to 6.9 % (ff, 125 C, 1.71 V), and the trim range within -22.8 to 20.0 %. Thirty mismatch samples at typical (cp_match) gave untrimmed mismatch from -7.6 % to 7.4 % with a standard deviation of 3.4 %.
+Before the tails were halved the same benches gave 199.6 uW at tt_27c_1v80 and 223.4 uW at ff_m40c_1v89, and every other figure within 0.15 fC or 0.05 % of the table. Bench cp met every row at the four crossing corners of the crossings page (`make crossings`, out folder /tmp/crossings2/cp, schematic). The untrimmed mismatch stayed within -6.3 to -1.0 % at ss, -40 C, 1.71 V and -2.4 to 8.2 % at ff, 125 C, 1.71 V. The trim reached -23.3 to -24.2 % at code 0 and 20.4 to 21.3 % at code 15, the trimmed net charge stayed within 0.22 fC, and the power reached 188 uW at ff, -40 C, 1.89 V with res and cap high. Thirty mismatch samples at typical (cp_match) gave untrimmed mismatch from -7.6 % to 7.4 % with a standard deviation of 3.4 %.
 
 ## Mismatch across the window
 

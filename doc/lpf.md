@@ -31,4 +31,4 @@ Bench lpf (benches/lpf.sp), `signoff sim signoff/berylpll.toml lpf` at each corn
 | zero (MHz) | 0.360 | 0.269 | 0.486 |
 | supply current while forced (uA) | 150 | 120 | 187 |
 
-The zero moves with the kit's resistor and MIM corners, which the slow and fast corners take at their high and low ends. The crossing figures that follow were measured with the first filter and have not been repeated. At the crossing corners the settling time stayed under 0.87 us (ss, -40 C, 1.71 V) and the leakage under 0.18 nA (ff, 125 C, 1.71 V). Because vmid is a fraction of vdd, it moves by 42 mV over the supply range.
+The zero moves with the kit's resistor and MIM corners, which the slow and fast corners take at their high and low ends. At the crossing corners, run again with C2 of 1.05 pF (`make crossings`, out folder /tmp/crossings3/lpf, schematic), the settling time stayed under 0.85 us (ss, -40 C, 1.71 V) and the leakage under 0.18 nA (ff, 125 C, 1.71 V). Because vmid is a fraction of vdd, it moves by 42 mV over the supply range.

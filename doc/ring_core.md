@@ -100,7 +100,7 @@ The window is 0.45 to 1.25 V. The worst case at the slow corner is 800 MHz in ba
 
 ## Crossing corners
 
-The earlier ring bench, which fed vring from an ideal 0.84 to 1.16 mA with 50 fF beside it, was run once on the first cut at the crossings that the specification's ranges allow (schematic). Every point stayed in mode 1. The crossings have not been repeated with the real bias and v2i or with the present sizes.
+The earlier ring bench, which fed vring from an ideal 0.84 to 1.16 mA with 50 fF beside it, was run once on the first cut at the crossings that the specification's ranges allow (schematic), and the table below keeps those figures. The present ring bench, with the real bias and v2i and the present sizes, was run again at the same four crossings (`make crossings`, out folder /tmp/crossings3/ring, schematic). Every start of every band ended in mode 1, band 0 reached down to 349.0 to 543.6 MHz and band 7 up to 1201.5 to 1473.2 MHz, the overlap was at least 9.18 % and vring stayed at or below 1.250 V. The crossings page gives every figure.
 
 | Figure | ss, -40 C, 1.71 V, res and cap high | ff, 125 C, 1.71 V, res and cap low | ss, 125 C, 1.71 V, res and cap low | ff, -40 C, 1.89 V, res and cap high |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ The earlier ring bench, which fed vring from an ideal 0.84 to 1.16 mA with 50 fF
 | vring at 800 MHz (V) | 1.232 | 0.934 | 1.042 | 1.123 |
 | restorer duty (%) | 48.96 to 51.98 | 48.49 to 48.76 | 49.58 to 49.65 | 50.50 to 50.55 |
 
-The slow and cold crossing is the worst case for headroom, because the thresholds rise at -40 C and the ring needs more vring to carry its current. It left 78 mV below the 1.31 V limit on the first cut, and the narrower units need somewhat more vring.
+The slow and cold crossing is the worst case for headroom, because the thresholds rise at -40 C and the ring needs more vring to carry its current. It left 78 mV below the 1.31 V limit on the first cut, and 60 mV with the present sizes.
 
 ## Simulation cost
 
