@@ -12,7 +12,7 @@ from berylpll import measure
 
 
 def lock_transient(folder, output, corner):
-    data = measure.load_wrdata(pathlib.Path(folder) / "loop.txt")
+    data = measure.load_wrdata(pathlib.Path(folder) / "whole.txt")
     time = data["time"]
     vdd = float(np.max(data["v(ref)"]))
     stamps, errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], vdd / 2)
@@ -21,7 +21,7 @@ def lock_transient(folder, output, corner):
     upper.plot(stamps * 1e6, errors * 1e12, ".-", markersize=3)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("fb - ref (ps)")
-    upper.set_title(f"closed loop, {corner}, 800 MHz, N = 16, 2 ns start (schematic)", fontsize=10)
+    upper.set_title(f"whole transistor loop, {corner}, 800 MHz, N = 16, 2 ns start (schematic)", fontsize=10)
     lower.plot(time * 1e6, data["v(xdut.vctrl)"], linewidth=0.8)
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time (us)")
@@ -49,10 +49,14 @@ def settling(folder, output, corner):
 
 
 def tuning(log, output, corner):
-    pattern = re.compile(r"# band (\d) at vctrl ([\d.]+) V \([\d.]+ mA\) from power-up: ([\d.]+) MHz")
-    curves = {}
+    # every start of a band at a vctrl settles to the same mode-1 frequency, so the first is kept
+    pattern = re.compile(r"# band (\d) at vctrl ([\d.]+) V from [^:]*: ([\d.]+) MHz, mode 1")
+    points = {}
     for band, vctrl, megahertz in pattern.findall(pathlib.Path(log).read_text()):
-        curves.setdefault(int(band), []).append((float(vctrl), float(megahertz)))
+        points.setdefault((int(band), float(vctrl)), float(megahertz))
+    curves = {}
+    for (band, vctrl), megahertz in points.items():
+        curves.setdefault(band, []).append((vctrl, megahertz))
     if not curves:
         raise SystemExit(f"plots: no band lines in {log}")
 
@@ -71,7 +75,7 @@ def tuning(log, output, corner):
 
 def main():
     parser = argparse.ArgumentParser(description="the PNG plots of doc/plots, from the run folders of signoff")
-    parser.add_argument("--loop", help="run folder of a whole transistor loop (holds loop.txt)")
+    parser.add_argument("--loop", help="run folder of the whole transistor loop of make loop-transistor (holds whole.txt)")
     parser.add_argument("--settling", help="run folder of the loop bench (holds settling.txt)")
     parser.add_argument("--ring", help="command.log of the ring bench")
     parser.add_argument("--corner", default="tt_27c_1v80")

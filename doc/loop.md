@@ -47,10 +47,45 @@ The model is run from the state at the first reference edge (vc1, vctrl, the mea
 
 ## Results
 
-RESULTS
+The figures below come from `signoff sim signoff/berylpll.toml loop --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 3` on the committed circuits (schematic with estimated wire loads; the settling run with the fitted behavioural ring and dividers). The logic's SAR, run around the model fitted at each corner, picked the band and code of the table.
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Row limit | Run |
+|---|---|---|---|---|---|
+| band, trim code | 4, 7 | 6, 6 | 2, 7 | | logic around the model |
+| hold_error_ps | 1.14 | 3.49 | 10.87 | at most 200 | settling |
+| static_phase_error_ps | 1.10 | 1.82 | 10.86 | at most 80 | settling |
+| early_pct | 0 | 0 | 0 | 30 to 70 (own row, missed) | settling |
+| count_errors | 0 | 0 | 0 | 0 | ten-cycle |
+| correction_sign | 1 | 1 | 1 | 1 | ten-cycle |
+| ref_spur_dbc | -53.60 | -67.67 | -46.58 | at most -35 | ten-cycle |
+| power_mw | 5.237 | 4.312 | 6.116 | at most 14 (typical) | ten-cycle |
+| step error against the settling run (%) | 4.86 | 6.11 | 4.95 | | settling |
+| step error against the ten-cycle run (%) | 8.30 | 10.60 | 8.11 | | ten-cycle |
+| step_error_pct, the larger | 8.30 | 10.60 | 8.11 | at most 20 | both |
+| model fit (min of one core) | 5.5 | 5.0 | 6.0 | | |
+| both runs (min of one core) | 14.9 | 14.7 | 16.1 | | |
+
+The CPU figures were taken with eight simulations sharing the machine. Every row but loop_early_balance is met at every corner. The settled loop holds one static error, so the arbiter answers the same way at every comparison and the early share reads 0 % (the record of attempts for loop_early_balance gives the analysis).
 
 ## Whole transistor loop
 
 `make loop-transistor` writes a configuration that includes signoff/berylpll.toml and adds the bench `loop_transistor` (`python3 -m berylpll.characterise loop --whole`) into build/loop-transistor/, and runs it with `signoff sim` at the three corners side by side into build/loop-transistor/runs/ (summary in build/loop-transistor/loop.txt), so that `signoff run` never takes it. It starts as the ten-cycle run does, from the model's band and code, the preset vctrl and a running ring, with the first reference edge 2 ns after the first fb edge of a pump-off pass, and runs the whole deck for 3.5 us.
 
-WHOLE
+Its last results come from `make loop-transistor` on the committed circuits (schematic with estimated wire loads, every block in transistors), which exited with 0. The band and code are those that the logic's SAR picks around the model fitted at each corner.
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| band, trim code | 4, 7 | 6, 6 | 2, 7 |
+| hold_error_ps over the last microsecond | 19.49 | 18.69 | 22.33 |
+| static_phase_error_ps over the last microsecond | 17.31 | 16.47 | 19.74 |
+| early_pct over the last microsecond | 0 | 0 | 90 |
+| ref_spur_dbc over the last microsecond | -68.80 | -84.66 | -78.22 |
+| power_mw over the last microsecond | 5.233 | 4.309 | 6.111 |
+| model fit (min of one core) | 5.4 | 5.0 | 6.0 |
+| 3.5 us loop (min of one core) | 37.1 | 35.2 | 41.9 |
+
+No corner failed. The three corners ran side by side with two other simulations on the machine. fb settles about 17 to 20 ps ahead of the reference at the pfd inputs, against 1 to 11 ps in the settling run. The two runs differ only in the ring and dividers, which the settling run replaces by its fitted stand-in and a copy of the div678 output stage; the difference has not been traced further. At ss_125c_1v71 the error was still moving by about 1 ps every 200 ns at the end of the run. At ff_m40c_1v89 the arbiter saw fb first at 90 % of the last fifty comparisons, the only run so far with a mixed share.
+
+![lock transient of the whole transistor loop at tt_27c_1v80](plots/lock_transient.png)
+
+The plot is made by `python3 tools/plots.py --loop build/loop-transistor/runs/spec/loop_transistor/tt_27c_1v80` from the tt_27c_1v80 run above.
