@@ -90,7 +90,7 @@ A band spans 28 to 32 % across the window, against the 41 % of the current ratio
 
 ## Band drift
 
-The drift bench (`python3 -m berylpll.characterise.drift`, row band_drift) keeps the corner's process, supply and passives and moves only the temperature. It runs every band at vmid at -40 C and at 125 C, picks the band that the logic's search would pick at one extreme for 600, 700 and 800 MHz, and solves the vctrl that gives the target in that band at the other extreme. Every figure is from the real bias, v2i and ring at a held vctrl (schematic).
+The drift bench (`python3 -m berylpll.characterise drift`, row band_drift) keeps the corner's process, supply and passives and moves only the temperature. It runs every band at vmid at -40 C and at 125 C, picks the band that the logic's search would pick at one extreme for 600, 700 and 800 MHz, and solves the vctrl that gives the target in that band at the other extreme. Every figure is from the real bias, v2i and ring at a held vctrl (schematic).
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
