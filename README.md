@@ -3,11 +3,13 @@
 berylpll is a charge-pump PLL for the forwarded clock of a die-to-die link on SKY130 at 1.8 V. It multiplies a
 50 MHz reference by 12, 14 or 16 into a 600, 700 or 800 MHz clock. Its oscillator is a five-stage feedforward
 ring held in mode 1, in which adjacent taps lie 2π/5 apart, fed from a cascoded PMOS source whose current follows
-the control voltage and not the supply. A 3-bit MIM bank on the ring nodes sets the band.
+the control voltage and not the supply. A 3-bit MIM bank on the ring nodes sets the band, and the control logic
+berylpll_ctrl finds the band, trims the pump against the pfd's arbiter and reports lock.
 
-Every analog block exists as a first cut in transistors and the whole loop locks at the typical corner in ngspice.
-The control logic, the phase-domain model, the layout of the ring core and the datasheet are not built yet, and
-`signoff/pending` lists them with every row that is not met.
+Every analog block exists in transistors, the control logic in synthesisable SystemVerilog, and the loop is set
+and its jitter estimated by a phase-domain model fitted to transistor benches at each corner. The loop locks at
+every corner. The layout of the ring core, the OpenROAD flow of the logic, the mismatch bench of the ring's phase
+spacing and the datasheet are not built yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Block diagram
 
@@ -23,72 +25,104 @@ The control logic, the phase-domain model, the layout of the ring core and the d
       |                       +------+                                                                          |
       +----------- div678 <---------- div2 (TSPC) <---------------------------------------------------------------+
                    ratio[1:0]
+
+ berylpll_ctrl (clk_ref, clk_fb, register port): en, cp_en, force_vmid, div_rst, band, trim, ratio out; early and slip in; locked and lol pins
 ```
 
-| Block | Function | Schematic |
+| Block | Function | Source |
 |---|---|---|
 | pfd | delayed-reset PFD of kit flip-flops, NAND arbiter with a captured decision (early), slip flag | xschem/pfd.sch |
-| cp | switched-source pump of 32 µA with a follower on the idle nodes and a 4-bit UP trim | xschem/cp.sch |
-| lpf | 13.4 kΩ of res_high_po, 33 pF and 1.75 pF of cap_mim_m3_1, force switch to 0.85 V | xschem/lpf.sch |
+| cp | switched-source pump of 38.5 µA with a follower on the idle nodes and a 4-bit UP trim | xschem/cp.sch |
+| lpf | 13.4 kΩ of res_high_po, 33 pF and 1.05 pF of cap_mim_m3_1, force switch to 0.85 V | xschem/lpf.sch |
 | bias | pump reference k·vdd/Rb, and a supply-independent, temperature-flat offset reference | xschem/bias.sch |
-| v2i | linear transconductor and offset, mirrored into vring by cascoded PMOS cells | xschem/v2i.sch |
+| v2i | linear transconductor with a filtered offset, mirrored into vring by cascoded PMOS cells | xschem/v2i.sch |
 | ring_core | five-stage feedforward ring, α = 2.5, with 1, 2 and 4 switched MIM units on every node | xschem/ring_core.sch |
 | restorer | AC-coupled self-biased inverter from a tap to full swing | xschem/restorer.sch |
 | div2, div678 | TSPC divide-by-2 and divide-by-6, 7 or 8 | xschem/div2.sch, xschem/div678.sch |
 | outbuf | tapered buffer into the link driver's 0.5 pF | xschem/outbuf.sch |
+| berylpll_ctrl | sequencer, band search, pump-trim SAR, lock and loss-of-lock detection, clk_fb watchdog, registers | rtl/ |
 
-spice/berylpll.spice places the leaves with estimated wire loads between them. Each block has its own page in
-doc/, the review of the plan is doc/design_review.rst, and doc/notes/ keeps every design failure met so far with
-its cause and fix.
+spice/berylpll.spice places the leaves with estimated wire loads between them. berylpll/loop.py and
+berylpll/noise.py are the phase-domain model, and berylpll/cycle.py the per-cycle loop that the logic's testbench
+closes around the RTL. Each block has its own page in doc/, the review of the plan and the test or run of each
+finding is doc/design_review.rst, and doc/notes/ keeps every design failure met so far with its cause and fix.
 
 ## Results
 
-The figures below are the worst over the three corners of the limits file (tt_27c_1v80, ss_125c_1v71 at
-res/cap high, ff_m40c_1v89 at res/cap low). Every one comes from the transistor schematic with estimated wire
-loads, from the `signoff run` of `.ci/run` in a clean clone. None comes from the model, which is not built yet.
+Every figure below comes from one `signoff run signoff/berylpll.toml`, made by `.ci/run` in a clean clone of
+commit e85d2e3 with an empty HOME (spec stage 1240 s on 8 cores). The circuits have not changed since. Worst is
+the figure with the least margin over the three corners of the limits file (tt_27c_1v80, ss_125c_1v71 at res and
+cap high, ff_m40c_1v89 at res and cap low), or at typical where the row holds there alone. Schematic means the
+transistor schematic with estimated wire loads. No figure comes from an extracted layout yet.
 
-| Row | Limit | Worst figure | Where | Bench | Status |
-|---|---|---|---|---|---|
-| band_low | at most 600 MHz | 611.8 MHz | ff_m40c_1v89 | ring | missed, pending |
-| band_high | at least 800 MHz | 1093.8 MHz | ss_125c_1v71 | ring | met |
-| band_overlap | at least 3 % | 9.1 % | ss_125c_1v71 | ring | met |
-| band_mode | mode 1 | 1 at all 48 points | every corner | ring | met |
-| supply_pushing | at most 0.3 %/% | 0.011 %/% | ss_125c_1v71 | pushing | met |
-| lock_typical | at most 200 ps | 35.4 ps | tt_27c_1v80 | loop | met |
-| lock_corners | at most 200 ps | 40.4 ps | ss_125c_1v71 | loop | met |
-| static_phase_error | at most 80 ps | 39.2 ps | ss_125c_1v71 | loop | met |
-| ref_spur | at most -35 dBc | -70.5 dBc | tt_27c_1v80 | loop | met |
-| power | at most 14 mW | 5.19 mW | tt_27c_1v80 | loop | met |
-| bandwidth, phase_margin, jitter_rms, ripple_jitter, lock_time, model_agreement | | not measured | | model | pending |
-| logic_bench, logic_cases, logic_reset, flow_routing, flow_setup, flow_hold | | not measured | | logic, flow | pending |
+| Row | Limit | Worst | Where | Source | Bench, run | Status |
+|---|---|---|---|---|---|---|
+| band_low | at most 600 MHz | 566.5 MHz | ff_m40c_1v89 | schematic | ring: bias, v2i and ring together | met |
+| band_high | at least 800 MHz | 1121.3 MHz | ss_125c_1v71 | schematic | ring | met |
+| band_overlap | at least 3 % | 8.89 % | ss_125c_1v71 | schematic | ring | met |
+| band_mode | mode 1 | 1 at every start, band and window end | every corner | schematic | ring | met |
+| supply_pushing | at most 0.3 %/% | 0.040 %/% | ss_125c_1v71 | schematic | pushing | met |
+| band_drift (own) | vctrl 0.45 to 1.25 V | 1.230 V | ss_125c_1v71 | schematic | drift: band found at one temperature extreme, vctrl at the other | met |
+| bandwidth | 1.5 to 3 MHz | 1.628 MHz | ss_125c_1v71 | model | model: every ratio and lock point, vdd ±5 % | met |
+| phase_margin | at least 55° | 57.3° | ff_m40c_1v89 | model | model | met |
+| jitter_rms | at most 12 ps | 8.65 ps | ss_125c_1v71 | model, estimate from simulated sensitivities and device noise | model | met |
+| jitter_rms_stretch | at most 9 ps | 8.65 ps | ss_125c_1v71 | model, estimate as above | model | met |
+| ripple_jitter | at most 120 ps pp | 10.2 ps | ff_m40c_1v89 | model, estimate from the transistor supply gain | model: 100 kHz to 20 MHz | met |
+| lock_time | at most 20 µs | 7.8 µs (7.16 to 7.8) | every corner | RTL around the model | model: cold start of berylpll_ctrl | met |
+| lock_typical | at most 200 ps | 1.14 ps | tt_27c_1v80 | schematic with a fitted behavioural ring | loop: settling run | met |
+| lock_corners | at most 200 ps | 10.87 ps | ff_m40c_1v89 | schematic with a fitted behavioural ring | loop: settling run | met |
+| static_phase_error | at most 80 ps | 10.86 ps | ff_m40c_1v89 | schematic with a fitted behavioural ring | loop: settling run | met |
+| ref_spur | at most -35 dBc | -46.6 dBc | ff_m40c_1v89 | schematic | loop: ten-cycle whole-transistor run | met |
+| lock_count | 0 | 0 | every corner | schematic | loop: ten-cycle run | met |
+| lock_correction | 1 | 1 | every corner | schematic | loop: ten-cycle run | met |
+| model_agreement | at most 20 % | 10.6 % | ss_125c_1v71 | model against schematic | loop: larger of the settling and ten-cycle comparisons | met |
+| power | at most 14 mW | 5.24 mW | tt_27c_1v80 | schematic | loop: ten-cycle run, clk_out into 0.5 pF | met |
+| loop_early_balance (own) | 30 to 70 % | 0 % | every corner | schematic with a fitted behavioural ring | loop: settling run | missed, pending |
+| logic_bench | 0 failures | 0 | | RTL around the model | logic: cocotb in Icarus, typical parameter file | met |
+| logic_cases | at least 6 | 13 | | RTL around the model | logic | met |
+| logic_reset | 0 unknown outputs | 0 | | RTL | logic: reset test in Icarus | met |
+| phase_spacing (stretch) | at most 8 | not measured | | | ring_mismatch, not built | pending |
+| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | not measured | | | flow, not built | pending |
 
-The closed loop starts from the band and vctrl that the ring chain gives for 800 MHz at N = 16, with the pump trim
-code taken from the pump's DC mismatch at that vctrl (the logic's SAR does not exist yet), and the first reference
-edge 2 ns late. It settles in about 1.5 us and holds a static error of 30 to 39 ps with fb early. One corner of
-the 3.5 us transistor loop takes 37 to 49 minutes of one core, more than the 30 minutes that the specification
-allows before the loop is split into a behavioural settling run and a short transistor run.
+Every block row of the same run (bias, v2i, ring core, restorer, pfd, cp, lpf, dividers, outbuf and the alpha
+sweep) was met at every corner. Each block page in doc/ gives its figures, and build/signoff/berylpll/spec/table.md
+holds them after a run. The whole 3.5 µs transistor loop, run once outside CI with `make loop-transistor`, held
+16.5 to 19.7 ps of static phase error at the three corners (doc/loop.md).
 
-![lock transient at tt_27c_1v80](doc/plots/lock_transient.png)
+![lock transient of the whole transistor loop at tt_27c_1v80](doc/plots/lock_transient.png)
 
 ![bands at tt_27c_1v80](doc/plots/tuning.png)
 
-Both plots are made by tools/plots.py from development runs (`signoff sim`) of the loop bench and the ring bench at
-tt_27c_1v80, made on an earlier cut of the pfd's output drivers (hold error 32.4 ps there).
+![phase noise by source at 800 MHz, tt_27c_1v80](doc/plots/phase_noise.png)
+
+The lock transient comes from the tt_27c_1v80 run of `make loop-transistor`, the bands from
+`signoff sim signoff/berylpll.toml ring --corner tt_27c_1v80`, both made by tools/plots.py, and the phase noise
+from the typical model bench by tools/plot_noise.py. All three are schematic figures, and the phase noise is an
+estimate from simulated sensitivities and device noise.
 
 ## Use
 
-The project needs the `signoff` command (the sign-off tool of this design environment), ngspice, xschem and the
-SKY130 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While any row or
-part stands in `signoff/pending` the verdict is SIGNOFF OPEN, and no release is cut.
+The project needs the `signoff` command (the sign-off tool of this design environment), ngspice, xschem, Icarus
+Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff` judges what the project builds and builds nothing itself.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While any row or part stands in
+`signoff/pending` the verdict is SIGNOFF OPEN, and no release is cut.
 
 | Command | What it does |
 |---|---|
 | `make signoff` | the main job: installs the Python packages, netlists the leaves from xschem into build/netlist and runs `signoff run signoff/berylpll.toml` |
-| `make test` | the tests: installs the Python packages of pyproject.toml, netlists the leaves and runs pytest on the model, measurement and bench code |
+| `make test` | the tests: installs the Python packages of pyproject.toml (numpy, scipy, cocotb 2.1.0, pytest, matplotlib), netlists the leaves and runs pytest on the model, measurement and bench code |
 
-`.ci/run` runs both in a fresh clone with an empty HOME and prints `signoff/pending` at the end.
+`.ci/run` runs both in a fresh clone with an empty HOME. It installs Icarus Verilog with apt where the machine has
+no iverilog, and prints `signoff/pending` at the end.
 
 While designing, a single bench runs at one corner with
-`signoff sim signoff/berylpll.toml BENCH --corner tt_27c_1v80`. The closed loop can be run with stand-ins for some
-blocks (development only, never a sign-off figure) with
-`python3 -m berylpll.characterise loop --behavioural pfd,cp,lpf,bias,osc` inside such a bench.
+`signoff sim signoff/berylpll.toml BENCH --corner tt_27c_1v80`. Other commands, each run outside CI:
+
+| Command | What it does |
+|---|---|
+| `python3 tb/run.py [--case NAME ...] [--params FILE]` | the cocotb testbench of berylpll_ctrl around the per-cycle loop model in Icarus (doc/logic.md) |
+| `python3 tb/reset.py` | the reset test of berylpll_ctrl, which counts unknown outputs after reset |
+| `python3 -m berylpll.characterise model` | inside a `signoff sim` of the model bench: fits the model at the corner and writes its parameter file |
+| `make crossings` | each block's shortest bench at the four crossing corners of doc/crossings.md |
+| `make loop-transistor` | the whole transistor loop for 3.5 µs at the three corners side by side (doc/loop.md) |
+| `python3 tools/plots.py`, `python3 tools/plot_noise.py` | the plots of doc/plots/ from a run folder |
