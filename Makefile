@@ -46,13 +46,9 @@ crossings: netlist build/python.stamp
 	done; exit $$status
 
 # the whole transistor loop for 3.5 us at each corner, 30 to 50 min of one core apiece, run once outside CI
-# with the corners side by side;
-# its bench is written into build/ so that signoff run never takes it
-LOOP_CORNERS ?= tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89
+# with the corners side by side; its bench is written into build/ so that signoff run never takes it
+LOOP_CORNERS ?= tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89
 LOOP_JOBS ?= 3
-empty :=
-space := $(empty) $(empty)
-comma := ,
 LOOP_OUT ?= build/loop-transistor
 
 loop-transistor: netlist build/python.stamp
@@ -60,7 +56,7 @@ loop-transistor: netlist build/python.stamp
 	printf '%s\n' 'include = "signoff/berylpll.toml"' '' '[[bench]]' 'name = "loop_transistor"' \
 	  'command = "python3 -m berylpll.characterise loop --whole"' \
 	  'cell = [$(foreach leaf,$(LEAVES),"$(leaf)",)]' 'minutes = 120' > $(LOOP_OUT)/loop.toml
-	signoff sim $(LOOP_OUT)/loop.toml loop_transistor --corner $(subst $(space),$(comma),$(strip $(LOOP_CORNERS))) \
+	signoff sim $(LOOP_OUT)/loop.toml loop_transistor --corner $(LOOP_CORNERS) \
 	  --out $(LOOP_OUT)/runs -j $(LOOP_JOBS) > $(LOOP_OUT)/loop.txt 2>&1; status=$$?; cat $(LOOP_OUT)/loop.txt; exit $$status
 
 clean:

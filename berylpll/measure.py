@@ -204,7 +204,19 @@ def band_overlap(low, high):
     return float(overlap.min())
 
 
+def _nearest_errors(ref_edges, fb_edges):
+    """fb minus ref from the fb edge nearest each reference edge, and which lie within half a period."""
+    half_period = 0.5 * np.median(np.diff(ref_edges))
+    following = np.searchsorted(fb_edges, ref_edges)
+    before = np.maximum(following - 1, 0)
+    after = np.minimum(following, fb_edges.size - 1)
+    closer = np.abs(fb_edges[before] - ref_edges) <= np.abs(fb_edges[after] - ref_edges)
+    errors = fb_edges[np.where(closer, before, after)] - ref_edges
+    return errors, np.abs(errors) <= half_period
+
+
 def phase_errors(t, ref, fb, level):
+    """Reference edges that have an fb edge within half a period, and their errors; the others are dropped."""
     time, reference = _trace(t, ref, "ref")
     feedback = _trace(time, fb, "fb")[1]
     ref_edges = crossings(time, reference, level, "rise")
@@ -214,17 +226,24 @@ def phase_errors(t, ref, fb, level):
     if fb_edges.size == 0:
         raise ValueError("fb has no rising edge")
 
-    half_period = 0.5 * np.median(np.diff(ref_edges))
-    following = np.searchsorted(fb_edges, ref_edges)
-    before = np.maximum(following - 1, 0)
-    after = np.minimum(following, fb_edges.size - 1)
-    closer = np.abs(fb_edges[before] - ref_edges) <= np.abs(fb_edges[after] - ref_edges)
-    nearest = np.where(closer, before, after)
-    errors = fb_edges[nearest] - ref_edges
-    paired = np.abs(errors) <= half_period
+    errors, paired = _nearest_errors(ref_edges, fb_edges)
     if not np.any(paired):
         raise ValueError("no fb rising edge lies within half a reference period of a ref edge")
     return ref_edges[paired], errors[paired]
+
+
+def paired_errors(ref_edges, fb_edges):
+    """Phase error (fb minus ref) at every reference edge; one with no fb edge within half a period fails."""
+    ref_edges = _array("ref_edges", ref_edges)
+    fb_edges = _array("fb_edges", fb_edges)
+    if ref_edges.size < 2:
+        raise ValueError("the reference needs two edges")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ValueError("edges must be in rising order")
+    errors, paired = _nearest_errors(ref_edges, fb_edges)
+    if not np.all(paired):
+        raise ValueError(f"{int(np.count_nonzero(~paired))} reference edges have no fb edge within half a period")
+    return errors
 
 
 def settle_stats(times, errors, start, stop):

@@ -2,6 +2,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 
@@ -86,15 +87,33 @@ def failure(log_text, limit=3):
     return " | ".join(found[:limit])
 
 
+def run_folder():
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".")
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def bus(name, value, width, vdd):
+    """dc sources that hold name0, name1, ... at the bits of value"""
+    return [f"v{name}{index} {name}{index} 0 {vdd * bit}" for index, bit in enumerate(bits(value, width))]
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator run that it has waited for"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run_deck(name, body, folder=None):
     if not re.fullmatch(r"[\w.+-]+", name):
         raise ValueError(f"deck name {name!r} must be a plain file name")
 
     header = _include("SIGNOFF_HEADER")
     netlist = _include("SIGNOFF_NETLIST")
-    if folder is None:
-        folder = os.environ.get("SIGNOFF_DIR") or "."
-    folder = pathlib.Path(folder).resolve()
+    folder = (run_folder() if folder is None else pathlib.Path(folder)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     deck = folder / f"{name}.sp"

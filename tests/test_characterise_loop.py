@@ -197,18 +197,6 @@ def test_model_difference_garbled(measured, predicted, step):
 
 # phase errors and the settling figures
 
-def test_paired_errors_both_signs():
-    reference = 10e-9 + np.arange(5) * PERIOD
-    offsets = np.array([-2e-9, -0.5e-9, 40e-12, 0.0, 300e-12])
-    assert loop.paired_errors(reference, reference + offsets) == pytest.approx(offsets, abs=1e-18)
-
-
-def test_paired_errors_missing_fb_edge():
-    reference = 10e-9 + np.arange(5) * PERIOD
-    with pytest.raises(ValueError, match="no fb edge"):
-        loop.paired_errors(reference, reference[:2])
-
-
 def settling_record(offset, first_error=-2e-9):
     # a phase step that decays by 40 % a cycle onto a static offset, with a 3 ps ripple
     first_reference = 7e-9

@@ -205,6 +205,18 @@ def test_settle_stats_takes_largest_magnitude(sign):
     assert static == pytest.approx(sign * 0.2)
 
 
+def test_paired_errors_both_signs():
+    reference = 10e-9 + np.arange(5) * 20e-9
+    offsets = np.array([-2e-9, -0.5e-9, 40e-12, 0.0, 300e-12])
+    assert measure.paired_errors(reference, reference + offsets) == pytest.approx(offsets, abs=1e-18)
+
+
+def test_paired_errors_missing_fb_edge():
+    reference = 10e-9 + np.arange(5) * 20e-9
+    with pytest.raises(ValueError, match="no fb edge"):
+        measure.paired_errors(reference, reference[:2])
+
+
 def test_settle_stats_needs_five_edges():
     with pytest.raises(ValueError, match="4 edges lie between"):
         measure.settle_stats(np.arange(8.0), np.zeros(8), 1, 4)

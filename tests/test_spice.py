@@ -96,3 +96,10 @@ def test_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(spice.SimulationError, match="SIGNOFF_TEMP is not set"):
         spice.corner()
+
+
+def test_bus_drives_each_bit_low_first():
+    assert spice.bus("trim", 6, 4, 1.8) == [
+        "vtrim0 trim0 0 0.0", "vtrim1 trim1 0 1.8", "vtrim2 trim2 0 1.8", "vtrim3 trim3 0 0.0",
+    ]
+    assert spice.bus("band", 7, 3, 1.0) == ["vband0 band0 0 1.0", "vband1 band1 0 1.0", "vband2 band2 0 1.0"]

@@ -11,8 +11,8 @@ import numpy as np
 from berylpll import measure
 
 
-def lock_transient(folder, output, corner):
-    data = measure.load_wrdata(pathlib.Path(folder) / "whole.txt")
+def lock_transient(path, output, title, fontsize):
+    data = measure.load_wrdata(path)
     time = data["time"]
     vdd = float(np.max(data["v(ref)"]))
     stamps, errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], vdd / 2)
@@ -21,26 +21,7 @@ def lock_transient(folder, output, corner):
     upper.plot(stamps * 1e6, errors * 1e12, ".-", markersize=3)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("fb - ref (ps)")
-    upper.set_title(f"whole transistor loop, {corner}, 800 MHz, N = 16, 2 ns start (schematic)", fontsize=10)
-    lower.plot(time * 1e6, data["v(xdut.vctrl)"], linewidth=0.8)
-    lower.set_ylabel("vctrl (V)")
-    lower.set_xlabel("time (us)")
-    figure.tight_layout()
-    figure.savefig(output)
-
-
-def settling(folder, output, corner):
-    data = measure.load_wrdata(pathlib.Path(folder) / "settling.txt")
-    time = data["time"]
-    vdd = float(np.max(data["v(ref)"]))
-    stamps, errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], vdd / 2)
-
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
-    upper.plot(stamps * 1e6, errors * 1e12, ".-", markersize=3)
-    upper.axhline(0, color="grey", linewidth=0.5)
-    upper.set_ylabel("fb - ref (ps)")
-    upper.set_title(f"settling run, {corner}, 800 MHz, N = 16, 2 ns start\n"
-                    "(schematic pfd, cp, lpf, bias and v2i, fitted behavioural ring and dividers)", fontsize=9)
+    upper.set_title(title, fontsize=fontsize)
     lower.plot(time * 1e6, data["v(xdut.vctrl)"], linewidth=0.8)
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time (us)")
@@ -84,9 +65,12 @@ def main():
     out = pathlib.Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     if options.loop:
-        lock_transient(options.loop, out / "lock_transient.png", options.corner)
+        lock_transient(pathlib.Path(options.loop) / "whole.txt", out / "lock_transient.png",
+                       f"whole transistor loop, {options.corner}, 800 MHz, N = 16, 2 ns start (schematic)", 10)
     if options.settling:
-        settling(options.settling, out / "lock_transient.png", options.corner)
+        lock_transient(pathlib.Path(options.settling) / "settling.txt", out / "lock_transient.png",
+                       f"settling run, {options.corner}, 800 MHz, N = 16, 2 ns start\n"
+                       "(schematic pfd, cp, lpf, bias and v2i, fitted behavioural ring and dividers)", 9)
     if options.ring:
         tuning(options.ring, out / "tuning.png", options.corner)
 

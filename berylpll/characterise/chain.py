@@ -1,5 +1,4 @@
 import math
-import os
 import pathlib
 import re
 
@@ -32,10 +31,6 @@ PATTERN_AMPLITUDE = 0.4
 VECTORS = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(ph4)", "v(vring)", "v(out0)", "i(vsupply)", "i(vbias)", "i(vtaps)"]
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
 def netlist(vdd, band, vctrl):
     """Bias, v2i, ring core and restorers at a held vctrl, loaded as in the top level."""
     return [
@@ -45,7 +40,7 @@ def netlist(vdd, band, vctrl):
         f"vtaps vddt 0 {vdd}",
         f"ven en 0 {vdd}",
         f"vctrl vctrl 0 {vctrl}",
-        *[f"vband{index} band{index} 0 {vdd * bit}" for index, bit in enumerate(bits(band, 3))],
+        *spice.bus("band", band, 3, vdd),
         "xbias en nbias pref vddb 0 bias",
         f"cnbias nbias 0 {PUMP_LOAD}",
         "xv2i vctrl en pref vring vdd 0 v2i",
@@ -214,10 +209,6 @@ def analyse(data, vdd, begin, settle=SETTLE_CYCLES):
     return result
 
 
-def folder():
-    return pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".")
-
-
 def run(vdd, band, vctrl, name, starts, frequency=FREQUENCY_GUESS, steps=None, temperature=None):
     """Runs every start in one deck and returns their results, in order.
 
@@ -232,7 +223,7 @@ def run(vdd, band, vctrl, name, starts, frequency=FREQUENCY_GUESS, steps=None, t
         check_temperature(log, temperature)
     results = []
     for start in starts:
-        data = measure.load_wrdata(folder() / f"{name}_{start.label}.data")
+        data = measure.load_wrdata(spice.run_folder() / f"{name}_{start.label}.data")
         result = analyse(data, vdd, start.begin(), start.settle)
         result["label"] = start.label
         results.append(result)

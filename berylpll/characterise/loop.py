@@ -4,7 +4,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -67,20 +66,6 @@ SPUR_CYCLES = 5
 OSCILLATOR_CELLS = ("ring_core", "restorer", "div2", "outbuf")
 OSCILLATOR_PORTS = ("vring", "band0", "band1", "band2", "div_rst", "vdd", "vss")
 SETTLING_OMITTED = ("ring_core", "restorer", "div2", "div678", "outbuf")
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def folder():
-    return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
 # measurements
@@ -185,23 +170,6 @@ def model_difference(measured, predicted, step):
     if not math.isfinite(step) or step == 0:
         raise ValueError("the step must be a finite, non-zero time")
     return float(100.0 * np.max(np.abs(measured - predicted)) / abs(step))
-
-
-def paired_errors(reference_edges, fb_edges):
-    """Phase error (fb minus ref) at every reference edge, from the fb edge nearest to it."""
-    reference_edges = _edges("the reference", reference_edges)
-    fb_edges = _edges("fb", fb_edges)
-    if reference_edges.size < 2:
-        raise ValueError("the reference needs two edges")
-    half = 0.5 * np.median(np.diff(reference_edges))
-    index = np.clip(np.searchsorted(fb_edges, reference_edges), 1, max(fb_edges.size - 1, 1))
-    before, after = fb_edges[index - 1], fb_edges[np.minimum(index, fb_edges.size - 1)]
-    nearest = np.where(np.abs(before - reference_edges) <= np.abs(after - reference_edges), before, after)
-    errors = nearest - reference_edges
-    if np.any(np.abs(errors) > half):
-        missing = int(np.count_nonzero(np.abs(errors) > half))
-        raise ValueError(f"{missing} reference edges have no fb edge within half a period")
-    return errors
 
 
 def last_cycle_mean(data, name):
@@ -338,13 +306,7 @@ def controls(vdd, band, trim, cp_enable=True, reset_until=None):
         lines.append("vrst div_rst 0 0")
     else:
         lines.append(f"vrst div_rst 0 pwl(0 {vdd} {reset_until} {vdd} {reset_until + REFERENCE_EDGE} 0)")
-    for index, bit in enumerate(bits(band, 3)):
-        lines.append(f"vband{index} band{index} 0 {vdd * bit}")
-    for index, bit in enumerate(bits(trim, 4)):
-        lines.append(f"vtrim{index} trim{index} 0 {vdd * bit}")
-    for index, bit in enumerate(bits(RATIO_CODE, 2)):
-        lines.append(f"vratio{index} ratio{index} 0 {vdd * bit}")
-    return lines
+    return lines + spice.bus("band", band, 3, vdd) + spice.bus("trim", trim, 4, vdd) + spice.bus("ratio", RATIO_CODE, 2, vdd)
 
 
 def reference(vdd, first_edge):
@@ -369,7 +331,7 @@ def ring_deck(vdd, band, vring, name, stop=FIT_STOP, probe=False, saved=()):
         f"vsupply vdd 0 {vdd}",
         f"vhold held 0 {vring}",
         f"vprobe vring held {probe_source}",
-        *[f"vband{index} band{index} 0 {vdd * bit}" for index, bit in enumerate(bits(band, 3))],
+        *spice.bus("band", band, 3, vdd),
         f"vrst div_rst 0 {vdd}",
         f"xdut {' '.join(OSCILLATOR_PORTS[:-1])} 0 oscillator",
         # the operating point is solved with the taps held off the balanced point, where a
@@ -400,7 +362,7 @@ def cycle_means(data, vdd, settled=FIT_SETTLED):
 
 def ring_point(vdd, band, vring, name):
     spice.run_deck(name, ring_deck(vdd, band, vring, name))
-    return cycle_means(measure.load_wrdata(folder() / f"{name}.txt"), vdd)
+    return cycle_means(measure.load_wrdata(spice.run_folder() / f"{name}.txt"), vdd)
 
 
 def ring_admittance(vdd, band, vring):
@@ -408,7 +370,7 @@ def ring_admittance(vdd, band, vring):
     name = "ring_probe"
     stop = PROBE_DELAY + (PROBE_PERIODS + 1) / PROBE_HZ
     spice.run_deck(name, ring_deck(vdd, band, vring, name, stop=stop, probe=True))
-    data = measure.load_wrdata(folder() / f"{name}.txt")
+    data = measure.load_wrdata(spice.run_folder() / f"{name}.txt")
     start = PROBE_DELAY + 1 / PROBE_HZ
     grid = np.linspace(start, start + PROBE_PERIODS / PROBE_HZ, 200000 * PROBE_PERIODS, endpoint=False)
     current = -np.interp(grid, data["time"], data["i(vhold)"])
@@ -526,7 +488,7 @@ def preset_vctrl(vdd, fit):
         f"wrdata {name}.txt i(vhold)",
         ".endc",
     ]))
-    data = measure.load_wrdata(folder() / f"{name}.txt")
+    data = measure.load_wrdata(spice.run_folder() / f"{name}.txt")
     vctrl, delivered = data["time"], data["i(vhold)"]
     if np.any(np.diff(delivered) <= 0):
         raise ValueError("the v2i current does not rise with vctrl across the sweep")
@@ -613,14 +575,14 @@ def settling_deck(vdd, fit, band, trim, vctrl, first_reference, stop, name):
 def settling_run(vdd, fit, band, trim, vctrl):
     name = "settling_first"
     spice.run_deck(name, settling_deck(vdd, fit, band, trim, vctrl, None, FIRST_FB + 3e-9, name))
-    data = measure.load_wrdata(folder() / f"{name}.txt")
+    data = measure.load_wrdata(spice.run_folder() / f"{name}.txt")
     edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     if not edges.size:
         raise ValueError("the behavioural divider gave no fb edge in the first pass")
     first_reference = edges[0] + START_ERROR
 
     spice.run_deck("settling", settling_deck(vdd, fit, band, trim, vctrl, first_reference, SETTLE_STOP, "settling"))
-    return measure.load_wrdata(folder() / "settling.txt"), first_reference
+    return measure.load_wrdata(spice.run_folder() / "settling.txt"), first_reference
 
 
 def settling_figures(data, vdd, first_reference, stop=SETTLE_STOP, paced=True):
@@ -631,15 +593,13 @@ def settling_figures(data, vdd, first_reference, stop=SETTLE_STOP, paced=True):
         stray = outside_windows(fb_edges, first_reference, stop)
         if stray:
             raise ValueError(f"{len(stray)} fb edges left the paced windows, the first at {stray[0] * 1e9:.2f} ns")
-    errors = paired_errors(reference_edges, fb_edges)
-    held = reference_edges >= stop - HELD
-    if np.count_nonzero(held) < 5:
-        raise ValueError("the run holds too few reference edges in its last microsecond")
+    errors = measure.paired_errors(reference_edges, fb_edges)
+    hold, static = measure.settle_stats(reference_edges, errors, stop - HELD, stop)
     return {
         "edges": reference_edges,
         "errors": errors,
-        "hold": float(np.max(np.abs(errors[held]))),
-        "static": float(abs(np.mean(errors[held]))),
+        "hold": hold,
+        "static": abs(static),
         "early": early_share(time, data["v(early)"], reference_edges, stop - HELD, stop - PERIOD / 2, vdd / 2),
     }
 
@@ -657,7 +617,7 @@ def snapshot(vdd, band, vring):
     nodes = snapshot_nodes()
     name = "ring_snapshot"
     spice.run_deck(name, ring_deck(vdd, band, vring, name, saved=nodes))
-    data = measure.load_wrdata(folder() / f"{name}.txt")
+    data = measure.load_wrdata(spice.run_folder() / f"{name}.txt")
     values = {node: float(data[f"v({node})"][-1]) for node in nodes}
     values["xdut.vring"] = vring
     return values
@@ -693,7 +653,7 @@ def whole_run(vdd, band, trim, vctrl, vring, offset, stop_after, name):
     state = snapshot(vdd, band, vring)
     spice.run_deck("free", whole_deck(vdd, band, trim, vctrl, state, None, RESET_RELEASE + FIRST_PASS + PERIOD,
                                       "free", cp_enable=False))
-    free = measure.load_wrdata(folder() / "free.txt")
+    free = measure.load_wrdata(spice.run_folder() / "free.txt")
     edges = measure.crossings(free["time"], free["v(fb)"], vdd / 2)
     if edges.size < 2:
         raise ValueError(f"the pump-off pass gave {edges.size} fb edges, not two")
@@ -703,7 +663,7 @@ def whole_run(vdd, band, trim, vctrl, vring, offset, stop_after, name):
 
     first_reference = edges[0] - offset
     spice.run_deck(name, whole_deck(vdd, band, trim, vctrl, state, first_reference, first_reference + stop_after, name))
-    return measure.load_wrdata(folder() / f"{name}.txt"), edges[0], ring_hz
+    return measure.load_wrdata(spice.run_folder() / f"{name}.txt"), edges[0], ring_hz
 
 
 def supply_power(data, vdd, start, stop):
@@ -724,7 +684,7 @@ def ten_cycle_figures(data, vdd, placed, ring_hz):
     if reference_edges.size < CYCLES:
         raise ValueError(f"the second pass holds {reference_edges.size} reference edges, not {CYCLES}")
     reference_edges = reference_edges[:CYCLES]
-    errors = paired_errors(reference_edges, fb_edges)
+    errors = measure.paired_errors(reference_edges, fb_edges)
     miscounts, counts = count_errors(clock_edges, fb_edges[fb_edges <= reference_edges[-1] + PERIOD / 2], RATIO)
 
     # the unpumped ring keeps its pass-one frequency against the same reference edges
@@ -754,20 +714,20 @@ def start_point(vdd):
     """Model parameters at this corner, and the band and trim code that the logic picks around them."""
     from berylpll.characterise import model as characterised
 
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     parameters = characterised.fit(vdd)
     cycle.Parameters(parameters)
-    path = folder() / "loop_params.json"
+    path = spice.run_folder() / "loop_params.json"
     path.write_text(json.dumps(parameters, indent=1) + "\n")
-    print(f"# model fit: {(cpu_seconds() - before) / 60:.1f} min of one core, parameters in {path.name}")
+    print(f"# model fit: {(spice.cpu_seconds() - before) / 60:.1f} min of one core, parameters in {path.name}")
 
-    out = folder() / "cold_start"
+    out = spice.run_folder() / "cold_start"
     result = subprocess.run(
         [sys.executable, str(ROOT / "tb" / "run.py"), "--params", str(path), "--case", "cold_start",
          "--ratio", str(RATIO), "--out", str(out)],
         cwd=ROOT, capture_output=True, text=True,
     )
-    (folder() / "cold_start.log").write_text(result.stdout + result.stderr)
+    (spice.run_folder() / "cold_start.log").write_text(result.stdout + result.stderr)
     figures = dict(re.findall(r"^(band|trim_code|trim_fail|search_fail)\s*=\s*(\d+)\s*$", result.stdout, re.M))
     if result.returncode != 0 or len(figures) != 4:
         raise ValueError("the cold start of the logic around the model failed, see cold_start.log")
@@ -810,7 +770,7 @@ def run():
     vdd, name = corner["vdd"], corner["name"]
     parameters, band, trim = start_point(vdd)
     charge = cycle.Parameters(parameters).net_charge
-    begin = cpu_seconds()
+    begin = spice.cpu_seconds()
 
     ring = fit_ring(vdd, band)
     vctrl, _ = preset_vctrl(vdd, ring)
@@ -834,7 +794,7 @@ def run():
                                CYCLES - 1, frequency_error=ring_hz - TARGET_HZ,
                                net_charge=charge(whole["vctrl"][0], trim))
     ten_agreement = model_difference(whole["errors"][1:], expected, step)
-    spent = cpu_seconds() - begin
+    spent = spice.cpu_seconds() - begin
 
     settling = (f"settling run at {name} (schematic pfd, cp, lpf, bias and v2i, behavioural ring and dividers "
                 f"fitted at this corner, band {band}, trim code {trim})")
@@ -876,13 +836,13 @@ def run_whole():
     corner = spice.corner()
     vdd, name = corner["vdd"], corner["name"]
     _, band, trim = start_point(vdd)
-    begin = cpu_seconds()
+    begin = spice.cpu_seconds()
     vctrl, vring = preset_vctrl(vdd, fit_ring(vdd, band))
     data, placed, ring_hz = whole_run(vdd, band, trim, vctrl, vring, -START_ERROR, SETTLE_STOP, "whole")
     time = data["time"]
     stop = time[-1]
     settled = settling_figures(data, vdd, None, stop=stop, paced=False)
-    spent = cpu_seconds() - begin
+    spent = spice.cpu_seconds() - begin
 
     label = f"whole transistor loop at {name} (schematic, band {band}, trim code {trim}, {SETTLE_STOP * 1e6:g} us)"
     print(f"# whole loop: ring at {ring_hz / 1e6:.4f} MHz with the pump off, first fb edge at {placed * 1e9:.3f} ns")

@@ -3,7 +3,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -51,14 +50,6 @@ RIPPLE_PP = 3e-3
 RIPPLE_HZ = (100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6, 20e6)
 START_STOP = 3e-6
 START_TOLERANCE = 0.01
-
-
-def folder():
-    return pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".")
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
 
 
 def control(lines):
@@ -290,7 +281,7 @@ def filter_from_netlist():
                   "wrdata lpf_z.txt zr zi"]),
     ]
     spice.run_deck("lpf_z", "\n".join(lines))
-    data = measure.load_wrdata(folder() / "lpf_z.txt")
+    data = measure.load_wrdata(spice.run_folder() / "lpf_z.txt")
     f = data["time"]
     measured = data["zr"] + 1j * data["zi"]
 
@@ -313,7 +304,7 @@ def filter_from_netlist():
 def pump_dc(vdd):
     lines = [
         f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}",
-        *[f"vtrim{index} trim{index} 0 {vdd * bit}" for index, bit in enumerate(bits(8, 4))],
+        *spice.bus("trim", 8, 4, vdd),
         "vup up 0 0", f"vupb up_b 0 {vdd}", "vdn dn 0 0", f"vdnb dn_b 0 {vdd}",
         f"vhold vctrl 0 {VMID}",
         "xbias en nbias pref vdd 0 bias",
@@ -326,10 +317,10 @@ def pump_dc(vdd):
                  f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "op", f'echo "down_{index} = $&i(vhold)"',
                  "alter vdn dc = 0", f"alter vdnb dc = {vdd}", f"alter vup dc = {vdd}", "alter vupb dc = 0"]
         for code in range(16) if vctrl == VMID else (8,):
-            runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(bits(code, 4))]
+            runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(code, 4))]
             runs += ["op", f'echo "up_{index}_{code} = $&i(vhold)"']
         runs += ["alter vup dc = 0", f"alter vupb dc = {vdd}"]
-        runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(bits(8, 4))]
+        runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(8, 4))]
     log = spice.run_deck("pump_dc", "\n".join(lines + control(runs)))
     controls = [*WINDOW, VMID]
     middle = len(WINDOW)
@@ -350,7 +341,7 @@ def pfd_lines(vdd, vctrl, code):
     rise = f"4n {4e-9 + EDGE:.4e}"
     return [
         f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}",
-        *[f"vtrim{index} trim{index} 0 {vdd * bit}" for index, bit in enumerate(bits(code, 4))],
+        *spice.bus("trim", code, 4, vdd),
         f"vref ref_src 0 pwl(0 0 {rise.split()[0]} 0 {rise.split()[1]} {vdd} 14n {vdd} {14e-9 + EDGE:.4e} 0)",
         f"vfb fb_src 0 pwl(0 0 {rise.split()[0]} 0 {rise.split()[1]} {vdd} 14n {vdd} {14e-9 + EDGE:.4e} 0)",
         "rref ref_src ref 100", "rfb fb_src fb 100",
@@ -375,7 +366,7 @@ def pfd_timing(vdd):
     for index, vctrl in enumerate(CHARGE_CONTROLS):
         runs.append(f"alter vhold dc = {vctrl}")
         for code in CHARGE_CODES:
-            runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(bits(code, 4))]
+            runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(code, 4))]
             runs += ["tran 20p 22n 0 200p", "meas tran charge integ i(vhold) from=2n to=22n",
                      f'echo "charge_{index}_{code} = $&charge"']
             if vctrl == VMID and code == 8:
@@ -388,7 +379,7 @@ def pfd_timing(vdd):
                     *[f'echo "{node}_{level} = $&{node}_{level}"' for node in ("ref", "fb") for level in ("low", "high")],
                 ]
     runs += [f"alter vhold dc = {VMID}"]
-    runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(bits(8, 4))]
+    runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(8, 4))]
 
     # the runs below give fb a single rising edge at 4 ns plus the error, as the pfd bench does
     runs += [
@@ -460,7 +451,7 @@ def ring_capacitance(vdd, band, vring, phases=8):
     """vring's capacitance to ground with the taps held at snapshots of a mode-1 cycle."""
     lines = [
         f"vsupply vdd 0 {vdd}", f"vring vring 0 dc {vring} ac 1",
-        *[f"vband{index} band{index} 0 {vdd * bit}" for index, bit in enumerate(bits(band, 3))],
+        *spice.bus("band", band, 3, vdd),
         "xring vring band0 band1 band2 ph0 ph1 ph2 ph3 ph4 vdd 0 ring_core",
         *[f"xrestore{tap} ph{tap} out{tap} vring vdd 0 restorer" for tap in range(5)],
         *[f"cload{tap} out{tap} 0 {chain.CLOCK_LOAD}" for tap in range(5)],
@@ -534,7 +525,7 @@ def v2i_small_signal(vdd, points, capacitance):
                  "let hr = real(v(vring))", "let hi = imag(v(vring))", f"wrdata v2i_ac_{index}.txt hr hi"]
     spice.run_deck("v2i_ac", "\n".join(lines + control(runs)))
     for index, point in enumerate(points):
-        data = measure.load_wrdata(folder() / f"v2i_ac_{index}.txt")
+        data = measure.load_wrdata(spice.run_folder() / f"v2i_ac_{index}.txt")
         response = data["hr"] + 1j * data["hi"]
         point.poles, departure = fit_poles(data["time"], response)
         peak = np.argmax(np.abs(response))
@@ -552,9 +543,9 @@ def v2i_noise_and_supply(vdd, point, capacitance):
         "ac dec 10 10k 100meg", "let sr = real(v(vring))", "let si = imag(v(vring))", "wrdata v2i_supply.txt sr si",
     ]
     spice.run_deck("v2i_noise", "\n".join(v2i_lines(vdd, point, capacitance) + control(runs)))
-    raw = read_raw(folder() / "v2i_noise.raw")
+    raw = read_raw(spice.run_folder() / "v2i_noise.raw")
     groups = grouped(device_noise(raw), {"v2i": "xv2i", "bias": "xbias"})
-    data = measure.load_wrdata(folder() / "v2i_supply.txt")
+    data = measure.load_wrdata(spice.run_folder() / "v2i_supply.txt")
     return raw["frequency"], groups, data["time"], data["sr"] + 1j * data["si"]
 
 
@@ -566,7 +557,7 @@ def start_time(vdd, point, capacitance):
     lines = [line.replace("rring vring", "rring sensed") for line in lines]
     runs = [f"tran 1n {START_STOP} 0 5n", "wrdata start.txt i(vsense)"]
     spice.run_deck("start", "\n".join(lines + control(runs)))
-    data = measure.load_wrdata(folder() / "start.txt")
+    data = measure.load_wrdata(spice.run_folder() / "start.txt")
     current = data["i(vsense)"]
     final = current[-1]
     if not final > 0:
@@ -678,7 +669,7 @@ def ring_noise(vdd, point):
                   f"{start + KICK_WIDTH:.5e} {amplitude:.4e}", f"{start + KICK_WIDTH + KICK_EDGE:.5e} 0"]
     ring = [
         f"vsupply vdd 0 {vdd}", f"vring vring 0 dc {point.vring:.5f} ac 1",
-        *[f"vband{index} band{index} 0 {vdd * bit}" for index, bit in enumerate(bits(point.band, 3))],
+        *spice.bus("band", point.band, 3, vdd),
         "xring vring band0 band1 band2 ph0 ph1 ph2 ph3 ph4 vdd 0 ring_core",
         *[f"xrestore{tap} ph{tap} out{tap} vring vdd 0 restorer" for tap in range(5)],
         *[f"cload{tap} out{tap} 0 {chain.CLOCK_LOAD}" for tap in range(5)],
@@ -692,7 +683,7 @@ def ring_noise(vdd, point):
                   "wrdata isf.txt " + " ".join(f"v(ph{tap})" for tap in range(5))]),
     ]
     spice.run_deck("isf", "\n".join(lines))
-    data = measure.load_wrdata(folder() / "isf.txt")
+    data = measure.load_wrdata(spice.run_folder() / "isf.txt")
     kicks = np.array(times) + 0.5 * (KICK_WIDTH + KICK_EDGE)
     phase, sensitivity, period, first_rise = noise.isf_from_kicks(
         data["time"], [data[f"v(ph{tap})"] for tap in range(5)], point.vring / 2, kicks, KICK_CHARGE)
@@ -712,7 +703,7 @@ def ring_noise(vdd, point):
 
     flicker, white, slope = {}, np.zeros(NOISE_PHASES), {}
     for step in range(NOISE_PHASES):
-        for device, (low, rest) in device_noise(read_raw(folder() / f"ring_noise_{step}.raw")).items():
+        for device, (low, rest) in device_noise(read_raw(spice.run_folder() / f"ring_noise_{step}.raw")).items():
             flicker.setdefault(device, np.zeros(NOISE_PHASES))[step] = low[0]
             white[step] += rest[0]
             if low[0] > 0 and low[1] > 0:
@@ -729,7 +720,7 @@ def ring_noise(vdd, point):
 def pump_noise(vdd, vctrl):
     lines = [
         f"vsupply vdd 0 dc {vdd} ac 1", f"ven en 0 {vdd}",
-        *[f"vtrim{index} trim{index} 0 {vdd * bit}" for index, bit in enumerate(bits(8, 4))],
+        *spice.bus("trim", 8, 4, vdd),
         f"vup up 0 {vdd}", "vupb up_b 0 0", f"vdn dn 0 {vdd}", "vdnb dn_b 0 0",
         f"vhold vctrl 0 {vctrl}", "hsense sense 0 vhold 1",
         "xbias en nbias pref vdd 0 bias",
@@ -737,7 +728,7 @@ def pump_noise(vdd, vctrl):
     ]
     runs = ["set filetype=ascii", "noise v(sense) vsupply dec 10 1k 1g 1", "setplot previous", "write pump_noise.raw"]
     spice.run_deck("pump_noise", "\n".join(lines + control(runs)))
-    raw = read_raw(folder() / "pump_noise.raw")
+    raw = read_raw(spice.run_folder() / "pump_noise.raw")
     groups = grouped(device_noise(raw), {"pump": "xcp", "bias": "xbias"})
     return raw["frequency"], groups
 
@@ -748,7 +739,7 @@ def edge_noise(vdd):
         f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", "vref ref 0 dc 0 ac 0", "vfb fb 0 dc 0 ac 0",
         "xbias en nbias pref vdd 0 bias",
         "xpfd ref fb en up up_b dn dn_b early slip vdd 0 pfd",
-        *[f"vtrim{index} trim{index} 0 {vdd * bit}" for index, bit in enumerate(bits(8, 4))],
+        *spice.bus("trim", 8, 4, vdd),
         "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 nbias vctrl vdd 0 cp",
         f"vhold vctrl 0 {VMID}",
     ]
@@ -770,7 +761,7 @@ def edge_noise(vdd):
     spice.run_deck("edge_noise", "\n".join(lines + control(runs)))
     spreads = []
     for index in range(2):
-        raw = read_raw(folder() / f"edge_noise_{index}.raw")
+        raw = read_raw(spice.run_folder() / f"edge_noise_{index}.raw")
         spreads.append(math.sqrt(noise.integrate(raw["frequency"], raw["onoise_spectrum"] ** 2, 1e3, 10e9)))
     return spreads
 
@@ -816,7 +807,7 @@ def phase_noise(vdd, parameters, details):
 
 
 def write_spectrum(sources, point):
-    path = folder() / "phase_noise.csv"
+    path = spice.run_folder() / "phase_noise.csv"
     names = list(sources)
     total = sum(sources.values())
     with open(path, "w") as stream:
@@ -861,15 +852,15 @@ def print_lock_time():
     if not runner.is_file():
         print("model: tb/run.py is missing, so lock_time_us is not measured", file=sys.stderr)
         return True
-    path = folder() / "model_params.json"
+    path = spice.run_folder() / "model_params.json"
     ok = True
     for ratio in RATIOS:
-        out = folder() / f"cold_start_{ratio}"
+        out = spice.run_folder() / f"cold_start_{ratio}"
         result = subprocess.run(
             [sys.executable, str(runner), "--params", str(path), "--case", "cold_start", "--ratio", str(ratio), "--out", str(out)],
             cwd=ROOT, capture_output=True, text=True,
         )
-        (folder() / f"cold_start_{ratio}.log").write_text(result.stdout + result.stderr)
+        (spice.run_folder() / f"cold_start_{ratio}.log").write_text(result.stdout + result.stderr)
         found = re.search(r"^lock_time_us\s*=\s*(\S+)", result.stdout, re.M)
         if result.returncode != 0 or found is None:
             print(f"model: cold start at ratio {ratio} failed, see cold_start_{ratio}.log", file=sys.stderr)
@@ -885,7 +876,7 @@ def run():
     corner = spice.corner()
     vdd = corner["vdd"]
     parameters, details = characterise(vdd)
-    path = folder() / "model_params.json"
+    path = spice.run_folder() / "model_params.json"
     path.write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"# parameters in {path}")
 
@@ -901,10 +892,7 @@ def run():
         print(f"model: no lock point at ratio {', '.join(map(str, unreached))}", file=sys.stderr)
         ok = False
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"# {cpu / 60:.1f} minutes of one core at {corner['name']}")
+    print(f"# {spice.cpu_seconds() / 60:.1f} minutes of one core at {corner['name']}")
     return 0 if ok else 1
 
 
