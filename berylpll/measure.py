@@ -264,6 +264,18 @@ def settle_stats(times, errors, start, stop):
     return float(np.abs(selected).max()), float(selected.mean())
 
 
+def window_mean(t, v, start, stop=None):
+    """Time average of v over the samples from start to stop (to the end when stop is None)."""
+    time, values = _trace(t, v)
+    start = _scalar("start", start)
+    stop = time[-1] if stop is None else _scalar("stop", stop)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"fewer than two samples lie between {start:g} and {stop:g}")
+    chosen = time[window]
+    return float(np.trapezoid(values[window], chosen) / (chosen[-1] - chosen[0]))
+
+
 def _blackman_harris(size):
     phase = 2.0 * np.pi * np.arange(size) / size
     return (

@@ -100,6 +100,81 @@ def bus(name, value, width, vdd):
     return [f"v{name}{index} {name}{index} 0 {vdd * bit}" for index, bit in enumerate(bits(value, width))]
 
 
+def control(lines):
+    """A .control block run on one thread, writing wrdata with one time column and vector names."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc"]
+
+
+def netlist_path():
+    """The run's netlist of leaf cells."""
+    return _include("SIGNOFF_NETLIST")
+
+
+def netlist_text():
+    return netlist_path().read_text(errors="replace")
+
+
+def logical_lines(text):
+    """Lines of a netlist with comments and blank lines dropped and + continuations joined."""
+    lines = []
+    for raw in text.split("\n"):
+        line = "" if raw.lstrip().startswith("*") else raw.rstrip()
+        if not line.strip():
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Ports and element lines of every subcircuit in a netlist, by lower-case name."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            current = found.setdefault(words[1].lower(), (ports, []))
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current[1].append(words)
+    return found
+
+
+def element_nodes(words):
+    """Nodes of an element line, and for a subcircuit call the name of the subcircuit."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        names = []
+        for word in words[1:]:
+            if "=" in word or word.lower() == "params:":
+                break
+            names.append(word.lower())
+        return names[:-1], names[-1]
+    counts = {"m": 4, "q": 3, "j": 3, "e": 4, "g": 4}
+    return [word.lower() for word in words[1:1 + counts.get(kind, 2)]], None
+
+
+def internal_nodes(cells, name, prefix=""):
+    """Nodes inside a subcircuit that are none of its ports, with the hierarchical prefix."""
+    if name not in cells:
+        raise ValueError(f"the netlist holds no subcircuit {name}")
+    ports, elements = cells[name]
+    nodes = []
+    for words in elements:
+        connected, child = element_nodes(words)
+        for node in connected:
+            if node not in ports and node not in ("0", "gnd") and f"{prefix}{node}" not in nodes:
+                nodes.append(f"{prefix}{node}")
+        if child in cells:
+            inner = internal_nodes(cells, child, f"{prefix}{words[0].lower()}.")
+            nodes += [node for node in inner if node not in nodes]
+    return nodes
+
+
 def cpu_seconds():
     """CPU time of this process and of every simulator run that it has waited for"""
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -254,25 +254,3 @@ def test_ring_fit_rejects_a_falling_frequency():
     vring = 1.1 + np.array(loop.FIT_OFFSETS)
     with pytest.raises(ValueError):
         loop.RingFit(4, 1.1, vring, 800e6 - 1e9 * (vring - 1.1), 1e-3 + 5e-3 * (vring - 1.1), 0.1e-12)
-
-
-NETLIST = """* nested cells
-.subckt child a b vss
-XM1 a inner vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad='int((nf+1)/2) * W/nf * 0.29'
-+ as=0.29
-C1 inner vss 1f
-.ends
-.subckt top in out vdd vss
-x1 in mid vss child
-XM2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
-R1 out tail vss sky130_fd_pr__res_high_po W=1 L=2
-.ends
-"""
-
-
-def test_internal_nodes_of_nested_cells():
-    cells = loop.subcircuits(NETLIST)
-    assert cells["top"][0] == ["in", "out", "vdd", "vss"]
-    assert loop.internal_nodes(cells, "top") == ["mid", "x1.inner", "tail"]
-    with pytest.raises(ValueError):
-        loop.internal_nodes(cells, "missing")

@@ -299,3 +299,11 @@ def test_load_wrdata():
 def test_load_wrdata_rejects_bad_files(name, message):
     with pytest.raises(ValueError, match=message):
         measure.load_wrdata(CASES / name)
+
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0.0, 1.0, 101)
+    assert measure.window_mean(t, 2 * t, 0.5) == pytest.approx(1.5)
+    assert measure.window_mean(t, 2 * t, 0.2, 0.4) == pytest.approx(0.6)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, 2 * t, 0.995)

@@ -103,3 +103,36 @@ def test_bus_drives_each_bit_low_first():
         "vtrim0 trim0 0 0.0", "vtrim1 trim1 0 1.8", "vtrim2 trim2 0 1.8", "vtrim3 trim3 0 0.0",
     ]
     assert spice.bus("band", 7, 3, 1.0) == ["vband0 band0 0 1.0", "vband1 band1 0 1.0", "vband2 band2 0 1.0"]
+
+
+NESTED = """* nested cells
+.subckt child a b vss
+XM1 a inner vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as=0.29
+C1 inner vss 1f
+.ends
+.subckt top in out vdd vss
+x1 in mid vss child
+XM2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+R1 out tail vss sky130_fd_pr__res_high_po W=1 L=2
+.ends
+"""
+
+
+def test_internal_nodes_of_nested_cells():
+    cells = spice.subcircuits(NESTED)
+    assert cells["top"][0] == ["in", "out", "vdd", "vss"]
+    assert spice.internal_nodes(cells, "top") == ["mid", "x1.inner", "tail"]
+    with pytest.raises(ValueError):
+        spice.internal_nodes(cells, "missing")
+
+
+def test_netlist_text_reads_the_runs_netlist(signoff_files):
+    assert "subckt divider" in spice.netlist_text()
+    assert spice.subcircuits(spice.netlist_text())["divider"][0] == ["top", "out", "bottom"]
+
+
+def test_control_runs_on_one_thread():
+    lines = spice.control(["run"])
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert "set num_threads=1" in lines and lines.index("run") == len(lines) - 2

@@ -163,13 +163,12 @@ def deck(vdd, band, vctrl, name, starts, frequency, steps=None, temperature=None
     # a later .temp overrides the corner's own, which the header sets
     lines = [f".temp {temperature:g}"] if temperature is not None else []
     lines += netlist(vdd, band, vctrl) + fixture(kicked[0] if kicked else None)
-    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    runs = []
     for start in starts:
         step = 1 / (frequency * (steps or start.steps))
-        lines += start.settings()
-        lines += [f"tran {step:.4e} {start.stop(frequency):.4e} 0 {step:.4e}", f"wrdata {name}_{start.label}.data {' '.join(VECTORS)}"]
-    lines.append(".endc")
-    return lines
+        runs += start.settings()
+        runs += [f"tran {step:.4e} {start.stop(frequency):.4e} 0 {step:.4e}", f"wrdata {name}_{start.label}.data {' '.join(VECTORS)}"]
+    return lines + [".options method=trap", *spice.control(runs)]
 
 
 def analyse(data, vdd, begin, settle=SETTLE_CYCLES):
@@ -186,10 +185,9 @@ def analyse(data, vdd, begin, settle=SETTLE_CYCLES):
     rate = edges.size / (time[-1] - begin)
     window = time >= (edges[settle] if edges.size > settle else begin)
     t = time[window]
-    span = t[-1] - t[0]
 
     def mean(vector):
-        return float(np.trapezoid(data[vector][window], t) / span)
+        return measure.window_mean(time, data[vector], t[0])
 
     vring = mean("v(vring)")
     taps = [data[f"v(ph{tap})"][window] for tap in range(5)]

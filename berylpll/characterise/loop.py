@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -172,76 +171,10 @@ def model_difference(measured, predicted, step):
     return float(100.0 * np.max(np.abs(measured - predicted)) / abs(step))
 
 
-def last_cycle_mean(data, name):
-    time = data["time"]
-    window = time >= time[-1] - PERIOD
-    return float(np.trapezoid(data[name][window], time[window]) / (time[window][-1] - time[window][0]))
-
-
 # netlists
 
-def logical_lines(text):
-    lines = []
-    for raw in text.split("\n"):
-        line = "" if raw.lstrip().startswith("*") else raw.rstrip()
-        if not line.strip():
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    """Ports and element lines of every subcircuit in a netlist, by lower-case name."""
-    found, current = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            current = found.setdefault(words[1].lower(), (ports, []))
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and not keyword.startswith("."):
-            current[1].append(words)
-    return found
-
-
-def element_nodes(words):
-    """Nodes of an element line, and for a subcircuit call the name of the subcircuit."""
-    kind = words[0][0].lower()
-    if kind == "x":
-        names = []
-        for word in words[1:]:
-            if "=" in word or word.lower() == "params:":
-                break
-            names.append(word.lower())
-        return names[:-1], names[-1]
-    counts = {"m": 4, "q": 3, "j": 3, "e": 4, "g": 4}
-    return [word.lower() for word in words[1:1 + counts.get(kind, 2)]], None
-
-
-def internal_nodes(cells, name, prefix=""):
-    """Nodes inside a subcircuit that are none of its ports, with the hierarchical prefix."""
-    if name not in cells:
-        raise ValueError(f"the netlist holds no subcircuit {name}")
-    ports, elements = cells[name]
-    nodes = []
-    for words in elements:
-        connected, child = element_nodes(words)
-        for node in connected:
-            if node not in ports and node not in ("0", "gnd") and f"{prefix}{node}" not in nodes:
-                nodes.append(f"{prefix}{node}")
-        if child in cells:
-            inner = internal_nodes(cells, child, f"{prefix}{words[0].lower()}.")
-            nodes += [node for node in inner if node not in nodes]
-    return nodes
-
-
 def top_level():
-    return logical_lines((ROOT / "spice" / "berylpll.spice").read_text())
+    return spice.logical_lines((ROOT / "spice" / "berylpll.spice").read_text())
 
 
 def oscillator_top():
@@ -339,12 +272,10 @@ def ring_deck(vdd, band, vring, name, stop=FIT_STOP, probe=False, saved=()):
         ".ic " + " ".join(f"v(xdut.ph{tap})={0.2 * tap:.1f}" for tap in range(5)),
         ".options method=trap",
         f".tran {FIT_STEP} {stop} 0 {FIT_STEP}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.txt {vectors}",
-        ".endc",
+        *spice.control([
+            "run",
+            f"wrdata {name}.txt {vectors}",
+        ]),
     ])
 
 
@@ -481,12 +412,7 @@ def preset_vctrl(vdd, fit):
         "xbias en nbias pref vdd 0 bias",
         "xv2i vctrl en pref vring vdd 0 v2i",
         f"vhold vring 0 {vring}",
-        ".control",
-        f"dc vctrl {WINDOW[0] - 0.1} {WINDOW[1] + 0.1} {V2I_STEP}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.txt i(vhold)",
-        ".endc",
+        *spice.control([f"dc vctrl {WINDOW[0] - 0.1} {WINDOW[1] + 0.1} {V2I_STEP}", f"wrdata {name}.txt i(vhold)"]),
     ]))
     data = measure.load_wrdata(spice.run_folder() / f"{name}.txt")
     vctrl, delivered = data["time"], data["i(vhold)"]
@@ -563,12 +489,10 @@ def settling_deck(vdd, fit, band, trim, vctrl, first_reference, stop, name):
         f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlpf.vc1)={vctrl:.6f} v(xdut.xosc.periods)={periods:.6f}",
         ".options method=trap",
         f".tran {SETTLE_STEP} {stop} 0 {SETTLE_MAX_STEP if paced else FIRST_STEP}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.txt v(ref) v(fb) v(early) v(xdut.vctrl) v(xdut.xlpf.vc1) v(xdut.vring)",
-        ".endc",
+        *spice.control([
+            "run",
+            f"wrdata {name}.txt v(ref) v(fb) v(early) v(xdut.vctrl) v(xdut.xlpf.vc1) v(xdut.vring)",
+        ]),
     ])
 
 
@@ -607,9 +531,8 @@ def settling_figures(data, vdd, first_reference, stop=SETTLE_STOP, paced=True):
 # ten-cycle run
 
 def snapshot_nodes():
-    netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text(errors="replace")
-    cells = subcircuits(netlist + "\n" + "\n".join(oscillator_top()))
-    return [f"xdut.{node}" for node in internal_nodes(cells, "oscillator")]
+    cells = spice.subcircuits(spice.netlist_text() + "\n" + "\n".join(oscillator_top()))
+    return [f"xdut.{node}" for node in spice.internal_nodes(cells, "oscillator")]
 
 
 def snapshot(vdd, band, vring):
@@ -638,13 +561,11 @@ def whole_deck(vdd, band, trim, vctrl, state, first_reference, stop, name, cp_en
         *[".ic " + " ".join(initial[index:index + 8]) for index in range(0, len(initial), 8)],
         ".options method=trap",
         f".tran {WHOLE_STEP} {stop} 0 {WHOLE_STEP}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.txt v(ref) v(fb) v(early) v(xdut.clk) v(clk_out) v(xdut.vctrl) v(xdut.xlpf.vc1) "
-        "v(xdut.vring) i(vsupply)",
-        ".endc",
+        *spice.control([
+            "run",
+            f"wrdata {name}.txt v(ref) v(fb) v(early) v(xdut.clk) v(clk_out) v(xdut.vctrl) v(xdut.xlpf.vc1) "
+            "v(xdut.vring) i(vsupply)",
+        ]),
     ])
 
 
@@ -667,10 +588,7 @@ def whole_run(vdd, band, trim, vctrl, vring, offset, stop_after, name):
 
 
 def supply_power(data, vdd, start, stop):
-    time = data["time"]
-    window = (time >= start) & (time <= stop)
-    current = -np.trapezoid(data["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
-    return float(current * vdd)
+    return -measure.window_mean(data["time"], data["i(vsupply)"], start, stop) * vdd
 
 
 def ten_cycle_figures(data, vdd, placed, ring_hz):
@@ -776,8 +694,9 @@ def run():
     vctrl, _ = preset_vctrl(vdd, ring)
     data, first_reference = settling_run(vdd, ring, band, trim, vctrl)
     settled = settling_figures(data, vdd, first_reference)
-    final_vctrl = last_cycle_mean(data, "v(xdut.vctrl)")
-    final_vring = last_cycle_mean(data, "v(xdut.vring)")
+    last_cycle = data["time"][-1] - PERIOD
+    final_vctrl = measure.window_mean(data["time"], data["v(xdut.vctrl)"], last_cycle)
+    final_vring = measure.window_mean(data["time"], data["v(xdut.vring)"], last_cycle)
     if abs(final_vring - ring.vcenter) > ring.span:
         raise ValueError(f"vring settled at {final_vring:.4f} V, outside the ring fit about {ring.vcenter:.4f} V")
 

@@ -52,10 +52,6 @@ START_STOP = 3e-6
 START_TOLERANCE = 0.01
 
 
-def control(lines):
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc"]
-
-
 def read_raw(path):
     """Vectors of an ASCII rawfile from ngspice's write, real plots only."""
     path = pathlib.Path(path)
@@ -177,7 +173,7 @@ def v2i_currents(vdd, pairs):
     for index, (vctrl, vring) in enumerate(pairs):
         runs += [f"alter vctrl dc = {vctrl:.5f}", f"alter vhold dc = {vring:.5f}", "op",
                  f'echo "iring_{index} = $&i(vhold)"']
-    log = spice.run_deck("v2i_dc", "\n".join(lines + control(runs)))
+    log = spice.run_deck("v2i_dc", "\n".join(lines + spice.control(runs)))
     return np.array([spice.measure(log, f"iring_{index}") for index in range(len(pairs))])
 
 
@@ -264,20 +260,20 @@ def searched(bands, points, ratio):
 
 def filter_from_netlist():
     """R, C1 and C2 of lpf, fitted to the impedance of the lpf in the run's netlist."""
-    netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    text = netlist.read_text(errors="replace") if netlist.is_file() else ""
-    body = re.search(r"^\.subckt lpf .*?^\.ends", text, re.M | re.S | re.I)
-    if body is None:
+    netlist = spice.netlist_path()
+    cells = spice.subcircuits(netlist.read_text(errors="replace"))
+    if "lpf" not in cells:
         raise spice.SimulationError(f"{netlist} holds no lpf subcircuit")
-    resistors = len(re.findall(r"res_high_po", body.group(0)))
-    capacitors = len(re.findall(r"cap_mim_m3_1", body.group(0)))
+    devices = [spice.element_nodes(words)[1] or "" for words in cells["lpf"][1]]
+    resistors = sum("res_high_po" in device for device in devices)
+    capacitors = sum("cap_mim_m3_1" in device for device in devices)
     if not resistors or not capacitors:
         raise spice.SimulationError(f"the lpf of {netlist} has no res_high_po or no cap_mim_m3_1")
 
     lines = [
         "vsupply vdd 0 {vdd}", "vforce force 0 0", "xlpf vctrl force vdd 0 lpf",
         "vbias bias 0 0.85", "rbias bias vctrl 1e12", "itest 0 vctrl dc 0 ac 1",
-        *control(["ac dec 10 10k 100meg", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
+        *spice.control(["ac dec 10 10k 100meg", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
                   "wrdata lpf_z.txt zr zi"]),
     ]
     spice.run_deck("lpf_z", "\n".join(lines))
@@ -321,7 +317,7 @@ def pump_dc(vdd):
             runs += ["op", f'echo "up_{index}_{code} = $&i(vhold)"']
         runs += ["alter vup dc = 0", f"alter vupb dc = {vdd}"]
         runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(8, 4))]
-    log = spice.run_deck("pump_dc", "\n".join(lines + control(runs)))
+    log = spice.run_deck("pump_dc", "\n".join(lines + spice.control(runs)))
     controls = [*WINDOW, VMID]
     middle = len(WINDOW)
     idle = [spice.measure(log, f"idle_{index}") for index in range(len(controls))]
@@ -465,7 +461,7 @@ def ring_capacitance(vdd, band, vring, phases=8):
             runs.append(f"alter vtap{tap} dc = {level:.4f}")
         runs += ["ac lin 1 100meg 100meg", "let cring = abs(imag(i(vring))) / (2 * pi * 1e8)",
                  f'echo "cring_{step} = $&cring"']
-    log = spice.run_deck(f"ring_c{band}", "\n".join(lines + control(runs)))
+    log = spice.run_deck(f"ring_c{band}", "\n".join(lines + spice.control(runs)))
     return float(np.mean([spice.measure(log, f"cring_{step}") for step in range(phases)]))
 
 
@@ -523,7 +519,7 @@ def v2i_small_signal(vdd, points, capacitance):
         runs += [f"alter vctrl dc = {point.vctrl:.5f}", f"alter rring r = {point.load:.4f}",
                  f"alter vringbase dc = {offset:.5f}", "ac dec 10 10k 1g",
                  "let hr = real(v(vring))", "let hi = imag(v(vring))", f"wrdata v2i_ac_{index}.txt hr hi"]
-    spice.run_deck("v2i_ac", "\n".join(lines + control(runs)))
+    spice.run_deck("v2i_ac", "\n".join(lines + spice.control(runs)))
     for index, point in enumerate(points):
         data = measure.load_wrdata(spice.run_folder() / f"v2i_ac_{index}.txt")
         response = data["hr"] + 1j * data["hi"]
@@ -542,7 +538,7 @@ def v2i_noise_and_supply(vdd, point, capacitance):
         "alter @vctrl[acmag] = 0", "alter @vsupply[acmag] = 1",
         "ac dec 10 10k 100meg", "let sr = real(v(vring))", "let si = imag(v(vring))", "wrdata v2i_supply.txt sr si",
     ]
-    spice.run_deck("v2i_noise", "\n".join(v2i_lines(vdd, point, capacitance) + control(runs)))
+    spice.run_deck("v2i_noise", "\n".join(v2i_lines(vdd, point, capacitance) + spice.control(runs)))
     raw = read_raw(spice.run_folder() / "v2i_noise.raw")
     groups = grouped(device_noise(raw), {"v2i": "xv2i", "bias": "xbias"})
     data = measure.load_wrdata(spice.run_folder() / "v2i_supply.txt")
@@ -556,7 +552,7 @@ def start_time(vdd, point, capacitance):
     lines += [f"ven en 0 pwl(0 0 10n 0 10.1n {vdd})", "vctrl vctrl 0 0", "vsense vring sensed 0"]
     lines = [line.replace("rring vring", "rring sensed") for line in lines]
     runs = [f"tran 1n {START_STOP} 0 5n", "wrdata start.txt i(vsense)"]
-    spice.run_deck("start", "\n".join(lines + control(runs)))
+    spice.run_deck("start", "\n".join(lines + spice.control(runs)))
     data = measure.load_wrdata(spice.run_folder() / "start.txt")
     current = data["i(vsense)"]
     final = current[-1]
@@ -573,9 +569,7 @@ def start_time(vdd, point, capacitance):
 
 
 def netlist_kind():
-    netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    text = netlist.read_text(errors="replace") if netlist.is_file() else ""
-    return "extracted ring_core" if re.search(r"created from ring_core", text, re.I) else "schematic"
+    return "extracted ring_core" if re.search(r"created from ring_core", spice.netlist_text(), re.I) else "schematic"
 
 
 def characterise(vdd):
@@ -679,7 +673,7 @@ def ring_noise(vdd, point):
         f"ikick 0 ph0 pwl({' '.join(pulse)})",
         ".ic v(ph0)=0 v(ph1)=0.2 v(ph2)=0.4 v(ph3)=0.6 v(ph4)=0.8",
         ".options method=trap",
-        *control([f"tran {KICK_STEP} {stop} 0 {KICK_STEP}",
+        *spice.control([f"tran {KICK_STEP} {stop} 0 {KICK_STEP}",
                   "wrdata isf.txt " + " ".join(f"v(ph{tap})" for tap in range(5))]),
     ]
     spice.run_deck("isf", "\n".join(lines))
@@ -699,7 +693,7 @@ def ring_noise(vdd, point):
         runs += [f"alter vhold{tap} dc = {level:.5f}" for tap, level in enumerate(levels)]
         runs += [f"noise v(sense) vring dec 1 {FLICKER_HZ:g} {10 * FLICKER_HZ:g} 1",
                  "setplot previous", f"write ring_noise_{step}.raw"]
-    spice.run_deck("ring_noise", "\n".join(lines + control(runs)))
+    spice.run_deck("ring_noise", "\n".join(lines + spice.control(runs)))
 
     flicker, white, slope = {}, np.zeros(NOISE_PHASES), {}
     for step in range(NOISE_PHASES):
@@ -727,7 +721,7 @@ def pump_noise(vdd, vctrl):
         "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 nbias vctrl vdd 0 cp",
     ]
     runs = ["set filetype=ascii", "noise v(sense) vsupply dec 10 1k 1g 1", "setplot previous", "write pump_noise.raw"]
-    spice.run_deck("pump_noise", "\n".join(lines + control(runs)))
+    spice.run_deck("pump_noise", "\n".join(lines + spice.control(runs)))
     raw = read_raw(spice.run_folder() / "pump_noise.raw")
     groups = grouped(device_noise(raw), {"pump": "xcp", "bias": "xbias"})
     return raw["frequency"], groups
@@ -758,7 +752,7 @@ def edge_noise(vdd):
             "setplot previous", f"write edge_noise_{index}.raw", "setplot const",
             f"alter {source} dc = 0", f"alter @{source}[acmag] = 0",
         ]
-    spice.run_deck("edge_noise", "\n".join(lines + control(runs)))
+    spice.run_deck("edge_noise", "\n".join(lines + spice.control(runs)))
     spreads = []
     for index in range(2):
         raw = read_raw(spice.run_folder() / f"edge_noise_{index}.raw")
