@@ -50,8 +50,8 @@ finding is doc/design_review.rst, and doc/notes/ keeps every design failure met 
 ## Results
 
 Every figure below comes from one `signoff run signoff/berylpll.toml`, made by `.ci/run` in a clean clone of
-commit 590cb3f with an empty HOME (1803 s on 8 cores for the whole of `.ci/run`, of which the spec stage took 1187 s
-and the faults 588 s). The circuits have not changed since. Worst is
+commit 6e7c7e1 with an empty HOME (1624 s on 8 cores for the whole of `.ci/run`, of which the spec stage took 1053 s
+and the faults 546 s). The circuits have not changed since. Worst is
 the figure with the least margin over the three corners of the limits file (tt_27c_1v80, ss_125c_1v71 at res and
 cap high, ff_m40c_1v89 at res and cap low), or at typical where the row holds there alone. Schematic means the
 transistor schematic with estimated wire loads. No figure comes from an extracted layout yet.
