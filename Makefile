@@ -4,8 +4,9 @@ LEAVES := pfd cp lpf bias v2i ring_core restorer div2 div678 outbuf
 SCHEMATICS := $(wildcard $(LEAVES:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlist test signoff crossings loop-transistor clean
+.PHONY: all netlist layout layout-plot test signoff crossings loop-transistor clean
 
 all: netlist
 
@@ -28,11 +29,25 @@ build/python.stamp: pyproject.toml | build/netlist
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-test: netlist build/python.stamp
+# the drawn ring core; Magic exits 0 even when the script stops half way, so the GDS is removed first and checked
+layout: build/layout/ring_core.gds
+
+build/layout/ring_core.gds: layout/ring_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/ring_core.tcl < /dev/null > build/layout/ring_core.log 2>&1
+	test -s $@ || { tail -20 build/layout/ring_core.log; exit 1; }
+
+# the picture in doc/plots, drawn with the klayout module of $(PYTHON_EXE)
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py
+
+test: netlist layout build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist build/python.stamp
-	signoff run signoff/berylpll.toml
+signoff: netlist layout build/python.stamp
+	status=0; for config in signoff/berylpll.toml signoff/ring_core.toml; do signoff run $$config || status=1; done; exit $$status
 
 # corner crossings, run once outside CI
 CROSSINGS := ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high

@@ -4,6 +4,7 @@ import pathlib
 import re
 import resource
 import subprocess
+import sys
 
 
 class SimulationError(RuntimeError):
@@ -110,8 +111,48 @@ def netlist_path():
     return _include("SIGNOFF_NETLIST")
 
 
+SCHEMATICS = pathlib.Path("build/netlist")
+_fixtures = []
+
+
+def use_fixtures(cells):
+    """Include the schematic netlists of cells that a bench uses around the cell under test in every later deck."""
+    given = subcircuits(netlist_text())
+    for cell in cells:
+        if cell in given:
+            raise SimulationError(f"{cell} is in the run's netlist already, so it cannot be a fixture")
+        path = (SCHEMATICS / f"{cell}.spice").resolve()
+        if not path.is_file():
+            raise SimulationError(f"the schematic netlist of {cell} ({path}) is missing; run make netlist")
+        if path not in _fixtures:
+            _fixtures.append(path)
+
+
+def fixture_paths():
+    return list(_fixtures)
+
+
 def netlist_text():
     return netlist_path().read_text(errors="replace")
+
+
+EXTRACTED = re.compile(r"^\*\s*(\w+), extracted by\b|SPICE3? file created from (\w+)\.ext", re.M | re.I)
+
+
+def extracted_cells(text):
+    """Cells of a netlist that came from an extracted layout, by the header line that the extraction leaves."""
+    cells = []
+    for match in EXTRACTED.finditer(text):
+        name = (match.group(1) or match.group(2)).lower()
+        if name not in cells:
+            cells.append(name)
+    return cells
+
+
+def netlist_kind(text=None):
+    """'schematic', or 'extracted ring_core' and the like when the run's netlist holds extracted cells."""
+    cells = extracted_cells(netlist_text() if text is None else text)
+    return f"extracted {' and '.join(cells)}" if cells else "schematic"
 
 
 def logical_lines(text):
@@ -182,6 +223,21 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def print_cpu_time():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")
+
+
+def bench_main(name, run, *arguments):
+    """Exit code of a command bench: 1, with the reason on stderr, when a simulation fails or its result is refused."""
+    try:
+        result = run(*arguments)
+    except (SimulationError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0 if result is None else int(result)
+
+
 def run_deck(name, body, folder=None):
     if not re.fullmatch(r"[\w.+-]+", name):
         raise ValueError(f"deck name {name!r} must be a plain file name")
@@ -197,6 +253,7 @@ def run_deck(name, body, folder=None):
         f"berylpll {name}",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        *(f'.include "{path}"' for path in _fixtures),
         body.rstrip("\n"),
         ".end",
         "",

@@ -44,9 +44,11 @@ Findings on the plan
      - serious
      - Band 7 must reach 1100 MHz at the slow corner with estimated wire loads, Cu about 0.25·C0, band 0 below
        580 MHz at the fast corner.
-     - Rows band_low, band_high and band_overlap at every corner and ring_band_high_schematic and
-       ring_band_low_schematic (ring bench with the real bias, v2i and ring run together, schematic), met at
-       every corner after the bands were widened. The extracted core waits under ``layout``.
+     - Rows band_low, band_high, band_overlap and band_mode at every corner on the extracted ring core (ring
+       bench with the real bias, v2i and restorers), and core_mode of signoff/ring_core.toml on the extracted core
+       alone. Until the core was drawn, the project's rows ring_band_high_schematic (1100 MHz at the slow corner)
+       and ring_band_low_schematic (580 MHz at the fast corner) held the schematic with estimated wire loads to
+       this target; they were retired with those estimates, when the extraction replaced them.
    * - R5
      - 40 µA with 300 MHz/V put the bandwidth at 2.55 MHz, and 3.3 MHz at the fast corner.
      - serious

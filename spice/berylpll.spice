@@ -33,8 +33,6 @@ cw_dn_b dn_b vss 4f
 cw_vctrl vctrl vss 12f
 cw_nbias nbias vss 8f
 cw_pref pref vss 8f
-* ring supply strap along the core
-cw_vring vring vss 20f
 * restorer output to div2 and outbuf, about 40 um
 cw_clk clk vss 8f
 * the dummies' outputs see the same wire as clk, so every tap is loaded alike

@@ -120,7 +120,7 @@ def test_start_settings_switch_the_fixture():
 
 def test_deck_sizes_each_run_by_cycles():
     starts = [chain.running(VRING), chain.Start("kicks", VRING, kicks=2e-9)]
-    lines = chain.deck(VDD, 5, 0.85, "deck", starts, 1e9, temperature=125)
+    lines = chain.deck(chain.netlist(VDD, 5, 0.85), "deck", starts, 1e9, temperature=125)
     assert lines[0] == ".temp 125"
     assert "vband0 band0 0 1.8" in lines and "vband1 band1 0 0.0" in lines and "vband2 band2 0 1.8" in lines
     runs = [line.split() for line in lines if line.startswith("tran ")]
@@ -133,7 +133,7 @@ def test_deck_sizes_each_run_by_cycles():
     assert float(runs[1][2]) == pytest.approx(chain.kicks_end(2e-9) + (chain.MODE_SETTLE_CYCLES + chain.MODE_CYCLES + 1) * chain.MARGIN * 1e-9)
     assert float(runs[1][1]) == pytest.approx(1e-9 / chain.MODE_STEPS_PER_CYCLE)
     assert any(line.startswith("bkick4 ") for line in lines)
-    assert not any(line.startswith(".temp") for line in chain.deck(VDD, 5, 0.85, "deck", starts[:1], 1e9))
+    assert not any(line.startswith(".temp") for line in chain.deck(chain.netlist(VDD, 5, 0.85), "deck", starts[:1], 1e9))
 
 
 def test_check_temperature_reads_the_log(tmp_path):
@@ -190,4 +190,32 @@ def test_frequency_rejects_a_ring_off_mode_1(monkeypatch):
 def test_deck_holds_one_kick_train():
     starts = [chain.Start("slow", VRING, kicks=2e-9), chain.Start("fast", VRING, kicks=1e-9)]
     with pytest.raises(ValueError, match="one kick train"):
-        chain.deck(VDD, 0, 0.45, "deck", starts, 1e9)
+        chain.deck(chain.netlist(VDD, 0, 0.45), "deck", starts, 1e9)
+
+
+def test_netlist_feeds_the_loaded_ring_from_the_v2i():
+    lines = chain.netlist(VDD, 3, 0.85)
+    ring = chain.loaded_ring(VDD, 3)
+    assert lines[-len(ring):] == ring
+    assert "xv2i vctrl en pref vring vdd 0 v2i" in lines
+    assert "xring vring band0 band1 band2 ph0 ph1 ph2 ph3 ph4 vdd 0 ring_core" in ring
+    assert sum(line.startswith("xrestore") for line in ring) == 5
+    assert not any("v2i" in line or "bias" in line for line in ring)
+
+
+def test_deck_writes_the_supplies_it_is_given():
+    circuit = ["vsupply vdd 0 1.8", *chain.loaded_ring(VDD, 2)]
+    lines = chain.deck(circuit, "deck", [chain.running(VRING)], 1e9, supplies={})
+    assert [line for line in lines if line.startswith("wrdata")] == [f"wrdata deck_running.data {' '.join(chain.PROBES)}"]
+    assert lines[:len(circuit)] == circuit
+    every = chain.deck(chain.netlist(VDD, 2, 0.85), "deck", [chain.running(VRING)], 1e9)
+    assert [line for line in every if line.startswith("wrdata")][0].endswith("i(vsupply) i(vbias) i(vtaps)")
+
+
+def test_analyse_reads_only_the_supplies_it_is_given():
+    data = record(700e6, 0.8)
+    for vector in chain.SUPPLIES.values():
+        del data[vector]
+    result = chain.analyse(data, VDD, 0.0, supplies={})
+    assert result["mode"] == 1
+    assert not set(chain.SUPPLIES) & set(result)

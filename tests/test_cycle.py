@@ -35,8 +35,8 @@ def test_fitted_file_reads():
     # the file that the logic bench runs on: a model bench fit at the typical corner
     p = load_parameters(FITTED)
     assert "characterise model" in p.source
-    assert p.frequency(4, 0.85) == pytest.approx(773.75e6, rel=1e-6)
-    assert p.vctrl_for(4, 800e6) == pytest.approx(0.954, abs=0.005)
+    assert p.frequency(5, 0.85) == pytest.approx(793.41e6, rel=1e-5)
+    assert p.vctrl_for(5, 800e6) == pytest.approx(0.876, abs=0.005)
     assert 30e-6 < p.up_current(8) == p.pump_current < 45e-6
     assert p.net_charge(0.85, 0) < 0 < p.net_charge(0.85, 15)
 

@@ -136,3 +136,40 @@ def test_control_runs_on_one_thread():
     lines = spice.control(["run"])
     assert lines[0] == ".control" and lines[-1] == ".endc"
     assert "set num_threads=1" in lines and lines.index("run") == len(lines) - 2
+
+
+def test_netlist_kind_names_extracted_cells(signoff_files):
+    extracted = "* The cells of bench ring\n* ring_core, extracted by Magic\n.subckt ring_core vring vss\n.ends\n"
+    assert spice.extracted_cells(extracted) == ["ring_core"]
+    assert spice.netlist_kind(extracted) == "extracted ring_core"
+    assert spice.netlist_kind("** sch_path: /x/ring_core.sch\n.subckt ring_core vring vss\n.ends\n") == "schematic"
+    assert spice.netlist_kind() == "schematic"
+
+
+def test_fixtures_are_included_after_the_runs_netlist(signoff_files, monkeypatch):
+    schematics = signoff_files / "schematics"
+    schematics.mkdir()
+    (schematics / "halver.spice").write_text(".subckt halver top out\nr1 top out 1k\nr2 out 0 1k\n.ends\n")
+    monkeypatch.setattr(spice, "SCHEMATICS", schematics)
+    monkeypatch.setattr(spice, "_fixtures", [])
+
+    spice.use_fixtures(["halver"])
+    spice.run_deck("fixture", BENCH + "x2 in half halver\n")
+    deck = (signoff_files / "run" / "fixture.sp").read_text().splitlines()
+    assert deck[3] == f'.include "{schematics / "halver.spice"}"'
+    assert spice.fixture_paths() == [schematics / "halver.spice"]
+
+    with pytest.raises(spice.SimulationError, match="already"):
+        spice.use_fixtures(["divider"])
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.use_fixtures(["absent"])
+
+
+def test_bench_main_turns_a_failure_into_exit_code_1(capsys):
+    def failing():
+        raise spice.SimulationError("deck.sp failed")
+
+    assert spice.bench_main("demo", failing) == 1
+    assert capsys.readouterr().err.strip() == "demo bench failed: deck.sp failed"
+    assert spice.bench_main("demo", lambda: None) == 0
+    assert spice.bench_main("demo", lambda value: value, 1) == 1

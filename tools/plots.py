@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from berylpll import measure
+from berylpll import measure, spice
 
 
 def lock_transient(path, output, title, fontsize):
@@ -27,6 +27,12 @@ def lock_transient(path, output, title, fontsize):
     lower.set_xlabel("time (us)")
     figure.tight_layout()
     figure.savefig(output)
+
+
+def ring_core_source(folder):
+    """'extracted' or 'schematic', by the ring core in the netlist that the run included"""
+    text = (pathlib.Path(folder) / "cells.spice").read_text(errors="replace")
+    return "extracted" if "ring_core" in spice.extracted_cells(text) else "schematic"
 
 
 def tuning(log, output, corner):
@@ -48,7 +54,8 @@ def tuning(log, output, corner):
     axes.axhspan(600, 800, color="grey", alpha=0.15)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title(f"bands at {corner} with the real bias and v2i (schematic)", fontsize=10)
+    core = ring_core_source(pathlib.Path(log).parent)
+    axes.set_title(f"bands at {corner} with the real bias and v2i ({core} ring core)", fontsize=10)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(output)
@@ -65,12 +72,16 @@ def main():
     out = pathlib.Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     if options.loop:
+        core = ring_core_source(options.loop)
+        source = "schematic" if core == "schematic" else "schematic, extracted ring core"
         lock_transient(pathlib.Path(options.loop) / "whole.txt", out / "lock_transient.png",
-                       f"whole transistor loop, {options.corner}, 800 MHz, N = 16, 2 ns start (schematic)", 10)
+                       f"whole transistor loop, {options.corner}, 800 MHz, N = 16, 2 ns start ({source})", 10)
     if options.settling:
+        core = ring_core_source(options.settling)
         lock_transient(pathlib.Path(options.settling) / "settling.txt", out / "lock_transient.png",
                        f"settling run, {options.corner}, 800 MHz, N = 16, 2 ns start\n"
-                       "(schematic pfd, cp, lpf, bias and v2i, fitted behavioural ring and dividers)", 9)
+                       f"(schematic pfd, cp, lpf, bias and v2i, behavioural ring fitted to the {core} ring core, "
+                       "behavioural dividers)", 9)
     if options.ring:
         tuning(options.ring, out / "tuning.png", options.corner)
 

@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-SUBCOMMANDS = ("ring", "alpha", "pushing", "drift", "loop", "model")
+SUBCOMMANDS = ("ring", "alpha", "pushing", "drift", "loop", "model", "core")
 
 
 def main(argv=None):

@@ -336,12 +336,7 @@ def speed_ratios(bench, predicted, plain):
 
 
 def main():
-    try:
-        run()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"alpha bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return spice.bench_main("alpha", run)
 
 
 if __name__ == "__main__":

@@ -28,22 +28,30 @@ KICK_WIDTH = 100e-12
 KICK_EDGE = 20e-12
 KICK_ORDERS = [(0, 2, 4, 1, 3)] * 2 + [(0, 3, 1, 4, 2)] * 2
 PATTERN_AMPLITUDE = 0.4
-VECTORS = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(ph4)", "v(vring)", "v(out0)", "i(vsupply)", "i(vbias)", "i(vtaps)"]
+PROBES = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(ph4)", "v(vring)", "v(out0)"]
+SUPPLIES = {"ring_v2i_power": "i(vsupply)", "bias_power": "i(vbias)", "tap_power": "i(vtaps)"}
 
 
 def netlist(vdd, band, vctrl):
     """Bias, v2i, ring core and restorers at a held vctrl, loaded as in the top level."""
     return [
-        # bias, v2i with the ring, and the restorers on their own sources for the power figures
+        # the bias, and the v2i with the band drivers, on their own sources for the power figures
         f"vsupply vdd 0 {vdd}",
         f"vbias vddb 0 {vdd}",
-        f"vtaps vddt 0 {vdd}",
         f"ven en 0 {vdd}",
         f"vctrl vctrl 0 {vctrl}",
-        *spice.bus("band", band, 3, vdd),
         "xbias en nbias pref vddb 0 bias",
         f"cnbias nbias 0 {PUMP_LOAD}",
         "xv2i vctrl en pref vring vdd 0 v2i",
+        *loaded_ring(vdd, band),
+    ]
+
+
+def loaded_ring(vdd, band):
+    """Ring core at a band with a restorer and its clock load on every tap, the restorers on source vtaps."""
+    return [
+        f"vtaps vddt 0 {vdd}",
+        *spice.bus("band", band, 3, vdd),
         "xring vring band0 band1 band2 ph0 ph1 ph2 ph3 ph4 vdd 0 ring_core",
         *[f"xrestore{tap} ph{tap} out{tap} vring vddt 0 restorer" for tap in range(5)],
         f"cload out0 0 {CLOCK_LOAD}",
@@ -156,23 +164,24 @@ def running(vring):
     return Start("running", vring, pattern(vring, 0.0), settle=SETTLE_CYCLES, cycles=MEASURE_CYCLES, steps=STEPS_PER_CYCLE)
 
 
-def deck(vdd, band, vctrl, name, starts, frequency, steps=None, temperature=None):
+def deck(circuit, name, starts, frequency, steps=None, temperature=None, supplies=SUPPLIES):
     kicked = sorted({start.kicks for start in starts if start.kicks is not None})
     if len(kicked) > 1:
         raise ValueError(f"one deck holds one kick train, got periods {kicked}")
     # a later .temp overrides the corner's own, which the header sets
     lines = [f".temp {temperature:g}"] if temperature is not None else []
-    lines += netlist(vdd, band, vctrl) + fixture(kicked[0] if kicked else None)
+    lines += list(circuit) + fixture(kicked[0] if kicked else None)
+    vectors = " ".join(PROBES + list(supplies.values()))
     runs = []
     for start in starts:
         step = 1 / (frequency * (steps or start.steps))
         runs += start.settings()
-        runs += [f"tran {step:.4e} {start.stop(frequency):.4e} 0 {step:.4e}", f"wrdata {name}_{start.label}.data {' '.join(VECTORS)}"]
+        runs += [f"tran {step:.4e} {start.stop(frequency):.4e} 0 {step:.4e}", f"wrdata {name}_{start.label}.data {vectors}"]
     return lines + [".options method=trap", *spice.control(runs)]
 
 
-def analyse(data, vdd, begin, settle=SETTLE_CYCLES):
-    """Mode, frequency, duty and power of one start, from the cycles after the ring has settled."""
+def analyse(data, vdd, begin, settle=SETTLE_CYCLES, supplies=SUPPLIES):
+    """Mode, frequency, duty and the power of each supply of one start, from the cycles after the ring has settled."""
     time = data["time"]
     after = time >= begin
     if np.count_nonzero(after) < 10:
@@ -194,9 +203,7 @@ def analyse(data, vdd, begin, settle=SETTLE_CYCLES):
     result = {
         "vring": vring,
         "mode": measure.ring_mode(t, taps, vring / 2) if edges.size > settle else 0,
-        "ring_v2i_power": -mean("i(vsupply)") * vdd,
-        "bias_power": -mean("i(vbias)") * vdd,
-        "tap_power": -mean("i(vtaps)") * vdd,
+        **{key: -mean(vector) * vdd for key, vector in supplies.items()},
         "frequency": math.nan,
         "duty": math.nan,
         "rate": rate,
@@ -208,21 +215,29 @@ def analyse(data, vdd, begin, settle=SETTLE_CYCLES):
 
 
 def run(vdd, band, vctrl, name, starts, frequency=FREQUENCY_GUESS, steps=None, temperature=None):
-    """Runs every start in one deck and returns their results, in order.
+    """Runs every start of the chain at a held vctrl in one deck and returns their results, in order.
 
     frequency is a guess of the mode-1 frequency, which sets the length of each run and its
     time step. steps, when given, overrides every start's steps per cycle.
     """
+    return simulate(netlist(vdd, band, vctrl), vdd, name, starts, frequency, steps, temperature)
+
+
+def simulate(circuit, vdd, name, starts, frequency=FREQUENCY_GUESS, steps=None, temperature=None, supplies=SUPPLIES):
+    """Runs every start of a circuit that holds the loaded ring in one deck, as run does for the chain.
+
+    supplies names the source of each power figure, and every one must be in the circuit.
+    """
     labels = [start.label for start in starts]
     if len(set(labels)) != len(labels):
         raise ValueError(f"start labels repeat: {labels}")
-    log = spice.run_deck(name, "\n".join(deck(vdd, band, vctrl, name, starts, frequency, steps, temperature)))
+    log = spice.run_deck(name, "\n".join(deck(circuit, name, starts, frequency, steps, temperature, supplies)))
     if temperature is not None:
         check_temperature(log, temperature)
     results = []
     for start in starts:
         data = measure.load_wrdata(spice.run_folder() / f"{name}_{start.label}.data")
-        result = analyse(data, vdd, start.begin(), start.settle)
+        result = analyse(data, vdd, start.begin(), start.settle, supplies)
         result["label"] = start.label
         results.append(result)
     return results

@@ -1,5 +1,4 @@
 import math
-import resource
 import sys
 
 import numpy as np
@@ -98,17 +97,11 @@ def run():
             print(f"# ratio {ratio}: band {band} found at {found:g} C gives {target / 1e6:.0f} MHz at vctrl {vctrl:.4f} V at {other:g} C")
             print(f"vctrl_v = {vctrl:.4f}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")
+    spice.print_cpu_time()
 
 
 def main():
-    try:
-        run()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"drift bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return spice.bench_main("drift", run)
 
 
 if __name__ == "__main__":

@@ -715,9 +715,11 @@ def run():
     ten_agreement = model_difference(whole["errors"][1:], expected, step)
     spent = spice.cpu_seconds() - begin
 
-    settling = (f"settling run at {name} (schematic pfd, cp, lpf, bias and v2i, behavioural ring and dividers "
-                f"fitted at this corner, band {band}, trim code {trim})")
-    tenfold = f"ten-cycle run at {name} (the whole schematic, band {band}, trim code {trim})"
+    core = ring_core_source()
+    settling = (f"settling run at {name} (schematic pfd, cp, lpf, bias and v2i, behavioural ring fitted to the "
+                f"{core} ring core at this corner, behavioural dividers, band {band}, trim code {trim})")
+    whole_source = "the whole schematic" if core == "schematic" else f"schematic with the {core} ring core"
+    tenfold = f"ten-cycle run at {name} ({whole_source}, band {band}, trim code {trim})"
     print(f"# settling run: vctrl {vctrl:.4f} V at the start and {final_vctrl:.4f} V at the end")
     for stamp, error, guess in zip(settled["edges"][:compared:10], settled["errors"][:compared:10],
                                    np.concatenate([[start], predicted])[::10]):
@@ -751,6 +753,10 @@ def run():
     print(f"# {spent / 60:.1f} min of one core at {name} beyond the model fit")
 
 
+def ring_core_source():
+    return "extracted" if "ring_core" in spice.extracted_cells(spice.netlist_text()) else "schematic"
+
+
 def run_whole():
     corner = spice.corner()
     vdd, name = corner["vdd"], corner["name"]
@@ -763,7 +769,9 @@ def run_whole():
     settled = settling_figures(data, vdd, None, stop=stop, paced=False)
     spent = spice.cpu_seconds() - begin
 
-    label = f"whole transistor loop at {name} (schematic, band {band}, trim code {trim}, {SETTLE_STOP * 1e6:g} us)"
+    core = ring_core_source()
+    source = "schematic" if core == "schematic" else f"schematic with the {core} ring core"
+    label = f"whole transistor loop at {name} ({source}, band {band}, trim code {trim}, {SETTLE_STOP * 1e6:g} us)"
     print(f"# whole loop: ring at {ring_hz / 1e6:.4f} MHz with the pump off, first fb edge at {placed * 1e9:.3f} ns")
     for stamp, error in zip(settled["edges"][::10], settled["errors"][::10]):
         print(f"# {stamp * 1e9:8.1f} ns  phase error {error * 1e12:+9.2f} ps")
@@ -785,12 +793,7 @@ def main():
     parser = argparse.ArgumentParser(description="closed loop at 800 MHz, N = 16: settling and ten-cycle runs")
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop for 3.5 us instead")
     options = parser.parse_args()
-    try:
-        run_whole() if options.whole else run()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return spice.bench_main("loop", run_whole if options.whole else run)
 
 
 if __name__ == "__main__":

@@ -473,7 +473,7 @@ def v2i_lines(vdd, point, capacitance):
         "xbias en nbias pref vdd 0 bias", f"cnbias nbias 0 {PUMP_LOAD}",
         "xv2i vctrl en pref vring vdd 0 v2i",
         f"rring vring ringbase {point.load:.4f}", f"vringbase ringbase 0 {offset:.5f}",
-        f"cring vring 0 {capacitance:.4e}", "cw_vring vring 0 20f",
+        f"cring vring 0 {capacitance:.4e}",
     ]
 
 
@@ -568,10 +568,6 @@ def start_time(vdd, point, capacitance):
 # the model's parameters
 
 
-def netlist_kind():
-    return "extracted ring_core" if re.search(r"created from ring_core", spice.netlist_text(), re.I) else "schematic"
-
-
 def characterise(vdd):
     controls = [EDGE_MARGIN, WINDOW[0], VMID, WINDOW[1], vdd - EDGE_MARGIN]
     frequency, vring = band_frequencies(vdd, controls)
@@ -597,7 +593,7 @@ def characterise(vdd):
 
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     parameters = {
-        "source": f"python3 -m berylpll.characterise model at {corner}, {netlist_kind()} netlists",
+        "source": f"python3 -m berylpll.characterise model at {corner}, {spice.netlist_kind()} netlists",
         "reference_hz": REFERENCE_HZ,
         "vdd": vdd,
         "vmid": VMID,
@@ -891,11 +887,7 @@ def run():
 
 
 def main():
-    try:
-        return run()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
+    return spice.bench_main("model", run)
 
 
 if __name__ == "__main__":

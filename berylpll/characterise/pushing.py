@@ -1,4 +1,3 @@
-import resource
 import sys
 
 from berylpll import measure, spice
@@ -88,17 +87,11 @@ def run():
     print(f"frequency_mhz = {f_nom / 1e6:.3f}")
     print(f"sensitivity_pct_per_pct = {measure.supply_sensitivity(f_low, f_nom, f_high, DELTA_PCT):.5f}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
+    spice.print_cpu_time()
 
 
 def main():
-    try:
-        run()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"pushing bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return spice.bench_main("pushing", run)
 
 
 if __name__ == "__main__":

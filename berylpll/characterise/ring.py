@@ -1,5 +1,4 @@
 import math
-import resource
 import sys
 
 import numpy as np
@@ -236,17 +235,11 @@ def run():
     print(f"# duty at the top of band 7: {high[-1] / 1e6:.1f} MHz")
     print(f"duty_pct = {results[(7, 'high')]['duty']:.2f}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")
+    spice.print_cpu_time()
 
 
 def main():
-    try:
-        run()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"ring bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return spice.bench_main("ring", run)
 
 
 if __name__ == "__main__":

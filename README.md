@@ -8,8 +8,9 @@ berylpll_ctrl finds the band, trims the pump against the pfd's arbiter and repor
 
 Every analog block exists in transistors, the control logic in synthesisable SystemVerilog, and the loop is set
 and its jitter estimated by a phase-domain model fitted to transistor benches at each corner. The loop locks at
-every corner. The layout of the ring core, the OpenROAD flow of the logic, the mismatch bench of the ring's phase
-spacing and the datasheet are not built yet, and `signoff/pending` lists them with every row that is not met.
+every corner. The ring core is drawn in Magic (layout/ring_core.tcl), passes DRC and LVS, and every bench that
+holds it simulates its extraction. The OpenROAD flow of the logic, the mismatch bench of the ring's phase spacing
+and the datasheet are not built yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Block diagram
 
@@ -36,13 +37,14 @@ spacing and the datasheet are not built yet, and `signoff/pending` lists them wi
 | lpf | 13.4 kΩ of res_high_po, 33 pF and 1.05 pF of cap_mim_m3_1, force switch to 0.85 V | xschem/lpf.sch |
 | bias | pump reference k·vdd/Rb, and a supply-independent, temperature-flat offset reference | xschem/bias.sch |
 | v2i | linear transconductor with a filtered offset, mirrored into vring by cascoded PMOS cells | xschem/v2i.sch |
-| ring_core | five-stage feedforward ring, α = 2.5, with 1, 2 and 4 switched MIM units on every node | xschem/ring_core.sch |
+| ring_core | five-stage feedforward ring, α = 2.5, with 1, 2 and 4 switched MIM units on every node | xschem/ring_core.sch, layout/ring_core.tcl |
 | restorer | AC-coupled self-biased inverter from a tap to full swing | xschem/restorer.sch |
 | div2, div678 | TSPC divide-by-2 and divide-by-6, 7 or 8 | xschem/div2.sch, xschem/div678.sch |
 | outbuf | tapered buffer into the link driver's 0.5 pF | xschem/outbuf.sch |
 | berylpll_ctrl | sequencer, band search, pump-trim SAR, lock and loss-of-lock detection, clk_fb watchdog, registers | rtl/ |
 
-spice/berylpll.spice places the leaves with estimated wire loads between them. berylpll/loop.py and
+spice/berylpll.spice places the leaves with estimated wire loads between them. The ring core carries the wiring of
+its own layout instead, from Magic's extraction (capacitance only). berylpll/loop.py and
 berylpll/noise.py are the phase-domain model, and berylpll/cycle.py the per-cycle loop that the logic's testbench
 closes around the RTL. Each block has its own page in doc/, the review of the plan and the test or run of each
 finding is doc/design_review.rst, and doc/notes/ keeps every design failure met so far with its cause and fix.
@@ -98,20 +100,26 @@ holds them after a run. The whole 3.5 µs transistor loop, run once outside CI w
 
 The lock transient comes from the tt_27c_1v80 run of `make loop-transistor`, the bands from
 `signoff sim signoff/berylpll.toml ring --corner tt_27c_1v80`, both made by tools/plots.py, and the phase noise
-from the typical model bench by tools/plot_noise.py. All three are schematic figures, and the phase noise is an
-estimate from simulated sensitivities and device noise.
+from the typical model bench by tools/plot_noise.py. The lock transient is a schematic figure (estimated wire loads,
+before the core was drawn). The bands and the phase noise come from the extracted ring core with the schematic of
+every other block, and the phase noise is an estimate from simulated sensitivities and device noise.
+
+![drawn ring core](doc/plots/ring_core_layout.png)
+
+The ring core as drawn by layout/ring_core.tcl, pictured from build/layout/ring_core.gds by tools/plot_layout.py
+(`make layout-plot`).
 
 ## Use
 
-The project needs the `signoff` command (the sign-off tool of this design environment), ngspice, xschem, Icarus
-Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff` judges what the project builds and builds nothing itself.
+The project needs the `signoff` command (the sign-off tool of this design environment), ngspice, xschem, Magic,
+Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff` judges what the project builds and builds nothing itself.
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While any row or part stands in
 `signoff/pending` the verdict is SIGNOFF OPEN, and no release is cut.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: installs the Python packages, netlists the leaves from xschem into build/netlist and runs `signoff run signoff/berylpll.toml` |
-| `make test` | the tests: installs the Python packages of pyproject.toml (numpy, scipy, cocotb 2.1.0, pytest, matplotlib), netlists the leaves and runs pytest on the model, measurement and bench code |
+| `make signoff` | the main job: installs the Python packages, netlists the leaves from xschem into build/netlist, draws the ring core into build/layout and runs `signoff run` on signoff/berylpll.toml and signoff/ring_core.toml |
+| `make test` | the tests: installs the Python packages of pyproject.toml (numpy, scipy, cocotb 2.1.0, pytest, matplotlib), netlists the leaves, draws the ring core and runs pytest on the model, measurement and bench code |
 
 `.ci/run` runs both in a fresh clone with an empty HOME. It installs Icarus Verilog with apt where the machine has
 no iverilog, and prints `signoff/pending` at the end.
@@ -124,6 +132,9 @@ While designing, a single bench runs at one corner with
 | `python3 tb/run.py [--case NAME ...] [--params FILE]` | the cocotb testbench of berylpll_ctrl around the per-cycle loop model in Icarus (doc/logic.md) |
 | `python3 tb/reset.py` | the reset test of berylpll_ctrl, which counts unknown outputs after reset |
 | `python3 -m berylpll.characterise model` | inside a `signoff sim` of the model bench: fits the model at the corner and writes its parameter file |
+| `make layout` | the ring core's GDS from layout/ring_core.tcl in Magic (build/layout/ring_core.gds) |
+| `make layout-plot` | doc/plots/ring_core_layout.png from that GDS, with the klayout module of `$PYTHON_EXE` |
+| `signoff extract signoff/ring_core.toml ring_core` | the LVS match and the extracted netlist build/extracted/ring_core.spice, in seconds |
 | `make crossings` | each block's shortest bench at the four crossing corners of doc/crossings.md |
 | `make loop-transistor` | the whole transistor loop for 3.5 µs at the three corners side by side (doc/loop.md) |
 | `python3 tools/plots.py`, `python3 tools/plot_noise.py` | the plots of doc/plots/ from a run folder |

@@ -115,7 +115,7 @@ CODES, address 3, read:
 
 berylpll/cycle.py is the loop that the testbench closes around the RTL. CycleModel moves from edge to edge, so that the bench can stop or move the reference and apply cp_en the moment the watchdog drops it. The ring frequency comes from the band curves of the parameter file, interpolated linearly in vctrl and held at the table ends, and the fb phase is integrated over steps of at most 0.5 ns. The pfd is the tri-state kind: UP runs with the trimmed current from the reference edge to the fb edge, DN with the pump current from the fb edge to the reference edge, and each completed comparison adds the net charge of the table at that vctrl and code over the reset width. Every current passes through Filter.step of the loop model, and vctrl is clipped to the rails. early is 1 when the error is below the arbiter offset, and slip when its magnitude exceeds the slip threshold. force holds both capacitors at vmid, div_rst stops fb and the first fb edge comes one ring period after its release, and the ring starts start_time after en. cp_en low stops the pump while the pfd keeps its state, so with clk_ref stopped the DN that the first lone fb edge starts runs until cp_en falls. tests/test_cycle.py holds it to known answers.
 
-The testbench reads tests/cases/model_typical.json unless told otherwise. It is the parameter file that the model bench (`python3 -m berylpll.characterise model`, run by `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80`) fitted at tt_27c_1v80 on the schematic with estimated wire loads, copied unchanged but for its source key; a circuit change calls for the same run again. Its bands are the v2i and ring run together at 0.2, 0.45, 0.85, 1.25 and 1.6 V (band 4 from 598.1 to 959.5 MHz), the pump gives 37.5 µA with a 3.0 % trim step, the reset width is 256 ps, the slip threshold 990 ps and the arbiter offset -0.47 ps. The net charge per comparison runs from -7.3 fC at code 0 to 5.4 fC at code 15 at 0.85 V, 0.82 fC a code, from the pfd and cp transient of the model bench. The first cut of the file was typed in from hand figures of the first loop (32 µA, straight-line bands), and it stays as tests/cases/model_first_cut.json for the known answers of tests/test_cycle.py.
+The testbench reads tests/cases/model_typical.json unless told otherwise. It is the parameter file that the model bench (`python3 -m berylpll.characterise model`, run by `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80`) fitted at tt_27c_1v80 with the extracted ring core, the schematic of every other block and C2 of 1.05 pF, copied unchanged but for its source key; a circuit change calls for the same run again. Its bands are the v2i and ring run together at 0.2, 0.45, 0.85, 1.25 and 1.6 V (band 5 from 612.8 to 983.7 MHz, with 800 MHz at vctrl 0.876 V), the pump gives 37.5 µA with a 3.0 % trim step, the reset width is 256 ps, the slip threshold 990 ps and the arbiter offset -0.47 ps. The net charge per comparison runs from -4.7 fC at code 0 to 4.9 fC at code 15 at 0.85 V, 0.64 fC a code, from the pfd and cp transient of the model bench. The first cut of the file was typed in from hand figures of the first loop (32 µA, straight-line bands), and it stays as tests/cases/model_first_cut.json for the known answers of tests/test_cycle.py.
 
 ## Testbench
 
@@ -141,22 +141,26 @@ The 3 % overlap bands follow vctrl up to 1.45 V, where the v2i still has its gai
 
 ## Results
 
-The figures below come from one run of `signoff sim signoff/berylpll.toml logic` (run folder build/signoff/berylpll.sim.logic), with the RTL around the model and the fitted typical parameter file (model, no transistors). It passed all 13 cases (failures = 0, cases = 13) and the reset test (unknown_outputs = 0), and took 17 s on one core.
+The figures below come from `python3 tb/run.py --out /tmp/final/logic` and `python3 tb/reset.py --out /tmp/final/reset`, with the RTL around the model and the fitted typical parameter file above (model, no transistors). All 13 cases passed (failures = 0, cases = 13), and the reset test gave unknown_outputs = 0. cocotb reported 10.2 s for the 13 cases.
 
-| Case | Figures |
-|---|---|
-| lock_12 | lock in 7.8 µs, band 2 at vctrl 0.842 V, trim code 7, static phase error 6.5 ps |
-| lock_14 | lock in 7.8 µs, band 3 at vctrl 1.037 V, trim code 7, static phase error 19.6 ps |
-| lock_16 | lock in 7.8 µs, band 4 at vctrl 0.955 V, trim code 7, static phase error 14.0 ps |
-| trim_fail | end code 0, trim_fail 1, static phase error -70.7 ps |
-| reference_stop | cp_en low at the second fb edge, 21.74 ns after the first missing reference edge; vctrl 23.9 mV lower against a bound of 25.1 mV |
-| override_unreachable | search_fail at 7.52 µs |
-| overlap_3pct | locked in band 3 at both placements, in 9.08 µs from enable |
-| neighbour_band | bands moved up by 1.4045, bands 4 then 3, locked 7.92 µs after ACQUIRE began |
-| reference_step | 4 slips in the 16 cycles after the step, back to LOCKED through ACQUIRE |
-| relock | band 4 to band 7 through ACQUIRE and SEARCH |
-| cold_start | lock in 7.8 µs, band 4, trim code 7, no flag |
+| Case | Result | Figures |
+|---|---|---|
+| lock_12 | pass | lock in 7.16 µs, band 3 at vctrl 0.796 V, trim code 7, static phase error 4.0 ps |
+| lock_14 | pass | lock in 7.8 µs, band 4 at vctrl 0.783 V, trim code 7, static phase error 3.3 ps |
+| lock_16 | pass | lock in 7.8 µs, band 5 at vctrl 0.876 V, trim code 7, static phase error 8.6 ps |
+| trim_fail | pass | end code 0, trim_fail 1, static phase error -84.6 ps |
+| reference_stop | pass | cp_en low at the second fb edge, 21.83 ns after the first missing reference edge; vctrl 24.0 mV lower against a bound of 25.2 mV |
+| override_unreachable | pass | search_fail at 7.52 µs |
+| overlap_3pct | pass | locked in band 3 at both placements, in 9.08 µs from enable |
+| neighbour_band | pass | bands moved up by 1.3707, bands 5 then 4, locked 7.92 µs after ACQUIRE began |
+| reference_step | pass | 4 slips in the 16 cycles after the step, back to LOCKED through ACQUIRE |
+| enable_clear | pass | |
+| relock | pass | band 5 to band 7 through ACQUIRE and SEARCH |
+| ratio_change | pass | relocked at N = 12 in band 3 |
+| cold_start | pass | lock in 7.8 µs, band 5, trim code 7, no flag |
 
-DN runs for one fb period after the reference stops, as the two-fb-edge rule allows, and that period is 21.73 ns rather than 20 ns because DN's I·R step of about 0.5 V on vctrl slows the ring while it flows. At the fitted 37.5 µA into C1 + C2 = 34.1 pF this lowers vctrl by 23.9 mV. The plan's "about 20 mV" was worked out for 32 µA and an unstretched period; the case now holds vctrl to the charge of the period that it measures, with 5 % for the filter's redistribution, so it still fails if the pump runs past the second fb edge.
+ratio_change passes on this file but failed on a file fitted with C2 of 0.63 pF and an earlier drawing of the core, where the ring ran at 599.18 MHz, 0.14 % off 600 MHz, on the edge where locked rose, and C2 therefore stays at 1.05 pF (see the note on the phase margin on the extracted ring core).
 
-The fault logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a reference edge. Run on a copy of the project with the fitted parameter file (`python3 tb/run.py` after `patch -p1`), the testbench then failed 12 of its 13 cases (all but override_unreachable), because the watchdog flags a missing reference whenever the ring runs faster than the reference during the search.
+DN runs for one fb period after the reference stops, as the two-fb-edge rule allows, and that period is 21.82 ns rather than 20 ns because DN's I·R step of about 0.5 V on vctrl slows the ring while it flows. At the fitted 37.5 µA into C1 + C2 = 34.1 pF this lowers vctrl by 24.0 mV. The plan's "about 20 mV" was worked out for 32 µA and an unstretched period. The case holds vctrl to the charge of the period that it measures, with 5 % for the filter's redistribution, so it still fails if the pump runs past the second fb edge.
+
+The fault logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a reference edge. Run on a copy of the project with the earlier fitted parameter file (schematic with estimated wire loads, `python3 tb/run.py` after `patch -p1`), the testbench then failed 12 of its 13 cases (all but override_unreachable), because the watchdog flags a missing reference whenever the ring runs faster than the reference during the search.

@@ -16,7 +16,7 @@ Both runs start from the band and pump trim code that the logic would pick. The 
 | outbuf | left out, since nothing in the loop depends on it |
 | reference | 50 MHz pulse with 60 ps edges through 100 ohm |
 
-The stand-in is fitted at the corner to the ring core, restorers, div2 and outbuf of the top level, loaded as there, with vring held by a source. A search finds the vring at which the restored tap runs at 800 MHz within 0.2 %, and the ring is then held at that vring and 10 and 20 mV either side. The mean current from vring and the frequency are each fitted by a quadratic in vring, which the stand-in continues with its end slopes outside the fitted span. A 10 mV sine at 50 MHz on vring gives the capacitance that the running ring shows there. The stand-in integrates f(vring)/16 on a 1 F capacitor, and fb rises each time that phase passes a whole number.
+The stand-in is fitted at the corner to the ring core of the run's netlist (the extracted layout, since signoff/berylpll.toml gives its drawing), the restorers, div2 and outbuf of the top level, loaded as there, with vring held by a source. A search finds the vring at which the restored tap runs at 800 MHz within 0.2 %, and the ring is then held at that vring and 10 and 20 mV either side. The mean current from vring and the frequency are each fitted by a quadratic in vring, which the stand-in continues with its end slopes outside the fitted span. A 10 mV sine at 50 MHz on vring gives the capacitance that the running ring shows there. The stand-in integrates f(vring)/16 on a 1 F capacitor, and fb rises each time that phase passes a whole number.
 
 vctrl is preset on C1 and C2 to the value at which the schematic v2i delivers, into the vring for 800 MHz, the current that the ring draws there (a dc sweep of bias and v2i with vring held). The run therefore starts at 800 MHz. A short first pass finds the first fb edge, and the first reference edge is placed 2 ns after it.
 
@@ -47,31 +47,33 @@ The model is run from the state at the first reference edge (vc1, vctrl, the mea
 
 ## Results
 
-The figures below come from `signoff sim signoff/berylpll.toml loop --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 3` on the committed circuits (schematic with estimated wire loads; the settling run with the fitted behavioural ring and dividers). The logic's SAR, run around the model fitted at each corner, picked the band and code of the table.
+The figures below come from `signoff sim signoff/berylpll.toml loop --corner CORNER --out /tmp/final/loop-CORNER` at each corner, with the extracted ring core, the schematic of every other block and C2 of 1.05 pF. The settling run's stand-in is fitted to the extracted core, and the ten-cycle run simulates it. The logic's SAR, run around the model fitted at each corner, picked the band and code of the table. The last column gives the schematic figures with estimated wire loads, from the clean-clone CI run of 6e7c7e1, at the corner named.
 
-| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Row limit | Run |
-|---|---|---|---|---|---|
-| band, trim code | 4, 7 | 6, 6 | 2, 7 | | logic around the model |
-| hold_error_ps | 1.14 | 3.49 | 10.87 | at most 200 | settling |
-| static_phase_error_ps | 1.10 | 1.82 | 10.86 | at most 80 | settling |
-| early_pct | 0 | 0 | 0 | 30 to 70 (own row, missed) | settling |
-| count_errors | 0 | 0 | 0 | 0 | ten-cycle |
-| correction_sign | 1 | 1 | 1 | 1 | ten-cycle |
-| ref_spur_dbc | -53.60 | -67.67 | -46.58 | at most -35 | ten-cycle |
-| power_mw | 5.237 | 4.312 | 6.116 | at most 14 (typical) | ten-cycle |
-| step error against the settling run (%) | 4.86 | 6.11 | 4.95 | | settling |
-| step error against the ten-cycle run (%) | 8.30 | 10.60 | 8.11 | | ten-cycle |
-| step_error_pct, the larger | 8.30 | 10.60 | 8.11 | at most 20 | both |
-| model fit (min of one core) | 5.5 | 5.0 | 6.0 | | |
-| both runs (min of one core) | 14.9 | 14.7 | 16.1 | | |
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Row limit | Run | Schematic, worst |
+|---|---|---|---|---|---|---|
+| band, trim code | 5, 7 | 6, 8 | 3, 7 | | logic around the model | |
+| hold_error_ps | 10.14 | 51.62 | 10.74 | at most 200 | settling | 10.87 (ff) |
+| static_phase_error_ps | 10.09 | 50.63 | 10.73 | at most 80 | settling | 10.86 (ff) |
+| early_pct | 0 | 100 | 0 | 30 to 70 (own row, missed) | settling | 0 |
+| count_errors | 0 | 0 | 0 | 0 | ten-cycle | 0 |
+| correction_sign | 1 | 1 | 1 | 1 | ten-cycle | 1 |
+| ref_spur_dbc | -54.21 | -62.85 | -45.64 | at most -35 | ten-cycle | -46.58 (ff) |
+| power_mw | 5.167 | 4.508 | 6.129 | at most 14 (typical) | ten-cycle | 5.237 (tt) |
+| step error against the settling run (%) | 4.85 | 6.21 | 5.04 | | settling | |
+| step error against the ten-cycle run (%) | 7.36 | 15.80 | 6.02 | | ten-cycle | |
+| step_error_pct, the larger | 7.36 | 15.80 | 6.02 | at most 20 | both | 10.60 (ss) |
+| model fit (min of one core) | 5.6 | 5.5 | 6.5 | | | |
+| both runs (min of one core) | 11.8 | 11.3 | 13.4 | | | |
 
-The CPU figures were taken with eight simulations sharing the machine. Every row but loop_early_balance is met at every corner. The settled loop holds one static error, so the arbiter answers the same way at every comparison and the early share reads 0 % (the record of attempts for loop_early_balance gives the analysis).
+Every row but loop_early_balance is met at every corner.
+
+At ss_125c_1v71 fb settles about 50 ps ahead of the reference (49.1 ps at 2.4 us), where the model of the same start settles to within a few picoseconds of zero error (0.04 ps late at 2.4 us), and the arbiter reads early at every comparison. The difference has not been traced. At tt_27c_1v80 and ff_m40c_1v89 the settling run is 9.9 and 10.8 ps ahead at 2.4 us, where the model is 8.5 and 3.1 ps late. On the schematic with estimated wire loads, where the lock point at the slow corner lay at vctrl 0.68 V with trim code 6, the static error there was 1.8 ps. The settled loop holds one static error, so the arbiter answers the same way at every comparison and the early share reads 0 or 100 % (the record of attempts for loop_early_balance gives the analysis).
 
 ## Whole transistor loop
 
 `make loop-transistor` writes a configuration that includes signoff/berylpll.toml and adds the bench `loop_transistor` (`python3 -m berylpll.characterise loop --whole`) into build/loop-transistor/, and runs it with `signoff sim` at the three corners side by side into build/loop-transistor/runs/ (summary in build/loop-transistor/loop.txt), so that `signoff run` never takes it. It starts as the ten-cycle run does, from the model's band and code, the preset vctrl and a running ring, with the first reference edge 2 ns after the first fb edge of a pump-off pass, and runs the whole deck for 3.5 us.
 
-Its last results come from `make loop-transistor` on the committed circuits (schematic with estimated wire loads, every block in transistors), which exited with 0. The band and code are those that the logic's SAR picks around the model fitted at each corner.
+Its last results come from `make loop-transistor` on the schematic with estimated wire loads and C2 of 1.05 pF, every block in transistors, which exited with 0. It has not been run on the extracted ring core. The band and code are those that the logic's SAR picks around the model fitted at each corner.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
@@ -84,7 +86,7 @@ Its last results come from `make loop-transistor` on the committed circuits (sch
 | model fit (min of one core) | 5.4 | 5.0 | 6.0 |
 | 3.5 us loop (min of one core) | 37.1 | 35.2 | 41.9 |
 
-No corner failed. The three corners ran side by side with two other simulations on the machine. fb settles about 17 to 20 ps ahead of the reference at the pfd inputs, against 1 to 11 ps in the settling run. The two runs differ only in the ring and dividers, which the settling run replaces by its fitted stand-in and a copy of the div678 output stage; the difference has not been traced further. At ss_125c_1v71 the error was still moving by about 1 ps every 200 ns at the end of the run. At ff_m40c_1v89 the arbiter saw fb first at 90 % of the last fifty comparisons, the only run so far with a mixed share.
+No corner failed. The three corners ran side by side with two other simulations on the machine. fb settles about 17 to 20 ps ahead of the reference at the pfd inputs, against 1 to 11 ps in the settling run on the same schematic. The two runs differ only in the ring and dividers, which the settling run replaces by its fitted stand-in and a copy of the div678 output stage; the difference has not been traced further. At ss_125c_1v71 the error was still moving by about 1 ps every 200 ns at the end of the run. At ff_m40c_1v89 the arbiter saw fb first at 90 % of the last fifty comparisons, the only run so far with a mixed share.
 
 ![lock transient of the whole transistor loop at tt_27c_1v80](plots/lock_transient.png)
 

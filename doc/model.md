@@ -86,36 +86,36 @@ The bench writes the parameters as JSON (model_params.json in the run folder) fo
 
 ## Results
 
-Runs: `signoff sim signoff/berylpll.toml model --corner CORNER` at each corner, schematic netlists with estimated wire loads, with C2 of 1.05 pF in the filter, the offset reference filtered in the v2i and the pump's follower tails halved. Bandwidth and phase margin are taken at every lock point with the pump scaled to vdd of 1.71 and 1.89 V as well. All figures are model figures, and jitter figures are estimates.
+Runs: `signoff sim signoff/berylpll.toml model --corner CORNER --out /tmp/final/model-CORNER` at each corner, with the extracted ring core (Magic, wiring capacitance, no resistance), the schematic of every other block and C2 of 1.05 pF in the filter. Bandwidth and phase margin are taken at every lock point with the pump scaled to vdd of 1.71 and 1.89 V as well. All figures are model figures, and jitter figures are estimates.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| lock points | 7 | 5 | 7 |
-| Kvco/f at the lock points (/V) | 0.292 to 0.383 | 0.278 to 0.345 | 0.287 to 0.395 |
+| lock points | 6 | 6 | 8 |
+| Kvco/f at the lock points (/V) | 0.286 to 0.398 | 0.296 to 0.374 | 0.294 to 0.402 |
 | pump current at 0.85 V (uA) | 37.5 | 30.0 | 47.2 |
 | trim step (%) | 3.00 | 2.98 | 3.02 |
 | filter R, C1, C2 | 13.38 kOhm, 33.05 pF, 1.07 pF | 15.97 kOhm, 37.09 pF, 1.20 pF | 11.21 kOhm, 29.22 pF, 0.94 pF |
 | reset width (ps) | 256 | 370 | 182 |
 | arbiter offset (ps) | -0.5 | -0.5 | -0.5 |
 | net charge at code 8, 0.45 / 0.85 / 1.25 V (fC) | 1.25 / 0.38 / -0.37 | 1.38 / 0.39 / -0.86 | 1.24 / 0.56 / 0.01 |
-| v2i poles at 800 MHz (MHz) | 29.6 | 30, 30 | 40.8 |
+| v2i poles at 800 MHz (MHz) | 27.4 | 20.0 | 41.3 |
 | start time of the ring current (us) | 0.60 | 1.00 | 0.46 |
-| bandwidth (MHz) | 1.73 to 2.74 | 1.63 to 2.49 | 1.77 to 2.78 |
-| phase margin (deg) | 58.3 to 61.0 | 59.3 to 62.4 | 57.3 to 58.6 |
-| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 6.76 | 8.65 | 5.51 |
-| of it ring devices / v2i / bias (ps rms) | 3.12 / 5.68 / 0.61 | 4.33 / 7.07 / 0.82 | 2.46 / 4.67 / 0.47 |
-| of it pump / loop resistor / reference / pfd (ps rms) | 1.50 / 0.91 / 0.43 / 0.23 | 1.87 / 1.25 / 0.43 / 0.43 | 1.22 / 0.73 / 0.44 / 0.13 |
-| static supply gain at 800 MHz (%/%) | -0.024 | -0.039 | -0.014 |
-| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 5.9 | 7.9 | 10.2 |
-| lock time from cold start (us) | 7.8 | 7.2 to 7.8 | 7.2 to 7.8 |
-| CPU (minutes of one core) | 4.7 | 6.4 | 6.3 |
+| bandwidth (MHz) | 1.69 to 2.89 | 1.77 to 2.87 | 1.81 to 2.85 |
+| phase margin (deg) | 57.2 to 61.0 | 55.8 to 62.0 | 57.4 to 58.7 |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 6.78 | 8.62 | 5.52 |
+| of it ring devices / v2i / bias (ps rms) | 3.15 / 5.69 / 0.61 | 4.42 / 7.00 / 0.82 | 2.47 / 4.69 / 0.47 |
+| of it pump / loop resistor / reference / pfd (ps rms) | 1.51 / 0.93 / 0.43 / 0.24 | 1.84 / 1.15 / 0.42 / 0.40 | 1.22 / 0.73 / 0.44 / 0.13 |
+| static supply gain at 800 MHz (%/%) | -0.026 | -0.040 | -0.018 |
+| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 5.8 | 7.6 | 9.3 |
+| lock time from cold start (us) | 7.2 to 7.8 | 7.8 | 7.8 |
+| CPU (minutes of one core) | 6.6 | 6.8 | 7.9 |
 
-Every row of the model is met at every corner, the jitter estimate within the specification's stretch of 9 ps. The first filter (C2 of 1.75 pF) and the unfiltered offset reference gave 53.8 to 57.5 degrees and 49.8 to 79.5 ps rms in the same bench, of which 46.5 to 75.1 ps came from the bias block (see the design notes on the phase margin of the first filter and on the offset reference's noise, and the record of attempts for jitter_rms).
+Every row of the model is met at every corner, and the jitter estimate is within the specification's stretch of 9 ps. The least phase margin is 55.8 degrees, 0.8 degrees above the limit, at ss_125c_1v71 in band 7 at vctrl 0.472 V (N = 16) with the pump scaled to vdd of 1.89 V. The widest bandwidth, 2.89 MHz at tt_27c_1v80, lies 0.11 MHz under its limit. The extracted core runs slower than the schematic with estimated wire loads, so the lock points move to higher bands and lower vctrl, where Kvco/f is larger. C2 of 0.63 pF raised the least margin to 58.9 degrees but was not kept, because the logic bench's ratio_change case failed on the parameter file fitted with it (see the note on the phase margin on the extracted ring core). The schematic with estimated wire loads and the same filter had given 1.63 to 2.78 MHz, 57.3 to 62.4 degrees and 6.76, 8.65 and 5.51 ps rms. The first filter (C2 of 1.75 pF) and the unfiltered offset reference gave 53.8 to 57.5 degrees and 49.8 to 79.5 ps rms on the schematic, of which 46.5 to 75.1 ps came from the bias block (see the design notes on the phase margin of the first filter and on the offset reference's noise, and the record of attempts for jitter_rms).
 
 The noise estimate was checked by hand for its two largest sources before the redesign (see the design note on resistor and bipolar noise in the sums). The device noise of M30 of bias, worked through its mirror ratio, the v2i's gain from pref to the ring current, Kvco/Gm and the loop's high pass, gives 34.5 ps against the model's 36.1 ps, and M45 of the v2i gives 9.3 ps against 9.5 ps. The check found that the sums left out every resistor and bipolar, which is mended.
 
-The v2i's response at the lock points with the highest vctrl now peaks by up to 1.48 at 50 MHz at the fast corner (the real poles follow its phase within 3 degrees below 10 MHz), against 1.19 before, because its amplifier is less degenerated.
+The v2i's response at the lock points with the highest vctrl peaks by up to 1.43 at 50 MHz at the fast corner in the runs above (the real poles follow its phase below 10 MHz), against 1.19 before the amplifier was made less degenerated.
 
 ![Phase noise by source](plots/phase_noise.png)
 
-The plot is made by tools/plot_noise.py from the phase_noise.csv of the typical run above.
+The plot is made by tools/plot_noise.py from the phase_noise.csv of the tt_27c_1v80 run above (extracted ring core, schematic of every other block).

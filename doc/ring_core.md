@@ -4,7 +4,7 @@ The ring core (ring_core) is a five-stage feedforward ring oscillator fed by a c
 
 Every node carries a bank of seven MIM units in three bits of 1, 2 and 4 units. A bit whose band input is low connects its units to vss, so band b leaves 7 - b units on each node and band 7 is the fastest.
 
-The sheet (xschem/ring_core.sch) places five instances of one stage (xschem/ring_core_stage.sch) and five of one bank (xschem/ring_core_bank.sch), wired node to node: the direct outputs run along the top of the stages, the feedforward outputs below them, and the wraps to ph0 and ph1 across the top. Both child sheets are netlisted into build/netlist/ring_core.spice. Every node sees the same devices and the same estimated wire, so the five node loads are equal.
+The sheet (xschem/ring_core.sch) places five instances of one stage (xschem/ring_core_stage.sch) and five of one bank (xschem/ring_core_bank.sch), wired node to node: the direct outputs run along the top of the stages, the feedforward outputs below them, and the wraps to ph0 and ph1 across the top. Both child sheets are netlisted into build/netlist/ring_core.spice. Every node sees the same devices, and in the layout the same wire, so the five node loads are equal.
 
 ## Ports
 
@@ -31,7 +31,30 @@ The ring devices are at minimum length. At twice the minimum the ring cannot rea
 
 A unit is connected by its switch. When a bit is open, the plate between the MIM unit and its switch would float and follow the node through the unit, and after a band change it could swing below vss, forward-bias the switch drain and turn the switch on. The keeper of that bit is on while the bit is open and ties the plate to its node, so the plate stays between vss and vring. When the bit is connected the keeper is off. The MIM bottom plates (metal3) face the switches, so their substrate capacitance is in series with an open unit.
 
-The wire loads are estimated from a floorplan sketch (see the ring_core floorplan note): 20 fF on each node, 50 fF on vring and 25 fF on each band gate line, written as plain capacitors in the schematic.
+The schematic carries no wire loads. Until the core was drawn it held estimates from a floorplan sketch (the ring_core floorplan note), 20 fF on each node, 50 fF on vring and 25 fF on each band gate line, and every schematic figure on this page was run with them. The extracted layout now stands in for them (section Layout).
+
+## Layout
+
+layout/ring_core.tcl draws the core in Magic from the kit's device generators and its inv_1 and tap cells, and `make layout` writes build/layout/ring_core.gds. The five stages sit in one folded row of tiles 14.5 um wide, in the order 0, 4, 1, 3, 2, so that neighbours in the ring lie at most two tiles apart, and each stage stands above the bank of its own input node. A stage is one seven-finger pfet above one seven-finger nfet, with the diffusion regions in the order source, direct drain, source, feedforward drain, and so on, so that two fingers drive the direct output and five the feedforward output. The five node tracks run in metal2 over the stages, each between two vss shields, and all five have the same length. Every gate strap, drain strap and bank strap crosses all five tracks and has a via on its own node's track only, so every node carries the same drawn wire. Some node always reaches from the first tile to the last, whatever the order, so the tracks run the whole row and the order changes no length.
+
+Under each stage, below the vss rail, lie the bank's switches and keepers in one row, the six band lines in metal2 and then the MIM units, the four units of bit 2 in the left column and the two of bit 1 above the unit of bit 0 in the right. The band decode sits at the left end under the vss rail. The pfets share one n-well, tied to vring by a tap strip under the vring rail. Every other device stands on the substrate, which is tapped to vss along the vss rail, the only ground. Every port is labelled in the top cell, ph0 to ph4 on their tracks in metal2 and the others on metal1.
+
+![drawn ring core](plots/ring_core_layout.png)
+
+`signoff run signoff/ring_core.toml --only drc,lvs,pex -v` finds no error in Magic's full rules or in the kit's KLayout deck, matches 167 devices and 11 ports against the schematic, and gives ring_core.area_um2 = 3254.7 (82.2 by 39.6 um) and 436.3 fF of wiring in all. The table gives the drawn length and the wiring capacitance of each net (extracted layout). The drawn length is the centre-line length of the metal that the script draws for the node, vias and the devices' own contacts left out, and `make layout` prints it in build/layout/ring_core.log. It is 63.7 um of track, 5.1 um of gate strap, four drain straps of 1.35 um and 31.5 um from the bank to the track. The capacitance comes from build/extracted/ring_core.spice, written by `signoff extract signoff/ring_core.toml ring_core`, and sums every capacitor with the net on either terminal, whatever the other terminal is (vss, vring, another node or a bottom plate), with `awk '/^C/ {c[$2] += $4; c[$3] += $4} END {for (n in c) print n, c[n] * 1e15}' build/extracted/ring_core.spice`.
+
+| Net | Drawn length (um) | Wiring (fF) |
+|---|---|---|
+| ph0 | 105.7 | 48.9 |
+| ph1 | 105.7 | 48.4 |
+| ph2 | 105.7 | 48.8 |
+| ph3 | 105.7 | 48.8 |
+| ph4 | 105.7 | 48.8 |
+| connect0, connect1, connect2 | | 21.4, 21.7, 20.1 |
+| keep0, keep1, keep2 | | 21.7, 23.3, 22.7 |
+| vring | | 111.1 |
+
+Of each node's wiring, about 20 fF goes to vss, over half of it to the shields, 8.3 to 9.8 fF to vring and 13.5 fF to the node's own bottom plates, beside the MIM units. The two lower tracks (ph0 and ph1) see a little more vss and the three over the pfets a little more vring, and the five totals lie within 1.2 %. The section Extracted against schematic gives the ring bench on the extracted core, and the figures in the other sections are still those of the schematic with its estimated wire loads.
 
 ## Modes
 
@@ -88,6 +111,41 @@ band_low, ring_band_low_schematic and ring_band_high_schematic hold at every cor
 
 A band spans 28 to 32 % across the window, against the 41 % of the current ratio at typical, because vring rises by about 5 % from one end of the window to the other and the crossover share of the current grows with it. The oscillator gain is correspondingly below f/(vctrl + 1.50 V), and the loop must be set from the kvco_mhz_per_v figures of the bench.
 
+## Extracted against schematic
+
+The ring bench was run at each corner on the extracted core (`signoff sim signoff/berylpll.toml ring --corner CORNER --out /tmp/final/ring-CORNER`, Magic's extraction with wiring capacitance and no resistance) and on the bare schematic (the same command with `--schematic`, out folders /tmp/refit/ring-schematic-CORNER), which has no wire loads since the core was drawn. Bias, v2i and restorers are schematic in both. The table gives the extracted frequency over the schematic one at the low end, the middle and the high end of the window (vctrl 0.45, 0.85 and 1.25 V), each from the bench's line for the start from the mode-2 pattern at phase 0.
+
+| Band | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| 0 | 0.887 / 0.887 / 0.887 | 0.901 / 0.901 / 0.900 | 0.870 / 0.871 / 0.872 |
+| 1 | 0.873 / 0.873 / 0.874 | 0.888 / 0.888 / 0.887 | 0.856 / 0.857 / 0.858 |
+| 2 | 0.865 / 0.865 / 0.865 | 0.881 / 0.880 / 0.878 | 0.848 / 0.849 / 0.849 |
+| 3 | 0.852 / 0.853 / 0.853 | 0.868 / 0.867 / 0.865 | 0.835 / 0.836 / 0.837 |
+| 4 | 0.839 / 0.839 / 0.839 | 0.855 / 0.854 / 0.852 | 0.822 / 0.822 / 0.823 |
+| 5 | 0.814 / 0.815 / 0.815 | 0.831 / 0.829 / 0.828 | 0.798 / 0.799 / 0.800 |
+| 6 | 0.796 / 0.797 / 0.798 | 0.813 / 0.812 / 0.811 | 0.781 / 0.782 / 0.783 |
+| 7 | 0.769 / 0.771 / 0.773 | 0.786 / 0.787 / 0.788 | 0.756 / 0.758 / 0.760 |
+
+The ratio hardly moves across the window, because the wiring is a fixed load on every node, and it falls from band 0 to band 7 as the MIM load that the wiring adds to shrinks. The slow corner loses least, since its MIM units and device capacitances are at their high end. Against the schematic with estimated wire loads (20 fF a node), the extracted core reaches 0.908 of the 1121.3 MHz at the top of band 7 at ss_125c_1v71 and 0.934 of the 566.5 MHz at the bottom of band 0 at ff_m40c_1v89. The bare schematic would miss band_low at ff_m40c_1v89 (608.1 MHz), which the extracted core meets.
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| f_low_mhz, band 0 at vctrl 0.45 V, extracted / schematic | 410.26 / 462.76 | 328.60 / 364.66 | 529.26 / 608.14 |
+| f_high_mhz, band 7 at vctrl 1.25 V, extracted / schematic | 1202.32 / 1555.6 | 1018.52 / 1291.7 | 1440.54 / 1895.4 |
+| overlap_min_pct, extracted / schematic | 11.81 / 9.24 | 9.32 / 6.96 | 13.55 / 11.50 |
+| kvco_mhz_per_v, band 0 to band 7, extracted | 161 to 348 | 123 to 281 | 212 to 428 |
+| band and vctrl for 800 MHz, extracted | 5, 0.875 V | 6, 0.935 V | 3, 0.948 V |
+| vring at 800 MHz, extracted (V) | 1.100 | 1.030 | 1.156 |
+| v2i and ring supply power at 800 MHz, extracted (mW) | 2.131 | 1.784 | 2.683 |
+| restorer power near 800 MHz, extracted (mW) | 0.649 | 0.573 | 0.754 |
+| restorer duty, extracted (%) | 50.32 to 50.36 | 49.60 to 50.20 | 50.10 to 50.19 |
+| mode at every band, window end and start, extracted | 1 | 1 | 1 |
+| ngspice CPU time, extracted / schematic (s) | 359 / 271 | 311 / 219 | 414 / 285 |
+
+The extracted runs shared eight cores with eight other simulations, so their CPU times read high.
+
+On the extracted core every band row and ring_headroom hold at every corner, ring_overlap_typical holds at typical (11.81 % against 10 %) and ring_v2i_power at typical (2.131 mW against 2.5 mW). The overlap grows over the schematic because the fast bands lose more than the slow ones. The drift bench on the extracted core (`signoff sim signoff/berylpll.toml drift --corner CORNER --out /tmp/final/drift-CORNER`) gave vctrl of 0.753 to 0.969 V at tt_27c_1v80, 0.829 to 1.056 V at ss_125c_1v71 and 0.534 to 1.113 V at ff_m40c_1v89, inside the window of 0.45 to 1.25 V.
+
 ## Band drift
 
 The drift bench (`python3 -m berylpll.characterise drift`, row band_drift) keeps the corner's process, supply and passives and moves only the temperature. It runs every band at vmid at -40 C and at 125 C, picks the band that the logic's search would pick at one extreme for 600, 700 and 800 MHz, and solves the vctrl that gives the target in that band at the other extreme. Every figure is from the real bias, v2i and ring at a held vctrl (schematic).
@@ -112,6 +170,30 @@ The earlier ring bench, which fed vring from an ideal 0.84 to 1.16 mA with 50 fF
 | restorer duty (%) | 48.96 to 51.98 | 48.49 to 48.76 | 49.58 to 49.65 | 50.50 to 50.55 |
 
 The slow and cold crossing is the worst case for headroom, because the thresholds rise at -40 C and the ring needs more vring to carry its current. It left 78 mV below the 1.31 V limit on the first cut, and 60 mV with the present sizes.
+
+## Core bench
+
+The core bench (`python3 -m berylpll.characterise core`) holds the drawn core alone to the specification's row core_mode in signoff/ring_core.toml: mode 1 at every band, at both ends of its drive current and from every start state. The core is the only cell of signoff/ring_core.toml, so signoff gives the bench the extracted core alone, and the bench includes the bias, v2i and restorer schematics that `make netlist` writes into build/netlist as its fixture. It first runs the real bias and v2i at the corner with vctrl at 0.45 and 1.25 V and vring swept, as the ring bench does, for the current that they deliver into vring and the v2i's output capacitance at 1 GHz. The ring core, loaded by its five restorers and their 25 fF clock loads, is then fed by a bench current source in place of the v2i, with that capacitance on vring, so vring floats to the level at which the ring draws the current. The current is read from the sweep at the vring expected for the deck, and the deck is run again if the current at the vring where the ring settles differs from it by more than 0.5 %. The source falls to zero over the last 0.2 V below vdd, so that a latched ring, which draws no current, cannot charge vring without bound.
+
+Every band at both ends is started from the five states of the ring bench: the mode-2 pattern at phi = 0, 2 pi/15 and 4 pi/15, vring rising from 0 V with a 2 fC kick on ph0, and the charge kicks in the mode-2 and mode-3 firing orders. The five starts of one band and end are successive transients of one deck, sized from the band below as in the ring bench, and a frequency guess more than 10 % off reruns the deck. The first deck (band 0 at 0.45 V) is sized from 520 MHz per mA of drive, and only there does a record that holds too few cycles run once more at the rate of its edges (see the core bench retiming note). The bench prints `mode = N` for each of the 80 cases, after a comment that gives the band, the window end with its current, the start, the frequency and vring, and it names the netlists and the ngspice CPU time in comments.
+
+The table gives the figures of `signoff sim signoff/ring_core.toml core --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 3`, once on the extracted layout of the core (with the schematic bias, v2i and restorers) and once with `--schematic`. The schematic of the core has lost its estimated wire loads, so its frequencies lie above those of the ring bench on this page. The CPU times are those of the three corners run side by side.
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| v2i current at vctrl 0.45 and 1.25 V (mA) | 0.806, 1.136 | 0.697, 0.974 | 0.930, 1.324 |
+| v2i output capacitance (pF) | 0.83 | 0.91 | 0.76 |
+| mode in all 80 cases, extracted layout | 1 | 1 | 1 |
+| band 0 at 0.45 V, extracted layout (MHz) | 410.2 | 328.6 | 529.1 |
+| band 7 at 1.25 V, extracted layout (MHz) | 1202.2 | 1018.5 | 1440.2 |
+| vring over all cases, extracted layout (V) | 1.062 to 1.130 | 0.987 to 1.059 | 1.113 to 1.177 |
+| ngspice CPU time, extracted layout (s) | 134 | 124 | 144 |
+| mode in all 80 cases, schematic | 1 | 1 | 1 |
+| band 0 at 0.45 V, schematic (MHz) | 462.7 | 364.5 | 608.0 |
+| band 7 at 1.25 V, schematic (MHz) | 1555.6 | 1291.6 | 1895.0 |
+| ngspice CPU time, schematic (s) | 126 | 107 | 133 |
+
+The extracted core runs at 0.87 to 0.90 of the schematic in band 0 and at 0.76 to 0.79 in band 7, where the fixed wiring is a larger share of the node load. A development run at tt_27c_1v80 on a copy of the extracted netlist with the feedforward inverter of stage 2 landing on ph3 instead of ph4 printed mode 0 in all 80 cases and took 134 s.
 
 ## Simulation cost
 

@@ -82,4 +82,4 @@ The fitted Gm at the fast corner lies 1.5 % below the 0.5 mA/V of v2i_gm, and th
 
 At the four crossing corners of the crossings page (`make crossings`, out folder /tmp/crossings3/v2i, schematic) every row is met. Gm runs from 0.369 to 0.462 mA/V and the offset equivalent from 1.428 V (ff, 125 C, 1.71 V, 28 mV above its bound) to 1.583 V. The mirror headroom is smallest at ss, 125 C, 1.71 V with res and cap low, 0.208 V against 0.2 V, and the lag is at most 2.78 degrees.
 
-The pushing bench (python3 -m berylpll.characterise pushing) runs bias, v2i, ring_core and the five restorers on one supply at a held vctrl, with vring held through each operating point at the level where it settles. It finds the band by three binary steps on the frequency at vmid and solves vctrl for 800 MHz, then moves vdd by 1 % with 200 time steps a cycle. It gave 0.025 %/% at typical (band 4, vctrl = 0.953 V, vring = 1.11 V), 0.040 %/% at ss_125c_1v71 (band 6, 0.674 V, 1.01 V) and 0.014 %/% at ff_m40c_1v89 (band 2, 0.925 V, 1.16 V), against the specification's limit of 0.3 %/% (`signoff sim signoff/berylpll.toml pushing` at each corner, schematic).
+The pushing bench (python3 -m berylpll.characterise pushing) runs bias, v2i, ring_core and the five restorers on one supply at a held vctrl, with vring held through each operating point at the level where it settles. It finds the band by three binary steps on the frequency at vmid and solves vctrl for 800 MHz, then moves vdd by 1 % with 200 time steps a cycle. It gave 0.025 %/% at typical (band 4, vctrl = 0.953 V, vring = 1.11 V), 0.040 %/% at ss_125c_1v71 (band 6, 0.674 V, 1.01 V) and 0.014 %/% at ff_m40c_1v89 (band 2, 0.925 V, 1.16 V), against the specification's limit of 0.3 %/% (`signoff sim signoff/berylpll.toml pushing` at each corner, schematic). On the extracted ring core it gave 0.026 %/% at typical (band 5, vctrl 0.871 V, vring 1.10 V), 0.042 %/% at ss_125c_1v71 (band 6, 0.935 V, 1.03 V) and 0.018 %/% at ff_m40c_1v89 (band 3, 0.934 V, 1.15 V), from `signoff sim signoff/berylpll.toml pushing --corner CORNER` at each corner.

@@ -11,3 +11,7 @@ The loop as it stands: the SAR of berylpll_ctrl, run around the model fitted at 
 The settling run has no noise. Once the loop has settled, every comparison sees the same residual error, so the arbiter gives the same answer fifty times and the share can only read 0 or 100 %. The residual is set by the trim code. At typical the model bench's pfd and cp transient gives a net charge per comparison of -7.28 fC at code 0 to 5.38 fC at code 15 (0.84 fC a code), which at the 37.5 µA pump moves the static error by about 22 ps a code. The SAR keeps the highest code that still leaves fb judged late, so the residual lies between the arbiter's flip point and one code (about 22 ps) past it, always on the late side. The share would leave 0 % only if the run carried noise of the order of that residual at the pfd. The trim step is held to 2.5 to 3.5 % by pump_trim_step, so a finer code is not open to the design.
 
 The row stays in signoff/pending with this reason. No further attempt has been made yet. A run with the ring's device noise and the reference's jitter added as transient noise sources with fixed seeds would be the next one.
+
+## On the extracted ring core
+
+With the extracted ring core the same bench (`signoff sim signoff/berylpll.toml loop --corner CORNER` at each corner) reads 0 % at tt_27c_1v80 and ff_m40c_1v89 and 100 % at ss_125c_1v71, where fb settles about 50 ps ahead of the reference while the model of the same start settles within a few picoseconds (the closed-loop page). The fitted typical parameter file now gives 0.64 fC a code, about 17 ps of static error. This is an observation on the changed circuit, not an attempt on the row.

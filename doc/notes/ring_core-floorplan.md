@@ -32,4 +32,6 @@ Node i connects the direct drain of stage i-1, the feedforward drain of stage i-
 | restorer y, z | between inverters | 5 | 1 |
 | restorer out | to the tile edge | 10 | 2 |
 
-The route from the ph0 restorer to div2 and outbuf belongs to the top level and is not in these cells. The MIM bottom plates (metal3) face the switches, so their substrate capacitance sits in series with an open unit and not on the node. When the core is drawn, the extracted netlist replaces these estimates.
+The route from the ph0 restorer to div2 and outbuf belongs to the top level and is not in these cells. The MIM bottom plates (metal3) face the switches, so their substrate capacitance sits in series with an open unit and not on the node.
+
+These estimates stood in for the wiring until the core was drawn. They are now gone from xschem/ring_core.sch (Cw0 to Cw4, Cwc0 to Cwc2, Cwk0 to Cwk2 and Cwvring), and the netlist that `signoff extract signoff/ring_core.toml ring_core` writes from the layout (build/extracted/ring_core.spice) stands in for them. The drawn core departs from this sketch. Its five tiles lie in one folded row (stages 0, 4, 1, 3, 2) in place of two rows, every node runs 63.7 um of metal2 track and 105.7 um of drawn wire in all, and the extracted wiring is about 48 fF on each node and 111 fF on vring (the ring core page, section Layout). The restorer keeps its own estimates until it is drawn.
