@@ -51,36 +51,39 @@ finding is doc/design_review.rst, and doc/notes/ keeps every design failure met 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/berylpll.toml`, made by `.ci/run` in a clean clone of
-commit 6e7c7e1 with an empty HOME (1624 s on 8 cores for the whole of `.ci/run`, of which the spec stage took 1053 s
-and the faults 546 s). The circuits have not changed since. Worst is
-the figure with the least margin over the three corners of the limits file (tt_27c_1v80, ss_125c_1v71 at res and
-cap high, ff_m40c_1v89 at res and cap low), or at typical where the row holds there alone. Schematic means the
-transistor schematic with estimated wire loads. No figure comes from an extracted layout yet.
+Every figure below comes from `.ci/run` in a clean clone of commit 6031ba2 with an empty HOME (1939 s on 8 cores for
+the whole of `.ci/run`): `signoff run signoff/berylpll.toml` ended SIGNOFF OPEN with only the items of
+`signoff/pending` open (spec stage 1168 s, faults 599 s), and `signoff run signoff/ring_core.toml` ended SIGNOFF PASS.
+Worst is the figure with the least margin over the three corners of the limits file (tt_27c_1v80, ss_125c_1v71 at
+res and cap high, ff_m40c_1v89 at res and cap low), or at typical where the row holds there alone. Extracted core
+means Magic's extraction of layout/ring_core.tcl (wiring capacitance, no resistance) with the schematic of every other
+block; schematic means the transistor schematic with estimated wire loads between the blocks.
 
 | Row | Limit | Worst | Where | Source | Bench, run | Status |
 |---|---|---|---|---|---|---|
-| band_low | at most 600 MHz | 566.5 MHz | ff_m40c_1v89 | schematic | ring: bias, v2i and ring together | met |
-| band_high | at least 800 MHz | 1121.3 MHz | ss_125c_1v71 | schematic | ring | met |
-| band_overlap | at least 3 % | 8.89 % | ss_125c_1v71 | schematic | ring | met |
-| band_mode | mode 1 | 1 at every start, band and window end | every corner | schematic | ring | met |
-| supply_pushing | at most 0.3 %/% | 0.040 %/% | ss_125c_1v71 | schematic | pushing | met |
-| band_drift (own) | vctrl 0.45 to 1.25 V | 1.230 V | ss_125c_1v71 | schematic | drift: band found at one temperature extreme, vctrl at the other | met |
-| bandwidth | 1.5 to 3 MHz | 1.628 MHz | ss_125c_1v71 | model | model: every ratio and lock point, vdd ±5 % | met |
-| phase_margin | at least 55° | 57.3° | ff_m40c_1v89 | model | model | met |
-| jitter_rms | at most 12 ps | 8.65 ps | ss_125c_1v71 | model, estimate from simulated sensitivities and device noise | model | met |
-| jitter_rms_stretch | at most 9 ps | 8.65 ps | ss_125c_1v71 | model, estimate as above | model | met |
-| ripple_jitter | at most 120 ps pp | 10.2 ps | ff_m40c_1v89 | model, estimate from the transistor supply gain | model: 100 kHz to 20 MHz | met |
+| band_low | at most 600 MHz | 529.3 MHz | ff_m40c_1v89 | extracted core | ring: bias, v2i, ring core and restorers together | met |
+| band_high | at least 800 MHz | 1018.5 MHz | ss_125c_1v71 | extracted core | ring | met |
+| band_overlap | at least 3 % | 9.32 % | ss_125c_1v71 | extracted core | ring | met |
+| band_mode | mode 1 | 1 at every start, band and window end | every corner | extracted core | ring | met |
+| core_mode | mode 1 | 1 in all 80 cases of each corner | every corner | extracted layout, fixture schematic | core, signoff/ring_core.toml | met |
+| DRC and LVS of ring_core | no error, a match | none, 167 devices and 11 ports match; 3254.7 µm² | | layout | signoff/ring_core.toml | met |
+| supply_pushing | at most 0.3 %/% | 0.042 %/% | ss_125c_1v71 | extracted core | pushing | met |
+| band_drift (own) | vctrl 0.45 to 1.25 V | 0.534 V | ff_m40c_1v89 | extracted core | drift: band found at one temperature extreme, vctrl at the other | met |
+| bandwidth | 1.5 to 3 MHz | 2.893 MHz | tt_27c_1v80 | model fitted to the extracted core | model: every ratio and lock point, vdd ±5 % | met |
+| phase_margin | at least 55° | 55.8° | ss_125c_1v71 | model fitted to the extracted core | model | met |
+| jitter_rms | at most 12 ps | 8.62 ps | ss_125c_1v71 | model, estimate from simulated sensitivities and device noise | model | met |
+| jitter_rms_stretch | at most 9 ps | 8.62 ps | ss_125c_1v71 | model, estimate as above | model | met |
+| ripple_jitter | at most 120 ps pp | 9.3 ps | ff_m40c_1v89 | model, estimate from the transistor supply gain | model: 100 kHz to 20 MHz | met |
 | lock_time | at most 20 µs | 7.8 µs (7.16 to 7.8) | every corner | RTL around the model | model: cold start of berylpll_ctrl | met |
-| lock_typical | at most 200 ps | 1.14 ps | tt_27c_1v80 | schematic with a fitted behavioural ring | loop: settling run | met |
-| lock_corners | at most 200 ps | 10.87 ps | ff_m40c_1v89 | schematic with a fitted behavioural ring | loop: settling run | met |
-| static_phase_error | at most 80 ps | 10.86 ps | ff_m40c_1v89 | schematic with a fitted behavioural ring | loop: settling run | met |
-| ref_spur | at most -35 dBc | -46.6 dBc | ff_m40c_1v89 | schematic | loop: ten-cycle whole-transistor run | met |
-| lock_count | 0 | 0 | every corner | schematic | loop: ten-cycle run | met |
-| lock_correction | 1 | 1 | every corner | schematic | loop: ten-cycle run | met |
-| model_agreement | at most 20 % | 10.6 % | ss_125c_1v71 | model against schematic | loop: larger of the settling and ten-cycle comparisons | met |
-| power | at most 14 mW | 5.24 mW | tt_27c_1v80 | schematic | loop: ten-cycle run, clk_out into 0.5 pF | met |
-| loop_early_balance (own) | 30 to 70 % | 0 % | every corner | schematic with a fitted behavioural ring | loop: settling run | missed, pending |
+| lock_typical | at most 200 ps | 10.14 ps | tt_27c_1v80 | schematic, behavioural ring fitted to the extracted core | loop: settling run | met |
+| lock_corners | at most 200 ps | 51.62 ps | ss_125c_1v71 | as above | loop: settling run | met |
+| static_phase_error | at most 80 ps | 50.63 ps | ss_125c_1v71 | as above | loop: settling run | met |
+| ref_spur | at most -35 dBc | -45.6 dBc | ff_m40c_1v89 | extracted core | loop: ten-cycle whole-transistor run | met |
+| lock_count | 0 | 0 | every corner | extracted core | loop: ten-cycle run | met |
+| lock_correction | 1 | 1 | every corner | extracted core | loop: ten-cycle run | met |
+| model_agreement | at most 20 % | 15.8 % | ss_125c_1v71 | model against the transistor runs | loop: larger of the settling and ten-cycle comparisons | met |
+| power | at most 14 mW | 5.17 mW | tt_27c_1v80 | extracted core | loop: ten-cycle run, clk_out into 0.5 pF | met |
+| loop_early_balance (own) | 30 to 70 % | 0 % (tt, ff), 100 % (ss) | every corner | schematic, behavioural ring fitted to the extracted core | loop: settling run | missed, pending |
 | logic_bench | 0 failures | 0 | | RTL around the model | logic: cocotb in Icarus, typical parameter file | met |
 | logic_cases | at least 6 | 13 | | RTL around the model | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL | logic: reset test in Icarus | met |
@@ -89,8 +92,9 @@ transistor schematic with estimated wire loads. No figure comes from an extracte
 
 Every block row of the same run (bias, v2i, ring core, restorer, pfd, cp, lpf, dividers, outbuf and the alpha
 sweep) was met at every corner. Each block page in doc/ gives its figures, and build/signoff/berylpll/spec/table.md
-holds them after a run. The whole 3.5 µs transistor loop, run once outside CI with `make loop-transistor`, held
-16.5 to 19.7 ps of static phase error at the three corners (doc/loop.md).
+holds them after a run. The whole 3.5 µs transistor loop, run once outside CI with `make loop-transistor` on the
+schematic with estimated wire loads before the core was drawn, held 16.5 to 19.7 ps of static phase error at the
+three corners (doc/loop.md); it has not been run on the extracted core.
 
 ![lock transient of the whole transistor loop at tt_27c_1v80](doc/plots/lock_transient.png)
 
