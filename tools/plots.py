@@ -75,7 +75,7 @@ def main():
         core = ring_core_source(options.loop)
         source = "schematic" if core == "schematic" else "schematic, extracted ring core"
         lock_transient(pathlib.Path(options.loop) / "whole.txt", out / "lock_transient.png",
-                       f"whole transistor loop, {options.corner}, 800 MHz, N = 16, 2 ns start ({source})", 10)
+                       f"whole transistor loop, {options.corner}, 800 MHz, N = 16, 2 ns start\n({source})", 10)
     if options.settling:
         core = ring_core_source(options.settling)
         lock_transient(pathlib.Path(options.settling) / "settling.txt", out / "lock_transient.png",

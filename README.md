@@ -92,9 +92,9 @@ block; schematic means the transistor schematic with estimated wire loads betwee
 
 Every block row of the same run (bias, v2i, ring core, restorer, pfd, cp, lpf, dividers, outbuf and the alpha
 sweep) was met at every corner. Each block page in doc/ gives its figures, and build/signoff/berylpll/spec/table.md
-holds them after a run. The whole 3.5 µs transistor loop, run once outside CI with `make loop-transistor` on the
-schematic with estimated wire loads before the core was drawn, held 16.5 to 19.7 ps of static phase error at the
-three corners (doc/loop.md); it has not been run on the extracted core.
+holds them after a run. The whole 3.5 µs transistor loop on the extracted core, run once outside CI with
+`make loop-transistor`, held 20.2, 51.3 and 20.8 ps of static phase error at tt, ss and ff, with the reference spur
+at -70.8 dBc or below and 5.16 mW at typical (doc/loop.md).
 
 ![lock transient of the whole transistor loop at tt_27c_1v80](doc/plots/lock_transient.png)
 
@@ -104,9 +104,8 @@ three corners (doc/loop.md); it has not been run on the extracted core.
 
 The lock transient comes from the tt_27c_1v80 run of `make loop-transistor`, the bands from
 `signoff sim signoff/berylpll.toml ring --corner tt_27c_1v80`, both made by tools/plots.py, and the phase noise
-from the typical model bench by tools/plot_noise.py. The lock transient is a schematic figure (estimated wire loads,
-before the core was drawn). The bands and the phase noise come from the extracted ring core with the schematic of
-every other block, and the phase noise is an estimate from simulated sensitivities and device noise.
+from the typical model bench by tools/plot_noise.py. All three come from the extracted ring core with the schematic
+of every other block, and the phase noise is an estimate from simulated sensitivities and device noise.
 
 ![drawn ring core](doc/plots/ring_core_layout.png)
 

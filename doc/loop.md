@@ -67,27 +67,27 @@ The figures below come from `signoff sim signoff/berylpll.toml loop --corner COR
 
 Every row but loop_early_balance is met at every corner.
 
-At ss_125c_1v71 fb settles about 50 ps ahead of the reference (49.1 ps at 2.4 us), where the model of the same start settles to within a few picoseconds of zero error (0.04 ps late at 2.4 us), and the arbiter reads early at every comparison. The difference has not been traced. At tt_27c_1v80 and ff_m40c_1v89 the settling run is 9.9 and 10.8 ps ahead at 2.4 us, where the model is 8.5 and 3.1 ps late. On the schematic with estimated wire loads, where the lock point at the slow corner lay at vctrl 0.68 V with trim code 6, the static error there was 1.8 ps. The settled loop holds one static error, so the arbiter answers the same way at every comparison and the early share reads 0 or 100 % (the record of attempts for loop_early_balance gives the analysis).
+At ss_125c_1v71 fb settles about 50 ps ahead of the reference (49.1 ps at 2.4 us), where the model of the same start settles to within a few picoseconds of zero error (0.04 ps late at 2.4 us), and the arbiter reads early at every comparison. The difference has not been traced in full. fb reaches the pfd with an edge of about 114 ps at that corner, from the copy of div678's output stage, against about 36 ps for the reference. A development run of the pfd bench at ss_125c_1v71 with fb's ramp at 180 ps and the reference's at 60 ps (a copy of benches/pfd.sp with the arbiter's bisection widened) put the arbiter's flip at fb 27.5 ps ahead of the reference in mid-level crossings, against 0.1 ps with equal 60 ps ramps, so the difference in edge rate at the pfd inputs accounts for part of the offset. At tt_27c_1v80 and ff_m40c_1v89 the settling run is 9.9 and 10.8 ps ahead at 2.4 us, where the model is 8.5 and 3.1 ps late. On the schematic with estimated wire loads, where the lock point at the slow corner lay at vctrl 0.68 V with trim code 6, the static error there was 1.8 ps. The settled loop holds one static error, so the arbiter answers the same way at every comparison and the early share reads 0 or 100 % (the record of attempts for loop_early_balance gives the analysis).
 
 ## Whole transistor loop
 
 `make loop-transistor` writes a configuration that includes signoff/berylpll.toml and adds the bench `loop_transistor` (`python3 -m berylpll.characterise loop --whole`) into build/loop-transistor/, and runs it with `signoff sim` at the three corners side by side into build/loop-transistor/runs/ (summary in build/loop-transistor/loop.txt), so that `signoff run` never takes it. It starts as the ten-cycle run does, from the model's band and code, the preset vctrl and a running ring, with the first reference edge 2 ns after the first fb edge of a pump-off pass, and runs the whole deck for 3.5 us.
 
-Its last results come from `make loop-transistor` on the schematic with estimated wire loads and C2 of 1.05 pF, every block in transistors, which exited with 0. It has not been run on the extracted ring core. The band and code are those that the logic's SAR picks around the model fitted at each corner.
+Its last results come from `make loop-transistor LOOP_OUT=/tmp/lt` on the committed circuits (extracted ring core, every other block in transistors from its schematic), which exited with 0. The band and code are those that the logic's SAR picks around the model fitted at each corner. The last column gives the earlier run on the schematic with estimated wire loads.
 
-| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
-|---|---|---|---|
-| band, trim code | 4, 7 | 6, 6 | 2, 7 |
-| hold_error_ps over the last microsecond | 19.49 | 18.69 | 22.33 |
-| static_phase_error_ps over the last microsecond | 17.31 | 16.47 | 19.74 |
-| early_pct over the last microsecond | 0 | 0 | 90 |
-| ref_spur_dbc over the last microsecond | -68.80 | -84.66 | -78.22 |
-| power_mw over the last microsecond | 5.233 | 4.309 | 6.111 |
-| model fit (min of one core) | 5.4 | 5.0 | 6.0 |
-| 3.5 us loop (min of one core) | 37.1 | 35.2 | 41.9 |
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Schematic, tt / ss / ff |
+|---|---|---|---|---|
+| band, trim code | 5, 7 | 6, 8 | 3, 7 | 4, 7 / 6, 6 / 2, 7 |
+| hold_error_ps over the last microsecond | 23.48 | 52.28 | 22.83 | 19.49 / 18.69 / 22.33 |
+| static_phase_error_ps over the last microsecond | 20.24 | 51.32 | 20.82 | 17.31 / 16.47 / 19.74 |
+| early_pct over the last microsecond | 0 | 100 | 100 | 0 / 0 / 90 |
+| ref_spur_dbc over the last microsecond | -73.83 | -78.97 | -70.75 | -68.80 / -84.66 / -78.22 |
+| power_mw over the last microsecond | 5.162 | 4.504 | 6.123 | 5.233 / 4.309 / 6.111 |
+| model fit (min of one core) | 3.6 | 3.4 | 4.2 | 5.4 / 5.0 / 6.0 |
+| 3.5 us loop (min of one core) | 27.7 | 25.2 | 34.4 | 37.1 / 35.2 / 41.9 |
 
-No corner failed. The three corners ran side by side with two other simulations on the machine. fb settles about 17 to 20 ps ahead of the reference at the pfd inputs, against 1 to 11 ps in the settling run on the same schematic. The two runs differ only in the ring and dividers, which the settling run replaces by its fitted stand-in and a copy of the div678 output stage; the difference has not been traced further. At ss_125c_1v71 the error was still moving by about 1 ps every 200 ns at the end of the run. At ff_m40c_1v89 the arbiter saw fb first at 90 % of the last fifty comparisons, the only run so far with a mixed share.
+No corner failed. The three corners ran side by side with up to two other simulations on the machine. fb settles ahead of the reference at the pfd inputs in every run: about 21 ps at tt_27c_1v80 and ff_m40c_1v89, where the settling run gives 10 and 11 ps, and 52 ps at ss_125c_1v71, as in the settling run. The slow corner's offset therefore belongs to the transistor loop and not to the settling run's stand-in (see Results). At tt_27c_1v80 the arbiter reads fb late at every comparison with fb 22 ps ahead at its input crossings, and at ff_m40c_1v89 early at every comparison with fb 21 ps ahead, so the arbiter's flip point and the pump's balance point differ by tens of picoseconds in the whole loop; this has not been traced.
 
 ![lock transient of the whole transistor loop at tt_27c_1v80](plots/lock_transient.png)
 
-The plot is made by `python3 tools/plots.py --loop build/loop-transistor/runs/spec/loop_transistor/tt_27c_1v80` from the tt_27c_1v80 run above.
+The plot is made by `python3 tools/plots.py --loop /tmp/lt/runs/spec/loop_transistor/tt_27c_1v80` from the tt_27c_1v80 run above (extracted ring core).
