@@ -54,6 +54,7 @@ finding is doc/design_review.rst, and doc/notes/ keeps every design failure met 
 Every figure below comes from `.ci/run` in a clean clone of commit 6031ba2 with an empty HOME (1939 s on 8 cores for
 the whole of `.ci/run`): `signoff run signoff/berylpll.toml` ended SIGNOFF OPEN with only the items of
 `signoff/pending` open (spec stage 1168 s, faults 599 s), and `signoff run signoff/ring_core.toml` ended SIGNOFF PASS.
+A second clean-clone run, of b5e2cb9 (documents, plots and a plot title since), gave every figure the same in 2016 s.
 Worst is the figure with the least margin over the three corners of the limits file (tt_27c_1v80, ss_125c_1v71 at
 res and cap high, ff_m40c_1v89 at res and cap low), or at typical where the row holds there alone. Extracted core
 means Magic's extraction of layout/ring_core.tcl (wiring capacitance, no resistance) with the schematic of every other
