@@ -149,6 +149,11 @@ def extracted_cells(text):
     return cells
 
 
+def cell_source(cell, text=None):
+    """'extracted' when the run's netlist (or text) holds cell from an extracted layout, else 'schematic'."""
+    return "extracted" if cell in extracted_cells(netlist_text() if text is None else text) else "schematic"
+
+
 def netlist_kind(text=None):
     """'schematic', or 'extracted ring_core' and the like when the run's netlist holds extracted cells."""
     cells = extracted_cells(netlist_text() if text is None else text)

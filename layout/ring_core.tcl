@@ -14,29 +14,34 @@ proc wire {node layer x1 y1 x2 y2} {
     set drawn($node) [expr {$drawn($node) + max(abs($x2 - $x1), abs($y2 - $y1))}]
 }
 
+# a rectangle of half width dx and half height dy about x y
+proc centred {layer x y dx dy} {
+    r $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
 proc via1 {x y} {
-    r m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    r m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    centred m1 $x $y 0.13 0.16
+    centred m2 $x $y 0.16 0.13
+    centred via1 $x $y 0.13 0.13
 }
 
 # m3 pads are stretched to the m3 minimum area
 proc via2 {x y} {
-    r m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    r m3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
-    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    centred m2 $x $y 0.185 0.14
+    centred m3 $x $y 0.2 0.35
+    centred via2 $x $y 0.14 0.14
 }
 
 proc via3 {x y} {
-    r m3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
-    r m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    centred m3 $x $y 0.2 0.35
+    centred m4 $x $y 0.2 0.2
+    centred via3 $x $y 0.16 0.16
 }
 
 proc mcon {x y} {
-    r li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    r m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    centred li $x $y 0.085 0.085
+    centred m1 $x $y 0.145 0.145
+    centred mcon $x $y 0.085 0.085
 }
 
 # a kit device generator cell, centred on x y

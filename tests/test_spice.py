@@ -173,3 +173,10 @@ def test_bench_main_turns_a_failure_into_exit_code_1(capsys):
     assert capsys.readouterr().err.strip() == "demo bench failed: deck.sp failed"
     assert spice.bench_main("demo", lambda: None) == 0
     assert spice.bench_main("demo", lambda value: value, 1) == 1
+
+
+def test_cell_source_reads_the_extraction_header(signoff_files):
+    extracted = "* ring_core, extracted by Magic\n.subckt ring_core vring vss\n.ends\n"
+    assert spice.cell_source("ring_core", extracted) == "extracted"
+    assert spice.cell_source("restorer", extracted) == "schematic"
+    assert spice.cell_source("ring_core") == "schematic"

@@ -31,8 +31,7 @@ def lock_transient(path, output, title, fontsize):
 
 def ring_core_source(folder):
     """'extracted' or 'schematic', by the ring core in the netlist that the run included"""
-    text = (pathlib.Path(folder) / "cells.spice").read_text(errors="replace")
-    return "extracted" if "ring_core" in spice.extracted_cells(text) else "schematic"
+    return spice.cell_source("ring_core", (pathlib.Path(folder) / "cells.spice").read_text(errors="replace"))
 
 
 def tuning(log, output, corner):

@@ -715,7 +715,7 @@ def run():
     ten_agreement = model_difference(whole["errors"][1:], expected, step)
     spent = spice.cpu_seconds() - begin
 
-    core = ring_core_source()
+    core = spice.cell_source("ring_core")
     settling = (f"settling run at {name} (schematic pfd, cp, lpf, bias and v2i, behavioural ring fitted to the "
                 f"{core} ring core at this corner, behavioural dividers, band {band}, trim code {trim})")
     whole_source = "the whole schematic" if core == "schematic" else f"schematic with the {core} ring core"
@@ -753,10 +753,6 @@ def run():
     print(f"# {spent / 60:.1f} min of one core at {name} beyond the model fit")
 
 
-def ring_core_source():
-    return "extracted" if "ring_core" in spice.extracted_cells(spice.netlist_text()) else "schematic"
-
-
 def run_whole():
     corner = spice.corner()
     vdd, name = corner["vdd"], corner["name"]
@@ -769,7 +765,7 @@ def run_whole():
     settled = settling_figures(data, vdd, None, stop=stop, paced=False)
     spent = spice.cpu_seconds() - begin
 
-    core = ring_core_source()
+    core = spice.cell_source("ring_core")
     source = "schematic" if core == "schematic" else f"schematic with the {core} ring core"
     label = f"whole transistor loop at {name} ({source}, band {band}, trim code {trim}, {SETTLE_STOP * 1e6:g} us)"
     print(f"# whole loop: ring at {ring_hz / 1e6:.4f} MHz with the pump off, first fb edge at {placed * 1e9:.3f} ns")
