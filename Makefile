@@ -6,7 +6,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlist layout layout-plot test signoff crossings loop-transistor clean
+.PHONY: all netlist layout layout-plot test signoff flow crossings loop-transistor clean
 
 all: netlist
 
@@ -48,6 +48,10 @@ test: netlist layout build/python.stamp
 
 signoff: netlist layout build/python.stamp
 	status=0; for config in signoff/berylpll.toml signoff/ring_core.toml; do signoff run $$config || status=1; done; exit $$status
+
+# berylpll_ctrl through the kit's OpenROAD flow into build/flow, with its route and slack figures
+flow:
+	flow/run.sh
 
 # corner crossings, run once outside CI
 CROSSINGS := ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high

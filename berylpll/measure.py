@@ -6,6 +6,7 @@ import numpy as np
 PHASES = 5
 MODE_TOLERANCE = 0.05
 PERIOD_TOLERANCE = 0.02
+SPACING_TOLERANCE = 0.25
 SAMPLES_PER_CYCLE = 64
 
 
@@ -184,6 +185,43 @@ def ring_mode(t, taps, level, skip=0):
     if len(modes) != 1:
         return 0
     return modes.pop()
+
+
+def spacing_errors(t, taps, level, start=None):
+    """Mean period, and for each tap i the mean time from a rising edge of tap i+1 to the next one of tap i less a fifth of it.
+
+    The taps must run in mode 1, in which tap i+1 leads tap i by a fifth of a period.
+    """
+    if len(taps) != PHASES:
+        raise ValueError(f"spacing_errors needs {PHASES} taps, got {len(taps)}")
+    level = _scalar("level", level)
+    time = _array("t", t)
+    start = time[0] if start is None else _scalar("start", start)
+
+    rises = []
+    for index, tap in enumerate(taps):
+        edges = crossings(time, _trace(time, tap, f"tap {index}")[1], level, "rise")
+        edges = edges[edges >= start]
+        if edges.size < 3:
+            raise ValueError(f"tap {index} has {edges.size} rising edges after {start:g}, at least 3 are needed")
+        rises.append(edges)
+
+    periods = np.array([np.diff(edges).mean() for edges in rises])
+    if periods.max() > (1 + PERIOD_TOLERANCE) * periods.min():
+        raise ValueError("the taps do not run at one frequency")
+    spacing = periods.mean() / PHASES
+
+    errors = []
+    for index in range(PHASES):
+        leading = rises[(index + 1) % PHASES]
+        lagging = rises[index]
+        following = np.searchsorted(lagging, leading, side="right")
+        valid = following < lagging.size
+        gaps = lagging[following[valid]] - leading[valid]
+        if gaps.size < 2 or np.any(np.abs(gaps / spacing - 1) > SPACING_TOLERANCE):
+            raise ValueError(f"tap {index} does not follow tap {(index + 1) % PHASES} by a fifth of a period, so the ring is not in mode 1")
+        errors.append(gaps.mean() - spacing)
+    return float(periods.mean()), np.array(errors)
 
 
 def band_overlap(low, high):

@@ -212,4 +212,6 @@ hand arithmetic, with no circuit simulated.
      - clk_fb was constrained at 20 ns, while a railed vctrl at the fast corner runs fb near 6 ns.
      - minor
      - clk_fb is constrained at the fastest fb of a railed vctrl at the fast corner.
-     - Waits for the logic's flow, under ``flow`` in ``signoff/pending``.
+     - The flow bench's SDC, which constrains clk_fb at 3.4 ns from band 7 at vctrl 1.89 V and ff_m40c_1v89
+       (3.467 ns on the extracted ring core, where band 0 gives 6.74 ns), and its run for rows flow_setup and
+       flow_hold (Control logic, section Flow).

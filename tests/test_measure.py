@@ -131,6 +131,80 @@ def test_ring_mode_rejects_broken_rings():
         measure.ring_mode(t, ring_taps(t, 0.8)[:4], 0.6)
 
 
+# adjacent-phase spacing
+
+def phase_edges(offsets, cycles=20, start=1e-9):
+    """Rising edges of five taps in mode 1, in which tap i rises a fifth of a period after tap i+1, each moved by its offset."""
+    return [start + T_RING * (np.arange(cycles) + 1 - tap / 5) + offsets[tap] for tap in range(5)]
+
+
+def phase_clocks(*offset_sets, highs=None, edge_time=60e-12):
+    """A time axis holding every corner of the clocks of each set of offsets, and those clocks."""
+    highs = highs or [0.5 * T_RING] * 5
+    sets = [phase_edges(offsets) for offsets in offset_sets]
+    corners = [edge + shift for edges in sets for tap in range(5) for edge in edges[tap] for shift in (
+        -edge_time / 2, edge_time / 2, highs[tap] - edge_time / 2, highs[tap] + edge_time / 2)]
+    t = np.union1d(irregular_time(max(corners) + T_RING, 800), corners)
+    return t, *[[clock(t, edges[tap], highs[tap], edge_time) for tap in range(5)] for edges in sets]
+
+
+def test_spacing_errors_of_known_offsets():
+    offsets = [0.0, 3e-12, -2e-12, 1e-12, 0.5e-12]
+    # unequal high times, so that falling edges would give other spacings
+    highs = [0.5 * T_RING + tap * 20e-12 for tap in range(5)]
+    t, taps = phase_clocks(offsets, highs=highs)
+    period, errors = measure.spacing_errors(t, taps, 0.9)
+    assert period == pytest.approx(T_RING, rel=1e-9)
+    expected = [offsets[tap] - offsets[(tap + 1) % 5] for tap in range(5)]
+    assert errors == pytest.approx(expected, abs=1e-15)
+    assert errors.sum() == pytest.approx(0.0, abs=1e-15)
+
+
+def test_spacing_errors_of_an_even_ring_are_zero():
+    t, taps = phase_clocks([0.0] * 5)
+    period, errors = measure.spacing_errors(t, taps, 0.9)
+    assert period == pytest.approx(T_RING, rel=1e-9)
+    assert np.abs(errors).max() < 1e-15
+
+
+def test_spacing_errors_skip_the_start():
+    t, taps, late = phase_clocks([0.0] * 5, [0.0, 0.0, 30e-12, 0.0, 0.0])
+    # tap 2 is late by 30 ps for its first five cycles
+    taps[2] = np.where(t < 1e-9 + 5.5 * T_RING, late[2], taps[2])
+    assert np.abs(measure.spacing_errors(t, taps, 0.9)[1]).max() > 5e-12
+    assert np.abs(measure.spacing_errors(t, taps, 0.9, start=1e-9 + 6 * T_RING)[1]).max() < 1e-15
+
+
+def test_spacing_errors_reject_broken_rings():
+    t, taps = phase_clocks([0.0] * 5)
+
+    with pytest.raises(ValueError, match="5 taps"):
+        measure.spacing_errors(t, taps[:4], 0.9)
+    with pytest.raises(ValueError, match="mode 1"):
+        measure.spacing_errors(t, taps[::-1], 0.9)
+    with pytest.raises(ValueError, match="mode 1"):
+        measure.spacing_errors(t, [taps[0], taps[2], taps[1], taps[3], taps[4]], 0.9)
+
+    stopped = list(taps)
+    stopped[3] = np.zeros_like(t)
+    with pytest.raises(ValueError, match="tap 3 has 0 rising edges"):
+        measure.spacing_errors(t, stopped, 0.9)
+
+    detuned = list(taps)
+    detuned[1] = clock(t, 1e-9 + 1.05 * T_RING * np.arange(18), 0.5 * T_RING)
+    with pytest.raises(ValueError, match="one frequency"):
+        measure.spacing_errors(t, detuned, 0.9)
+
+    garbled = list(taps)
+    garbled[0] = np.where(t > 5e-9, math.nan, taps[0])
+    with pytest.raises(ValueError, match="NaN"):
+        measure.spacing_errors(t, garbled, 0.9)
+    with pytest.raises(ValueError, match="samples but tap 4 has"):
+        measure.spacing_errors(t, taps[:4] + [taps[4][:-1]], 0.9)
+    with pytest.raises(ValueError, match="rising edges after"):
+        measure.spacing_errors(t, taps, 0.9, start=t[-1] - T_RING)
+
+
 # band overlap
 
 def test_band_overlap_picks_the_worst_pair():

@@ -34,7 +34,7 @@ def ring_core_source(folder):
     return spice.cell_source("ring_core", (pathlib.Path(folder) / "cells.spice").read_text(errors="replace"))
 
 
-def tuning(log, output, corner):
+def band_curves(log):
     # every start of a band at a vctrl settles to the same mode-1 frequency, so the first is kept
     pattern = re.compile(r"# band (\d) at vctrl ([\d.]+) V from [^:]*: ([\d.]+) MHz, mode 1")
     points = {}
@@ -45,17 +45,24 @@ def tuning(log, output, corner):
         curves.setdefault(band, []).append((vctrl, megahertz))
     if not curves:
         raise SystemExit(f"plots: no band lines in {log}")
+    return {band: sorted(points) for band, points in sorted(curves.items())}
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.8), dpi=100)
-    for band, points in sorted(curves.items()):
-        points.sort()
-        axes.plot(*zip(*points), "o-", label=f"band {band}")
-    axes.axhspan(600, 800, color="grey", alpha=0.15)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("ring frequency (MHz)")
-    core = ring_core_source(pathlib.Path(log).parent)
-    axes.set_title(f"bands at {corner} with the real bias and v2i ({core} ring core)", fontsize=10)
-    axes.legend(fontsize=7, ncol=2)
+
+def tuning(logs, output):
+    """one panel for each corner's command.log of the ring bench, the corner read from its folder's name"""
+    figure, panels = plt.subplots(1, len(logs), sharey=True, figsize=(4.0 * len(logs), 4.8), dpi=100, squeeze=False)
+    cores = set()
+    for axes, log in zip(panels[0], logs):
+        corner = pathlib.Path(log).parent.name
+        cores.add(ring_core_source(pathlib.Path(log).parent))
+        for band, points in band_curves(log).items():
+            axes.plot(*zip(*points), "o-", label=f"band {band}", markersize=4)
+        axes.axhspan(600, 800, color="grey", alpha=0.15)
+        axes.set_xlabel("vctrl (V)")
+        axes.set_title(corner, fontsize=10)
+    panels[0][0].set_ylabel("ring frequency (MHz)")
+    panels[0][-1].legend(fontsize=7, ncol=2)
+    figure.suptitle(f"bands with the real bias and v2i ({' and '.join(sorted(cores))} ring core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -64,7 +71,7 @@ def main():
     parser = argparse.ArgumentParser(description="the PNG plots of doc/plots, from the run folders of signoff")
     parser.add_argument("--loop", help="run folder of the whole transistor loop of make loop-transistor (holds whole.txt)")
     parser.add_argument("--settling", help="run folder of the loop bench (holds settling.txt)")
-    parser.add_argument("--ring", help="command.log of the ring bench")
+    parser.add_argument("--ring", nargs="+", help="command.log of the ring bench at each corner, in its corner's folder")
     parser.add_argument("--corner", default="tt_27c_1v80")
     parser.add_argument("--out", default="doc/plots")
     options = parser.parse_args()
@@ -82,7 +89,7 @@ def main():
                        f"(schematic pfd, cp, lpf, bias and v2i, behavioural ring fitted to the {core} ring core, "
                        "behavioural dividers)", 9)
     if options.ring:
-        tuning(options.ring, out / "tuning.png", options.corner)
+        tuning(options.ring, out / "tuning.png")
 
 
 if __name__ == "__main__":

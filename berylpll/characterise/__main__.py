@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-SUBCOMMANDS = ("ring", "alpha", "pushing", "drift", "loop", "model", "core")
+SUBCOMMANDS = ("ring", "alpha", "pushing", "drift", "loop", "model", "core", "mismatch")
 
 
 def main(argv=None):

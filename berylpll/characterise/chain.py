@@ -164,14 +164,14 @@ def running(vring):
     return Start("running", vring, pattern(vring, 0.0), settle=SETTLE_CYCLES, cycles=MEASURE_CYCLES, steps=STEPS_PER_CYCLE)
 
 
-def deck(circuit, name, starts, frequency, steps=None, temperature=None, supplies=SUPPLIES):
+def deck(circuit, name, starts, frequency, steps=None, temperature=None, supplies=SUPPLIES, probes=PROBES):
     kicked = sorted({start.kicks for start in starts if start.kicks is not None})
     if len(kicked) > 1:
         raise ValueError(f"one deck holds one kick train, got periods {kicked}")
     # a later .temp overrides the corner's own, which the header sets
     lines = [f".temp {temperature:g}"] if temperature is not None else []
     lines += list(circuit) + fixture(kicked[0] if kicked else None)
-    vectors = " ".join(PROBES + list(supplies.values()))
+    vectors = " ".join(list(probes) + list(supplies.values()))
     runs = []
     for start in starts:
         step = 1 / (frequency * (steps or start.steps))
@@ -223,15 +223,19 @@ def run(vdd, band, vctrl, name, starts, frequency=FREQUENCY_GUESS, steps=None, t
     return simulate(netlist(vdd, band, vctrl), vdd, name, starts, frequency, steps, temperature)
 
 
-def simulate(circuit, vdd, name, starts, frequency=FREQUENCY_GUESS, steps=None, temperature=None, supplies=SUPPLIES):
+def simulate(circuit, vdd, name, starts, frequency=FREQUENCY_GUESS, steps=None, temperature=None, supplies=SUPPLIES, probes=PROBES):
     """Runs every start of a circuit that holds the loaded ring in one deck, as run does for the chain.
 
-    supplies names the source of each power figure, and every one must be in the circuit.
+    supplies names the source of each power figure, and every one must be in the circuit. probes
+    are the vectors written for each start, and must hold those of PROBES.
     """
+    missing = [probe for probe in PROBES if probe not in probes]
+    if missing:
+        raise ValueError(f"the probes leave out {', '.join(missing)}, which the analysis reads")
     labels = [start.label for start in starts]
     if len(set(labels)) != len(labels):
         raise ValueError(f"start labels repeat: {labels}")
-    log = spice.run_deck(name, "\n".join(deck(circuit, name, starts, frequency, steps, temperature, supplies)))
+    log = spice.run_deck(name, "\n".join(deck(circuit, name, starts, frequency, steps, temperature, supplies, probes)))
     if temperature is not None:
         check_temperature(log, temperature)
     results = []

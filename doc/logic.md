@@ -76,40 +76,7 @@ The unsynchronised compare is a deliberate crossing for the flow's constraints. 
 
 ## Registers
 
-Unused bits read 0.
-
-CTRL, address 0, read and write:
-
-| Bits | Field | Reset |
-|---|---|---|
-| 0 | enable | 0 |
-| 2:1 | ratio: 00 for 12, 01 for 14, 10 and 11 for 16 | 10 |
-| 3 | band_override_en | 0 |
-| 6:4 | band_override | 000 |
-
-TRIM, address 1, read and write:
-
-| Bits | Field | Reset |
-|---|---|---|
-| 0 | trim_override_en | 0 |
-| 4:1 | trim_override | 1000 |
-
-STATUS, address 2, read. Writing 1 to bit 1 clears lol, and a new loss of lock in the same cycle wins.
-
-| Bits | Field |
-|---|---|
-| 0 | locked |
-| 1 | lol, sticky |
-| 2 | search_fail, cleared on entry to START |
-| 3 | trim_fail, cleared on entry to START |
-| 6:4 | state, as coded in the state table |
-
-CODES, address 3, read:
-
-| Bits | Field |
-|---|---|
-| 2:0 | band |
-| 6:3 | trim |
+CTRL, TRIM, STATUS and CODES at addresses 0 to 3 are given field by field in the datasheet's Registers section (doc/datasheet.md).
 
 ## Loop model
 
@@ -164,3 +131,63 @@ ratio_change passes on this file but failed on a file fitted with C2 of 0.63 pF 
 DN runs for one fb period after the reference stops, as the two-fb-edge rule allows, and that period is 21.82 ns rather than 20 ns because DN's I·R step of about 0.5 V on vctrl slows the ring while it flows. At the fitted 37.5 µA into C1 + C2 = 34.1 pF this lowers vctrl by 24.0 mV. The plan's "about 20 mV" was worked out for 32 µA and an unstretched period. The case holds vctrl to the charge of the period that it measures, with 5 % for the filter's redistribution, so it still fails if the pump runs past the second fb edge.
 
 The fault logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a reference edge. Run on a copy of the project with the earlier fitted parameter file (schematic with estimated wire loads, `python3 tb/run.py` after `patch -p1`), the testbench then failed 12 of its 13 cases (all but override_unreachable), because the watchdog flags a missing reference whenever the ring runs faster than the reference during the search.
+
+## Flow
+
+berylpll_ctrl is placed and routed by the kit's stock OpenROAD flow on sky130hd. flow/config.mk reads every file of rtl/ with berylpll_ctrl as the top and the constraints of flow/berylpll_ctrl.sdc. flow/run.sh runs the whole flow into build/flow (into the run folder under `signoff sim`), loads the final layout with its extracted parasitics at both corners in one OpenROAD session, takes the power at typical in an OpenSTA session of its own, and prints route_violations, setup_slack_ns, hold_slack_ns and logic_power_mw. It fails without a figure when the flow stops or a report is missing. The flow bench in signoff/berylpll.toml runs it for rows flow_routing, flow_setup and flow_hold, and `make flow` runs it alone.
+
+| Setting | Value |
+|---|---|
+| corners | slow: sky130_fd_sc_hd__ss_100C_1v60, fast: sky130_fd_sc_hd__ff_n40C_1v95, both repaired by the flow |
+| repair margins | 0.1 ns for setup and for hold |
+| floorplan | 40 % core utilisation, square, 4 µm from core to die edge |
+| placement density | 0.6 |
+
+The kit has no Liberty at ss_125c_1v71 or ff_m40c_1v89, so the nearest views stand in for them. At 55 % utilisation detailed routing took 375 s instead of about 80 s in a development run, and 40 % is kept.
+
+### Constraints
+
+| Item | Constraint |
+|---|---|
+| clk_ref | 20 ns |
+| clk_fb | 3.4 ns, the fastest fb that a railed vctrl can give (below) |
+| clock uncertainty | 0.2 ns for setup, 0.05 ns for hold |
+| derate | 0.95 early and 1.05 late on every cell and net |
+| clk_ref to clk_fb and back | at most one fb period (3.4 ns) of datapath delay, no hold check |
+| address, write_data, write_enable | input delay of 4 ns (20 %) against clk_ref, 0 ns for hold |
+| read_data, en, force_vmid, div_rst, band, trim, ratio | output delay of 4 ns against clk_ref, 0 ns for hold |
+| cp_en, locked, lol | output delay of 0.68 ns (20 %) against clk_fb, 0 ns for hold |
+| rst_n | false path, because it reaches only the two reset synchronisers |
+| early, slip | false path, because they enter a two-flop synchroniser |
+| every input, every output | driven by a kit buf_2, loaded with 20 fF |
+
+The clocks are asynchronous, but they are not put in clock groups, because OpenSTA lets a clock group override set_max_delay and every crossing would lose its bound (see the note on the clock groups). The fb count crosses in Gray code, and the bound keeps the skew of its bits under one fb period. The watchdog's unsynchronised compare of the reference marker is timed by the same bound. In lock the marker changes half a reference period (10 ns) before the fb edge, well beyond the 3.4 ns bound. No constraint covers the case in which a falling reference edge meets an fb edge while locked_fb is high, for instance after a reference phase step of about half a period. The watchdog's flag can then go metastable or set falsely, and because it drives cp_en, locked and lol directly, a late or runt edge can reach those pins.
+
+cp_en, locked and lol are timed against clk_fb, because the watchdog drives them from that domain, and their paths from clk_ref registers are held by the crossing bound less the output delay.
+
+clk_fb is set from band 7, which carries the least capacitance, with vctrl at the supply. In the ring bench's chain (bias, v2i, the extracted ring core and five restorers at a held vctrl) at ff_m40c_1v89 and vctrl 1.89 V, band 7 ran at 3.462 GHz in mode 1 with vring at 1.517 V, which gives 3.467 ns at the ratio of 12, rounded down to 3.4 ns. Band 0 ran at 1.780 GHz (6.74 ns) in the same way. The run was `signoff sim CONFIG fb_fastest --corner ff_m40c_1v89` on a configuration that includes signoff/berylpll.toml and adds this bench:
+
+```toml
+[[bench]]
+name = "fb_fastest"
+command = "python3 -c \"from berylpll import spice; from berylpll.characterise import chain; c = spice.corner(); r = chain.oscillate(c['vdd'], 7, c['vdd'], 'band7_rail', vring=1.5, frequency=2.2e9); print('mode =', r['mode']); print('vring_v =', r['vring']); print('ring_ghz =', r['frequency'] / 1e9); print('fb_period_ns =', 12e9 / r['frequency'])\""
+cell = ["bias", "v2i", "ring_core", "restorer"]
+```
+
+### Results
+
+The figures come from `signoff sim signoff/berylpll.toml flow` with NUM_CORES=4. The flow took 144 s on 4 cores, 77 s of it in detailed routing, and the whole bench 146 s. A second run gave the same layout and figures. Detailed routing ended with 0 violations (route_violations = 0).
+
+| Figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 0.238 | 1.725 |
+| worst hold slack (ns) | 0.283 | 0.106 |
+| logic power (mW) | 1.332 | 1.946 |
+
+The worst setup path runs from the watchdog's flag to the locked pin against clk_fb at the slow corner, and the worst hold check is the removal check of the released reference reset at acknowledge, at the fast corner. The compare of the reference marker has 1.54 ns of slack against its bound at the slow corner. The bench prints setup_slack_ns = 0.2376 and hold_slack_ns = 0.1064, the worst of both corners.
+
+The die is 170.9 µm square (29,198 µm²) with a core of 26,059 µm². It holds 1,417 cells with 12,175 µm² (46.7 % of the core): 201 flip-flops, 683 gates of more than one input, 82 inverters, 80 buffers from timing repair, 20 clock buffers, 16 clock inverters and 335 tap cells, with 2,324 fill cells besides.
+
+The power is OpenSTA's report on the routed netlist and its parasitics with the default activity, since no simulation activity is read: every input toggles 0.1 times a clock period and the activity is propagated through the logic. In the timing session each clock runs at its SDC period, so clk_fb runs at 3.4 ns and the slow corner gives 1.33 mW, of which 0.53 mW is the clock tree. The figure for the power budget, logic_power_mw, is taken in a second session at the kit's typical Liberty (sky130_fd_sc_hd__tt_025C_1v80) with both clocks at the 20 ns that they have in lock: 0.948 mW, of which 0.39 mW is the clock tree and 0.41 mW the flip-flops' internal power. The plan's budget of 0.3 mW for the logic is exceeded, and the whole IP stays well inside the specification's 14 mW.
+
+Both corners are timed with the same parasitics, which OpenRCX extracts with the platform's rules. signoff does not time the block itself, because its configuration is of kind models, so the figures are the flow's own timing. The flow's LVS, a DRC of the GDS, a gate-level simulation and an equivalence check of the netlist are not run. The flow's IR-drop figures are not judged, and the block is not yet placed beside the analog blocks.

@@ -195,6 +195,46 @@ The table gives the figures of `signoff sim signoff/ring_core.toml core --corner
 
 The extracted core runs at 0.87 to 0.90 of the schematic in band 0 and at 0.76 to 0.79 in band 7, where the fixed wiring is a larger share of the node load. A development run at tt_27c_1v80 on a copy of the extracted netlist with the feedforward inverter of stage 2 landing on ph3 instead of ph4 printed mode 0 in all 80 cases and took 134 s.
 
+## Phase spacing under mismatch
+
+The ring_mismatch bench (`python3 -m berylpll.characterise mismatch`) holds the five phases to the specification's stretch row phase_spacing, which limits the adjacent-phase spacing error at 800 MHz to 8 ps at 3 sigma over 30 mismatch samples at typical. Signoff runs it once for each sample with its own seed, and its header then loads the kit's mismatch section in place of the corner's. The bench runs the real bias and v2i, the ring core (its extraction wherever signoff gives it) and the five restorers with their 25 fF loads, the circuit of the ring bench. Every sample finds its own 800 MHz point, because the v2i's mismatch moves it. The band is picked by the logic's search at vctrl 0.85 V and vctrl is then solved by secant steps to within 0.5 % of 800 MHz, both with the ring bench's runs of 50 steps a cycle.
+
+One more run at that point starts from the mode-2 pattern, settles for 12 cycles and reads 8 more at 100 steps a cycle. Every run of a sample has the same netlist and header, with only other source values and stop times, so all of them draw the same devices. The spacing of a pair is the mean time from a rising edge of out(i+1) to the next rising edge of out(i) at vdd/2, and its error is that spacing less T/5, where T is the mean period of the five outputs. The bench prints the five errors at the outputs and at the taps (at vring/2) in comments, and as `spacing_error_ps` the largest magnitude of the five output errors.
+
+A statistic row takes exactly one value a sample, and signoff judges the mean less 3 sigma and the mean plus 3 sigma of the samples against the limit. The largest magnitude stands for all five pairs and is never negative, so the mean plus 3 sigma bounds the worst pair of a part. A signed error of one pair would leave the other four out, and its mean less 3 sigma could be read as a sign error.
+
+The restorers' inputs are AC coupled through Rb and Cc (1.3 ns), and they start charged to the forced pattern. The 12 settling cycles are over ten of these time constants. In a 40-cycle development run at tt_27c_1v80 without mismatch, the errors moved by less than 0.01 ps after the tenth cycle, and sample 1 gave the same errors within 0.03 ps at 100 and at 400 steps a cycle.
+
+The mismatch was checked on the devices themselves. A deck with signoff's header of sample 1, sample 2 and the corner without mismatch printed the delvto that the kit's models give some devices of the extracted core (X1, X2 and X14) and the first nfet of a restorer. Without mismatch every delvto was 0. With seed 1 they were -4.2, 15.9 and -3.7 mV in the core and 68.0 mV in the restorer, and with seed 2 9.8, 3.1 and 3.8 mV and -53.8 mV. A second deck with seed 1 printed the same values. The bench itself, run again at samples 1 and 2 into another folder, printed the same lines at each sample.
+
+### Results
+
+`signoff sim signoff/berylpll.toml ring_mismatch --corner tt_27c_1v80 --samples 30 -j 4` ran on the extracted core with the schematic bias, v2i and restorers. Every sample ran in mode 1 in band 5, at 796.7 to 803.2 MHz. The values of `spacing_error_ps` follow (ps).
+
+| Sample | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 | +8 | +9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 30.82 | 39.46 | 43.62 | 32.09 | 29.75 | 19.00 | 26.77 | 21.55 | 26.68 | 15.25 |
+| 11 | 24.97 | 34.27 | 24.56 | 21.84 | 34.03 | 17.49 | 34.59 | 26.11 | 50.14 | 37.26 |
+| 21 | 27.14 | 41.55 | 17.88 | 32.55 | 30.80 | 10.64 | 21.37 | 23.64 | 38.21 | 25.46 |
+
+| Figure | Value |
+|---|---|
+| mean of the samples (ps) | 28.65 |
+| sigma (ps) | 8.98 |
+| 3 sigma (ps) | 26.93 |
+| mean plus 3 sigma, judged (ps) | 55.58 |
+| mean less 3 sigma (ps) | 1.72 |
+| one signed pair at the outputs, sigma over all 150 pairs (ps) | 18.89 |
+| one signed pair at the taps, sigma over all 150 pairs (ps) | 4.65 |
+| largest tap error of a sample, mean plus 3 sigma (ps) | 15.56 |
+| no mismatch, largest output error (ps) | 1.93 |
+| vctrl for 800 MHz over the samples (V) | 0.763 to 1.052 |
+| ngspice CPU time a sample (s) | 21 to 37, 25 on average |
+
+The stretch row phase_spacing is missed, with 55.58 ps against 8 ps. Most of the error comes from the restorers, whose small input inverter and replica (0.42/0.15 and 0.84/0.15 um) shift the input crossing of each tap by their threshold mismatch. Read at the taps, the ring would still miss the row with 15.56 ps. The run without mismatch (the same bench with the header of the corner, run outside signoff) found band 5 at vctrl 0.871 V, and the extracted layout there leaves at most 1.93 ps at the outputs and 1.47 ps at the taps.
+
+The 30 samples took 762 s of ngspice CPU time in all and 3.5 minutes at four jobs on a shared machine, so they fit about two minutes of eight cores. The vctrl of the 800 MHz point spreads over 0.29 V with the v2i's mismatch (0.871 V without it), inside the control window of 0.45 to 1.25 V.
+
 ## Simulation cost
 
 The bench runs every start of one band and window end as successive transients of one ngspice deck, sized in cycles of the frequency that the band below predicts: four cycles of settling and six of measurement at 50 steps a cycle for the frequency, and five and four at 35 steps a cycle for each mode start. A guess more than 10 % off reruns the deck. One microsecond of the chain costs about 150 s of one core at 800 MHz, and the bench took 256 to 288 s of one core a corner.
