@@ -335,7 +335,7 @@ tt_27c_1v80, from the run named under Performance (`python3 tools/plot_noise.py`
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| loop_early_balance, the project's own row | 0 % at tt_27c_1v80 and ff_m40c_1v89, 100 % at ss_125c_1v71 | 30 to 70 % early | the settling run has no noise, so the settled loop gives the arbiter one answer at every comparison, and one trim code moves the static error by about 17 ps (doc/attempts/loop_early_balance.md, one attempt recorded) |
+| loop_early_balance, the project's own row | 0 % at tt_27c_1v80 and ff_m40c_1v89, 100 % at ss_125c_1v71 | 30 to 70 % early | the settling run has no noise, so the settled loop gives the arbiter one answer at every comparison, and one trim code moves the static error by about 17 ps (doc/attempts/loop_early_balance.md, three attempts recorded; with seeded reference jitter of the model's size the best shares were 10, 90 and 32 %) |
 | phase_spacing, a stretch row | 55.58 ps (mean plus 3 sigma of 30 samples at tt_27c_1v80) | at most 8 ps at 3 sigma | the restorers' input inverters and their replicas are minimum devices, and their threshold mismatch moves each tap's crossing; the ring taps alone give 15.56 ps (doc/ring_core.md, section Phase spacing under mismatch) |
 
 Besides the rows, the design targets of the plan that are not reached are the static phase error of 20 ps (50.6 ps
