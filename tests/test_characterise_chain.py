@@ -219,3 +219,70 @@ def test_analyse_reads_only_the_supplies_it_is_given():
     result = chain.analyse(data, VDD, 0.0, supplies={})
     assert result["mode"] == 1
     assert not set(chain.SUPPLIES) & set(result)
+
+
+def test_sweep_deck_alters_vctrl_and_band_before_each_run():
+    points = [chain.Point("band3_0", 3, 0.25, vring=1.05, frequency=500e6),
+              chain.Point("band3_1", 3, 0.45, vring=1.08, frequency=560e6),
+              chain.Point("band6_1", 6, 0.85, vring=1.12, frequency=900e6)]
+    lines = chain.sweep_deck(VDD, points, ["band3_0", "band3_1_1", "band6_1"])
+    body = lines[lines.index(".control"):]
+    trans = [index for index, line in enumerate(body) if line.startswith("tran ")]
+    assert len(trans) == 3
+    for point, label, at in zip(points, ["band3_0", "band3_1_1", "band6_1"], trans):
+        # the alters that set this run lie between the previous run's data file and its tran
+        before = body[:at]
+        last = max(index for index, line in enumerate(before) if line.startswith(("wrdata", "set ")))
+        settings = before[last + 1:]
+        assert settings[0] == f"alter vctrl dc = {point.vctrl}"
+        bits = spice.bits(point.band, 3)
+        assert settings[1:4] == [f"alter vband{index} dc = {VDD * bit}" for index, bit in enumerate(bits)]
+        assert f"alter vringlevel dc = {point.vring:.4f}" in settings
+        step, stop = (float(word) for word in body[at].split()[1:3])
+        assert step == pytest.approx(1 / (point.frequency * chain.STEPS_PER_CYCLE), rel=1e-3)
+        assert stop == pytest.approx(chain.running(point.vring).stop(point.frequency), rel=1e-3)
+        assert body[at + 1].startswith(f"wrdata {label}_running.data ")
+    assert lines[:len(chain.netlist(VDD, 3, 0.25))] == chain.netlist(VDD, 3, 0.25)
+
+
+def fake_sweep(monkeypatch, decks, analyse):
+    """Decks are recorded with the data files they write, and each data file's name stands for its data."""
+    def run_deck(name, body):
+        decks.append((name, [line.split()[1] for line in body.splitlines() if line.startswith("wrdata")]))
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(chain.measure, "load_wrdata", lambda path: path.name)
+    monkeypatch.setattr(chain, "analyse", analyse)
+
+
+def test_oscillate_all_reruns_only_the_points_that_missed(monkeypatch):
+    decks = []
+    # names without underscores, so that the fake reads a rerun's label back to its point
+    points = [chain.Point("a", 0, 0.45, vring=1.10, frequency=500e6), chain.Point("b", 0, 0.85, vring=1.10, frequency=600e6)]
+    settles = {"a": (1.10, 505e6), "b": (1.06, 640e6)}
+
+    def analyse(data, vdd, begin, settle):
+        label = data[:-len("_running.data")]
+        vring, frequency = settles[label.split("_")[0]]
+        return {"mode": 1, "vring": vring, "frequency": frequency, "rate": frequency}
+
+    fake_sweep(monkeypatch, decks, analyse)
+    results = chain.oscillate_all(VDD, points, "sweep")
+    assert decks == [("sweep", ["a_running.data", "b_running.data"]), ("sweep_1", ["b_1_running.data"])]
+    assert [result["frequency"] for result in results] == [505e6, 640e6]
+
+
+def test_oscillate_all_gives_up_as_oscillate_does(monkeypatch):
+    decks = []
+    points = [chain.Point("a", 2, 0.45, vring=1.10, frequency=500e6)]
+    moving = iter([(1.0 + 0.05 * step, 500e6) for step in range(8)])
+
+    def analyse(data, vdd, begin, settle):
+        vring, frequency = next(moving)
+        return {"mode": 1, "vring": vring, "frequency": frequency, "rate": frequency}
+
+    fake_sweep(monkeypatch, decks, analyse)
+    with pytest.raises(ValueError, match="band 2 at vctrl 0.450 V finds no steady vring"):
+        chain.oscillate_all(VDD, points, "sweep")
+    assert [name for name, _ in decks] == ["sweep", "sweep_1", "sweep_2", "sweep_3"]
+    assert chain.oscillate_all(VDD, [], "none") == []

@@ -162,3 +162,39 @@ def test_search_picks_the_band_nearest_at_vmid(order):
 def test_supply_range():
     assert model.supply_scales(1.8) == pytest.approx([1.71 / 1.8, 1.0, 1.89 / 1.8])
     assert model.supply_scales(1.71) == pytest.approx([1.0, 1.89 / 1.71])
+
+
+def test_band_sweep_runs_band_0_point_by_point_and_each_later_band_in_one_deck(monkeypatch):
+    controls = [0.2, 0.45, 0.85, 1.25, 1.6]
+    # each band 9% above the last, and 40% across the controls
+    truth = {(band, vctrl): (400e6 * 1.09 ** band * (1 + 0.25 * vctrl), 1.0 + 0.05 * vctrl) for band in range(8) for vctrl in controls}
+    singles, decks = [], []
+
+    def oscillate(vdd, band, vctrl, name, vring, frequency):
+        singles.append(name)
+        value = truth[band, vctrl]
+        return {"mode": 1, "frequency": value[0], "vring": value[1]}
+
+    def oscillate_all(vdd, points, name):
+        decks.append((name, [point.name for point in points]))
+        if name == "band2":
+            # guessed from the two bands below at the same vctrl
+            assert points[3].frequency == pytest.approx(truth[1, 1.25][0] ** 2 / truth[0, 1.25][0])
+        return [{"mode": 1, "frequency": truth[point.band, point.vctrl][0], "vring": truth[point.band, point.vctrl][1]}
+                for point in points]
+
+    monkeypatch.setattr(model.chain, "oscillate", oscillate)
+    monkeypatch.setattr(model.chain, "oscillate_all", oscillate_all)
+    frequency, vring = model.band_frequencies(1.8, controls)
+    assert singles == [f"band0_{index}" for index in range(5)]
+    assert decks == [(f"band{band}", [f"band{band}_{index}" for index in range(5)]) for band in range(1, 8)]
+    assert frequency[5, 2] == pytest.approx(truth[5, 0.85][0])
+    assert vring[7, 4] == pytest.approx(truth[7, 1.6][1])
+
+
+def test_band_sweep_refuses_a_point_off_mode_1(monkeypatch):
+    monkeypatch.setattr(model.chain, "oscillate", lambda *args, **kwargs: {"mode": 1, "frequency": 500e6, "vring": 1.1})
+    monkeypatch.setattr(model.chain, "oscillate_all", lambda vdd, points, name: [
+        {"mode": 2 if index == 3 else 1, "frequency": 600e6, "vring": 1.1} for index, _ in enumerate(points)])
+    with pytest.raises(ValueError, match="band 1 at vctrl 1.250 V runs in mode 2"):
+        model.band_frequencies(1.8, [0.2, 0.45, 0.85, 1.25, 1.6])

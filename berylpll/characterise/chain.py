@@ -174,10 +174,15 @@ def deck(circuit, name, starts, frequency, steps=None, temperature=None, supplie
     vectors = " ".join(list(probes) + list(supplies.values()))
     runs = []
     for start in starts:
-        step = 1 / (frequency * (steps or start.steps))
-        runs += start.settings()
-        runs += [f"tran {step:.4e} {start.stop(frequency):.4e} 0 {step:.4e}", f"wrdata {name}_{start.label}.data {vectors}"]
+        runs += start_runs(start, name, frequency, steps, vectors)
     return lines + [".options method=trap", *spice.control(runs)]
+
+
+def start_runs(start, name, frequency, steps, vectors):
+    """The control lines of one start: its settings, a tran sized from the frequency, and its data file."""
+    step = 1 / (frequency * (steps or start.steps))
+    return start.settings() + [f"tran {step:.4e} {start.stop(frequency):.4e} 0 {step:.4e}",
+                               f"wrdata {name}_{start.label}.data {vectors}"]
 
 
 def analyse(data, vdd, begin, settle=SETTLE_CYCLES, supplies=SUPPLIES):
@@ -253,22 +258,88 @@ def check_temperature(log, temperature):
         raise spice.SimulationError(f"{log} ran at TEMP {found or 'unknown'}, not {temperature:g}")
 
 
+def judge(result, vring, frequency):
+    """None when a running-chain result stands, else the vring and frequency guesses of its rerun."""
+    if result["mode"] == 0:
+        # a record sized from a guess well above the real frequency holds too few cycles
+        if 0 < result["rate"] < (1 - FREQUENCY_TOLERANCE) * frequency:
+            return vring, result["rate"]
+        return None
+    # the time step follows the frequency, and the v2i starts undisturbed only from the right vring
+    if abs(result["vring"] - vring) < VRING_TOLERANCE and abs(result["frequency"] / frequency - 1) < FREQUENCY_TOLERANCE:
+        return None
+    return result["vring"], result["frequency"]
+
+
 def oscillate(vdd, band, vctrl, name, vring=VRING_GUESS, frequency=FREQUENCY_GUESS, steps=STEPS_PER_CYCLE, temperature=None):
     """The running chain, rerun until vring and the frequency match the guesses that the run was set from."""
     for attempt in range(4):
         label = name if attempt == 0 else f"{name}_{attempt}"
         result = run(vdd, band, vctrl, label, [running(vring)], frequency, steps, temperature)[0]
-        if result["mode"] == 0:
-            # a record sized from a guess well above the real frequency holds too few cycles
-            if 0 < result["rate"] < (1 - FREQUENCY_TOLERANCE) * frequency:
-                frequency = result["rate"]
-                continue
+        guess = judge(result, vring, frequency)
+        if guess is None:
             return result
-        # the time step follows the frequency, and the v2i starts undisturbed only from the right vring
-        if abs(result["vring"] - vring) < VRING_TOLERANCE and abs(result["frequency"] / frequency - 1) < FREQUENCY_TOLERANCE:
-            return result
-        vring, frequency = result["vring"], result["frequency"]
+        vring, frequency = guess
     raise ValueError(f"band {band} at vctrl {vctrl:.3f} V finds no steady vring")
+
+
+class Point:
+    """One band and held vctrl of the chain, with the vring and frequency guesses that its run is set from."""
+
+    def __init__(self, name, band, vctrl, vring=VRING_GUESS, frequency=FREQUENCY_GUESS):
+        self.name = name
+        self.band = band
+        self.vctrl = vctrl
+        self.vring = vring
+        self.frequency = frequency
+
+
+def sweep_deck(vdd, points, labels, steps=STEPS_PER_CYCLE):
+    """One deck that runs the running start at each point in turn, vctrl and the band altered between them.
+
+    Every tran begins from its own operating point, so each run is the one that oscillate makes
+    alone; the points share only ngspice's reading of the models, about 1.5 s of every deck.
+    """
+    vectors = " ".join(PROBES + list(SUPPLIES.values()))
+    runs = []
+    for point, label in zip(points, labels):
+        runs += [f"alter vctrl dc = {point.vctrl}"]
+        runs += [f"alter vband{index} dc = {vdd * bit}" for index, bit in enumerate(spice.bits(point.band, 3))]
+        runs += start_runs(running(point.vring), label, point.frequency, steps, vectors)
+    circuit = netlist(vdd, points[0].band, points[0].vctrl)
+    return circuit + fixture() + [".options method=trap", *spice.control(runs)]
+
+
+def oscillate_all(vdd, points, name, steps=STEPS_PER_CYCLE):
+    """oscillate at every point, the runs of each round of reruns in one deck: name, then name_1 and on.
+
+    A point's data file carries its own name as oscillate's would, and its reruns follow the same rule.
+    """
+    results = [None] * len(points)
+    guesses = {index: (point.vring, point.frequency) for index, point in enumerate(points)}
+    for attempt in range(4):
+        if not guesses:
+            break
+        order = sorted(guesses)
+        held = [Point(points[index].name, points[index].band, points[index].vctrl, *guesses[index]) for index in order]
+        labels = [point.name if attempt == 0 else f"{point.name}_{attempt}" for point in held]
+        deck_name = name if attempt == 0 else f"{name}_{attempt}"
+        spice.run_deck(deck_name, "\n".join(sweep_deck(vdd, held, labels, steps)))
+        for index, point, label in zip(order, held, labels):
+            start = running(point.vring)
+            data = measure.load_wrdata(spice.run_folder() / f"{label}_{start.label}.data")
+            result = analyse(data, vdd, start.begin(), start.settle)
+            result["label"] = start.label
+            results[index] = result
+            guess = judge(result, point.vring, point.frequency)
+            if guess is None:
+                del guesses[index]
+            else:
+                guesses[index] = guess
+    if guesses:
+        point = points[min(guesses)]
+        raise ValueError(f"band {point.band} at vctrl {point.vctrl:.3f} V finds no steady vring")
+    return results
 
 
 def frequency(vdd, band, vctrl, name):

@@ -123,34 +123,56 @@ def grouped(devices, groups):
 # bands
 
 
-def oscillate(vdd, band, vctrl, name, vring, frequency):
-    result = chain.oscillate(vdd, band, vctrl, name, vring=vring, frequency=frequency)
+def in_mode_1(result, band, vctrl):
     if result["mode"] != 1:
         raise ValueError(f"band {band} at vctrl {vctrl:.3f} V runs in mode {result['mode']}, not mode 1")
     return float(result["frequency"]), float(result["vring"])
 
 
+def oscillate(vdd, band, vctrl, name, vring, frequency):
+    return in_mode_1(chain.oscillate(vdd, band, vctrl, name, vring=vring, frequency=frequency), band, vctrl)
+
+
+def oscillate_all(vdd, points, name):
+    """Frequency and vring at each chain.Point, every round of runs in one deck."""
+    return [in_mode_1(result, point.band, point.vctrl)
+            for point, result in zip(points, chain.oscillate_all(vdd, points, name))]
+
+
+def band_guess(frequency, vring, controls, band, index):
+    """The frequency and vring that a band's run at controls[index] is set from, from the runs before it."""
+    vctrl = controls[index]
+    # vring barely moves between bands, and the bands step by a near-constant ratio
+    if band >= 2:
+        return frequency[band - 1, index] ** 2 / frequency[band - 2, index], vring[band - 1, index]
+    if band:
+        return frequency[0, index] * 1.08, vring[0, index]
+    if index >= 2:
+        slope = (vring[0, index - 1] - vring[0, index - 2]) / (controls[index - 1] - controls[index - 2])
+        return (frequency[0, index - 1] * (vctrl + 1.65) / (controls[index - 1] + 1.65),
+                vring[0, index - 1] + slope * (vctrl - controls[index - 1]))
+    if index:
+        return frequency[0, 0] * (vctrl + 1.65) / (controls[0] + 1.65), vring[0, 0] + 0.1 * (vctrl - controls[0])
+    return 400e6, 1.0
+
+
 def band_frequencies(vdd, controls):
-    """Frequency and vring of every band at each held vctrl, each run started from the last one's result."""
+    """Frequency and vring of every band at each held vctrl, each run started from the runs before it.
+
+    Band 0 goes one vctrl at a time, each run guessed from the last; every later band is guessed
+    from the two bands below it at the same vctrl, so its five runs share one deck.
+    """
     frequency = np.zeros((len(BANDS), len(controls)))
     vring = np.zeros_like(frequency)
-    for band in BANDS:
+    for index, vctrl in enumerate(controls):
+        guess = band_guess(frequency, vring, controls, 0, index)
+        frequency[0, index], vring[0, index] = oscillate(vdd, 0, vctrl, f"band0_{index}", guess[1], guess[0])
+    for band in BANDS[1:]:
+        points = []
         for index, vctrl in enumerate(controls):
-            # vring barely moves between bands, and the bands step by a near-constant ratio
-            if band >= 2:
-                guess = frequency[band - 1, index] ** 2 / frequency[band - 2, index], vring[band - 1, index]
-            elif band:
-                guess = frequency[0, index] * 1.08, vring[0, index]
-            elif index >= 2:
-                slope = (vring[0, index - 1] - vring[0, index - 2]) / (controls[index - 1] - controls[index - 2])
-                guess = (frequency[0, index - 1] * (vctrl + 1.65) / (controls[index - 1] + 1.65),
-                         vring[0, index - 1] + slope * (vctrl - controls[index - 1]))
-            elif index:
-                guess = frequency[0, 0] * (vctrl + 1.65) / (controls[0] + 1.65), vring[0, 0] + 0.1 * (vctrl - controls[0])
-            else:
-                guess = 400e6, 1.0
-            frequency[band, index], vring[band, index] = oscillate(
-                vdd, band, vctrl, f"band{band}_{index}", guess[1], guess[0])
+            guess = band_guess(frequency, vring, controls, band, index)
+            points.append(chain.Point(f"band{band}_{index}", band, vctrl, vring=guess[1], frequency=guess[0]))
+        frequency[band], vring[band] = np.array(oscillate_all(vdd, points, f"band{band}")).T
     return frequency, vring
 
 
@@ -235,10 +257,13 @@ def lock_points(vdd, bands):
                       f"locks outside it")
         for band in holding:
             vctrl = band.lock(target)
-            runs = [oscillate(vdd, band.number, vctrl + side * SLOPE_STEP, f"lock{ratio}_b{band.number}_{label}",
-                              float(band.ring(vctrl + side * SLOPE_STEP)), float(band.f(vctrl + side * SLOPE_STEP)))
-                    for side, label in ((-1, "low"), (1, "high"))]
-            found.append((ratio, band.number, vctrl, runs))
+            found.append((ratio, band.number, vctrl, [
+                chain.Point(f"lock{ratio}_b{band.number}_{label}", band.number, vctrl + side * SLOPE_STEP,
+                            vring=float(band.ring(vctrl + side * SLOPE_STEP)), frequency=float(band.f(vctrl + side * SLOPE_STEP)))
+                for side, label in ((-1, "low"), (1, "high"))]))
+    # the points either side of every lock point are guessed from the bands' curves alone, so they share a deck
+    results = iter(oscillate_all(vdd, [point for *_, sides in found for point in sides], "lock"))
+    found = [(ratio, band, vctrl, [next(results), next(results)]) for ratio, band, vctrl, _ in found]
     pairs = [(vctrl + side * SLOPE_STEP, run[1]) for _, _, vctrl, runs in found for side, run in zip((-1, 1), runs)]
     currents = v2i_currents(vdd, pairs).reshape(-1, 2)
     return [LockPoint(ratio, band, vctrl, [run[0] for run in runs], [run[1] for run in runs], current)

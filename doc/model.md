@@ -52,9 +52,9 @@ Each quantity is measured at the corner by berylpll/characterise/model.py throug
 
 | Input | Where it is measured |
 |---|---|
-| f(vctrl) of every band | bias, v2i, ring core and restorers together (chain.oscillate) at vctrl 0.2, 0.45, 0.85, 1.25 V and vdd - 0.2 V |
+| f(vctrl) of every band | bias, v2i, ring core and restorers together (chain.oscillate) at vctrl 0.2, 0.45, 0.85, 1.25 V and vdd - 0.2 V. Band 0 runs one vctrl at a time, each run set from the last; each later band is set from the two below it, so its five runs share one deck (chain.oscillate_all), each tran from its own operating point. Only the reading of the models, about 1.5 s a deck, is shared |
 | lock points | every band whose window of 0.45 to 1.25 V holds 600, 700 or 800 MHz, and the band nearest at vmid where none does |
-| Kvco, vring and the ring's load at a lock point | the same chain 30 mV either side of the lock point, with the v2i's dc current at the measured vring |
+| Kvco, vring and the ring's load at a lock point | the same chain 30 mV either side of the lock point, with the v2i's dc current at the measured vring. The runs of every lock point share one deck |
 | v2i-to-frequency poles | .ac of bias and v2i from vctrl to vring, the ring standing as its small-signal resistance along the band and its capacitance on vring (.ac with the taps held at snapshots of a cycle). One or two real poles are fitted to the phase below 10 MHz |
 | filter R, C1, C2 | the lpf of the run's netlist, fitted to its impedance from 10 kHz to 100 MHz |
 | pump current and trim step | dc runs of bias and cp with UP or DN held on, at 0.45, 0.85 and 1.25 V and every code at 0.85 V |
