@@ -261,7 +261,7 @@ def test_oscillate_all_reruns_only_the_points_that_missed(monkeypatch):
     points = [chain.Point("a", 0, 0.45, vring=1.10, frequency=500e6), chain.Point("b", 0, 0.85, vring=1.10, frequency=600e6)]
     settles = {"a": (1.10, 505e6), "b": (1.06, 640e6)}
 
-    def analyse(data, vdd, begin, settle):
+    def analyse(data, vdd, begin, settle, supplies):
         label = data[:-len("_running.data")]
         vring, frequency = settles[label.split("_")[0]]
         return {"mode": 1, "vring": vring, "frequency": frequency, "rate": frequency}
@@ -277,7 +277,7 @@ def test_oscillate_all_gives_up_as_oscillate_does(monkeypatch):
     points = [chain.Point("a", 2, 0.45, vring=1.10, frequency=500e6)]
     moving = iter([(1.0 + 0.05 * step, 500e6) for step in range(8)])
 
-    def analyse(data, vdd, begin, settle):
+    def analyse(data, vdd, begin, settle, supplies):
         vring, frequency = next(moving)
         return {"mode": 1, "vring": vring, "frequency": frequency, "rate": frequency}
 

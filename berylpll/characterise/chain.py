@@ -243,13 +243,15 @@ def simulate(circuit, vdd, name, starts, frequency=FREQUENCY_GUESS, steps=None, 
     log = spice.run_deck(name, "\n".join(deck(circuit, name, starts, frequency, steps, temperature, supplies, probes)))
     if temperature is not None:
         check_temperature(log, temperature)
-    results = []
-    for start in starts:
-        data = measure.load_wrdata(spice.run_folder() / f"{name}_{start.label}.data")
-        result = analyse(data, vdd, start.begin(), start.settle, supplies)
-        result["label"] = start.label
-        results.append(result)
-    return results
+    return [read_start(vdd, name, start, supplies) for start in starts]
+
+
+def read_start(vdd, name, start, supplies=SUPPLIES):
+    """The analysed result of one start from the data file that its deck wrote under name, with its label."""
+    data = measure.load_wrdata(spice.run_folder() / f"{name}_{start.label}.data")
+    result = analyse(data, vdd, start.begin(), start.settle, supplies)
+    result["label"] = start.label
+    return result
 
 
 def check_temperature(log, temperature):
@@ -326,11 +328,7 @@ def oscillate_all(vdd, points, name, steps=STEPS_PER_CYCLE):
         deck_name = name if attempt == 0 else f"{name}_{attempt}"
         spice.run_deck(deck_name, "\n".join(sweep_deck(vdd, held, labels, steps)))
         for index, point, label in zip(order, held, labels):
-            start = running(point.vring)
-            data = measure.load_wrdata(spice.run_folder() / f"{label}_{start.label}.data")
-            result = analyse(data, vdd, start.begin(), start.settle)
-            result["label"] = start.label
-            results[index] = result
+            result = results[index] = read_start(vdd, label, running(point.vring))
             guess = judge(result, point.vring, point.frequency)
             if guess is None:
                 del guesses[index]
