@@ -215,3 +215,66 @@ hand arithmetic, with no circuit simulated.
      - The flow bench's SDC, which constrains clk_fb at 3.4 ns from band 7 at vctrl 1.89 V and ff_m40c_1v89
        (3.467 ns on the extracted ring core, where band 0 gives 6.74 ns), and its run for rows flow_setup and
        flow_hold (Control logic, section Flow).
+
+Review of the first release: the control logic
+-----------------------------------------------
+
+The first release's controller was run on copies of its RTL with lines changed and with new cases. The findings
+below are those on the logic, with the case of the logic bench (row logic_bench) or the reset test (row
+logic_reset) that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The watchdog flagged a missing reference on any fb interval without a falling reference edge. After a
+       reference advance of 10.5 to 19 ns or a delay of 12 to 19.5 ns, the loop pulls fb across a falling edge,
+       one such interval occurs, and the loop searched again for about 6 µs at 716 MHz.
+     - serious
+     - The two-step watchdog: a set-only hold stops the pump and clears locked, and only a hold that sees no
+       synchronised reference edge for four more fb cycles sets missing. The locked and lol pins come from
+       flip-flops that see only the resolved hold and missing.
+     - Case reference_step_sweep, 26 steps from -19 to +19 ns, which fails on the first release's watchdog
+       (SEARCH and missing after each of its 12 steps of 11.69 ns or more either way).
+   * - L2
+     - With one SAR sample a bit, or a sequencer that always tries the band below, every case passed. The
+       reference step was 2 ns only, and the lock cases read the static error while the trial code still acted.
+     - serious
+     - Cases that fail on what their names claim, each tried once on a copy of the RTL that breaks it.
+     - Cases trim_majority (seeded reference jitter), neighbour_band and neighbour_band_up, overlap_3pct with
+       bands that end at their top, reference_step_sweep, and lock_12, lock_14 and lock_16 with the static error
+       read at least 50 cycles after the final code.
+   * - L3
+     - With the reset removed from two flip-flops the reset test still found no unknown output, it never checked
+       reset values, and it exited 0 whatever it found.
+     - medium
+     - Every flip-flop and every output is checked for unknowns, on the RTL and on a gate-level netlist, the
+       reset values are checked against the datasheet's tables, and any failure exits non-zero.
+     - tb/reset.py (row logic_reset), tried on copies with the two resets removed and with a wrong reset value.
+   * - L4
+     - A balance between codes 0 and 1 reports trim_fail, because code 0 itself is never tried, and the code
+       changes on the rising clk_ref edge that starts the UP pulse.
+     - medium
+     - Try code 0 before trim_fail, and launch the code on the falling edge of clk_ref.
+     - Not built yet. The SAR still launches on the rising edge and has no case with a balance between codes 0
+       and 1.
+   * - L5
+     - While locked, CTRL writes of 0x35 (a new override value with the override off) and 0x07 (ratio code 11
+       for 10) each restarted the loop, with 7.8 µs of relock and 7.7 µs of trim.
+     - medium
+     - A write is compared by what it means.
+     - Case dont_care_writes, which fails on the first release's register block.
+   * - P3
+     - A hold cleared by any change of the synchronised marker is cleared by the reference's last edge, still in
+       the synchroniser, when the reference stops, so DN runs one more period (48.6 mV instead of 24.0 mV in the
+       model).
+     - serious
+     - The hold captures the marker at its set and clears only on a synchronised value different from it.
+     - Cases reference_stop and reference_stop_after_edge, and the fault logic_hold_stale_edge, under which both
+       fail.

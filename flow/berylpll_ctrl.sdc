@@ -20,10 +20,10 @@ set_timing_derate -late 1.05
 
 # clk_ref and clk_fb are asynchronous. Every crossing keeps a datapath bound of one fb period and
 # no hold check, in place of a clock group, which in OpenSTA would override the bound. The fb count
-# crosses in Gray code, so the bound keeps its bus skew below one fb period. The watchdog compares
-# its reference marker (falling clk_ref) with the fb domain unsynchronised. In lock the marker
-# changes 10 ns before the fb edge, far more than the bound, but a reference edge that meets an fb
-# edge can still leave the watchdog's flag metastable or set, which no constraint removes.
+# crosses in Gray code, so the bound keeps its bus skew below one fb period. The watchdog's hold
+# compares the reference marker (falling clk_ref) with the fb domain unsynchronised, and a capture
+# near a reference edge is resolved before anything but cp_en sees it. The bound also covers the
+# recovery of the locked and lol flops from the watchdog's asynchronous clear and set.
 set_max_delay $fb_period -ignore_clock_latency -from [get_clocks clk_fb] -to [get_clocks clk_ref]
 set_max_delay $fb_period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_fb]
 set_false_path -hold -from [get_clocks clk_fb] -to [get_clocks clk_ref]
@@ -38,7 +38,8 @@ set register_port [get_ports {address[*] write_data[*] write_enable}]
 set_input_delay -clock clk_ref -max [expr 0.2 * $ref_period] $register_port
 set_input_delay -clock clk_ref -min 0 $register_port
 
-# the watchdog drives cp_en, locked and lol from clk_fb as well, so they are timed against it
+# the watchdog drives cp_en from clk_fb, and locked and lol through the asynchronous clear and
+# set of their flops, so they are timed against it
 set fb_outputs [get_ports {cp_en locked lol}]
 set ref_outputs [get_ports {read_data[*] en force_vmid div_rst band[*] trim[*] ratio[*]}]
 set_output_delay -clock clk_ref -max [expr 0.2 * $ref_period] $ref_outputs

@@ -31,13 +31,16 @@ module berylpll_ctrl (
     logic       trim_override_en;
     logic [3:0] trim_override;
     logic       restart;
-    logic       lol_sticky;
     logic       lol_set;
     logic       early_ref;
     logic       slip_ref;
     logic [3:0] fb_delta;
+    logic       hold;
+    logic       hold_seen;
+    logic       hold_ref;
     logic       missing;
     logic       missing_ref;
+    logic       locked_clear_n;
     logic       acknowledge;
     logic       ref_lost;
     logic [2:0] state;
@@ -66,11 +69,13 @@ module berylpll_ctrl (
     berylpll_regs regs (
         .clk(clk_ref),
         .rst_n(rst_ref_n),
+        .missing(missing),
+        .handshake(missing_ref || acknowledge),
         .address(address),
         .write_data(write_data),
         .write_enable(write_enable),
         .read_data(read_data),
-        .locked(sequencer_locked),
+        .locked(locked),
         .lol_set(lol_set),
         .search_fail(search_fail),
         .trim_fail(trim_fail),
@@ -84,7 +89,7 @@ module berylpll_ctrl (
         .trim_override_en(trim_override_en),
         .trim_override(trim_override),
         .restart(restart),
-        .lol(lol_sticky)
+        .lol(lol)
     );
 
     // pfd flags
@@ -104,7 +109,7 @@ module berylpll_ctrl (
         .delta(fb_delta)
     );
 
-    // missing reference: four-phase handshake back from the fb domain
+    // missing reference: a hold passed on as a level, missing by a four-phase handshake
 
     berylpll_watchdog watchdog (
         .clk_ref(clk_ref),
@@ -113,14 +118,16 @@ module berylpll_ctrl (
         .rst_fb_n(rst_fb_n),
         .locked(sequencer_locked),
         .acknowledge(acknowledge),
+        .hold(hold),
+        .hold_seen(hold_seen),
         .missing(missing)
     );
 
-    berylpll_sync #(.WIDTH(1)) sync_missing (
+    berylpll_sync #(.WIDTH(2)) sync_watchdog (
         .clk(clk_ref),
         .rst_n(rst_ref_n),
-        .d(missing),
-        .q(missing_ref)
+        .d({hold, missing}),
+        .q({hold_ref, missing_ref})
     );
 
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -139,6 +146,7 @@ module berylpll_ctrl (
         .band_override(band_override),
         .fb_delta(fb_delta),
         .slip(slip_ref),
+        .hold(hold_ref),
         .ref_lost(ref_lost),
         .state(state),
         .band(band),
@@ -170,9 +178,18 @@ module berylpll_ctrl (
 
     assign trim = trim_override_en ? trim_override : sar_code;
 
-    // the watchdog acts on the pins directly, so they change while clk_ref is stopped
-    assign cp_en = sequencer_cp_en && !missing;
-    assign locked = sequencer_locked && !missing;
-    assign lol = lol_sticky || missing;
+    // The hold stops the pump on the fb edge that sets it, while clk_ref may be stopped. It is
+    // the one flag from the unsynchronised compare that reaches a pin, because a late or early
+    // hold only moves the end of one DN pulse.
+    assign cp_en = sequencer_cp_en && !hold && !missing;
+
+    // locked is cleared from the resolved hold or from missing, with clk_ref stopped if need
+    // be. Both stay set until the sequencer has left LOCKED, so the clear is released with D low.
+    assign locked_clear_n = rst_ref_n && !hold_seen && !missing;
+
+    always_ff @(posedge clk_ref or negedge locked_clear_n) begin
+        if (!locked_clear_n) locked <= 1'b0;
+        else locked <= sequencer_locked;
+    end
 
 endmodule

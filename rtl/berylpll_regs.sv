@@ -5,6 +5,8 @@ module berylpll_regs (
     input  logic [7:0] write_data,
     input  logic       write_enable,
     output logic [7:0] read_data,
+    input  logic       missing,
+    input  logic       handshake,
     input  logic       locked,
     input  logic       lol_set,
     input  logic       search_fail,
@@ -32,11 +34,21 @@ module berylpll_regs (
     logic clear_lol;
     logic setup_changed;
 
+    // ratio codes 10 and 11 both divide by 16
+    function automatic logic [1:0] divide(input logic [1:0] code);
+        divide = code == 2'b11 ? 2'b10 : code;
+    endfunction
+
     assign write_ctrl = write_enable && address == CTRL;
     assign write_trim = write_enable && address == TRIM;
-    assign clear_lol = write_enable && address == STATUS && write_data[1];
-    assign setup_changed = write_data[2:1] != ratio || write_data[3] != band_override_en
-                           || write_data[6:4] != band_override;
+
+    // a clear during the watchdog's handshake is dropped, so that missing is released with D high
+    assign clear_lol = write_enable && address == STATUS && write_data[1] && !handshake;
+
+    // a write changes the setup only by what it means; the override value counts while enabled
+    assign setup_changed = divide(write_data[2:1]) != divide(ratio)
+                           || write_data[3] != band_override_en
+                           || (write_data[3] && write_data[6:4] != band_override);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -67,9 +79,10 @@ module berylpll_regs (
         end
     end
 
-    // set wins over a clear in the same cycle
-    always_ff @(posedge clk or negedge rst_n) begin
+    // the lol pin itself; missing sets it with clk_ref stopped, and a set wins over a clear
+    always_ff @(posedge clk or negedge rst_n or posedge missing) begin
         if (!rst_n) lol <= 1'b0;
+        else if (missing) lol <= 1'b1;
         else if (lol_set) lol <= 1'b1;
         else if (clear_lol) lol <= 1'b0;
     end

@@ -7,6 +7,7 @@ module berylpll_sequencer (
     input  logic [2:0] band_override,
     input  logic [3:0] fb_delta,
     input  logic       slip,
+    input  logic       hold,
     input  logic       ref_lost,
     output logic [2:0] state,
     output logic [2:0] band,
@@ -163,7 +164,9 @@ module berylpll_sequencer (
                     else if (timeout && !band_override_en && !neighbour) next = SEARCH;
                 end
                 LOCKED: begin
-                    if (window_end && !count_ok) next = SEARCH;
+                    // the watchdog's hold has stopped the pump: closed again from ACQUIRE
+                    if (hold) next = ACQUIRE;
+                    else if (window_end && !count_ok) next = SEARCH;
                     else if (slip_limit) next = last_ok ? ACQUIRE : SEARCH;
                 end
                 default: next = OFF;

@@ -6,7 +6,7 @@ import pathlib
 import cocotb
 import numpy as np
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 from berylpll.cycle import RATIOS, CycleModel, load_parameters
 
@@ -347,60 +347,104 @@ async def trim_fail(dut):
 
 # reference stopped while locked
 
+async def stop_after_rise(bench, before_fb=None):
+    """Stops clk_ref after its next rising edge; before_fb moves that cycle's falling edge to
+    that long before the fb edge that follows in lock."""
+    await bench.run(2 * bench.period, until=lambda: True)
+    rise = bench.model.reference_edges[-1]
+    if before_fb is not None:
+        edges = bench.model.fb_edges
+        fb_period = edges[-1] - edges[-2]
+        following = [edges[-1] + count * fb_period for count in (1, 2)]
+        target = [edge for edge in following if rise + bench.period / 2 < edge <= rise + 1.5 * bench.period][0]
+        bench.next_fall = target - before_fb
+        bench.last_fall = bench.next_fall
+    bench.stop_reference()
+    await bench.run(bench.period / 4)
+    return rise
+
+
+async def check_reference_stop(bench, before_fb=None):
+    stopped_rise = await stop_after_rise(bench, before_fb)
+    stopped = bench.model.time
+    vctrl = bench.model.vctrl
+    charge_voltage = bench.model.charge_voltage
+    await bench.run(300e-9)
+
+    # fb edges from the first one without a reference edge
+    missing = stopped_rise + bench.period
+    fb_after = [edge for edge in bench.model.fb_edges if edge > missing - bench.period / 2]
+    changes = {name: [time for time, pin, value in bench.pin_changes if pin == name and time > stopped]
+               for name in ("locked", "lol", "cp_en")}
+    for name in ("locked", "lol", "cp_en"):
+        bench.check(changes[name], f"{name} pin did not change with clk_ref stopped")
+
+    # the hold stops the pump on the second fb edge, the locked flop follows one fb edge later,
+    # and missing (lol) comes four fb edges after the hold
+    deadlines = {"cp_en": 1, "locked": 2, "lol": 5}
+    for name, index in deadlines.items():
+        if changes[name] and len(fb_after) > index:
+            late = changes[name][0] - fb_after[index]
+            bench.check(late <= 1e-12, f"{name} changed {late * 1e9:.1f} ns after fb edge {index + 1} "
+                                       f"without a reference edge")
+    rises = [time for time, pin, value in bench.pin_changes if pin == "cp_en" and value == 1 and time > stopped]
+    bench.check(not rises, f"cp_en rose again at {rises[0] * 1e6:.4f} us with clk_ref stopped" if rises else "")
+
+    # two fb edges with no reference edge between them stop the pump, so DN runs for at
+    # most one fb period, which DN itself stretches: its I*R step of about 0.5 V on vctrl
+    # slows the ring by some 8 %. I * T / (C1 + C2) over that period is the bound (the
+    # plan's "about 20 mV" assumed 32 uA and an unstretched 20 ns); 5 % on top holds the
+    # filter's own R-C1 redistribution
+    drift = bench.model.vctrl - vctrl
+    held = bench.model.charge_voltage - charge_voltage
+    p = bench.parameters
+    dn_period = fb_after[1] - fb_after[0] if len(fb_after) > 1 else bench.period
+    bound = 1.05 * p.pump_current * dn_period / (p.filter.c1 + p.filter.c2)
+    bench.check(abs(drift) <= bound,
+                f"vctrl moved {drift * 1e3:.1f} mV before the pump stopped, more than one fb period of DN "
+                f"({bound * 1e3:.1f} mV)")
+    bench.figures.update(vctrl_step_mv=round(drift * 1e3, 2), held_step_mv=round(held * 1e3, 2),
+                         bound_mv=round(bound * 1e3, 2), dn_period_ns=round(dn_period * 1e9, 2))
+    for name in ("cp_en", "locked", "lol"):
+        if changes[name]:
+            bench.figures[f"{name}_ns"] = round((changes[name][0] - missing) * 1e9, 2)
+
+    await bench.run(2e-6)
+    bench.check(bench.pins["locked"] == 0 and bench.pins["lol"] == 1 and bench.pins["cp_en"] == 0,
+                "pins moved back while clk_ref was stopped")
+    bench.restart_reference(bench.period)
+    back = bench.model.time
+    relocked = await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
+    bench.check(relocked, "no relock after the reference came back")
+    bench.check("SEARCH" in bench.states_since(back), "no SEARCH after the reference came back")
+    bench.check(bench.status_lol, "sticky lol not kept after relock")
+    bench.write(STATUS, 0b10)
+    await bench.settle_write()
+    await bench.run(2 * bench.period)
+    bench.check(not bench.status_lol and bench.pins["lol"] == 0, "writing 1 did not clear lol")
+
+
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def reference_stop(dut):
     bench = await Bench.start(dut, load(), "reference_stop")
     locked, _ = await bench.lock(16)
     if locked:
-        await bench.run(bench.next_rise - bench.model.time + bench.period / 4)
-        stopped = bench.model.time
-        last_reference = bench.model.reference_edges[-1]
-        vctrl = bench.model.vctrl
-        charge_voltage = bench.model.charge_voltage
-        bench.stop_reference()
-        await bench.run(300e-9)
+        await check_reference_stop(bench)
+    bench.finish()
 
-        missing = last_reference + bench.period
-        fb_after = [edge for edge in bench.model.fb_edges if edge > missing - bench.period / 2]
-        second_fb = fb_after[1] if len(fb_after) > 1 else None
-        changes = {name: [time for time, pin, value in bench.pin_changes if pin == name and time > stopped]
-                   for name in ("locked", "lol", "cp_en")}
-        for name in ("locked", "lol", "cp_en"):
-            bench.check(changes[name], f"{name} pin did not change with clk_ref stopped")
-        if second_fb is not None and all(changes.values()):
-            for name in ("locked", "lol", "cp_en"):
-                bench.check(changes[name][0] <= second_fb + 1e-12,
-                            f"{name} changed {(changes[name][0] - second_fb) * 1e9:.1f} ns after the second fb edge")
-        drift = bench.model.vctrl - vctrl
-        held = bench.model.charge_voltage - charge_voltage
-        # two fb edges with no reference edge between them stop the pump, so DN runs for at
-        # most one fb period, which DN itself stretches: its I*R step of about 0.5 V on vctrl
-        # slows the ring by some 8 %. I * T / (C1 + C2) over that period is the bound (the
-        # plan's "about 20 mV" assumed 32 uA and an unstretched 20 ns); 5 % on top holds the
-        # filter's own R-C1 redistribution
-        p = bench.parameters
-        dn_period = second_fb - fb_after[0] if second_fb is not None else bench.period
-        bound = 1.05 * p.pump_current * dn_period / (p.filter.c1 + p.filter.c2)
-        bench.check(abs(drift) <= bound,
-                    f"vctrl moved {drift * 1e3:.1f} mV before the pump stopped, more than one fb period of DN "
-                    f"({bound * 1e3:.1f} mV)")
-        bench.figures.update(vctrl_step_mv=round(drift * 1e3, 2), held_step_mv=round(held * 1e3, 2),
-                             bound_mv=round(bound * 1e3, 2), dn_period_ns=round(dn_period * 1e9, 2))
-        if changes["cp_en"]:
-            bench.figures["pump_stop_ns"] = round((changes["cp_en"][0] - missing) * 1e9, 2)
 
-        await bench.run(2e-6)
-        bench.check(bench.pins["locked"] == 0 and bench.pins["lol"] == 1, "pins moved back while clk_ref was stopped")
-        bench.restart_reference(bench.period)
-        back = bench.model.time
-        relocked = await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
-        bench.check(relocked, "no relock after the reference came back")
-        bench.check("SEARCH" in bench.states_since(back), "no SEARCH after the reference came back")
-        bench.check(bench.status_lol, "sticky lol not kept after relock")
-        bench.write(STATUS, 0b10)
-        await bench.settle_write()
-        await bench.run(2 * bench.period)
-        bench.check(not bench.status_lol and bench.pins["lol"] == 0, "writing 1 did not clear lol")
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def reference_stop_after_edge(dut):
+    # the last falling reference edge is placed just ahead of an fb edge, so it is still in
+    # the watchdog's synchroniser when the hold sets and must not clear it
+    bench = await Bench.start(dut, load(), "reference_stop_after_edge")
+    locked, _ = await bench.lock(16)
+    if locked:
+        await check_reference_stop(bench, before_fb=0.3e-9)
+        after = [edge - bench.last_fall for edge in bench.model.fb_edges if edge > bench.last_fall]
+        bench.check(after and after[0] < 1e-9, "the last falling edge did not land within 1 ns of the next fb edge")
+        if after:
+            bench.figures["fall_to_fb_ps"] = round(after[0] * 1e12, 1)
     bench.finish()
 
 
@@ -531,6 +575,103 @@ async def reference_step(dut):
         bench.check(bench.pins["band"] == band, "band changed after the step")
         slips = sum(comparison.slip for comparison in bench.model.comparisons[start:start + 16])
         bench.figures["slips_in_16"] = slips
+    bench.finish()
+
+
+# reference phase steps of up to most of a period while locked
+
+STEP_SWEEP = [round(-19e-9 + 38e-9 * index / 26, 13) for index in range(27) if index != 13]
+STEP_SETTLE = 150
+STEP_BUDGET = 1000
+
+
+async def rising_times(bench, signal, times):
+    while True:
+        await RisingEdge(signal)
+        times.append((get_sim_time(unit="ps") - bench.origin) * 1e-12)
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def reference_step_sweep(dut):
+    # A step applied at a rising edge shortens or stretches that one reference cycle, so an
+    # advance of 19 ns leaves a 1 ns cycle. After steps beyond about half a period the loop pulls
+    # fb across a falling reference edge, which leaves one fb interval without one.
+    bench = await Bench.start(dut, load(), "reference_step_sweep")
+    holds, missing = [], []
+    cocotb.start_soon(rising_times(bench, dut.watchdog.hold, holds))
+    cocotb.start_soon(rising_times(bench, dut.watchdog.missing, missing))
+    locked, _ = await bench.lock(16)
+    if locked:
+        band = bench.pins["band"]
+        trim = bench.pins["trim"]
+        outcome = []
+        for step in STEP_SWEEP:
+            await bench.run(STEP_SETTLE * bench.period)
+            bench.write(STATUS, 0b10)
+            await bench.settle_write()
+            await bench.run(2 * bench.period, until=lambda: True)
+            rise = bench.model.reference_edges[-1]
+            bench.next_fall = rise + (bench.period + step) / 2
+            bench.next_rise = rise + bench.period + step
+            first = len(bench.history)
+            held = len(holds)
+
+            # back in LOCKED, or never out of it, for 64 cycles
+            def settled():
+                records = bench.history[first:]
+                return len(records) >= 64 and all(record["state"] == "LOCKED" for record in records[-64:])
+            done = await bench.run(STEP_BUDGET * bench.period, until=settled)
+
+            records = bench.history[first:]
+            states = list(dict.fromkeys(record["state"] for record in records))
+            dropped = any(record["locked"] == 0 for record in records)
+            name = f"{step * 1e9:+.2f} ns"
+            bench.check(done, f"{name}: not settled in LOCKED within {STEP_BUDGET} cycles")
+            bench.check("SEARCH" not in states, f"{name}: SEARCH after the step")
+            bench.check(all(record["div_rst"] == 0 for record in records), f"{name}: dividers reset")
+            bench.check(all(record["band"] == band for record in records), f"{name}: band changed")
+            bench.check(not dropped or "ACQUIRE" in states, f"{name}: locked fell without ACQUIRE")
+            bench.check(bench.pins["trim"] == trim, f"{name}: trim code {bench.pins['trim']}, was {trim}")
+            cycles = next((index for index, record in enumerate(records) if index > 0 and record["locked"] == 1
+                           and records[index - 1]["locked"] == 0), 0)
+            outcome.append((round(step * 1e9, 2), int(len(holds) > held), int(dropped), cycles))
+        bench.check(not missing, f"missing set at {', '.join(f'{time * 1e6:.3f}' for time in missing)} us")
+        through_hold = [step for step, hold, dropped, cycles in outcome if hold]
+        through_acquire = [step for step, hold, dropped, cycles in outcome if dropped]
+        bench.figures.update(steps=len(outcome), holds=len(through_hold), relocks=len(through_acquire),
+                             hold_steps_ns="/".join(f"{step:g}" for step in through_hold),
+                             longest_relock_cycles=max(cycles for *_, cycles in outcome))
+    bench.finish()
+
+
+# CTRL writes that change nothing while locked
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def dont_care_writes(dut):
+    # 0x35 changes only the band override value with the override off, and 0x07 writes ratio
+    # code 11, which divides by 16 as 10 does
+    bench = await Bench.start(dut, load(), "dont_care_writes")
+    locked, _ = await bench.lock(16)
+    if locked:
+        trim = bench.pins["trim"]
+        for word in (0x35, 0x07):
+            first = len(bench.history)
+            bench.write(CTRL, word)
+            await bench.settle_write()
+            await bench.run(64 * bench.period)
+            records = bench.history[first:]
+            name = f"write 0x{word:02x}"
+            bench.check(all(record["locked"] == 1 for record in records), f"{name}: locked fell")
+            bench.check(all(record["state"] == "LOCKED" for record in records), f"{name}: left LOCKED")
+            bench.check(all(record["div_rst"] == 0 for record in records), f"{name}: dividers reset")
+            bench.check(bench.pins["trim"] == trim, f"{name}: trim code {bench.pins['trim']}, was {trim}")
+            bench.check(bench.pins["ratio"] == RATIO_CODES[16], f"{name}: ratio pins {bench.pins['ratio']}")
+            bench.dut.address.value = CTRL
+            await Timer(1, unit="ps")
+            readback = int(bench.dut.read_data.value)
+            bench.dut.address.value = STATUS
+            bench.check(readback == word, f"{name}: CTRL reads 0x{readback:02x}")
+        bench.check(not bench.status_lol, "sticky lol set by a write that changes nothing")
     bench.finish()
 
 

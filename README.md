@@ -6,17 +6,25 @@ ring held in mode 1, in which adjacent taps lie 2π/5 apart, fed from a cascoded
 the control voltage and not the supply. A 3-bit MIM bank on the ring nodes sets the band, and the control logic
 berylpll_ctrl finds the band, trims the pump against the pfd's arbiter and reports lock.
 
-Every analog block exists in transistors, the control logic in synthesisable SystemVerilog, and the loop is set
-and its jitter estimated by a phase-domain model fitted to transistor benches at each corner. The loop locks at
-every corner. The ring core is drawn in Magic (layout/ring_core.tcl), passes DRC and LVS, and every bench that
-holds it simulates its extraction. berylpll_ctrl goes through the kit's stock OpenROAD flow (flow/) with no routing
-violation and no negative slack at its slow and fast corners.
+## Block diagram
 
-doc/datasheet.md is the reference manual: block diagram, pins, registers, operating conditions, the start-up and
-calibration sequence, every row at every corner with its source and run, and the power and jitter budgets. Each
-block has its own page in doc/, doc/design_review.rst keeps the review of the plan with the test or run of each
-finding, doc/notes/ keeps every design failure met so far with its cause and fix, and doc/attempts/ records the
-attempts on rows that are not met.
+```
+                       early slip                       trim[3:0]   force
+                          ^                                 |          |
+ ref 50 MHz -> +-----+ up/dn  +----+  icp  +-----+  vctrl  +-----+  iring  +-----------+ ph0..ph4 +----------+
+      +------> | pfd | -----> | cp | ----> | lpf | ------> | v2i | ------> | ring_core | -------> | restorer | -+-> outbuf -> clk_out
+      |        +-----+        +----+       +-----+         +-----+  vring  +-----------+          +----------+  |   (0.5 pF)
+      | fb                      ^ nbias                       ^ pref        band[2:0]                           |
+      |                       +------+                        |                                                 |
+      |                       | bias | -----------------------+                                                 |
+      |                       +------+                                                                          |
+      +----------- div678 <---------- div2 (TSPC) <---------------------------------------------------------------+
+                   ratio[1:0]
+
+ berylpll_ctrl (clk_ref, clk_fb, register port): en, cp_en, force_vmid, div_rst, band, trim, ratio out; early and slip in; locked and lol pins
+```
+
+The datasheet's Block diagram section gives each block's function and page.
 
 ## Results
 
@@ -58,6 +66,20 @@ Run: clean-clone .ci/run of commit e764b9b with an empty HOME on 8 cores, exit 0
 | flow_hold | at least 0 | 0.1064 |  |  | ns | 0.1064 | met | routed logic | flow |
 
 <!-- end of generated results -->
+
+## Design
+
+Every analog block exists in transistors, the control logic in synthesisable SystemVerilog, and the loop is set
+and its jitter estimated by a phase-domain model fitted to transistor benches at each corner. The loop locks at
+every corner. The ring core is drawn in Magic (layout/ring_core.tcl), passes DRC and LVS, and every bench that
+holds it simulates its extraction. berylpll_ctrl goes through the kit's stock OpenROAD flow (flow/) with no routing
+violation and no negative slack at its slow and fast corners.
+
+doc/datasheet.md is the reference manual: block diagram, pins, registers, operating conditions, the start-up and
+calibration sequence, every row at every corner with its source and run, and the power and jitter budgets. Each
+block has its own page in doc/, doc/design_review.rst keeps the review of the plan with the test or run of each
+finding, doc/notes/ keeps every design failure met so far with its cause and fix, and doc/attempts/ records the
+attempts on rows that are not met.
 
 Not met: the project's own row loop_early_balance and the stretch row phase_spacing, both in `signoff/pending`
 with their figures (the datasheet's section Not met gives the reasons).

@@ -133,10 +133,14 @@ After rst_n, berylpll_ctrl sits in OFF with the dividers in reset. Writing enabl
 
 The model of the cold start, with berylpll_ctrl in Icarus, locks in 7.16 to 7.8 µs at the three corners (lock_time
 below). An ACQUIRE time-out tries the neighbouring band once and then sets search_fail and searches again. In LOCKED a
-window off by more than one count, or four slips within 16 cycles, clears locked and sets lol. A missing reference is
-caught by the watchdog on clk_fb at the second fb edge without a reference edge in LOCKED, which clears cp_en and
-locked at once, so the filter's large capacitor holds the frequency. A change of ratio or band override while enabled
-restarts from START. The trim override in TRIM replaces the SAR's code. doc/logic.md gives the sequence in full.
+window off by more than one count, or four slips within 16 cycles, clears locked and sets lol. In LOCKED the watchdog
+on clk_fb stops the pump at the second fb edge without a reference edge between them and clears locked one fb edge
+later, so the filter's large capacitor holds the frequency. The hold ends when a synchronised reference edge arrives,
+and the loop relocks through ACQUIRE, so a reference phase step never starts a search. A reference still missing four
+fb cycles after the hold sets lol, and the sequencer searches again when it returns. A change of division or band
+override while enabled restarts from START, while a write of the same setup in another form (ratio code 11 for 10,
+or a new override value with the override off) keeps the lock. The trim override in TRIM replaces the SAR's code.
+doc/logic.md gives the sequence in full.
 
 ## Performance
 
@@ -341,8 +345,4 @@ tt_27c_1v80, from the run named under Performance (`python3 tools/plot_noise.py`
 Besides the rows, the design targets of the plan that are not reached are the static phase error of 20 ps (50.6 ps
 at ss_125c_1v71, where fb settles ahead of the reference, partly from the slower fb edge at the pfd) and the logic's
 power budget of 0.3 mW (the flow's estimate in lock at typical is higher, see the power table). Thin margins
-remain on phase_margin at ss_125c_1v71 and on bandwidth at tt_27c_1v80. The watchdog compares the reference marker
-with the fb domain without a synchroniser so that it stops the pump within one fb cycle of a missing reference. A
-falling reference edge that meets an fb edge while locked is still seen in the fb domain, for instance after a
-reference phase step near half a period, can leave the watchdog's flag metastable or set it falsely, and the flag
-drives cp_en, locked and lol directly (doc/logic.md, section Flow).
+remain on phase_margin at ss_125c_1v71 and on bandwidth at tt_27c_1v80.

@@ -1,14 +1,14 @@
 # Control logic
 
-berylpll_ctrl starts the analog blocks in order, finds the band by counting fb against the reference, closes the loop, detects lock, trims the pump's UP current for zero static phase error, and watches for loss of lock and for a missing reference. It runs on clk_ref, with a small clk_fb domain for the fb edge counter and the reference watchdog. The RTL is in rtl/, one module a file, written for the kit's stock OpenROAD flow on sky130hd with an asynchronous active-low reset, no initial blocks and no latches. A generic Yosys synthesis (no kit cells) gives 201 flip-flops and 817 other cells.
+berylpll_ctrl starts the analog blocks in order, finds the band by counting fb against the reference, closes the loop, detects lock, trims the pump's UP current for zero static phase error, and watches for loss of lock and for a missing reference. It runs on clk_ref, with a small clk_fb domain for the fb edge counter and the reference watchdog. The RTL is in rtl/, one module a file, written for the kit's stock OpenROAD flow on sky130hd with an asynchronous active-low reset, no initial blocks and no latches. A generic Yosys synthesis (no kit cells) gives 210 flip-flops and 847 other cells.
 
 | Module | Function |
 |---|---|
-| berylpll_ctrl | top level, reset synchronisers, watchdog gating of the pins |
+| berylpll_ctrl | top level, reset synchronisers, the locked flop and the pump's gate |
 | berylpll_sequencer | states, band search, acquisition, lock and loss-of-lock detection |
 | berylpll_trim_sar | 4-step SAR of the pump trim |
 | berylpll_fb_count | Gray-coded fb edge counter and its crossing to clk_ref |
-| berylpll_watchdog | missing-reference detection in the clk_fb domain |
+| berylpll_watchdog | hold and missing-reference detection in the clk_fb domain |
 | berylpll_regs | register block |
 | berylpll_sync | two-flop synchroniser |
 | berylpll_reset_sync | reset synchroniser, asserted at once and released on the second clock edge |
@@ -31,8 +31,8 @@ berylpll_ctrl starts the analog blocks in order, finds the band by counting fb a
 | band[2:0] | out | ring band |
 | trim[3:0] | out | pump UP trim code |
 | ratio[1:0] | out | divider ratio: 00 for 12, 01 for 14, 10 and 11 for 16 |
-| locked | out | dedicated pin, high in LOCKED |
-| lol | out | dedicated pin, the sticky loss of lock or a missing reference |
+| locked | out | dedicated pin from a flip-flop, high in LOCKED, cleared by the watchdog with clk_ref stopped |
+| lol | out | dedicated pin, the sticky loss-of-lock flip-flop, which a missing reference sets with clk_ref stopped |
 
 The register port can be used from the third rising edge of clk_ref after rst_n rises, when the reset synchroniser has released it.
 
@@ -44,9 +44,9 @@ The register port can be used from the third rising edge of clk_ref after rst_n 
 | START | 1 | en, force_vmid, div_rst | 50 cycles have passed (to SEARCH) |
 | SEARCH | 2 | en, force_vmid, and div_rst for its first 3 cycles | the band is chosen (to ACQUIRE) |
 | ACQUIRE | 3 | en, cp_en | lock is found (to LOCKED), or a time-out leaves no band to try (to SEARCH) |
-| LOCKED | 4 | en, cp_en, locked | lock is lost (to ACQUIRE or SEARCH) |
+| LOCKED | 4 | en, cp_en, locked | lock is lost or the watchdog holds the pump (to ACQUIRE or SEARCH) |
 
-From any state, enable low goes to OFF. A write to CTRL that changes the ratio or the band override while enable stays set goes to START. Every entry to SEARCH holds the dividers in reset. The outputs are registered with the state. force_vmid is already high in START, so vctrl has settled at vmid before the first count (the lpf bench settles within 0.54 µs at typical). The ratio output follows CTRL only in OFF and START, while the dividers are held.
+From any state, enable low goes to OFF. A write to CTRL that changes the division or the band override while enable stays set goes to START. A write is compared by what it means: ratio codes 10 and 11 both divide by 16, and the override value counts only while the override is enabled, so rewriting the same setup in another form keeps the loop locked. Every entry to SEARCH holds the dividers in reset. The outputs are registered with the state, and the locked pin follows one cycle later from its own flip-flop, which the watchdog can clear. force_vmid is already high in START, so vctrl has settled at vmid before the first count (the lpf bench settles within 0.54 µs at typical). The ratio output follows CTRL only in OFF and START, while the dividers are held.
 
 ### Band search
 
@@ -66,13 +66,25 @@ In LOCKED the SAR trims the UP current, starting from code 8. For each bit from 
 
 ### Loss of lock
 
-LOCKED keeps counting in 32-cycle windows. A window off by more than one count clears locked, sets lol and returns to SEARCH. Four slips within 16 cycles of the first one also clear locked and set lol. If the last complete window was within one count, the loop goes back to ACQUIRE with the loop closed, and otherwise to SEARCH. Because the last complete window was usually counted before the disturbance, ACQUIRE goes on to SEARCH at once when its first full window after a loss of lock is still off by more than one count.
+LOCKED keeps counting in 32-cycle windows. A window off by more than one count clears locked, sets lol and returns to SEARCH. Four slips within 16 cycles of the first one also clear locked and set lol. If the last complete window was within one count, the loop goes back to ACQUIRE with the loop closed, and otherwise to SEARCH. The watchdog's hold also returns LOCKED to ACQUIRE. Because the last complete window was usually counted before the disturbance, ACQUIRE goes on to SEARCH at once when its first full window after a loss of lock is still off by more than one count.
 
 ### Missing reference
 
-The watchdog runs on clk_fb, so it acts while clk_ref is stopped. A 2-bit Gray marker advances on every falling edge of clk_ref. In lock that edge lies half a reference period from every fb edge, so in LOCKED the marker is compared unsynchronised at each fb edge with its value at the previous one, and a missing reference is flagged on the second fb edge without a reference edge between them. Outside LOCKED the marker passes a two-flop synchroniser, and eight fb cycles without a change flag it. The flag clears cp_en and locked and sets lol directly at the pins, so C1 holds the frequency. When clk_ref is back, the flag crosses to clk_ref, sets the sticky lol and starts SEARCH, and a four-phase handshake clears it in the clk_fb domain.
+The watchdog runs on clk_fb, so it acts while clk_ref is stopped. A 2-bit Gray marker advances on every falling edge of clk_ref, which in lock lies half a reference period from every fb edge, and it passes a two-flop synchroniser into the fb domain. The watchdog acts in two steps.
 
-The unsynchronised compare is a deliberate crossing for the flow's constraints. It can go metastable only when a falling reference edge meets an fb edge, which in LOCKED needs a phase error near half a period.
+In LOCKED, the marker is compared unsynchronised at each fb edge with the synchroniser's first flop. Two fb edges with no reference edge between them set the hold flag, and the hold clears cp_en on that edge, so C1 holds the frequency after one fb cycle of DN current. The hold is set-only. On the set it captures the first flop's value, and it clears only when the synchronised marker shows a value different from that one, so an edge that was still in the synchroniser when the hold set cannot clear it. One fb edge after the set, its resolved copy (hold_seen) clears the locked flip-flop asynchronously. The hold also passes a two-flop synchroniser to clk_ref, where the sequencer leaves LOCKED for ACQUIRE and sets the sticky lol. hold_seen stays set until the sequencer's locked has fallen in the fb domain, so the locked flop's clear is released while its D input is low.
+
+A hold that sees no new reference edge for four more fb cycles sets missing: two cycles for the synchroniser, one for the phase of the edge, and one for resolution. A synchronised marker that stays unchanged for eight fb cycles sets it in any state. missing keeps cp_en and locked low and sets the lol flip-flop asynchronously. When clk_ref is back, missing crosses to clk_ref, sets the sticky lol and starts SEARCH, and a four-phase handshake clears it in the clk_fb domain. A write that clears lol during the handshake is dropped, so the lol flop's set is released while its D input is high.
+
+| Event, counted in fb edges after the first one without a reference edge | Edge |
+|---|---|
+| hold set, cp_en low | 2 |
+| locked low | 3 |
+| missing set, lol high, if no reference edge has come | 6 |
+
+A reference phase step of less than one period leaves at most one fb interval without a falling reference edge. The next edge then falls in the following fb interval and reaches the synchronised marker two fb edges after the hold set, so the step costs a hold of about three fb cycles and a relock through ACQUIRE, and never a search. The reference_step_sweep case holds this for steps from -19 to +19 ns.
+
+The hold's compare is a deliberate crossing, timed by the crossing bound of the constraints. It can go metastable only when a falling reference edge meets an fb edge while locked, for instance after a reference step near half a period. Both outcomes are safe. A hold that resolves low waits for the next interval without an edge, and a hold that resolves high is cleared by the synchronised marker. cp_en is the one pin that sees the hold itself, and a late hold moves only the end of one DN pulse. locked, lol and the sequencer see only hold_seen, missing and the synchronised hold.
 
 ## Registers
 
@@ -161,9 +173,9 @@ The kit has no Liberty at ss_125c_1v71 or ff_m40c_1v89, so the nearest views sta
 | early, slip | false path, because they enter a two-flop synchroniser |
 | every input, every output | driven by a kit buf_2, loaded with 20 fF |
 
-The clocks are asynchronous, but they are not put in clock groups, because OpenSTA lets a clock group override set_max_delay and every crossing would lose its bound (see the note on the clock groups). The fb count crosses in Gray code, and the bound keeps the skew of its bits under one fb period. The watchdog's unsynchronised compare of the reference marker is timed by the same bound. In lock the marker changes half a reference period (10 ns) before the fb edge, well beyond the 3.4 ns bound. No constraint covers the case in which a falling reference edge meets an fb edge while locked_fb is high, for instance after a reference phase step of about half a period. The watchdog's flag can then go metastable or set falsely, and because it drives cp_en, locked and lol directly, a late or runt edge can reach those pins.
+The clocks are asynchronous, but they are not put in clock groups, because OpenSTA lets a clock group override set_max_delay and every crossing would lose its bound (see the note on the clock groups). The fb count crosses in Gray code, and the bound keeps the skew of its bits under one fb period. The watchdog's unsynchronised compare of the reference marker is timed by the same bound. In lock the marker changes half a reference period (10 ns) before the fb edge, well beyond the 3.4 ns bound. A falling reference edge that meets an fb edge while locked can still leave the hold metastable, which the section Missing reference shows to be safe. The bound also holds the recovery of the locked and lol flip-flops from the watchdog's asynchronous clear and set.
 
-cp_en, locked and lol are timed against clk_fb, because the watchdog drives them from that domain, and their paths from clk_ref registers are held by the crossing bound less the output delay.
+cp_en, locked and lol are timed against clk_fb, because the watchdog drives cp_en from that domain and the other two through the asynchronous clear and set of their flip-flops. Their paths from clk_ref registers are held by the crossing bound less the output delay. The lol flip-flop has both an asynchronous reset and an asynchronous set (the kit's dfbbp), which Yosys reports as a complex asynchronous reset.
 
 clk_fb is set from band 7, which carries the least capacitance, with vctrl at the supply. In the ring bench's chain (bias, v2i, the extracted ring core and five restorers at a held vctrl) at ff_m40c_1v89 and vctrl 1.89 V, band 7 ran at 3.462 GHz in mode 1 with vring at 1.517 V, which gives 3.467 ns at the ratio of 12, rounded down to 3.4 ns. Band 0 ran at 1.780 GHz (6.74 ns) in the same way. The run was `signoff sim CONFIG fb_fastest --corner ff_m40c_1v89` on a configuration that includes signoff/berylpll.toml and adds this bench:
 
@@ -176,18 +188,18 @@ cell = ["bias", "v2i", "ring_core", "restorer"]
 
 ### Results
 
-The figures come from `signoff sim signoff/berylpll.toml flow` with NUM_CORES=4. The flow took 144 s on 4 cores, 77 s of it in detailed routing, and the whole bench 146 s. A second run gave the same layout and figures. Detailed routing ended with 0 violations (route_violations = 0).
+The figures come from `flow/run.sh` with NUM_CORES=4 and SIGNOFF_DIR set to a scratch folder, on the RTL with the two-step watchdog. The flow took 225 s on 4 cores. Detailed routing ended with 0 violations (route_violations = 0).
 
 | Figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.238 | 1.725 |
-| worst hold slack (ns) | 0.283 | 0.106 |
-| logic power (mW) | 1.332 | 1.946 |
+| worst setup slack (ns) | 0.124 | 1.731 |
+| worst hold slack (ns) | 0.232 | 0.080 |
+| logic power (mW) | 1.474 | 2.153 |
 
-The worst setup path runs from the watchdog's flag to the locked pin against clk_fb at the slow corner, and the worst hold check is the removal check of the released reference reset at acknowledge, at the fast corner. The compare of the reference marker has 1.54 ns of slack against its bound at the slow corner. The bench prints setup_slack_ns = 0.2376 and hold_slack_ns = 0.1064, the worst of both corners.
+The worst setup path runs from the marker's first synchroniser flop through the hold's compare to the captured value (held) in the clk_fb domain at the slow corner, and the worst hold check is the removal check of the released fb reset at the watchdog's idle counter, at the fast corner. The unsynchronised compare of the reference marker has 0.41 ns of slack against its bound at the slow corner, and cp_en 0.24 ns against its output delay. The bench prints setup_slack_ns = 0.1241 and hold_slack_ns = 0.0800, the worst of both corners.
 
-The die is 170.9 µm square (29,198 µm²) with a core of 26,059 µm². It holds 1,417 cells with 12,175 µm² (46.7 % of the core): 201 flip-flops, 683 gates of more than one input, 82 inverters, 80 buffers from timing repair, 20 clock buffers, 16 clock inverters and 335 tap cells, with 2,324 fill cells besides.
+The die is 173.0 µm square (29,933 µm²) with a core of 26,876 µm². It holds 1,447 cells with 12,608 µm² (46.9 % of the core): 210 flip-flops, 686 gates of more than one input, 86 inverters, 84 buffers from timing repair, 22 clock buffers, 18 clock inverters and 341 tap cells, with 2,439 fill cells besides.
 
-The power is OpenSTA's report on the routed netlist and its parasitics with the default activity, since no simulation activity is read: every input toggles 0.1 times a clock period and the activity is propagated through the logic. In the timing session each clock runs at its SDC period, so clk_fb runs at 3.4 ns and the slow corner gives 1.33 mW, of which 0.53 mW is the clock tree. The figure for the power budget, logic_power_mw, is taken in a second session at the kit's typical Liberty (sky130_fd_sc_hd__tt_025C_1v80) with both clocks at the 20 ns that they have in lock: 0.948 mW, of which 0.39 mW is the clock tree and 0.41 mW the flip-flops' internal power. The plan's budget of 0.3 mW for the logic is exceeded, and the whole IP stays well inside the specification's 14 mW.
+The power is OpenSTA's report on the routed netlist and its parasitics with the default activity, since no simulation activity is read: every input toggles 0.1 times a clock period and the activity is propagated through the logic. In the timing session each clock runs at its SDC period, so clk_fb runs at 3.4 ns and the slow corner gives 1.47 mW, of which 0.61 mW is the clock tree. The figure for the power budget, logic_power_mw, is taken in a second session at the kit's typical Liberty (sky130_fd_sc_hd__tt_025C_1v80) with both clocks at the 20 ns that they have in lock: 0.975 mW, of which 0.41 mW is the clock tree and 0.44 mW the flip-flops' internal power. The plan's budget of 0.3 mW for the logic is exceeded, and the whole IP stays well inside the specification's 14 mW.
 
 Both corners are timed with the same parasitics, which OpenRCX extracts with the platform's rules. signoff does not time the block itself, because its configuration is of kind models, so the figures are the flow's own timing. The flow's LVS, a DRC of the GDS, a gate-level simulation and an equivalence check of the netlist are not run. The flow's IR-drop figures are not judged, and the block is not yet placed beside the analog blocks.
