@@ -19,6 +19,10 @@ SAR_CYCLES = 4 * 96 + 8
 LOCK_BUDGET = 40e-6
 FB_HIGH = 2e-9
 
+# static error after the trim
+STATIC_SETTLE = 50
+STATIC_COMPARISONS = 64
+
 
 def ctrl_word(enable=True, ratio=16, override=None):
     word = int(enable) | RATIO_CODES[ratio] << 1
@@ -53,6 +57,9 @@ class Bench:
         self.next_fall = None
         self.fb_fall = None
         self.reference_running = True
+        self.jitter = 0.0
+        self.jitter_stream = None
+        self.reference_offset = 0.0
         self.writes = []
         self.write_active = False
         self.write_times = []
@@ -155,6 +162,11 @@ class Bench:
     def shift_reference(self, delay):
         self.next_rise += delay
 
+    def jitter_reference(self, rms, seed):
+        # every rising edge is moved off its grid by its own draw, so the jitter does not accumulate
+        self.jitter = rms
+        self.jitter_stream = np.random.default_rng(seed)
+
     async def _wait_until(self, time):
         target = self.origin + round(time * 1e12)
         now = get_sim_time(unit="ps")
@@ -167,7 +179,7 @@ class Bench:
         while self.model.time < stop:
             target = stop
             if self.reference_running:
-                target = min(target, self.next_rise)
+                target = min(target, self.next_rise + self.reference_offset)
             if self.next_fall is not None:
                 target = min(target, self.next_fall)
             if self.fb_fall is not None:
@@ -180,11 +192,13 @@ class Bench:
             if edge is not None:
                 self.dut.clk_fb.value = 1
                 self.fb_fall = now + FB_HIGH
-            elif self.reference_running and target == self.next_rise:
+            elif self.reference_running and target == self.next_rise + self.reference_offset:
                 self.dut.clk_ref.value = 1
                 self.model.reference_edge()
                 self.next_fall = now + self.period / 2
-                self.next_rise = now + self.period
+                self.next_rise = now - self.reference_offset + self.period
+                if self.jitter:
+                    self.reference_offset = self.jitter * float(self.jitter_stream.standard_normal())
                 reference = True
             elif target == self.next_fall:
                 self.dut.clk_ref.value = 0
@@ -256,6 +270,11 @@ class Bench:
             await self.run(SAR_CYCLES * self.period)
         return locked, lock_time
 
+    async def trim_done(self):
+        """Runs until the SAR's done flag is seen at a reference edge; returns that edge's time or None."""
+        done = await self.run((SAR_CYCLES + 8) * self.period, until=lambda: self.dut.trim_sar.done.value == 1)
+        return self.model.time if done else None
+
     def states_since(self, time):
         return [record["state"] for record in self.history if record["time"] >= time]
 
@@ -277,7 +296,21 @@ def variant(parameters, change):
     return data
 
 
-def check_locked_loop(bench, ratio):
+def settled_comparisons(bench, applied):
+    """The last STATIC_COMPARISONS comparisons, checked to start STATIC_SETTLE cycles or more after applied."""
+    window = bench.model.comparisons[-STATIC_COMPARISONS:]
+    bench.check(len(window) >= 32, f"{len(window)} comparisons after the trim, fewer than 32")
+    if window:
+        first = window[0].time - abs(window[0].error)
+        bench.check(first >= applied + (STATIC_SETTLE - 1e-3) * bench.period,
+                    f"static error read from {(first - applied) / bench.period:.1f} cycles after the final code, "
+                    f"not {STATIC_SETTLE}")
+    changes = [time for time, pin, value in bench.pin_changes if pin == "trim" and time > applied]
+    bench.check(not changes, f"trim changed {len(changes)} times after the SAR was done")
+    return window
+
+
+def check_locked_loop(bench, ratio, applied):
     p = bench.parameters
     target = ratio * p.reference_hz
     frequency = bench.model.ring_frequency
@@ -293,20 +326,27 @@ def check_locked_loop(bench, ratio):
     bench.check(abs(bench.pins["trim"] - code) <= 1, f"trim code {bench.pins['trim']}, expected {code} +-1")
     bench.check(not bench.trim_fail and not bench.search_fail,
                 f"trim_fail {bench.trim_fail}, search_fail {bench.search_fail}")
-    error = bench.mean_error(32)
+    window = settled_comparisons(bench, applied)
+    error = float(np.mean([comparison.error for comparison in window])) if window else float("nan")
     bench.check(abs(error) < 20e-12, f"static phase error {error * 1e12:.1f} ps after trim")
     bench.figures.update(band=band, trim_code=bench.pins["trim"], vctrl_v=round(bench.model.vctrl, 4),
                          static_error_ps=round(error * 1e12, 2))
+    if window:
+        bench.figures["settled_cycles"] = round((window[0].time - abs(window[0].error) - applied) / bench.period, 1)
 
 
 # lock at each ratio
 
 async def lock_at(dut, ratio):
     bench = await Bench.start(dut, load(), f"lock_{ratio}")
-    locked, lock_time = await bench.lock(ratio)
+    locked, lock_time = await bench.lock(ratio, calibrate=False)
     if locked:
         bench.figures["lock_time_us"] = round(lock_time * 1e6, 3)
-        check_locked_loop(bench, ratio)
+        applied = await bench.trim_done()
+        bench.check(applied is not None, f"SAR not done within {SAR_CYCLES + 8} cycles of lock")
+        if applied is not None:
+            await bench.run((STATIC_SETTLE + STATIC_COMPARISONS + 2) * bench.period)
+            check_locked_loop(bench, ratio, applied)
     bench.finish()
 
 
@@ -323,6 +363,54 @@ async def lock_14(dut):
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def lock_16(dut):
     await lock_at(dut, 16)
+
+
+# trim decided by the majority of its samples
+
+# One code moves the static error by about 17.6 ps, so the codes two away from the balance
+# sit 26 to 28 ps from the arbiter's flip. At 40 ps rms a single sample there goes the wrong
+# way about one time in four, while 64 samples need 33 against an expected 16.
+TRIM_JITTER = 40e-12
+TRIM_REPEATS = 12
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def trim_majority(dut):
+    p = load()
+    bench = await Bench.start(dut, p, "trim_majority")
+    codes, expected, spread = [], [], []
+
+    # each trim from its own START and its own jitter stream
+    for seed in range(1, TRIM_REPEATS + 1):
+        bench.jitter_reference(TRIM_JITTER, seed)
+        if seed > 1:
+            bench.write(CTRL, ctrl_word(False, 16))
+            await bench.settle_write()
+            await bench.run(2 * bench.period)
+        locked, _ = await bench.lock(16, calibrate=False)
+        if not locked:
+            break
+        applied = await bench.trim_done()
+        if not bench.check(applied is not None, f"trim {seed}: SAR not done within {SAR_CYCLES + 8} cycles"):
+            break
+        await bench.run(STATIC_COMPARISONS * bench.period)
+        errors = [comparison.error for comparison in bench.model.comparisons[-STATIC_COMPARISONS:]]
+        code = expected_code(p, bench.model.vctrl)
+        bench.check(abs(bench.pins["trim"] - code) <= 1,
+                    f"trim {seed}: code {bench.pins['trim']}, expected {code} +-1")
+        bench.check(not bench.trim_fail, f"trim {seed}: trim_fail set")
+        codes.append(bench.pins["trim"])
+        expected.append(code)
+        spread.append(float(np.std(errors)))
+    bench.check(len(codes) == TRIM_REPEATS, f"{len(codes)} of {TRIM_REPEATS} trims ran")
+    bench.figures.update(jitter_ps=round(TRIM_JITTER * 1e12, 1), codes="/".join(str(code) for code in codes),
+                         expected="/".join(str(code) for code in dict.fromkeys(expected)))
+    if spread:
+        rms = float(np.mean(spread))
+        bench.check(0.8 < rms / TRIM_JITTER < 1.5,
+                    f"phase error of {rms * 1e12:.1f} ps rms at the pfd, not about {TRIM_JITTER * 1e12:.0f} ps")
+        bench.figures["error_rms_ps"] = round(rms * 1e12, 1)
+    bench.finish()
 
 
 # a pump mismatch beyond the trim range
@@ -428,33 +516,48 @@ async def override_unreachable(dut):
 
 # bands that overlap by 3 %
 
+NARROW_VCTRL = np.array([0.2, 0.45, 0.85, 1.25, 1.45])
+
+
 def narrow_plan(parameters, top):
-    # the plan's band shape, f proportional to vctrl + 1.65 V, with 3 % overlap across the window
-    # and band 3 ending at top; each band follows vctrl up to the v2i's 0.2 V of headroom above
-    # the window and is flat beyond
+    # the plan's band shape, f proportional to vctrl + 1.65 V, tabulated from 0.2 V to 1.45 V
+    # and held flat beyond, with band 3 ending at top and every band starting 3 % below the
+    # end of the band beneath it. The tables stop at 1.45 V rather than at the window's 1.25 V
+    # because the v2i keeps its gain that far, and a band held flat just above 1.25 V winds
+    # the pull-in up to the rail.
     p = copy.deepcopy(parameters)
-    span = (1.25 + 1.65) / (0.45 + 1.65)
+    span = (NARROW_VCTRL[-1] + 1.65) / (NARROW_VCTRL[0] + 1.65)
     step = span / 1.03
-    p.band_frequency = []
-    for band in range(8):
-        low = top / span * step ** (band - 3)
-        reach = np.clip(p.band_vctrl[band], 0.2, 1.45)
-        p.band_frequency.append(low * (reach + 1.65) / (0.45 + 1.65))
+    p.band_vctrl = [NARROW_VCTRL.copy() for _ in range(8)]
+    p.band_frequency = [top * step ** (band - 3) * (NARROW_VCTRL + 1.65) / (NARROW_VCTRL[-1] + 1.65)
+                        for band in range(8)]
     return p
+
+
+def spans(parameters, band, frequency):
+    curve = parameters.band_frequency[band]
+    return bool(curve[0] <= frequency <= curve[-1])
 
 
 @cocotb.test(timeout_time=400, timeout_unit="us")
 async def overlap_3pct(dut):
-    # the target lies 0.3 % either side of the top of band 3, within one count of the decision
+    # the target lies 0.3 % either side of the end of band 3, within one count of the decision
     target = 16 * 50e6
+    previous = None
     for side, top in (("above", target / 1.003), ("below", target * 1.003)):
         p = narrow_plan(load(), top)
         bench = await Bench.start(dut, p, "overlap_3pct")
-        if side == "below":
-            bench.failures, bench.figures = previous.failures, previous.figures
+        if previous is not None:
+            bench.failures = previous.failures + bench.failures
+            bench.figures = previous.figures
+        bench.check(spans(p, 3, target) == (side == "below"),
+                    f"target {side} band 3: band 3 ends at {p.band_frequency[3][-1] / 1e6:.2f} MHz")
+
         enabled = await bench.enable(16)
-        done = await bench.run(60e-6, until=lambda: bench.pins["locked"] == 1 or bench.search_fail)
-        bench.check(done, f"target {side} band 3: neither locked nor search_fail after 60 us")
+        locked = await bench.run(60e-6, until=lambda: bench.pins["locked"] == 1)
+        bench.check(locked, f"target {side} band 3: no lock within 60 us")
+        bench.check(not any(record["search_fail"] for record in bench.history),
+                    f"target {side} band 3: search_fail set")
         runs = []
         for record in bench.history:
             if runs and runs[-1][0] == record["state"]:
@@ -465,7 +568,12 @@ async def overlap_3pct(dut):
         for state, cycles in runs:
             if state in limits:
                 bench.check(cycles <= limits[state], f"target {side} band 3: {state} lasted {cycles} cycles")
-        if bench.pins["locked"]:
+        searches = sum(state == "SEARCH" for state, _ in runs)
+        bench.check(searches == 1, f"target {side} band 3: {searches} searches")
+
+        band = bench.pins["band"]
+        if locked:
+            bench.check(spans(p, band, target), f"target {side} band 3: locked in band {band}, which does not span it")
             await bench.run(64 * bench.period)
             offset = bench.model.ring_frequency / target - 1
             bench.check(abs(offset) < 1e-3 and bench.pins["locked"],
@@ -473,7 +581,7 @@ async def overlap_3pct(dut):
         bands = [record["band"] for record in bench.history if record["state"] == "ACQUIRE"]
         bench.figures[side] = (f"locked {bench.pins['locked']} search_fail {int(bench.search_fail)} "
                                f"bands tried {'/'.join(str(b) for b in dict.fromkeys(bands))} "
-                               f"in {(bench.model.time - enabled) * 1e6:.2f} us")
+                               f"vctrl {bench.model.vctrl:.3f} V in {(bench.model.time - enabled) * 1e6:.2f} us")
         previous = bench
     bench.finish()
 
@@ -503,6 +611,37 @@ async def neighbour_band(dut):
     bands = [record["band"] for record in bench.history if record["time"] >= acquiring]
     tried = list(dict.fromkeys(bands))
     bench.check(tried == [first, first - 1], f"bands {tried} in ACQUIRE, not {first} then {first - 1}")
+    bench.check("SEARCH" not in bench.states_since(acquiring), "searched again before the neighbour was tried")
+    bench.check(not bench.search_fail, "search_fail set although the neighbour locked")
+    bench.check(abs(bench.model.ring_frequency / target - 1) < 1e-3, "locked off target")
+    bench.figures.update(bands="/".join(str(band) for band in tried), scale=round(scale, 4),
+                         lock_us=round((bench.model.time - acquiring) * 1e6, 2))
+    bench.finish()
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def neighbour_band_up(dut):
+    # once the search is over, every band moves down until the chosen band's highest tabulated
+    # frequency lies 5 % below 800 MHz, so that band cannot climb to the target while the
+    # band above it still spans it
+    bench = await Bench.start(dut, load(), "neighbour_band_up")
+    await bench.enable(16)
+    searched = await bench.run(LOCK_BUDGET, until=lambda: bench.state() == "ACQUIRE")
+    bench.check(searched, "no ACQUIRE after the search")
+    first = bench.pins["band"]
+    p = bench.parameters
+    target = 16 * p.reference_hz
+    scale = target / (1.05 * p.band_frequency[first][-1])
+    above = p.band_frequency[first + 1] if first < 7 else None
+    bench.check(above is not None and scale * above[0] < target < scale * above[-1],
+                f"band {first + 1} does not span {target / 1e6:.0f} MHz once the bands move down by {scale:.3f}")
+    bench.model.frequency_scale = scale
+    acquiring = bench.model.time
+    locked = await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
+    bench.check(locked, "no lock in the band above")
+    bands = [record["band"] for record in bench.history if record["time"] >= acquiring]
+    tried = list(dict.fromkeys(bands))
+    bench.check(tried == [first, first + 1], f"bands {tried} in ACQUIRE, not {first} then {first + 1}")
     bench.check("SEARCH" not in bench.states_since(acquiring), "searched again before the neighbour was tried")
     bench.check(not bench.search_fail, "search_fail set although the neighbour locked")
     bench.check(abs(bench.model.ring_frequency / target - 1) < 1e-3, "locked off target")

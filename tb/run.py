@@ -7,8 +7,9 @@ import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
-CASES = ("lock_12", "lock_14", "lock_16", "trim_fail", "reference_stop", "override_unreachable",
-         "overlap_3pct", "neighbour_band", "reference_step", "enable_clear", "relock", "ratio_change", "cold_start")
+CASES = ("lock_12", "lock_14", "lock_16", "trim_majority", "trim_fail", "reference_stop", "override_unreachable",
+         "overlap_3pct", "neighbour_band", "neighbour_band_up", "reference_step", "enable_clear", "relock",
+         "ratio_change", "cold_start")
 COLD_START_FIGURES = ("lock_time_us", "band", "trim_code", "trim_fail", "search_fail")
 
 
