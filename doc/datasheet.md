@@ -45,32 +45,32 @@ interface between the two.
 
 ## Pins
 
-| Pin | Direction | Part | Function |
-|---|---|---|---|
-| vdd, vss | supply | both | 1.8 V ±5 % |
-| ref | in | analog top | 50 MHz reference to the pfd |
-| clk_ref | in | berylpll_ctrl | the same reference, the logic's clock |
-| clk_out | out | analog top | 600, 700 or 800 MHz into 0.5 pF |
-| rst_n | in | berylpll_ctrl | asynchronous reset, active low |
-| address[1:0], write_data[7:0], write_enable | in | berylpll_ctrl | register port, sampled on the rising edge of clk_ref |
-| read_data[7:0] | out | berylpll_ctrl | the register that address selects, combinational |
-| locked | out | berylpll_ctrl | high in LOCKED |
-| lol | out | berylpll_ctrl | sticky loss of lock, or a missing reference |
+| Pin | Direction | Part | Function | Reset |
+|---|---|---|---|---|
+| vdd, vss | supply | both | 1.8 V ±5 % | |
+| ref | in | analog top | 50 MHz reference to the pfd | |
+| clk_ref | in | berylpll_ctrl | the same reference, the logic's clock | |
+| clk_out | out | analog top | 600, 700 or 800 MHz into 0.5 pF | |
+| rst_n | in | berylpll_ctrl | asynchronous reset, active low | |
+| address[1:0], write_data[7:0], write_enable | in | berylpll_ctrl | register port, sampled on the rising edge of clk_ref | |
+| read_data[7:0] | out | berylpll_ctrl | the register that address selects, combinational | |
+| locked | out | berylpll_ctrl | high in LOCKED | 0 |
+| lol | out | berylpll_ctrl | sticky loss of lock, or a missing reference | 0 |
 
 The control interface is wired between the two parts:
 
-| Analog top | berylpll_ctrl | Function |
-|---|---|---|
-| en | en | bias, v2i, ring and pfd on |
-| cp_en | cp_en | pump on |
-| force | force_vmid | holds vctrl at vmid (0.85 V) |
-| div_rst | div_rst | dividers held in reset |
-| band0 to band2 | band[2:0] | ring band, 7 the fastest |
-| trim0 to trim3 | trim[3:0] | pump UP trim code |
-| ratio0, ratio1 | ratio[1:0] | 00 for 12, 01 for 14, 10 and 11 for 16 |
-| fb | clk_fb | divided clock back from div678 |
-| early | early | 1 when fb came first at the last comparison |
-| slip | slip | 1 after a comparison beyond the slip threshold |
+| Analog top | berylpll_ctrl | Function | Reset |
+|---|---|---|---|
+| en | en | bias, v2i, ring and pfd on | 0 |
+| cp_en | cp_en | pump on | 0 |
+| force | force_vmid | holds vctrl at vmid (0.85 V) | 0 |
+| div_rst | div_rst | dividers held in reset | 1 |
+| band0 to band2 | band[2:0] | ring band, 7 the fastest | 100 |
+| trim0 to trim3 | trim[3:0] | pump UP trim code | 1000 |
+| ratio0, ratio1 | ratio[1:0] | 00 for 12, 01 for 14, 10 and 11 for 16 | 10 |
+| fb | clk_fb | divided clock back from div678 | |
+| early | early | 1 when fb came first at the last comparison | |
+| slip | slip | 1 after a comparison beyond the slip threshold | |
 
 ## Registers
 
@@ -94,20 +94,20 @@ TRIM, address 1, read and write:
 
 STATUS, address 2, read. Writing 1 to bit 1 clears lol, and a new loss of lock in the same cycle wins.
 
-| Bits | Field |
-|---|---|
-| 0 | locked |
-| 1 | lol, sticky |
-| 2 | search_fail, cleared on entry to START |
-| 3 | trim_fail, cleared on entry to START |
-| 6:4 | state: 0 OFF, 1 START, 2 SEARCH, 3 ACQUIRE, 4 LOCKED |
+| Bits | Field | Reset |
+|---|---|---|
+| 0 | locked | 0 |
+| 1 | lol, sticky | 0 |
+| 2 | search_fail, cleared on entry to START | 0 |
+| 3 | trim_fail, cleared on entry to START | 0 |
+| 6:4 | state: 0 OFF, 1 START, 2 SEARCH, 3 ACQUIRE, 4 LOCKED | 000 |
 
 CODES, address 3, read:
 
-| Bits | Field |
-|---|---|
-| 2:0 | band |
-| 6:3 | trim |
+| Bits | Field | Reset |
+|---|---|---|
+| 2:0 | band | 100 |
+| 6:3 | trim | 1000 |
 
 ## Operating conditions
 
