@@ -106,7 +106,7 @@ While designing, a single bench runs at one corner with
 | Command | What it does |
 |---|---|
 | `python3 tb/run.py [--case NAME ...] [--params FILE]` | the cocotb testbench of berylpll_ctrl around the per-cycle loop model in Icarus (doc/logic.md) |
-| `python3 tb/reset.py` | the reset test of berylpll_ctrl, which counts unknown outputs after reset |
+| `python3 tb/reset.py` | the reset test of berylpll_ctrl, on its RTL and a generic gate-level netlist: every flip-flop and output checked for unknowns, and the reset values against the datasheet's tables |
 | `python3 -m berylpll.characterise model` | inside a `signoff sim` of the model bench: fits the model at the corner and writes its parameter file |
 | `make layout` | the ring core's GDS from layout/ring_core.tcl in Magic (build/layout/ring_core.gds) |
 | `make layout-plot` | doc/plots/ring_core_layout.png from that GDS, with the klayout module of `$PYTHON_EXE` |

@@ -98,51 +98,92 @@ The testbench reads tests/cases/model_typical.json unless told otherwise. It is 
 
 ## Testbench
 
-tb/ctrl_bench.py is a cocotb 2.1 testbench that runs berylpll_ctrl in Icarus around CycleModel. The reference is a 50 MHz clock with 50 % duty, fb has 2 ns high pulses at the model's edges, and early and slip follow each completed comparison. Every case resets the RTL and starts the model at vctrl = 0 with the ring off.
+tb/ctrl_bench.py is a cocotb 2.1 testbench that runs berylpll_ctrl in Icarus around CycleModel. The reference is a 50 MHz clock with 50 % duty, fb has 2 ns high pulses at the model's edges, and early and slip follow each completed comparison. Every case resets the RTL and starts the model at vctrl = 0 with the ring off. A case can move each rising reference edge off its 20 ns grid by seeded white Gaussian jitter, which is off unless the case turns it on.
 
-`python3 tb/run.py [--params FILE] [--case NAME ...] [--ratio 12|14|16] [--out DIR]` runs it, prints one line a case and then `failures = N` and `cases = N`. A case that fails stays in the count and its failed checks are listed. `--case cold_start` also prints lock_time_us, band, trim_code, trim_fail and search_fail, and exits with 1 if the loop does not lock. `python3 tb/reset.py` runs tb/reset_test.sv in Icarus. It drops rst_n from unknown before any clock edge, releases it, enables the PLL with fb and both pfd flags running, and resets again, and at every reference cycle reads every output bit and each register. It prints `unknown_outputs = N`, the number of output bits ever seen unknown. The logic bench in signoff/berylpll.toml runs both.
+`python3 tb/run.py [--params FILE] [--case NAME ...] [--ratio 12|14|16] [--out DIR]` runs it, prints one line a case and then `failures = N` and `cases = N`. A case that fails stays in the count and its failed checks are listed. `--case cold_start` also prints lock_time_us, band, trim_code, trim_fail and search_fail, and exits with 1 if the loop does not lock. The logic bench in signoff/berylpll.toml runs the reset test and then every case.
 
 | Case | Stimulus | Checked |
 |---|---|---|
-| lock_12, lock_14, lock_16 | enable at each ratio | lock within 40 µs, the band nearest the target at vmid, ring within 0.1 % of N·50 MHz, trim code within one of the highest code that leaves fb settling after the arbiter's flip point, static phase error under 20 ps, no flag |
+| lock_12, lock_14, lock_16 | enable at each ratio | lock within 40 µs, the band nearest the target at vmid, ring within 0.1 % of N·50 MHz, trim code within one of the highest code that leaves fb settling after the arbiter's flip point, SAR done within 400 cycles of lock and its code kept, static phase error under 20 ps over 64 comparisons that start at least 50 cycles after the final code, no flag |
+| trim_majority | rising reference edges moved by white Gaussian jitter of 40 ps rms, seeds 1 to 12, one seed for each of 12 trims, each trim from its own START | every final code within one of the highest code that leaves fb settling after the arbiter's flip point, no trim_fail, all 12 trims done, phase error at the pfd between 0.8 and 1.5 times the jitter |
 | trim_fail | 8 fC more UP charge at every code than the typical file | trim_fail set, end code 0 kept, lock held |
-| reference_stop | clk_ref stopped low for 2 µs after LOCKED and the trim | locked, lol and cp_en change with clk_ref stopped by the second fb edge, vctrl moves by no more than one fb period of DN into C1 + C2 (plus 5 %), SEARCH and relock when clk_ref is back, sticky lol cleared by writing 1 |
+| reference_stop | clk_ref stopped low for 2 µs after LOCKED and the trim | cp_en low by the second fb edge without a reference edge, locked by the third and lol by the sixth, cp_en never high again while clk_ref is stopped, vctrl moved by no more than one fb period of DN into C1 + C2 (plus 5 %), SEARCH and relock when clk_ref is back, sticky lol cleared by writing 1 |
+| reference_stop_after_edge | as reference_stop, with the last high phase stretched so that its falling edge comes 0.3 ns before the next fb edge and is still in the synchroniser when the hold sets | as reference_stop, and the falling edge within 1 ns of the fb edge |
 | override_unreachable | band override 0 at N = 16 | search_fail set, ACQUIRE kept in band 0, no SEARCH and no lock |
-| overlap_3pct | bands of the plan's shape with 3 % overlap, band 3 ending 0.3 % above and below 800 MHz | lock or search_fail within 60 µs, no state longer than its time-out |
+| overlap_3pct | bands proportional to vctrl + 1.65 V, tabulated from 0.2 to 1.45 V and flat beyond, each starting 3 % below the end of the band beneath, band 3 ending 0.3 % below and then 0.3 % above 800 MHz | band 3 spanning the target only in the second placement, lock within 60 µs in a band that spans the target, ring within 0.1 % of 800 MHz, never search_fail, one SEARCH, no state longer than its time-out |
 | neighbour_band | as ACQUIRE starts, every band moves up until the chosen band's lowest tabulated frequency lies 5 % above the target; the case checks that the band below still spans it | the chosen band and then the one below tried in ACQUIRE, lock without SEARCH and without search_fail |
+| neighbour_band_up | as ACQUIRE starts, every band moves down until the chosen band's highest tabulated frequency lies 5 % below the target; the case checks that the band above still spans it | the chosen band and then the one above tried in ACQUIRE, lock on target without SEARCH and without search_fail |
 | reference_step | reference delayed by 2 ns while locked | ACQUIRE and relock, no SEARCH, lol set, band kept |
+| reference_step_sweep | after lock and trim, 26 reference steps from -19 to +19 ns in steps of 1.46 ns, each applied at a rising edge by shortening or stretching that cycle, each after 150 cycles in LOCKED | missing never set, no SEARCH and no divider reset, band and trim code kept, a fall of locked always followed by ACQUIRE, back in LOCKED for 64 cycles within 1000 cycles of each step |
+| dont_care_writes | CTRL written with 0x35 (a new override value with the override off) and then 0x07 (ratio code 11) while locked at 16 | locked high and LOCKED kept for 64 cycles after each write, no divider reset, trim code and ratio pins kept, CTRL reads back the written word, no sticky lol |
 | enable_clear | CTRL written with enable low while locked | OFF within three cycles with the outputs off, and it stays OFF |
 | relock | the bands move down by 30 % while locked | SEARCH within two count windows of the loss of lock, dividers held with no fb edge, first fb edge one ring period after the release, relock in a faster band, no search_fail |
 | ratio_change | ratio 12 written while locked at 16 | START, the ratio output changing only under div_rst, relock at 600 MHz |
 | cold_start | enable at the ratio of --ratio (16 by default) | lock, then the figures after the trim |
 
-The 3 % overlap bands follow vctrl up to 1.45 V, where the v2i still has its gain, and stay flat beyond. The note "logic: pull-in winds up where a band stops at its window end" gives the reason.
+The 40 ps of trim_majority is chosen from the trim step. One code moves the static error by about 17.6 ps, so the codes two away from the balance sit 26 to 28 ps from the arbiter's flip. A single sample there goes the wrong way about one time in four, while the majority of 64 needs 33 early samples where about 16 are expected. The 3 % overlap bands follow vctrl up to 1.45 V, where the v2i still has its gain, and stay flat beyond. The note "logic: pull-in winds up where a band stops at its window end" gives the reason.
+
+Each case was run once on a copy of the RTL that breaks what its name claims, and failed there:
+
+| Copy | Cases that failed |
+|---|---|
+| the first release's watchdog and register block | reference_step_sweep (SEARCH and missing after each of the 12 steps of 11.69 ns or more either way), dont_care_writes |
+| the hold cleared by any change of the synchronised marker (fault logic_hold_stale_edge) | reference_stop and reference_stop_after_edge, with vctrl 48.6 mV lower against a bound of 25.2 mV |
+| one early sample a bit in the SAR | trim_majority (codes 9 in three of the 12 trims) |
+| the neighbour always tried below | overlap_3pct (search_fail at both placements), neighbour_band_up |
+| a SAR settling 40 cycles a bit instead of 32 | lock_12, lock_14, lock_16 (SAR not done within 400 cycles), trim_majority, trim_fail |
+| the bench's wait after the final code cut to 2 cycles (bench copy) | lock_12, lock_14, lock_16 (static error read 2 cycles after the final code) |
+
+### Reset test
+
+`python3 tb/reset.py [--out DIR]` is the reset test. On every run, Yosys lists the flip-flops of the flattened RTL and synthesises a generic gate-level netlist, in which clock enables are turned back into multiplexers, and a probe of every flip-flop bit is written for both views into the run folder. New flip-flops are therefore covered without a change to the test. Icarus runs the RTL and the gate-level netlist on the same stimulus (tb/reset_test.sv). rst_n falls from unknown before any clock edge and is released with fb stopped, and the PLL then searches, locks and trims, loses its reference, and is reset once with both clocks running and once with both stopped. At every reference cycle the test reads every output bit at each register address and every flip-flop in both views. After each reset it compares every register field and output pin with the Reset columns of the datasheet's Pins and Registers tables. Just before the first reset every probe must read unknown, which shows that it reads its flip-flop.
+
+It prints one line per unknown flip-flop, unknown output or wrong reset value, then `unknown_flops`, `reset_value_errors` and `unknown_outputs` (rows logic_reset_flops, logic_reset_values and logic_reset), and exits with 1 on any of them and with 2 when a tool, table, column or report line is missing. The probes find a flip-flop without a reset even when the outputs mask it, and the gate-level netlist passes an unknown through every multiplexer where an RTL `if` on an unknown condition takes the else branch. The test cannot see states that arise only in sequences that it does not drive, such as a band override, a ratio change while running or the trim_fail path. It cannot see an unknown that a gate with a forcing input also resolves (an AND with 0), and a flip-flop that synthesis merges or removes is checked in the RTL only (two bits of 210).
+
+| Copy | Result |
+|---|---|
+| reset removed from acknowledge and from the watchdog's idle counter | exit 1, unknown_flops = 149 (both flops in both views, and the chain of unknowns that idle causes through missing in the gate-level view), unknown_outputs = 20 in the gate-level view |
+| reset removed from acknowledge alone | exit 1, unknown_flops = 1, unknown_outputs = 0 |
+| reset removed from the watchdog's hold_seen | exit 1, unknown_flops = 1, unknown_outputs = 0 |
+| trim_override reset to 0000 | exit 1, reset_value_errors = 1 |
+| Reset column removed from the CODES table | exit 2, the test cannot run |
+
+The first release's test printed unknown_outputs = 0 and exited 0 on the first of these copies.
 
 ## Results
 
-The figures below come from `python3 tb/run.py --out /tmp/final/logic` and `python3 tb/reset.py --out /tmp/final/reset`, with the RTL around the model and the fitted typical parameter file above (model, no transistors). All 13 cases passed (failures = 0, cases = 13), and the reset test gave unknown_outputs = 0. cocotb reported 10.2 s for the 13 cases.
+The figures below come from `signoff sim signoff/berylpll.toml logic --corner tt_27c_1v80`, which runs `python3 tb/reset.py` and `python3 tb/run.py` with the RTL around the model and the fitted typical parameter file above (model, no transistors). All 18 cases passed (failures = 0, cases = 18), and the reset test gave unknown_flops = 0, reset_value_errors = 0 and unknown_outputs = 0 over 210 flip-flop bits (208 in the gate-level netlist) and 28 reset values. The bench took 32 s.
 
 | Case | Result | Figures |
 |---|---|---|
-| lock_12 | pass | lock in 7.16 µs, band 3 at vctrl 0.796 V, trim code 7, static phase error 4.0 ps |
-| lock_14 | pass | lock in 7.8 µs, band 4 at vctrl 0.783 V, trim code 7, static phase error 3.3 ps |
-| lock_16 | pass | lock in 7.8 µs, band 5 at vctrl 0.876 V, trim code 7, static phase error 8.6 ps |
-| trim_fail | pass | end code 0, trim_fail 1, static phase error -84.6 ps |
-| reference_stop | pass | cp_en low at the second fb edge, 21.83 ns after the first missing reference edge; vctrl 24.0 mV lower against a bound of 25.2 mV |
+| lock_12 | pass | lock in 7.18 µs, band 3 at vctrl 0.796 V, trim code 7, static phase error 4.0 ps from 52 cycles after the final code |
+| lock_14 | pass | lock in 7.82 µs, band 4 at vctrl 0.783 V, trim code 7, static phase error 3.3 ps from 52 cycles after the final code |
+| lock_16 | pass | lock in 7.82 µs, band 5 at vctrl 0.876 V, trim code 7, static phase error 8.7 ps from 52 cycles after the final code |
+| trim_majority | pass | code 7 in 11 trims and 6 in one, expected 7, 42.0 ps rms at the pfd |
+| trim_fail | pass | end code 0, trim_fail 1, static phase error -84.7 ps |
+| reference_stop | pass | cp_en low 21.83 ns, locked 43.38 ns and lol 104.22 ns after the first missing reference edge; vctrl 24.0 mV lower against a bound of 25.2 mV |
+| reference_stop_after_edge | pass | the same, with the last falling edge 300 ps before the fb edge |
 | override_unreachable | pass | search_fail at 7.52 µs |
-| overlap_3pct | pass | locked in band 3 at both placements, in 9.08 µs from enable |
-| neighbour_band | pass | bands moved up by 1.3707, bands 5 then 4, locked 7.92 µs after ACQUIRE began |
+| overlap_3pct | pass | bands 3 then 4 at both placements, locked in band 4 at 0.261 V (above, 17.02 µs) and 0.250 V (below, 16.38 µs) |
+| neighbour_band | pass | bands moved up by 1.3707, bands 5 then 4, locked 7.94 µs after ACQUIRE began |
+| neighbour_band_up | pass | bands moved down by 0.7745, bands 5 then 6, locked 7.94 µs after ACQUIRE began |
 | reference_step | pass | 4 slips in the 16 cycles after the step, back to LOCKED through ACQUIRE |
+| reference_step_sweep | pass | 26 steps, 24 through ACQUIRE, a hold at the 12 steps of 11.69 ns or more either way, longest relock 103 cycles |
+| dont_care_writes | pass | |
 | enable_clear | pass | |
 | relock | pass | band 5 to band 7 through ACQUIRE and SEARCH |
 | ratio_change | pass | relocked at N = 12 in band 3 |
-| cold_start | pass | lock in 7.8 µs, band 5, trim code 7, no flag |
+| cold_start | pass | lock in 7.82 µs, band 5, trim code 7, no flag |
+
+Lock is 0.02 µs later than with the first release's RTL, because the locked pin now follows the state through its own flip-flop.
+
+In overlap_3pct with the target 0.3 % below the end of band 3, band 3 can reach the target only at 1.446 V, 10 mV from its end. The pull-in from vmid overshoots past the end and winds up to the rail, where the band holds 802.4 MHz, so with 0.3 % of frequency in hand it cannot be pulled back within the 300-cycle time-out. The fb count of the time-out is below 300, band 4 is tried and locks. This is the windup of the note named above, at the model's flat band end.
 
 ratio_change passes on this file but failed on a file fitted with C2 of 0.63 pF and an earlier drawing of the core, where the ring ran at 599.18 MHz, 0.14 % off 600 MHz, on the edge where locked rose, and C2 therefore stays at 1.05 pF (see the note on the phase margin on the extracted ring core).
 
 DN runs for one fb period after the reference stops, as the two-fb-edge rule allows, and that period is 21.82 ns rather than 20 ns because DN's I·R step of about 0.5 V on vctrl slows the ring while it flows. At the fitted 37.5 µA into C1 + C2 = 34.1 pF this lowers vctrl by 24.0 mV. The plan's "about 20 mV" was worked out for 32 µA and an unstretched period. The case holds vctrl to the charge of the period that it measures, with 5 % for the filter's redistribution, so it still fails if the pump runs past the second fb edge.
 
-The fault logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a reference edge. Run on a copy of the project with the earlier fitted parameter file (schematic with estimated wire loads, `python3 tb/run.py` after `patch -p1`), the testbench then failed 12 of its 13 cases (all but override_unreachable), because the watchdog flags a missing reference whenever the ring runs faster than the reference during the search.
+Two faults of signoff/berylpll.toml plant logic bugs for row logic_bench. logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a synchronised reference edge, so it flags a missing reference whenever the ring runs faster than the reference during the search. On a copy of the project with the patch applied, `python3 tb/run.py` failed 17 of its 18 cases (all but override_unreachable). logic_hold_stale_edge (tests/faults/logic_hold_stale_edge.patch) clears the hold on any change of the synchronised marker, and on a copy with that patch reference_stop and reference_stop_after_edge failed, and only they (failures = 2).
 
 ## Flow
 
