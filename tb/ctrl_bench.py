@@ -632,66 +632,48 @@ async def overlap_3pct(dut):
 
 # a band that cannot reach, tried once on each side
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
-async def neighbour_band(dut):
-    # once the search is over, every band moves up until the chosen band's lowest tabulated
-    # frequency lies 5 % above 800 MHz, so that band cannot come down to the target while
-    # the band below it still spans it
-    bench = await Bench.start(dut, load(), "neighbour_band")
+async def neighbour_case(dut, name, side):
+    # once the search is over, every band moves until the chosen band's end on the target's
+    # side lies 5 % beyond 800 MHz, so that band cannot reach the target while the neighbour
+    # on that side still spans it; side is -1 for the band below and +1 for the band above
+    bench = await Bench.start(dut, load(), name)
     await bench.enable(16)
     searched = await bench.run(LOCK_BUDGET, until=lambda: bench.state() == "ACQUIRE")
     bench.check(searched, "no ACQUIRE after the search")
     first = bench.pins["band"]
     p = bench.parameters
     target = 16 * p.reference_hz
-    scale = 1.05 * target / p.band_frequency[first][0]
-    below = p.band_frequency[first - 1] if first > 0 else None
-    bench.check(below is not None and scale * below[0] < target < scale * below[-1],
-                f"band {first - 1} does not span {target / 1e6:.0f} MHz once the bands move up by {scale:.3f}")
+    if side < 0:
+        scale = 1.05 * target / p.band_frequency[first][0]
+    else:
+        scale = target / (1.05 * p.band_frequency[first][-1])
+    neighbour = first + side
+    table = p.band_frequency[neighbour] if 0 <= neighbour < 8 else None
+    bench.check(table is not None and scale * table[0] < target < scale * table[-1],
+                f"band {neighbour} does not span {target / 1e6:.0f} MHz once the bands are scaled by {scale:.3f}")
     bench.model.frequency_scale = scale
     acquiring = bench.model.time
     locked = await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
-    bench.check(locked, "no lock in the neighbouring band")
+    bench.check(locked, f"no lock in band {neighbour}")
     bands = [record["band"] for record in bench.history if record["time"] >= acquiring]
     tried = list(dict.fromkeys(bands))
-    bench.check(tried == [first, first - 1], f"bands {tried} in ACQUIRE, not {first} then {first - 1}")
+    bench.check(tried == [first, neighbour], f"bands {tried} in ACQUIRE, not {first} then {neighbour}")
     bench.check("SEARCH" not in bench.states_since(acquiring), "searched again before the neighbour was tried")
     bench.check(not bench.search_fail, "search_fail set although the neighbour locked")
     bench.check(abs(bench.model.ring_frequency / target - 1) < 1e-3, "locked off target")
     bench.figures.update(bands="/".join(str(band) for band in tried), scale=round(scale, 4),
                          lock_us=round((bench.model.time - acquiring) * 1e6, 2))
     bench.finish()
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def neighbour_band(dut):
+    await neighbour_case(dut, "neighbour_band", -1)
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def neighbour_band_up(dut):
-    # once the search is over, every band moves down until the chosen band's highest tabulated
-    # frequency lies 5 % below 800 MHz, so that band cannot climb to the target while the
-    # band above it still spans it
-    bench = await Bench.start(dut, load(), "neighbour_band_up")
-    await bench.enable(16)
-    searched = await bench.run(LOCK_BUDGET, until=lambda: bench.state() == "ACQUIRE")
-    bench.check(searched, "no ACQUIRE after the search")
-    first = bench.pins["band"]
-    p = bench.parameters
-    target = 16 * p.reference_hz
-    scale = target / (1.05 * p.band_frequency[first][-1])
-    above = p.band_frequency[first + 1] if first < 7 else None
-    bench.check(above is not None and scale * above[0] < target < scale * above[-1],
-                f"band {first + 1} does not span {target / 1e6:.0f} MHz once the bands move down by {scale:.3f}")
-    bench.model.frequency_scale = scale
-    acquiring = bench.model.time
-    locked = await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
-    bench.check(locked, "no lock in the band above")
-    bands = [record["band"] for record in bench.history if record["time"] >= acquiring]
-    tried = list(dict.fromkeys(bands))
-    bench.check(tried == [first, first + 1], f"bands {tried} in ACQUIRE, not {first} then {first + 1}")
-    bench.check("SEARCH" not in bench.states_since(acquiring), "searched again before the neighbour was tried")
-    bench.check(not bench.search_fail, "search_fail set although the neighbour locked")
-    bench.check(abs(bench.model.ring_frequency / target - 1) < 1e-3, "locked off target")
-    bench.figures.update(bands="/".join(str(band) for band in tried), scale=round(scale, 4),
-                         lock_us=round((bench.model.time - acquiring) * 1e6, 2))
-    bench.finish()
+    await neighbour_case(dut, "neighbour_band_up", +1)
 
 
 # reference phase step while locked
