@@ -1,8 +1,8 @@
 charge pump currents over the control window and trim, and net charge at lock
 
 vsup vdd 0 {vdd}
-ibias vdd nbias {38.5u*vdd/1.8}
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* the v2i's ipump, here a bench source, flows into the pump's own diode
+ibias vdd ipump {38.5u*vdd/1.8}
 
 * pfd outputs, 250 ps at half swing every reference cycle
 vup upin 0 dc 0 pulse(0 {vdd} 5n 60p 60p 190p 20n)
@@ -24,7 +24,7 @@ vt3 trim3 0 {vdd}
 vhold vhold 0 0.85
 rhold vhold vctrl 1m
 vsense vcp vctrl 0
-xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 nbias vcp vdd 0 cp
+xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vcp vdd 0 cp
 vforce force 0 0
 xlpf vctrl force vdd 0 lpf
 .param vstart=0.85

@@ -1,8 +1,8 @@
 charge pump up and down mismatch over the control window, dc only for mismatch samples
 
 vsup vdd 0 {vdd}
-ibias vdd nbias {38.5u*vdd/1.8}
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* the v2i's ipump, here a bench source, flows into the pump's own diode
+ibias vdd ipump {38.5u*vdd/1.8}
 vup up 0 0
 vupb up_b 0 {vdd}
 vdn dn 0 0
@@ -13,7 +13,7 @@ vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 {vdd}
 vhold vctrl 0 0.85
-xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 nbias vctrl vdd 0 cp
+xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp
 
 .control
 op

@@ -3,14 +3,15 @@ v2i transfer over the control window, headroom, supply rejection and bandwidth
 vsup vdd 0 {vdd}
 vsupv vddv 0 {vdd}
 ven en 0 {vdd}
-xbias en nbias pref vdd 0 bias
-* pump mirror load on nbias
-cnbias nbias 0 0.2p
+xbias en pref vdd 0 bias
 
 * vctrl from the loop filter (a gate load only), vring held where the ring sits
 vctrl vctrl 0 dc 0.85 ac 1
 vring vring 0 1.1
-xv2i vctrl en pref vring vddv 0 v2i
+xv2i vctrl en pref vring ipump vddv 0 v2i
+* ipump flows into the pump's diode, which sits near 0.7 V
+vipump ipump 0 0.7
+cw_ipump ipump 0 8f
 
 .control
 * vectors do not outlive their analysis, so results are carried in variables

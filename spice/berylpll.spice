@@ -6,12 +6,12 @@
 
 * phase detector and pump
 xpfd ref fb en up up_b dn dn_b early slip vdd vss pfd
-xcp up up_b dn dn_b cp_en trim0 trim1 trim2 trim3 nbias vctrl vdd vss cp
+xcp up up_b dn dn_b cp_en trim0 trim1 trim2 trim3 ipump vctrl vdd vss cp
 xlpf vctrl force vdd vss lpf
-xbias en nbias pref vdd vss bias
+xbias en pref vdd vss bias
 
 * oscillator
-xv2i vctrl en pref vring vdd vss v2i
+xv2i vctrl en pref vring ipump vdd vss v2i
 xring vring band0 band1 band2 ph0 ph1 ph2 ph3 ph4 vdd vss ring_core
 xrestore0 ph0 clk vring vdd vss restorer
 xrestore1 ph1 dummy1 vring vdd vss restorer
@@ -25,13 +25,13 @@ xdiv678 half div_rst ratio0 ratio1 fb vdd vss div678
 xout clk clk_out vdd vss outbuf
 
 * estimated wire loads between the blocks
-* pump to filter and v2i: about 60 um of metal2
+* pump to filter and v2i: about 60 um of metal2, and ipump from the v2i to the pump's diode
 cw_up up vss 4f
 cw_up_b up_b vss 4f
 cw_dn dn vss 4f
 cw_dn_b dn_b vss 4f
 cw_vctrl vctrl vss 12f
-cw_nbias nbias vss 8f
+cw_ipump ipump vss 8f
 cw_pref pref vss 8f
 * restorer output to div2 and outbuf, about 40 um
 cw_clk clk vss 8f

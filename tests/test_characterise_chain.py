@@ -197,7 +197,7 @@ def test_netlist_feeds_the_loaded_ring_from_the_v2i():
     lines = chain.netlist(VDD, 3, 0.85)
     ring = chain.loaded_ring(VDD, 3)
     assert lines[-len(ring):] == ring
-    assert "xv2i vctrl en pref vring vdd 0 v2i" in lines
+    assert "xv2i vctrl en pref vring ipump vdd 0 v2i" in lines
     assert "xring vring band0 band1 band2 ph0 ph1 ph2 ph3 ph4 vdd 0 ring_core" in ring
     assert sum(line.startswith("xrestore") for line in ring) == 5
     assert not any("v2i" in line or "bias" in line for line in ring)

@@ -141,8 +141,8 @@ def test_source_rejects_a_dead_v2i(current, capacitance):
 
 def test_source_deck_uses_the_real_bias_and_v2i():
     lines = ring.source_deck(1.71, 0.85)
-    assert "xbias en nbias pref vdd 0 bias" in lines
-    assert "xv2i vctrl en pref vring vdd 0 v2i" in lines
+    assert "xbias en pref vdd 0 bias" in lines
+    assert "xv2i vctrl en pref vring ipump vdd 0 v2i" in lines
     assert "vctrl vctrl 0 0.85" in lines
 
 

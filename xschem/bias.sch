@@ -8,7 +8,6 @@ E {}
 T {enable} -1900 -1340 0 0 0.3 0.3 {}
 T {offset reference core} -1400 -1070 0 0 0.3 0.3 {}
 T {offset reference output} 100 -1070 0 0 0.3 0.3 {}
-T {pump reference} 1400 -1070 0 0 0.3 0.3 {}
 T {core amplifier} -1640 -320 0 0 0.3 0.3 {}
 T {start-up} -900 -320 0 0 0.3 0.3 {}
 T {estimated wire loads} -1540 190 0 0 0.3 0.3 {}
@@ -31,16 +30,6 @@ T {1 pF: dominant pole on pg} -1070 -235 0 0 0.2 0.2 {}
 T {weak pull-up} -740 -200 0 0 0.2 0.2 {}
 T {off until qa nears vbe} -740 20 0 0 0.2 0.2 {}
 T {pulls pg down until the core runs} -220 -170 0 0 0.2 0.2 {}
-T {0.2 % of the divider} 1540 -960 0 0 0.2 0.2 {}
-T {identical units: vk = vdd/4} 1520 -450 0 0 0.2 0.2 {}
-T {switched supply: the native pair conducts with its gates low} 1740 -980 0 0 0.2 0.2 {}
-T {native pair works at vdd/4} 1610 -715 0 0 0.2 0.2 {}
-T {6 uA tail} 1970 -510 0 0 0.2 0.2 {}
-T {0.5 pF: dominant pole on fg} 2140 -540 0 0 0.2 0.2 {}
-T {holds rb at vdd/4} 2480 -790 0 0 0.2 0.2 {}
-T {rb: ib follows res_high_po} 2660 -530 0 0 0.2 0.2 {}
-T {1:4, l = 8 for output resistance} 2760 -860 0 0 0.2 0.2 {}
-T {copied by the pump: keep 4/1} 2960 -560 0 0 0.2 0.2 {}
 N -1900 -1160 -1720 -1160 {lab=en}
 N -1720 -1220 -1720 -1100 {lab=en}
 N -1680 -1190 -1680 -1130 {lab=en_b}
@@ -49,7 +38,7 @@ N -1680 -1250 -1680 -1280 {lab=vdd}
 N -1680 -1070 -1680 -1040 {lab=vss}
 N -1680 -1220 -1650 -1220 {lab=vdd}
 N -1680 -1100 -1650 -1100 {lab=vss}
-N -1900 -1000 1700 -1000 {lab=vdd}
+N -1900 -1000 820 -1000 {lab=vdd}
 N -1740 -900 780 -900 {lab=pg}
 N -1640 -980 -1640 -1000 {lab=vdd}
 N -1640 -920 -1640 -900 {lab=pg}
@@ -106,7 +95,7 @@ N -230 -420 -230 -350 {lab=vss}
 N -110 -480 -110 -510 {lab=qe}
 N -150 -450 -150 -350 {lab=vss}
 N -110 -420 -110 -350 {lab=vss}
-N -1900 -350 3200 -350 {lab=vss}
+N -1900 -350 1120 -350 {lab=vss}
 N 100 -600 70 -600 {lab=en_b}
 N 140 -600 170 -600 {lab=vss}
 N 140 -570 140 -350 {lab=vss}
@@ -175,89 +164,18 @@ N -240 -60 -240 -120 {lab=pg}
 N -240 -30 -210 -30 {lab=vss}
 N -240 0 -240 50 {lab=vss}
 N -780 50 -240 50 {lab=vss}
-N 1500 -930 1500 -1000 {lab=vdd}
-N 1460 -900 1430 -900 {lab=en_b}
-N 1500 -900 1530 -900 {lab=vdd}
-N 1500 -870 1500 -830 {}
-N 1500 -770 1500 -730 {}
-N 1500 -670 1500 -630 {}
-N 1500 -570 1500 -530 {lab=vk}
-N 1500 -470 1500 -350 {lab=vss}
-N 1480 -800 1480 -350 {lab=vss}
-N 1500 -550 1700 -550 {lab=vk}
-N 1700 -550 1700 -660 {lab=vk}
-N 1700 -660 1760 -660 {lab=vk}
-N 1700 -980 1700 -1000 {lab=vdd}
-N 1700 -920 1700 -880 {lab=vdp}
-N 1660 -950 1630 -950 {lab=en_b}
-N 1700 -950 1730 -950 {lab=vdd}
-N 1700 -880 2940 -880 {lab=vdp}
-N 1800 -830 1800 -880 {lab=vdp}
-N 2060 -830 2060 -880 {lab=vdp}
-N 1840 -800 2020 -800 {}
-N 1860 -800 1860 -750 {}
-N 1860 -750 1800 -750 {}
-N 1800 -800 1770 -800 {lab=vdd}
-N 2060 -800 2090 -800 {lab=vdd}
-N 1800 -770 1800 -690 {}
-N 2060 -770 2060 -690 {lab=fg}
-N 1800 -660 1830 -660 {lab=vss}
-N 2060 -660 2030 -660 {lab=vss}
-N 2100 -660 2130 -660 {lab=rb}
-N 1800 -630 1800 -600 {}
-N 2060 -630 2060 -600 {}
-N 1800 -600 2060 -600 {}
-N 1930 -570 1930 -600 {}
-N 1890 -540 1860 -540 {lab=nb}
-N 1930 -540 1960 -540 {lab=vss}
-N 1930 -510 1930 -350 {lab=vss}
-N 2060 -720 2600 -720 {lab=fg}
-N 2200 -650 2200 -720 {lab=fg}
-N 2200 -590 2200 -350 {lab=vss}
-N 2460 -650 2460 -720 {lab=fg}
-N 2420 -620 2390 -620 {lab=en_b}
-N 2460 -620 2490 -620 {lab=vss}
-N 2460 -590 2460 -350 {lab=vss}
-N 2640 -720 2670 -720 {lab=vss}
-N 2640 -690 2640 -610 {lab=rb}
-N 2640 -650 2680 -650 {lab=rb}
-N 2640 -550 2640 -350 {lab=vss}
-N 2620 -580 2620 -350 {lab=vss}
-N 2820 -830 2820 -880 {lab=vdp}
-N 2940 -830 2940 -880 {lab=vdp}
-N 2860 -800 2900 -800 {lab=pb}
-N 2880 -800 2880 -750 {lab=pb}
-N 2880 -750 2820 -750 {lab=pb}
-N 2820 -770 2820 -750 {lab=pb}
-N 2640 -750 2820 -750 {lab=pb}
-N 2820 -800 2790 -800 {lab=vdd}
-N 2940 -800 2970 -800 {lab=vdd}
-N 2940 -770 2940 -650 {lab=nbias}
-N 2900 -620 2900 -680 {lab=nbias}
-N 2900 -680 2940 -680 {lab=nbias}
-N 2940 -620 2970 -620 {lab=vss}
-N 2940 -590 2940 -350 {lab=vss}
-N 3200 -650 3200 -700 {lab=nbias}
-N 2940 -700 3200 -700 {lab=nbias}
-N 3200 -700 3340 -700 {lab=nbias}
-N 3160 -620 3130 -620 {lab=en_b}
-N 3200 -620 3230 -620 {lab=vss}
-N 3200 -590 3200 -350 {lab=vss}
 N -1500 270 -1500 240 {lab=pref}
-N -1350 270 -1350 240 {lab=nbias}
 N -1200 270 -1200 240 {lab=pg}
 N -1050 270 -1050 240 {lab=nb}
 N -900 270 -900 240 {lab=qa}
 N -750 270 -750 240 {lab=qb}
 N -1530 360 -750 360 {lab=vss}
 N -1500 330 -1500 360 {lab=vss}
-N -1350 330 -1350 360 {lab=vss}
 N -1200 330 -1200 360 {lab=vss}
 N -1050 330 -1050 360 {lab=vss}
 N -900 330 -900 360 {lab=vss}
 N -750 330 -750 360 {lab=vss}
 C {ipin.sym} -1900 -1160 0 0 {name=p1 lab=en}
-C {opin.sym} 3340 -700 0 0 {name=p2 lab=nbias}
 C {iopin.sym} 1240 -750 0 0 {name=p3 lab=pref}
 C {iopin.sym} -1900 -1000 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -1900 -350 0 1 {name=p5 lab=vss}
@@ -342,57 +260,12 @@ C {sky130_fd_pr/nfet_01v8.sym} -260 -30 0 0 {name=M27 L=1 W=1 nf=1 mult=1 ad="'i
 C {lab_pin.sym} -240 -120 0 1 {name=l43 lab=pg}
 C {lab_pin.sym} -210 -30 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} -780 50 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 -900 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1430 -900 0 0 {name=l46 lab=en_b}
-C {lab_pin.sym} 1530 -900 0 1 {name=l47 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1500 -800 0 0 {name=R10 W=0.35 L=275 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=R11 W=0.35 L=275 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1500 -600 0 0 {name=R12 W=0.35 L=275 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1500 -500 0 0 {name=R13 W=0.35 L=275 model=res_high_po spiceprefix=X mult=1}
-C {lab_wire.sym} 1600 -550 0 0 {name=l48 lab=vk}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -950 0 0 {name=M6 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1630 -950 0 0 {name=l49 lab=en_b}
-C {lab_pin.sym} 1730 -950 0 1 {name=l50 lab=vdd}
-C {lab_wire.sym} 2300 -880 0 0 {name=l51 lab=vdp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -800 0 1 {name=M42 L=4 W=10 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1770 -800 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 -800 0 0 {name=M43 L=4 W=10 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2090 -800 0 1 {name=l53 lab=vdd}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1780 -660 0 0 {name=M40 L=0.9 W=10 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1830 -660 0 1 {name=l54 lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2080 -660 0 1 {name=M41 L=0.9 W=10 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2030 -660 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 2130 -660 0 1 {name=l56 lab=rb}
-C {sky130_fd_pr/nfet_01v8.sym} 1910 -540 0 0 {name=M44 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1860 -540 0 0 {name=l57 lab=nb}
-C {lab_pin.sym} 1960 -540 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -620 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_wire.sym} 2300 -720 0 0 {name=l59 lab=fg}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 -620 0 0 {name=M7 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2390 -620 0 0 {name=l60 lab=en_b}
-C {lab_pin.sym} 2490 -620 0 1 {name=l61 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 -720 0 0 {name=M45 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2670 -720 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2640 -580 0 0 {name=R14 W=1 L=143 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2680 -650 0 1 {name=l63 lab=rb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 -800 0 1 {name=M46 L=8 W=20 nf=4 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2790 -800 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 -800 0 0 {name=M47 L=8 W=80 nf=16 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2970 -800 0 1 {name=l65 lab=vdd}
-C {lab_wire.sym} 2740 -750 0 0 {name=l66 lab=pb}
-C {sky130_fd_pr/nfet_01v8.sym} 2920 -620 0 0 {name=M48 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2970 -620 0 1 {name=l67 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3180 -620 0 0 {name=M8 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3130 -620 0 0 {name=l68 lab=en_b}
-C {lab_pin.sym} 3230 -620 0 1 {name=l69 lab=vss}
 C {capa.sym} -1500 300 0 0 {name=C10 m=1 value=20f}
-C {capa.sym} -1350 300 0 0 {name=C11 m=1 value=20f}
 C {capa.sym} -1200 300 0 0 {name=C12 m=1 value=4f}
 C {capa.sym} -1050 300 0 0 {name=C13 m=1 value=4f}
 C {capa.sym} -900 300 0 0 {name=C14 m=1 value=2f}
 C {capa.sym} -750 300 0 0 {name=C15 m=1 value=2f}
 C {lab_pin.sym} -1500 240 0 0 {name=l70 lab=pref}
-C {lab_pin.sym} -1350 240 0 0 {name=l71 lab=nbias}
 C {lab_pin.sym} -1200 240 0 0 {name=l72 lab=pg}
 C {lab_pin.sym} -1050 240 0 0 {name=l73 lab=nb}
 C {lab_pin.sym} -900 240 0 0 {name=l74 lab=qa}

@@ -28,7 +28,7 @@ T {matches mb3} -560 -185 0 0 0.2 0.2 {}
 T {0.46 pf: holds vrep while one source is switched} -300 -635 0 0 0.2 0.2 {}
 T {34 units of 2/2: the source runs at higher vsd, so 33 units match at vmid} -560 -1045 0 0 0.2 0.2 {}
 T {25 units: base of 0.76 icp} 40 -965 0 0 0.2 0.2 {}
-T {4/1: same as the nbias diode} -330 -745 0 0 0.2 0.2 {}
+T {4/1: same as the ipump diode mnr} -330 -745 0 0 0.2 0.2 {}
 T {8/0.15 on the drain side: 25 mv of headroom, no degeneration} 40 -655 0 0 0.2 0.2 {}
 T {1/0.3: dumps the source while off, so mpe sees reverse vgs} 300 -625 0 0 0.2 0.2 {}
 T {same as msu, so pu stays put} -150 -520 0 0 0.2 0.2 {}
@@ -39,7 +39,7 @@ T {2/0.15: under 30 mv drop at 0.45 v} 200 -355 0 0 0.2 0.2 {}
 T {half of msd: cancels its feedthrough} 500 -355 0 0 0.2 0.2 {}
 T {4/0.15 on the drain side, regular vt for low leakage} 40 -305 0 0 0.2 0.2 {}
 T {2/0.3: feeds the sink while off, so mne sees reverse vgs} 330 -205 0 0 0.2 0.2 {}
-T {4/1: same as the nbias diode} 40 -90 0 0 0.2 0.2 {}
+T {4/1: same as the ipump diode mnr} 40 -90 0 0 0.2 0.2 {}
 T {1 unit: 3 % leg} 840 -965 0 0 0.2 0.2 {}
 T {2 units: 6 % leg} 1240 -965 0 0 0.2 0.2 {}
 T {4 units: 12 % leg} 1640 -965 0 0 0.2 0.2 {}
@@ -74,7 +74,7 @@ N -860 -730 -860 -700 {}
 N -600 -730 -600 -700 {}
 N -860 -700 -600 -700 {}
 N -730 -670 -730 -700 {}
-N -770 -640 -800 -640 {lab=nbias}
+N -770 -640 -800 -640 {lab=ipump}
 N -730 -640 -700 -640 {lab=vss}
 N -730 -610 -730 -590 {lab=vss}
 N -730 -510 -730 -530 {lab=vdd}
@@ -113,7 +113,7 @@ N -160 -900 -190 -900 {lab=vdd}
 N 0 -900 30 -900 {lab=vdd}
 N -160 -870 -160 -810 {lab=pbias}
 N -160 -830 -190 -830 {lab=pbias}
-N -120 -780 -90 -780 {lab=nbias}
+N -120 -780 -90 -780 {lab=ipump}
 N -160 -780 -190 -780 {lab=vss}
 N -160 -750 -160 -730 {lab=vss}
 N 0 -870 0 -730 {lab=pu0}
@@ -158,7 +158,7 @@ N 0 -180 220 -180 {lab=pd0}
 N 220 -240 220 -260 {lab=vdd}
 N 260 -210 290 -210 {lab=en}
 N 220 -210 190 -210 {lab=vdd}
-N -40 -120 -70 -120 {lab=nbias}
+N -40 -120 -70 -120 {lab=ipump}
 N 0 -120 30 -120 {lab=vss}
 N 0 -90 0 -70 {lab=vss}
 N 820 -930 820 -1000 {lab=vdd}
@@ -216,7 +216,7 @@ N -740 70 -740 50 {lab=pd}
 N -620 70 -620 50 {lab=pd0}
 N -500 70 -500 50 {lab=vrep}
 N -380 70 -380 50 {lab=pbias}
-N -260 70 -260 50 {lab=nbias}
+N -260 70 -260 50 {lab=ipump}
 N -140 70 -140 50 {lab=up}
 N -20 70 -20 50 {lab=up_b}
 N 100 70 100 50 {lab=dn}
@@ -243,7 +243,7 @@ C {ipin.sym} -1500 -650 0 0 {name=p6 lab=trim0}
 C {ipin.sym} -1500 -600 0 0 {name=p7 lab=trim1}
 C {ipin.sym} -1500 -550 0 0 {name=p8 lab=trim2}
 C {ipin.sym} -1500 -500 0 0 {name=p9 lab=trim3}
-C {ipin.sym} -1500 -450 0 0 {name=p10 lab=nbias}
+C {iopin.sym} -1500 -450 0 0 {name=p10 lab=ipump}
 C {iopin.sym} 2160 -480 0 0 {name=p11 lab=vctrl}
 C {iopin.sym} -1500 -1000 0 1 {name=p12 lab=vdd}
 C {iopin.sym} -1500 -400 0 1 {name=p13 lab=vss}
@@ -264,7 +264,7 @@ C {lab_pin.sym} -830 -760 0 1 {name=l9 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 -760 0 1 {name=MA2 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -630 -760 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -750 -640 0 0 {name=MA5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -800 -640 0 0 {name=l11 lab=nbias}
+C {lab_pin.sym} -800 -640 0 0 {name=l11 lab=ipump}
 C {lab_pin.sym} -700 -640 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} -730 -590 0 0 {name=l13 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 -480 0 0 {name=MB5 L=2 W=16 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -291,7 +291,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -900 0 0 {name=MP3 L=2 W=50 nf=25 mult=1 
 C {lab_pin.sym} 30 -900 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -190 -830 0 0 {name=l28 lab=pbias}
 C {sky130_fd_pr/nfet_01v8.sym} -140 -780 0 1 {name=MN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -90 -780 0 1 {name=l29 lab=nbias}
+C {lab_pin.sym} -90 -780 0 1 {name=l29 lab=ipump}
 C {lab_pin.sym} -190 -780 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} -160 -730 0 0 {name=l31 lab=vss}
 C {lab_wire.sym} 100 -840 0 0 {name=l32 lab=pu0}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 220 -260 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 290 -210 0 1 {name=l58 lab=en}
 C {lab_pin.sym} 190 -210 0 0 {name=l59 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -120 0 0 {name=MN3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -70 -120 0 0 {name=l60 lab=nbias}
+C {lab_pin.sym} -70 -120 0 0 {name=l60 lab=ipump}
 C {lab_pin.sym} 30 -120 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 0 -70 0 0 {name=l62 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -900 0 0 {name=MPT0 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -391,9 +391,16 @@ C {lab_pin.sym} -740 50 0 0 {name=l90 lab=pd}
 C {lab_pin.sym} -620 50 0 0 {name=l91 lab=pd0}
 C {lab_pin.sym} -500 50 0 0 {name=l92 lab=vrep}
 C {lab_pin.sym} -380 50 0 0 {name=l93 lab=pbias}
-C {lab_pin.sym} -260 50 0 0 {name=l94 lab=nbias}
+C {lab_pin.sym} -260 50 0 0 {name=l94 lab=ipump}
 C {lab_pin.sym} -140 50 0 0 {name=l95 lab=up}
 C {lab_pin.sym} -20 50 0 0 {name=l96 lab=up_b}
 C {lab_pin.sym} 100 50 0 0 {name=l97 lab=dn}
 C {lab_pin.sym} 220 50 0 0 {name=l98 lab=dn_b}
 C {lab_pin.sym} -1130 160 0 0 {name=l99 lab=vss}
+T {reference} -1400 -300 0 0 0.3 0.3 {}
+T {mnr 4/1: the diode that ipump from the v2i flows into, mirrored 1:1 by mn1 and mn3} -1400 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -180 0 0 {name=MNR L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1320 -180 0 0 {name=l200 lab=ipump}
+C {lab_pin.sym} -1280 -210 0 1 {name=l201 lab=ipump}
+C {lab_pin.sym} -1280 -180 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} -1280 -150 0 1 {name=l203 lab=vss}

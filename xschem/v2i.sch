@@ -35,6 +35,7 @@ C {ipin.sym} -1620 60 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -1860 1510 0 0 {name=p2 lab=en}
 C {iopin.sym} 220 0 0 0 {name=p3 lab=pref}
 C {iopin.sym} 1300 40 0 0 {name=p4 lab=vring}
+C {iopin.sym} 1520 40 0 0 {name=p7 lab=ipump}
 C {iopin.sym} -1900 -380 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -1900 -340 0 1 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -1800 -200 0 0 {name=M54 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -424,3 +425,21 @@ N 830 330 830 360 {lab=tsw}
 N 830 360 830 390 {lab=tsw}
 N 830 360 900 360 {lab=tsw}
 C {lab_pin.sym} 900 360 2 0 {name=l186 lab=tsw}
+T {ipump: m36 (52.9/1 on pf) and m38 (40/1 on g) copy the offset and vctrl cells at 1/26, one cascode m37} 1480 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M36 L=1 W=52.9 nf=11 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -230 2 0 {name=l300 lab=vdd}
+C {lab_pin.sym} 1520 -200 2 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 1480 -200 0 0 {name=l302 lab=pf}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -200 0 0 {name=M38 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 -230 2 0 {name=l303 lab=vdd}
+C {lab_pin.sym} 1680 -200 2 0 {name=l304 lab=vdd}
+N 1020 -270 1640 -270 {lab=g}
+N 1640 -270 1640 -200 {lab=g}
+N 1520 -170 1520 -130 {lab=sap}
+N 1680 -170 1680 -130 {lab=sap}
+N 1520 -130 1680 -130 {lab=sap}
+N 1520 -130 1520 -90 {lab=sap}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -60 0 0 {name=M37 L=0.5 W=92.9 nf=19 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -60 2 0 {name=l306 lab=vdd}
+C {lab_pin.sym} 1480 -60 0 0 {name=l307 lab=vcas}
+N 1520 -30 1520 40 {lab=ipump}

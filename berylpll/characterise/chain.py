@@ -9,7 +9,10 @@ from berylpll import measure, spice
 STEPS_PER_CYCLE = 50
 MODE_STEPS_PER_CYCLE = 35
 CLOCK_LOAD = 25e-15
-PUMP_LOAD = 0.2e-12
+# ipump flows into the pump's 4/1 nfet diode, which sits near 0.7 V; decks without the pump hold
+# that node with a source, which also reads the current
+PUMP_INPUT_V = 0.7
+PUMP_INPUT = [f"vipump ipump 0 {PUMP_INPUT_V}", "cw_ipump ipump 0 8f"]
 RELEASE = 50e-12
 VRING_GUESS = 1.1
 VRING_TOLERANCE = 0.015
@@ -40,9 +43,9 @@ def netlist(vdd, band, vctrl):
         f"vbias vddb 0 {vdd}",
         f"ven en 0 {vdd}",
         f"vctrl vctrl 0 {vctrl}",
-        "xbias en nbias pref vddb 0 bias",
-        f"cnbias nbias 0 {PUMP_LOAD}",
-        "xv2i vctrl en pref vring vdd 0 v2i",
+        "xbias en pref vddb 0 bias",
+        "xv2i vctrl en pref vring ipump vdd 0 v2i",
+        *PUMP_INPUT,
         *loaded_ring(vdd, band),
     ]
 

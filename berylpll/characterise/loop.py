@@ -409,8 +409,9 @@ def preset_vctrl(vdd, fit):
         f"vsupply vdd 0 {vdd}",
         f"ven en 0 {vdd}",
         f"vctrl vctrl 0 {WINDOW[0]}",
-        "xbias en nbias pref vdd 0 bias",
-        "xv2i vctrl en pref vring vdd 0 v2i",
+        "xbias en pref vdd 0 bias",
+        "xv2i vctrl en pref vring ipump vdd 0 v2i",
+        *chain.PUMP_INPUT,
         f"vhold vring 0 {vring}",
         *spice.control([f"dc vctrl {WINDOW[0] - 0.1} {WINDOW[1] + 0.1} {V2I_STEP}", f"wrdata {name}.txt i(vhold)"]),
     ]))

@@ -30,7 +30,9 @@ CHARGE_CODES = (0, 8, 15)
 EDGE = 60e-12
 POLE_FIT_HZ = 10e6
 PHASE_TOLERANCE = math.radians(3)
-PUMP_LOAD = 0.2e-12
+# decks of the pump alone take ipump from the v2i with vring held where the ring settles near 800 MHz
+VRING_HOLD = 1.1
+PUMP_REFERENCE = ["xv2i vctrl en pref vring ipump vdd 0 v2i", f"vringhold vring 0 {VRING_HOLD}"]
 
 KICKS = 24
 KICK_SPACING = 3
@@ -188,8 +190,7 @@ def v2i_currents(vdd, pairs):
     """The v2i's dc current into vring at each (vctrl, vring)."""
     lines = [
         f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", f"vctrl vctrl 0 {pairs[0][0]}",
-        "xbias en nbias pref vdd 0 bias", f"cnbias nbias 0 {PUMP_LOAD}",
-        "xv2i vctrl en pref vring vdd 0 v2i", f"vhold vring 0 {pairs[0][1]}",
+        "xbias en pref vdd 0 bias", "xv2i vctrl en pref vring ipump vdd 0 v2i", *chain.PUMP_INPUT, f"vhold vring 0 {pairs[0][1]}",
     ]
     runs = []
     for index, (vctrl, vring) in enumerate(pairs):
@@ -328,8 +329,8 @@ def pump_dc(vdd):
         *spice.bus("trim", 8, 4, vdd),
         "vup up 0 0", f"vupb up_b 0 {vdd}", "vdn dn 0 0", f"vdnb dn_b 0 {vdd}",
         f"vhold vctrl 0 {VMID}",
-        "xbias en nbias pref vdd 0 bias",
-        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 nbias vctrl vdd 0 cp",
+        "xbias en pref vdd 0 bias", *PUMP_REFERENCE,
+        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp",
     ]
     runs = []
     # each op's current is echoed at once, because vectors do not outlive their analysis
@@ -366,13 +367,13 @@ def pfd_lines(vdd, vctrl, code):
         f"vref ref_src 0 pwl(0 0 {rise.split()[0]} 0 {rise.split()[1]} {vdd} 14n {vdd} {14e-9 + EDGE:.4e} 0)",
         f"vfb fb_src 0 pwl(0 0 {rise.split()[0]} 0 {rise.split()[1]} {vdd} 14n {vdd} {14e-9 + EDGE:.4e} 0)",
         "rref ref_src ref 100", "rfb fb_src fb 100",
-        "xbias en nbias pref vdd 0 bias",
+        "xbias en pref vdd 0 bias", *PUMP_REFERENCE,
         "xpfd ref fb en up up_b dn dn_b early slip vdd 0 pfd",
-        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 nbias vctrl vdd 0 cp",
+        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp",
         f"vhold vctrl 0 {vctrl}",
         # wire loads of the top level
         "cw_up up 0 4f", "cw_up_b up_b 0 4f", "cw_dn dn 0 4f", "cw_dn_b dn_b 0 4f",
-        "cw_vctrl vctrl 0 12f", "cw_nbias nbias 0 8f", "cw_pref pref 0 8f",
+        "cw_vctrl vctrl 0 12f", "cw_ipump ipump 0 8f", "cw_pref pref 0 8f",
         "cw_ref ref 0 10f", "cw_fb fb 0 15f", "cearly early 0 5f", "cslip slip 0 5f",
         ".options method=trap trtol=1 reltol=2e-4 abstol=1e-13",
     ]
@@ -495,8 +496,7 @@ def v2i_lines(vdd, point, capacitance):
     offset = point.vring - point.current * point.load
     return [
         f"vsupply vdd 0 dc {vdd} ac 0", f"ven en 0 {vdd}", f"vctrl vctrl 0 dc {point.vctrl} ac 1",
-        "xbias en nbias pref vdd 0 bias", f"cnbias nbias 0 {PUMP_LOAD}",
-        "xv2i vctrl en pref vring vdd 0 v2i",
+        "xbias en pref vdd 0 bias", "xv2i vctrl en pref vring ipump vdd 0 v2i", *chain.PUMP_INPUT,
         f"rring vring ringbase {point.load:.4f}", f"vringbase ringbase 0 {offset:.5f}",
         f"cring vring 0 {capacitance:.4e}",
     ]
@@ -738,8 +738,8 @@ def pump_noise(vdd, vctrl):
         *spice.bus("trim", 8, 4, vdd),
         f"vup up 0 {vdd}", "vupb up_b 0 0", f"vdn dn 0 {vdd}", "vdnb dn_b 0 0",
         f"vhold vctrl 0 {vctrl}", "hsense sense 0 vhold 1",
-        "xbias en nbias pref vdd 0 bias",
-        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 nbias vctrl vdd 0 cp",
+        "xbias en pref vdd 0 bias", *PUMP_REFERENCE,
+        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp",
     ]
     runs = ["set filetype=ascii", "noise v(sense) vsupply dec 10 1k 1g 1", "setplot previous", "write pump_noise.raw"]
     spice.run_deck("pump_noise", "\n".join(lines + spice.control(runs)))
@@ -752,10 +752,10 @@ def edge_noise(vdd):
     """Output noise of the pfd's ref and fb input buffers held at their switching threshold."""
     lines = [
         f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", "vref ref 0 dc 0 ac 0", "vfb fb 0 dc 0 ac 0",
-        "xbias en nbias pref vdd 0 bias",
+        "xbias en pref vdd 0 bias", *PUMP_REFERENCE,
         "xpfd ref fb en up up_b dn dn_b early slip vdd 0 pfd",
         *spice.bus("trim", 8, 4, vdd),
-        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 nbias vctrl vdd 0 cp",
+        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp",
         f"vhold vctrl 0 {VMID}",
     ]
     half = vdd / 2

@@ -16,7 +16,6 @@ FREQUENCY_GUESS = 400e6
 BAND_STEP = 1.12
 END_GUESS = {"low": (-0.03, 0.88), "high": (0.03, 1.12)}
 PROBE_FREQUENCY = 1e9
-PUMP_LOAD = chain.PUMP_LOAD
 NOISE_CHARGE = chain.NOISE_CHARGE
 
 # the pattern repeats under a rotation of the taps every 2 pi/5, so distinct phases lie below that
@@ -39,9 +38,9 @@ def source_deck(vdd, vctrl):
         f"vsupply vdd 0 {vdd}",
         f"ven en 0 {vdd}",
         f"vctrl vctrl 0 {vctrl}",
-        "xbias en nbias pref vdd 0 bias",
-        f"cnbias nbias 0 {PUMP_LOAD}",
-        "xv2i vctrl en pref vring vdd 0 v2i",
+        "xbias en pref vdd 0 bias",
+        "xv2i vctrl en pref vring ipump vdd 0 v2i",
+        *chain.PUMP_INPUT,
         f"vhold vring 0 dc {VRING_GUESS} ac 1",
         ".control",
         "set num_threads=1",
