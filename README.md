@@ -9,16 +9,17 @@ berylpll_ctrl finds the band, trims the pump against the pfd's arbiter and repor
 ## Block diagram
 
 ```
-                       early slip                       trim[3:0]   force
-                          ^                                 |          |
+              early slip      trim[3:0]      force
+                  ^             |             |
  ref 50 MHz -> +-----+ up/dn  +----+  icp  +-----+  vctrl  +-----+  iring  +-----------+ ph0..ph4 +----------+
       +------> | pfd | -----> | cp | ----> | lpf | ------> | v2i | ------> | ring_core | -------> | restorer | -+-> outbuf -> clk_out
       |        +-----+        +----+       +-----+         +-----+  vring  +-----------+          +----------+  |   (0.5 pF)
-      | fb                      ^ nbias                       ^ pref        band[2:0]                           |
-      |                       +------+                        |                                                 |
-      |                       | bias | -----------------------+                                                 |
-      |                       +------+                                                                          |
-      +----------- div678 <---------- div2 (TSPC) <---------------------------------------------------------------+
+      |  fb                     ^ ipump                      |  ^ pref      band[2:0]                           |
+      |                         +----------------------------+  |                                               |
+      |                                                      +------+                                           |
+      |                                                      | bias |                                           |
+      |                                                      +------+                                           |
+      +----------- div678 <---------- div2 (TSPC) <-------------------------------------------------------------+
                    ratio[1:0]
 
  berylpll_ctrl (clk_ref, clk_fb, register port): en, cp_en, force_vmid, div_rst, band, trim, ratio out; early and slip in; locked and lol pins
