@@ -2,7 +2,7 @@ charge pump currents over the control window and trim, and net charge at lock
 
 vsup vdd 0 {vdd}
 * the v2i's ipump, here a bench source, flows into the pump's own diode
-ibias vdd ipump {38.5u*vdd/1.8}
+ibias vdd ipump 40u
 
 * pfd outputs, 250 ps at half swing every reference cycle
 vup upin 0 dc 0 pulse(0 {vdd} 5n 60p 60p 190p 20n)
@@ -35,7 +35,7 @@ xlpf vctrl force vdd 0 lpf
 op
 let supply = v(vdd)
 set vhi = "$&supply"
-let power_uw = -1e6 * supply * (i(vsup) + 38.5u * supply / 1.8)
+let power_uw = -1e6 * supply * (i(vsup) + 40u)
 echo "power_uw = $&power_uw"
 
 * window at code 8
@@ -66,6 +66,61 @@ foreach point 0.45 0.55 0.65 0.75 0.85 0.95 1.05 1.15 1.25
   alter vdn dc = 0
   alter vdnb dc = $vhi
 end
+
+* gain, mismatch and trim step at the ends of the ipump range
+foreach ip 25u 60u
+  alter ibias dc = $ip
+  foreach point 0.45 0.85 1.25
+    alter vhold dc = $point
+    alter vup dc = $vhi
+    alter vupb dc = 0
+    op
+    let current = i(vsense)
+    set iup = "$&current"
+    alter vup dc = 0
+    alter vupb dc = $vhi
+    alter vdn dc = $vhi
+    alter vdnb dc = 0
+    op
+    let idn = -i(vsense)
+    let gain_up = $iup / $ip
+    let gain_dn = idn / $ip
+    let mismatch = 100 * ($iup - idn) / idn
+    echo "ipump $ip at $point V: up gain $&gain_up, down gain $&gain_dn, mismatch $&mismatch %"
+    echo "gain = $&gain_up"
+    echo "gain = $&gain_dn"
+    echo "mismatch_range_pct = $&mismatch"
+    alter vdn dc = 0
+    alter vdnb dc = $vhi
+  end
+
+  alter vhold dc = 0.85
+  alter vup dc = $vhi
+  alter vupb dc = 0
+  op
+  let current = i(vsense)
+  set icode8 = "$&current"
+  alter vt3 dc = 0
+  op
+  let current = i(vsense)
+  set icode0 = "$&current"
+  alter vt0 dc = $vhi
+  alter vt1 dc = $vhi
+  alter vt2 dc = $vhi
+  alter vt3 dc = $vhi
+  op
+  let current = i(vsense)
+  set icode15 = "$&current"
+  let step = 100 * ($icode15 - $icode0) / (15 * $icode8)
+  echo "ipump $ip: trim step $&step %"
+  echo "trim_step_range_pct = $&step"
+  alter vt0 dc = 0
+  alter vt1 dc = 0
+  alter vt2 dc = 0
+  alter vup dc = 0
+  alter vupb dc = $vhi
+end
+alter ibias dc = 40u
 
 * trim at vmid
 alter vhold dc = 0.85
@@ -141,6 +196,18 @@ foreach point 0.45 0.55 0.65 0.75 0.95 1.05 1.15 1.25
   let charge = integ(i(vsense))
   let qcycle = 1e15 * charge[length(charge) - 1]
   echo "lock at $point V, code 8: net charge $&qcycle fC"
+end
+
+* pulsed at the ends of the ipump range, code 8 at 0.85 V
+alterparam vstart = 0.85
+foreach ip 25u 60u
+  reset
+  alter ibias dc = $ip
+  alter rhold r = 1e12
+  tran 1p 40n 20n 5p
+  let charge = integ(i(vsense))
+  let qcycle = 1e15 * charge[length(charge) - 1]
+  echo "lock at ipump $ip, code 8: net charge $&qcycle fC"
 end
 
 * pump switched off in the first cycle, pulses still running

@@ -2,7 +2,7 @@ charge pump up and down mismatch over the control window, dc only for mismatch s
 
 vsup vdd 0 {vdd}
 * the v2i's ipump, here a bench source, flows into the pump's own diode
-ibias vdd ipump {38.5u*vdd/1.8}
+ibias vdd ipump 40u
 vup up 0 0
 vupb up_b 0 {vdd}
 vdn dn 0 0

@@ -17,29 +17,29 @@ T {twice minimum, static} -1240 -800 0 0 0.2 0.2 {}
 T {minimum, static} -1240 -605 0 0 0.2 0.2 {}
 T {8/2 lvt: keeps ma1 saturated at 1.25 v} -1100 -870 0 0 0.2 0.2 {}
 T {matches ma3} -560 -860 0 0 0.2 0.2 {}
-T {10/2: n pair for the top, long against dibl offset} -1140 -725 0 0 0.2 0.2 {}
+T {20/2: n pair for the top, long against dibl offset, wide for gm} -1140 -725 0 0 0.2 0.2 {}
 T {matches ma1} -520 -740 0 0 0.2 0.2 {}
-T {1/1: a quarter of icp, on while the pump is off} -690 -615 0 0 0.2 0.2 {}
-T {8 units: a quarter of icp} -690 -525 0 0 0.2 0.2 {}
-T {20/2: p pair for the bottom} -1100 -330 0 0 0.2 0.2 {}
+T {8 units of mnr: half of ipump, on while the pump is off} -690 -615 0 0 0.2 0.2 {}
+T {8 units of 6/3: a quarter of icp} -690 -525 0 0 0.2 0.2 {}
+T {40/2: p pair for the bottom, wide for gm} -1100 -330 0 0 0.2 0.2 {}
 T {matches mb1} -520 -350 0 0 0.2 0.2 {}
 T {4/2: long for a low mirror error} -1100 -190 0 0 0.2 0.2 {}
 T {matches mb3} -560 -185 0 0 0.2 0.2 {}
 T {0.46 pf: holds vrep while one source is switched} -300 -635 0 0 0.2 0.2 {}
-T {34 units of 2/2: the source runs at higher vsd, so 33 units match at vmid} -560 -1045 0 0 0.2 0.2 {}
-T {25 units: base of 0.76 icp} 40 -965 0 0 0.2 0.2 {}
-T {4/1: same as the ipump diode mnr} -330 -745 0 0 0.2 0.2 {}
-T {8/0.15 on the drain side: 25 mv of headroom, no degeneration} 40 -655 0 0 0.2 0.2 {}
+T {17 units of 6/3 on half of ipump: the source runs at higher vsd, so 33 units match at vmid} -560 -1045 0 0 0.2 0.2 {}
+T {25 units of 6/3, long for output resistance: 0.375 v of vsd is enough at 60 ua, 1.25 v, ss} 40 -965 0 0 0.2 0.2 {}
+T {8 units of mnr: the reference branch runs at half of ipump} -330 -745 0 0 0.2 0.2 {}
+T {16/0.15 on the drain side: 25 mv at 60 ua, 1.25 v} 40 -655 0 0 0.2 0.2 {}
 T {1/0.3: dumps the source while off, so mpe sees reverse vgs} 300 -625 0 0 0.2 0.2 {}
 T {same as msu, so pu stays put} -150 -520 0 0 0.2 0.2 {}
-T {4/0.35: 60 mv drop at 1.25 v} 200 -525 0 0 0.2 0.2 {}
+T {8/0.35: 60 mv drop at 60 ua, 1.25 v, ss} 200 -525 0 0 0.2 0.2 {}
 T {half of msu: cancels its feedthrough} 540 -525 0 0 0.2 0.2 {}
 T {same as msd, so pd stays put} -150 -365 0 0 0.2 0.2 {}
 T {2/0.15: under 30 mv drop at 0.45 v} 200 -355 0 0 0.2 0.2 {}
 T {half of msd: cancels its feedthrough} 500 -355 0 0 0.2 0.2 {}
 T {4/0.15 on the drain side, regular vt for low leakage} 40 -305 0 0 0.2 0.2 {}
 T {2/0.3: feeds the sink while off, so mne sees reverse vgs} 330 -205 0 0 0.2 0.2 {}
-T {4/1: same as the ipump diode mnr} 40 -90 0 0 0.2 0.2 {}
+T {same as mnr, so the sink holds within 2 % down to 0.37 v} 40 -90 0 0 0.2 0.2 {}
 T {1 unit: 3 % leg} 840 -965 0 0 0.2 0.2 {}
 T {2 units: 6 % leg} 1240 -965 0 0 0.2 0.2 {}
 T {4 units: 12 % leg} 1640 -965 0 0 0.2 0.2 {}
@@ -258,23 +258,23 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -840 -900 0 1 {name=MA3 L=2 W=8 nf=1 mult=1 a
 C {lab_pin.sym} -890 -900 0 0 {name=l6 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -620 -900 0 0 {name=MA4 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -570 -900 0 1 {name=l7 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -880 -760 0 0 {name=MA1 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -880 -760 0 0 {name=MA1 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -930 -760 0 0 {name=l8 lab=vctrl}
 C {lab_pin.sym} -830 -760 0 1 {name=l9 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 -760 0 1 {name=MA2 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 -760 0 1 {name=MA2 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -630 -760 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -750 -640 0 0 {name=MA5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -750 -640 0 0 {name=MA5 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -800 -640 0 0 {name=l11 lab=ipump}
 C {lab_pin.sym} -700 -640 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} -730 -590 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 -480 0 0 {name=MB5 L=2 W=16 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 -480 0 0 {name=MB5 L=3 W=48 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -730 -530 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} -800 -480 0 0 {name=l15 lab=pbias}
 C {lab_pin.sym} -700 -480 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -880 -370 0 0 {name=MB1 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -880 -370 0 0 {name=MB1 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -930 -370 0 0 {name=l17 lab=vctrl}
 C {lab_pin.sym} -830 -370 0 1 {name=l18 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -580 -370 0 1 {name=MB2 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -580 -370 0 1 {name=MB2 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -630 -370 0 0 {name=l19 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -840 -230 0 1 {name=MB3 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -890 -230 0 0 {name=l20 lab=vss}
@@ -285,17 +285,17 @@ C {lab_pin.sym} -600 -180 0 0 {name=l23 lab=vss}
 C {lab_wire.sym} -300 -480 0 0 {name=l24 lab=vrep}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -320 -700 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} -320 -650 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 -900 0 1 {name=MP1 L=2 W=68 nf=34 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 -900 0 1 {name=MP1 L=3 W=102 nf=17 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -190 -900 0 0 {name=l26 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -900 0 0 {name=MP3 L=2 W=50 nf=25 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -900 0 0 {name=MP3 L=3 W=150 nf=25 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 30 -900 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -190 -830 0 0 {name=l28 lab=pbias}
-C {sky130_fd_pr/nfet_01v8.sym} -140 -780 0 1 {name=MN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -140 -780 0 1 {name=MN1 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -90 -780 0 1 {name=l29 lab=ipump}
 C {lab_pin.sym} -190 -780 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} -160 -730 0 0 {name=l31 lab=vss}
 C {lab_wire.sym} 100 -840 0 0 {name=l32 lab=pu0}
-C {sky130_fd_pr/pfet_01v8.sym} -20 -700 0 0 {name=MPE L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -700 0 0 {name=MPE L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -70 -700 0 0 {name=l33 lab=en_b}
 C {lab_pin.sym} 30 -700 0 1 {name=l34 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -700 0 0 {name=MNO L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -303,13 +303,13 @@ C {lab_pin.sym} 330 -700 0 0 {name=l35 lab=en_b}
 C {lab_pin.sym} 430 -700 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 400 -650 0 0 {name=l37 lab=vss}
 C {lab_wire.sym} 100 -620 0 0 {name=l38 lab=pu}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -560 0 0 {name=MSUB L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -560 0 0 {name=MSUB L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -250 -560 0 0 {name=l39 lab=up}
 C {lab_pin.sym} -150 -560 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -560 0 1 {name=MSU L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -560 0 1 {name=MSU L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 250 -560 0 1 {name=l41 lab=up_b}
 C {lab_pin.sym} 150 -560 0 0 {name=l42 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -560 0 1 {name=MDU L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -560 0 1 {name=MDU L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 -610 0 0 {name=l43 lab=vctrl}
 C {lab_pin.sym} 530 -560 0 1 {name=l44 lab=up}
 C {lab_pin.sym} 430 -560 0 0 {name=l45 lab=vdd}
@@ -332,11 +332,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 240 -210 0 1 {name=MPO L=0.3 W=2 nf=1 mult=1 ad="
 C {lab_pin.sym} 220 -260 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 290 -210 0 1 {name=l58 lab=en}
 C {lab_pin.sym} 190 -210 0 0 {name=l59 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -120 0 0 {name=MN3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -120 0 0 {name=MN3 L=4 W=64 nf=16 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -70 -120 0 0 {name=l60 lab=ipump}
 C {lab_pin.sym} 30 -120 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 0 -70 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -900 0 0 {name=MPT0 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -900 0 0 {name=MPT0 L=3 W=6 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 850 -900 0 1 {name=l63 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -760 0 0 {name=MPK0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -640 2 1 {name=MNK0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -345,7 +345,7 @@ C {lab_pin.sym} 660 -590 0 0 {name=l65 lab=pbias}
 C {lab_pin.sym} 590 -700 0 0 {name=l66 lab=trim0}
 C {lab_pin.sym} 690 -760 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 690 -640 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -900 0 0 {name=MPT1 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -900 0 0 {name=MPT1 L=3 W=12 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1250 -900 0 1 {name=l69 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -760 0 0 {name=MPK1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -640 2 1 {name=MNK1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -354,7 +354,7 @@ C {lab_pin.sym} 1060 -590 0 0 {name=l71 lab=pbias}
 C {lab_pin.sym} 990 -700 0 0 {name=l72 lab=trim1}
 C {lab_pin.sym} 1090 -760 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1090 -640 0 1 {name=l74 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -900 0 0 {name=MPT2 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -900 0 0 {name=MPT2 L=3 W=24 nf=4 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1650 -900 0 1 {name=l75 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -760 0 0 {name=MPK2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 -640 2 1 {name=MNK2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -363,7 +363,7 @@ C {lab_pin.sym} 1460 -590 0 0 {name=l77 lab=pbias}
 C {lab_pin.sym} 1390 -700 0 0 {name=l78 lab=trim2}
 C {lab_pin.sym} 1490 -760 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1490 -640 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -900 0 0 {name=MPT3 L=2 W=16 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -900 0 0 {name=MPT3 L=3 W=48 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2050 -900 0 1 {name=l81 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 -760 0 0 {name=MPK3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 -640 2 1 {name=MNK3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -398,8 +398,8 @@ C {lab_pin.sym} 100 50 0 0 {name=l97 lab=dn}
 C {lab_pin.sym} 220 50 0 0 {name=l98 lab=dn_b}
 C {lab_pin.sym} -1130 160 0 0 {name=l99 lab=vss}
 T {reference} -1400 -300 0 0 0.3 0.3 {}
-T {mnr 4/1: the diode that ipump from the v2i flows into, mirrored 1:1 by mn1 and mn3} -1400 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1300 -180 0 0 {name=MNR L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mnr, 16 units of 4/4: 0.7 v at 60 ua at ss, long so that mn1 and mn3 copy it 1:1 at any drain voltage} -1400 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -180 0 0 {name=MNR L=4 W=64 nf=16 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1320 -180 0 0 {name=l200 lab=ipump}
 C {lab_pin.sym} -1280 -210 0 1 {name=l201 lab=ipump}
 C {lab_pin.sym} -1280 -180 0 1 {name=l202 lab=vss}
