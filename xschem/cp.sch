@@ -26,7 +26,7 @@ T {matches mb1} -520 -350 0 0 0.2 0.2 {}
 T {4/2: long for a low mirror error} -1100 -190 0 0 0.2 0.2 {}
 T {matches mb3} -560 -185 0 0 0.2 0.2 {}
 T {0.46 pf: holds vrep while one source is switched} -300 -635 0 0 0.2 0.2 {}
-T {17 units of 6/3 on half of ipump: the source runs at higher vsd, so 33 units match at vmid} -560 -1045 0 0 0.2 0.2 {}
+T {17 units of 6/3 on half of ipump: half a unit over 33/2 because the source runs at higher vsd} -560 -1045 0 0 0.2 0.2 {}
 T {25 units of 6/3, long for output resistance: 0.375 v of vsd is enough at 60 ua, 1.25 v, ss} 40 -965 0 0 0.2 0.2 {}
 T {8 units of mnr: the reference branch runs at half of ipump} -330 -745 0 0 0.2 0.2 {}
 T {16/0.15 on the drain side: 25 mv at 60 ua, 1.25 v} 40 -655 0 0 0.2 0.2 {}
@@ -44,8 +44,8 @@ T {1 unit: 3 % leg} 840 -965 0 0 0.2 0.2 {}
 T {2 units: 6 % leg} 1240 -965 0 0 0.2 0.2 {}
 T {4 units: 12 % leg} 1640 -965 0 0 0.2 0.2 {}
 T {8 units: 24 % leg} 2040 -965 0 0 0.2 0.2 {}
-T {minimum, static} 600 -800 0 0 0.2 0.2 {}
-T {minimum lvt: passes pbias at 1.1 v} 600 -600 0 0 0.2 0.2 {}
+T {0.42/1, static: long, so its leakage cannot lift the leg gate off pbias} 600 -800 0 0 0.2 0.2 {}
+T {1.68/0.15 lvt: passes pbias up to 1.38 v at 25 ua, ff, 125 c} 600 -600 0 0 0.2 0.2 {}
 N -1500 -1000 2020 -1000 {lab=vdd}
 N -1500 -700 -1320 -700 {lab=en}
 N -1320 -760 -1320 -640 {lab=en}
@@ -338,8 +338,8 @@ C {lab_pin.sym} 30 -120 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 0 -70 0 0 {name=l62 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -900 0 0 {name=MPT0 L=3 W=6 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 850 -900 0 1 {name=l63 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -760 0 0 {name=MPK0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -640 2 1 {name=MNK0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -760 0 0 {name=MPK0 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -640 2 1 {name=MNK0 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 -810 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 660 -590 0 0 {name=l65 lab=pbias}
 C {lab_pin.sym} 590 -700 0 0 {name=l66 lab=trim0}
@@ -347,8 +347,8 @@ C {lab_pin.sym} 690 -760 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 690 -640 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -900 0 0 {name=MPT1 L=3 W=12 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1250 -900 0 1 {name=l69 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -760 0 0 {name=MPK1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -640 2 1 {name=MNK1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -760 0 0 {name=MPK1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -640 2 1 {name=MNK1 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -810 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 1060 -590 0 0 {name=l71 lab=pbias}
 C {lab_pin.sym} 990 -700 0 0 {name=l72 lab=trim1}
@@ -356,8 +356,8 @@ C {lab_pin.sym} 1090 -760 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1090 -640 0 1 {name=l74 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -900 0 0 {name=MPT2 L=3 W=24 nf=4 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1650 -900 0 1 {name=l75 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -760 0 0 {name=MPK2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 -640 2 1 {name=MNK2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -760 0 0 {name=MPK2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 -640 2 1 {name=MNK2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 -810 0 0 {name=l76 lab=vdd}
 C {lab_pin.sym} 1460 -590 0 0 {name=l77 lab=pbias}
 C {lab_pin.sym} 1390 -700 0 0 {name=l78 lab=trim2}
@@ -365,8 +365,8 @@ C {lab_pin.sym} 1490 -760 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1490 -640 0 1 {name=l80 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -900 0 0 {name=MPT3 L=3 W=48 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2050 -900 0 1 {name=l81 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 -760 0 0 {name=MPK3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 -640 2 1 {name=MNK3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -760 0 0 {name=MPK3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 -640 2 1 {name=MNK3 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1860 -810 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 1860 -590 0 0 {name=l83 lab=pbias}
 C {lab_pin.sym} 1790 -700 0 0 {name=l84 lab=trim3}
@@ -398,7 +398,7 @@ C {lab_pin.sym} 100 50 0 0 {name=l97 lab=dn}
 C {lab_pin.sym} 220 50 0 0 {name=l98 lab=dn_b}
 C {lab_pin.sym} -1130 160 0 0 {name=l99 lab=vss}
 T {reference} -1400 -300 0 0 0.3 0.3 {}
-T {mnr, 16 units of 4/4: 0.7 v at 60 ua at ss, long so that mn1 and mn3 copy it 1:1 at any drain voltage} -1400 -270 0 0 0.2 0.2 {}
+T {mnr, 16 units of 4/4: 0.7 v at 60 ua at ss, long so that its copies hold over their drain range} -1400 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1300 -180 0 0 {name=MNR L=4 W=64 nf=16 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1320 -180 0 0 {name=l200 lab=ipump}
 C {lab_pin.sym} -1280 -210 0 1 {name=l201 lab=ipump}
