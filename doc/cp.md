@@ -2,7 +2,7 @@
 
 The charge pump (cp) steers two constant currents. The up source and the down sink run all the time, and each feeds a pair of switches: one pair member connects it to vctrl while its pulse is high, and the other connects it to vrep the rest of the time. A unity-gain follower holds vrep at vctrl, so the drain node of each source (pu, pd) sits at the same voltage whichever way the current flows, and no charge is shared with vctrl when a switch closes. Half-size dummy switches on vctrl, driven by the complementary input, cancel most of the gate feedthrough of the output switches.
 
-The down sink MN3 copies the nbias diode of the bias block with the same geometry (nfet_01v8, W = 4 um, L = 1 um). MN1, a second copy, feeds a PMOS reference diode MP1, and the up array mirrors MP1. The pump current therefore follows the bias block's k·vdd/Rb current, 38.5 uA at 1.8 V.
+The pump current is a copy of ipump, the v2i's scaled copy of the ring current. ipump flows into the pump's own diode MNR, and the down sink MN3 has the same geometry, so the down current equals ipump. MN1, with half of MNR's units, feeds half of ipump into the PMOS reference diode MP1, and the up array mirrors MP1 at twice its size, so the up current at code 8 also equals ipump. Because the ring current sets both the pump current and the oscillator gain, Icp·Kvco/N stays fixed wherever the loop locks. ipump does not move with vdd.
 
 ## Ports
 
@@ -12,19 +12,27 @@ The down sink MN3 copies the nbias diode of the bias block with the same geometr
 | dn, dn_b | in | down pulse and its complement, full swing, aligned |
 | en | in | high: pump on. Low: both sources disconnected from the switches |
 | trim0..trim3 | in | up current trim code, static |
-| nbias | in | gate and drain of the bias block's nbias diode |
+| ipump | in | reference current from the v2i, into the gate and drain of MNR |
 | vctrl | inout | pump output, the loop filter node |
 | vdd, vss | inout | supply |
 
+## Reference and current range
+
+ipump lies between about 27 and 58 uA over the control window (0.45 to 1.25 V), the bands and the corners, and the pump is designed for 25 to 60 uA. Its gain, Icp over ipump, must stay within 0.95 to 1.05 for up and down over that range, the window and every corner. The loop's bandwidth spread is held to 1.25 over every lock point at a corner, and a pump gain within ±5 % uses 1.105 of it, which leaves about 1.13 for γ, the v2i's ratio and the filter.
+
+Every bias in the cp is taken from ipump. The nfet mirrors (MNR, MN1, MN3 and the follower tail MA5) are built from one unit, nfet_01v8 of W = 4 um and L = 4 um. MNR and MN3 have 16 units, MN1 8 and MA5 8. In a dc run of the cp alone at 60 uA and ss_125c_1v71 (development deck with the corner's models, schematic), MNR's gate sits at 0.70 V and MN3 has a saturation voltage of 0.21 V with 0.37 V across it at vctrl = 0.45 V. The up devices (MP1, the base MP3, the trim legs and the p follower tail MB5) are built from pfet_01v8_lvt units of W = 6 um and L = 3 um. At the same corner and 1.25 V the up array has a saturation voltage of 0.21 V with 0.375 V across it, after 61 mV across the up switch MSU (8/0.35) and 24 mV across the enable switch MPE (16/0.15). The long units keep each copy within about 2 % over its drain range. Their area puts about 6.5 pF of gate capacitance on the ipump node and about 9 pF on pbias (estimated from the gate areas), which slows only a trim code change or a step in ipump.
+
 ## Up current and trim
 
-All up devices are pfet_01v8_lvt units of W = 2 um, L = 2 um. The base MP3 has 25 units and the legs MPT0 to MPT3 have 1, 2, 4 and 8, so the up current is (25 + code)/33 of its code 8 value, 3.03 % a step, from -24.2 % at code 0 to +21.2 % at code 15. MP1 has 34 units rather than 33, because the up array sees about 0.8 V of source-drain voltage against 0.6 V on the diode, and the extra unit brings the untrimmed mismatch at 0.85 V close to zero.
+MP1 has 17 units and carries half of ipump. MP3 has 25 units and the legs MPT0 to MPT3 have 1, 2, 4 and 8, so the up current is (25 + code)/33 of its code 8 value, 3.03 % a step, from -24.2 % at code 0 to +21.2 % at code 15. Because the up array sees about 0.8 V of source-drain voltage against 0.6 V on the diode, 17 units rather than 16.5 bring the untrimmed mismatch at 0.85 V close to zero. The legs are units of the same array and their step holds at 3.01 to 3.03 % of the code 8 current from 25 to 60 uA.
 
-A leg is switched at its gate. With its trim bit high, MNK passes pbias to the gate, and with the bit low, MPK pulls the gate to vdd. The trim bits are static, and a code change disturbs pbias for a few nanoseconds.
+A leg is switched at its gate. With its trim bit high, MNK passes pbias to the gate, and with the bit low, MPK pulls the gate to vdd. MNK is wider and MPK longer than minimum. At 25 uA and the fast, hot corners pbias sits as high as 1.38 V, where MNK conducts only weakly, and MPK's leakage would otherwise hold the leg's gate above pbias (see the design note on the trim leg switches). The trim bits are static, and a code change disturbs pbias while the new leg's gate charges from it.
 
 ## Follower
 
-The follower is a single-stage amplifier with an nfet_01v8_lvt input pair (MA1, MA2) for the top of the control window and a pfet_01v8_lvt pair (MB1, MB2) for the bottom. The two pairs drive vrep in parallel through their own current mirrors, and each has a tail of a quarter of the pump current (about 9.6 uA at typical), MA5 from nbias and MB5 from pbias. The tails were halved from their first size to bring the idle power under 200 uW at the fast corner (see the design note on the pump's idle power). They set no current ratio, and the net charge per cycle moved by less than 0.15 fC. A 0.46 pF MIM capacitor holds vrep while only one source is switched to vctrl. All follower devices have L = 2 um, because the offset at the window ends comes from drain-induced barrier lowering between input devices at different drain voltages. With both switches idle at typical, vrep sits 15.6 mV above vctrl at 0.45 V and 9.5 mV below it at 1.25 V. That offset shows up as part of the net charge across the window below, and the trim takes it out at the lock point.
+The follower is a single-stage amplifier with an nfet_01v8_lvt input pair (MA1, MA2, 20/2) for the top of the control window and a pfet_01v8_lvt pair (MB1, MB2, 40/2) for the bottom. The two pairs drive vrep in parallel through their own current mirrors. MA5 gives the n pair a tail of half of ipump, and MB5, 8 units on pbias, gives the p pair a quarter of it, so the follower scales with the pump. A 0.46 pF MIM capacitor holds vrep while only one source is switched to vctrl. All follower devices have L = 2 um, because the offset at the window ends comes from drain-induced barrier lowering between input devices at different drain voltages. With both switches idle at typical and ipump = 40 uA, vrep sits 10.4 mV above vctrl at 0.45 V and 7.9 mV below it at 1.25 V (dc run of the cp alone with the corner's models, schematic).
+
+The follower also sets how much one trim code moves the net charge. Away from balance the difference between the up and down currents flows into vrep while both switches are idle, so vrep moves off vctrl and the drain capacitance of pu0 and pd0 is shared onto vctrl at each pulse. The strong n tail and the wide pairs hold one code to 0.58 to 0.68 fC per cycle over the three corners (see the design note on the trimmed net charge). Half of ipump through the reference branch pays for the tail, so the idle power is no higher than with the fixed reference.
 
 ## Enable
 
@@ -32,39 +40,48 @@ When en is low, MPE and MNE open the drains of the up array and the down sink. M
 
 ## Input timing
 
-The complementary inputs must switch together. In a development run of the pulsed case at typical (schematic), delaying up_b and dn_b by 20 ps moved the net charge from -0.31 fC to +0.61 fC a cycle, and delaying them by -20 ps moved it to -1.21 fC. A skew between the up and the down pulses themselves has no such effect.
+The complementary inputs must switch together. In a development run of the pulsed case at tt_27c_1v80 and code 8 (the cp bench deck of /tmp/cp/r5 with shifted complements, schematic), delaying up_b and dn_b by 20 ps moved the net charge from -0.48 fC to +0.61 fC a cycle, and delaying them by -20 ps moved it to -1.55 fC. A skew between the up and the down pulses themselves has no such effect.
 
 ## Results
 
-Bench cp (benches/cp.sp) and bench cp_match (benches/cp_match.sp), `signoff sim signoff/berylpll.toml cp` at each corner and `cp_match` at tt_27c_1v80, schematic with estimated wire loads. The currents are dc with one switch held on and vctrl held by a bench source. The net charge comes from up and down both pulsing 250 ps every 20 ns into the real loop filter.
+Bench cp (benches/cp.sp) and bench cp_match (benches/cp_match.sp), `signoff sim signoff/berylpll.toml cp --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 2 --out /tmp/cp/r5` and `signoff sim signoff/berylpll.toml cp_match --corner tt_27c_1v80 --out /tmp/cp/m2`, schematic with estimated wire loads. A bench source drives ipump, 40 uA unless a row says otherwise. The currents are dc with one switch held on and vctrl held by a bench source. The net charge comes from up and down both pulsing 250 ps every 20 ns into the real loop filter.
 
-| Figure | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
-|---|---|---|---|
-| up current at 0.85 V, code 8 (uA) | 38.11 | 36.12 | 40.33 |
-| down current at 0.85 V (uA) | 38.26 | 36.20 | 40.28 |
-| mismatch at 0.45 / 0.85 / 1.25 V (%) | 3.57 / -0.40 / -3.27 | 4.73 / -0.22 / -4.64 | 3.97 / 0.13 / -2.55 |
-| trim at code 0 / 15 (%) | -24.1 / 21.0 | -24.0 / 20.7 | -24.2 / 21.3 |
-| mean trim step (%) | 3.01 | 2.98 | 3.03 |
-| net charge at code 8 (fC) | -0.41 | -0.50 | -0.07 |
-| best code and its net charge (fC) | 9, 0.19 | 9, 0.11 | 8, -0.07 |
-| leakage into vctrl with en low (nA) | 0.007 | 0.14 | 0.007 |
-| charge per cycle with en low (fC) | -0.04 | -0.09 | 0.002 |
-| supply power, en high, switches idle (uW) | 169.2 | 152.1 | 188.1 |
+| Figure | Row | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
+|---|---|---|---|---|
+| up current at 0.85 V, code 8 (uA) | pump_up_current | 39.99 | 39.87 | 40.34 |
+| down current at 0.85 V (uA) | pump_down_current | 40.15 | 40.07 | 40.23 |
+| gain at 25 and 60 uA, up and down, 0.45 to 1.25 V | pump_gain | 0.977 to 1.014 | 0.968 to 1.013 | 0.984 to 1.025 |
+| mismatch at 0.45 / 0.85 / 1.25 V (%) | pump_mismatch | 1.54 / -0.41 / -2.26 | 1.40 / -0.52 / -2.54 | 2.64 / 0.27 / -1.77 |
+| mismatch at 25 and 60 uA, 0.45 to 1.25 V (%) | pump_mismatch_range | -2.72 to 2.75 | -3.29 to 2.41 | -2.23 to 4.14 |
+| trim at code 0 / 15 (%) | pump_trim_low, pump_trim_high | -24.17 / 21.12 | -24.15 / 21.04 | -24.20 / 21.22 |
+| mean trim step (%) | pump_trim_step | 3.02 | 3.01 | 3.03 |
+| mean trim step at 25 / 60 uA (%) | pump_trim_step_range | 3.02 / 3.02 | 3.01 / 3.01 | 3.03 / 3.03 |
+| net charge at code 8 (fC) | pump_net_charge | -0.48 | -0.59 | -0.08 |
+| best code and its net charge (fC) | pump_net_charge_trimmed | 9, 0.14 | 9, 0.08 | 8, -0.08 |
+| leakage into vctrl with en low (nA) | pump_off_leakage | 0.007 | 0.13 | 0.007 |
+| charge per cycle with en low (fC) | pump_off_charge | 0.08 | 0.05 | 0.10 |
+| supply power, en high, switches idle (uW) | pump_power | 161.4 | 153.1 | 170.3 |
 
-Before the tails were halved the same benches gave 199.6 uW at tt_27c_1v80 and 223.4 uW at ff_m40c_1v89, and every other figure within 0.15 fC or 0.05 % of the table. Bench cp met every row at the four crossing corners of the crossings page (`make crossings`, out folder /tmp/crossings2/cp, schematic). The untrimmed mismatch stayed within -6.3 to -1.0 % at ss, -40 C, 1.71 V and -2.4 to 8.2 % at ff, 125 C, 1.71 V. The trim reached -23.3 to -24.2 % at code 0 and 20.4 to 21.3 % at code 15, the trimmed net charge stayed within 0.22 fC, and the power reached 188 uW at ff, -40 C, 1.89 V with res and cap high. Thirty mismatch samples at typical (cp_match) gave untrimmed mismatch from -7.6 % to 7.4 % with a standard deviation of 3.4 %.
+The bench also prints the net charge at code 8 and 0.85 V with ipump at the range ends: -0.20 and -0.82 fC at 25 and 60 uA at tt, -0.29 and -0.95 fC at ss, and 0.11 and -0.30 fC at ff. Thirty mismatch samples at typical (cp_match) gave untrimmed mismatch from -4.59 % to 3.13 % with a standard deviation of 1.76 % over the 90 values.
+
+Bench cp was also run at the four crossing corners of the crossings page (`signoff sim doc/crossings/crossings.toml cp --corner ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high -j 2 --out /tmp/cp/crossings2`, schematic). Every row was met except pump_gain at ss, -40 C, 1.71 V, where the up current at ipump = 60 uA and vctrl = 1.25 V is 0.9496 of ipump against the 0.95 limit. At that corner MP1 needs 0.83 V of source-gate voltage, more than the up array's source-drain voltage anywhere in the window, so the 17th unit of MP1 over-corrects and the up gain sits near 0.967 before the window's top takes another 2 %. The gain reached 1.044 at ff, 125 C, 1.71 V, the mismatch over the range stayed within -4.7 to 6.8 %, the trim step within 3.00 to 3.03 %, the trimmed net charge within 0.11 fC, and the power reached 170 uW at ff, -40 C, 1.89 V with res and cap high.
 
 ## Mismatch across the window
 
-The table gives the untrimmed dc mismatch over the control window at code 8, from bench cp at tt_27c_1v80 (schematic, the run above). The net charge per comparison at zero phase error that the model measures with the real pfd (model bench at tt_27c_1v80, schematic) is 1.25, 0.38 and -0.37 fC at code 8 and vctrl of 0.45, 0.85 and 1.25 V. One trim step moves it by about 0.29 fC (3 % of 38 uA for the 256 ps reset width).
+The table gives the untrimmed dc mismatch over the control window at code 8 and the net charge per cycle of the pulsed case at the same points, from bench cp at tt_27c_1v80 (schematic, out folder /tmp/cp/r5). One trim code moves the net charge by 0.62 fC at this corner.
 
-| vctrl (V) | mismatch (%) |
-|---|---|
-| 0.45 | 3.57 |
-| 0.55 | 2.17 |
-| 0.65 | 1.16 |
-| 0.75 | 0.34 |
-| 0.85 | -0.40 |
-| 0.95 | -1.08 |
-| 1.05 | -1.70 |
-| 1.15 | -2.36 |
-| 1.25 | -3.27 |
+| vctrl (V) | mismatch (%) | net charge at code 8 (fC) |
+|---|---|---|
+| 0.45 | 1.54 | 0.48 |
+| 0.55 | 0.98 | 0.16 |
+| 0.65 | 0.49 | -0.03 |
+| 0.75 | 0.03 | -0.22 |
+| 0.85 | -0.41 | -0.48 |
+| 0.95 | -0.86 | -0.67 |
+| 1.05 | -1.30 | -0.77 |
+| 1.15 | -1.75 | -0.87 |
+| 1.25 | -2.26 | -1.03 |
+
+## Not built
+
+The fine trim leg below the 4-bit trim is not part of this schematic, so the trimmed net charge can lie up to half a code (about 0.33 fC) from zero at a lock point. The benches drive ipump from an ideal current source. The v2i's own ipump cell, its output resistance and its noise, and the capacitance that MNR and its copies put on the ipump node, are not yet simulated together with the pump. The net charge per comparison that the model measures with the real pfd has not been measured again on this schematic. The up gain at ss, -40 C, 1.71 V misses 0.95 by 0.0004 at the top of the range and the window (crossing corner, recorded above), and no change was made for it.
