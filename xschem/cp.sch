@@ -111,7 +111,12 @@ N -80 -900 -80 -850 {lab=pbias}
 N -80 -850 -160 -850 {lab=pbias}
 N -160 -900 -190 -900 {lab=vdd}
 N 0 -900 30 -900 {lab=vdd}
-N -160 -870 -160 -810 {lab=pbias}
+N -160 -870 -160 -860 {lab=pd1}
+N -160 -850 -160 -810 {lab=pbias}
+N -240 -970 -240 -980 {lab=pd1}
+N -240 -910 -240 -890 {lab=pbias}
+N -280 -940 -300 -940 {lab=vss}
+N -240 -940 -220 -940 {lab=vdd}
 N -160 -830 -190 -830 {lab=pbias}
 N -120 -780 -90 -780 {lab=ipump}
 N -160 -780 -190 -780 {lab=vss}
@@ -404,3 +409,10 @@ C {lab_pin.sym} -1320 -180 0 0 {name=l200 lab=ipump}
 C {lab_pin.sym} -1280 -210 0 1 {name=l201 lab=ipump}
 C {lab_pin.sym} -1280 -180 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} -1280 -150 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} -160 -860 0 0 {name=l204 lab=pd1}
+C {sky130_fd_pr/pfet_01v8.sym} -260 -940 0 0 {name=MPD L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -240 -980 0 0 {name=l205 lab=pd1}
+C {lab_pin.sym} -240 -890 0 0 {name=l206 lab=pbias}
+C {lab_pin.sym} -300 -940 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} -220 -940 0 1 {name=l208 lab=vdd}
+T {8/0.15, always on: half of mpe, so mp1 loses the same vsd as the up array} -560 -1020 0 0 0.2 0.2 {}
