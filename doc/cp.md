@@ -24,13 +24,13 @@ Every bias in the cp is taken from ipump. The nfet mirrors (MNR, MN1, MN3 and th
 
 ## Up current and trim
 
-MP1 has 17 units and carries half of ipump. MP3 has 25 units and the legs MPT0 to MPT3 have 1, 2, 4 and 8, so the up current is (25 + code)/33 of its code 8 value, 3.03 % a step, from -24.2 % at code 0 to +21.2 % at code 15. Because the up array sees about 0.8 V of source-drain voltage against 0.6 V on the diode, 17 units rather than 16.5 bring the untrimmed mismatch at 0.85 V close to zero. The legs are units of the same array and their step holds at 3.01 to 3.03 % of the code 8 current from 25 to 60 uA.
+MP1 has 17 units and carries half of ipump. MP3 has 25 units and the legs MPT0 to MPT3 have 1, 2, 4 and 8, so the up current is (25 + code)/33 of its code 8 value, 3.03 % a step, from -24.2 % at code 0 to +21.2 % at code 15. Because the up array sees about 0.8 V of source-drain voltage against 0.6 V on the diode at typical, 17 units rather than 16.5 bring the untrimmed mismatch at 0.85 V close to zero. At the slow, cold corner the diode needs 0.83 V of source-gate voltage and the enable switch MPE drops up to 0.18 V, so the array runs below the diode's voltage instead. MPD, a half-size copy of MPE that is always on, sits in series with MP1's drain and takes the same drop from the diode, which holds the up gain at that corner (see the design note on the up gain at the slow, cold corner). The legs are units of the same array and their step holds at 3.01 to 3.03 % of the code 8 current from 25 to 60 uA.
 
 A leg is switched at its gate. With its trim bit high, MNK passes pbias to the gate, and with the bit low, MPK pulls the gate to vdd. MNK is wider and MPK longer than minimum. At 25 uA and the fast, hot corners pbias sits as high as 1.38 V, where MNK conducts only weakly, and MPK's leakage would otherwise hold the leg's gate above pbias (see the design note on the trim leg switches). The trim bits are static, and a code change disturbs pbias while the new leg's gate charges from it.
 
 ## Follower
 
-The follower is a single-stage amplifier with an nfet_01v8_lvt input pair (MA1, MA2, 20/2) for the top of the control window and a pfet_01v8_lvt pair (MB1, MB2, 40/2) for the bottom. The two pairs drive vrep in parallel through their own current mirrors. MA5 gives the n pair a tail of half of ipump, and MB5, 8 units on pbias, gives the p pair a quarter of it, so the follower scales with the pump. A 0.46 pF MIM capacitor holds vrep while only one source is switched to vctrl. All follower devices have L = 2 um, because the offset at the window ends comes from drain-induced barrier lowering between input devices at different drain voltages. With both switches idle at typical and ipump = 40 uA, vrep sits 10.4 mV above vctrl at 0.45 V and 7.9 mV below it at 1.25 V (dc run of the cp alone with the corner's models, schematic).
+The follower is a single-stage amplifier with an nfet_01v8_lvt input pair (MA1, MA2, 20/2) for the top of the control window and a pfet_01v8_lvt pair (MB1, MB2, 40/2) for the bottom. The two pairs drive vrep in parallel through their own current mirrors. MA5 gives the n pair a tail of half of ipump, and MB5, 8 units on pbias, gives the p pair a quarter of it, so the follower scales with the pump. A 0.46 pF MIM capacitor holds vrep while only one source is switched to vctrl. All follower devices have L = 2 um, because the offset at the window ends comes from drain-induced barrier lowering between input devices at different drain voltages. With both switches idle at typical and ipump = 40 uA, vrep sits 10.8 mV above vctrl at 0.45 V and 7.6 mV below it at 1.25 V (dc run of the cp alone with the corner's models, schematic).
 
 The follower also sets how much one trim code moves the net charge. Away from balance the difference between the up and down currents flows into vrep while both switches are idle, so vrep moves off vctrl and the drain capacitance of pu0 and pd0 is shared onto vctrl at each pulse. The strong n tail and the wide pairs hold one code to 0.58 to 0.68 fC per cycle over the three corners (see the design note on the trimmed net charge). Half of ipump through the reference branch pays for the tail, so the idle power is no higher than with the fixed reference.
 
@@ -40,48 +40,48 @@ When en is low, MPE and MNE open the drains of the up array and the down sink. M
 
 ## Input timing
 
-The complementary inputs must switch together. In a development run of the pulsed case at tt_27c_1v80 and code 8 (the cp bench deck of /tmp/cp/r5 with shifted complements, schematic), delaying up_b and dn_b by 20 ps moved the net charge from -0.48 fC to +0.61 fC a cycle, and delaying them by -20 ps moved it to -1.55 fC. A skew between the up and the down pulses themselves has no such effect.
+The complementary inputs must switch together. In a development run of the pulsed case at tt_27c_1v80 and code 8 (the cp bench deck of /tmp/cp/r6 with shifted complements, schematic), delaying up_b and dn_b by 20 ps moved the net charge from -0.45 fC to +0.64 fC a cycle, and delaying them by -20 ps moved it to -1.52 fC. A skew between the up and the down pulses themselves has no such effect.
 
 ## Results
 
-Bench cp (benches/cp.sp) and bench cp_match (benches/cp_match.sp), `signoff sim signoff/berylpll.toml cp --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 2 --out /tmp/cp/r5` and `signoff sim signoff/berylpll.toml cp_match --corner tt_27c_1v80 --out /tmp/cp/m2`, schematic with estimated wire loads. A bench source drives ipump, 40 uA unless a row says otherwise. The currents are dc with one switch held on and vctrl held by a bench source. The net charge comes from up and down both pulsing 250 ps every 20 ns into the real loop filter.
+Bench cp (benches/cp.sp) and bench cp_match (benches/cp_match.sp), `signoff sim signoff/berylpll.toml cp --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 2 --out /tmp/cp/r6` and `signoff sim signoff/berylpll.toml cp_match --corner tt_27c_1v80 --out /tmp/cp/m3`, schematic with estimated wire loads. A bench source drives ipump, 40 uA unless a row says otherwise. The currents are dc with one switch held on and vctrl held by a bench source. The net charge comes from up and down both pulsing 250 ps every 20 ns into the real loop filter.
 
 | Figure | Row | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
 |---|---|---|---|---|
-| up current at 0.85 V, code 8 (uA) | pump_up_current | 39.99 | 39.87 | 40.34 |
+| up current at 0.85 V, code 8 (uA) | pump_up_current | 40.04 | 39.91 | 40.38 |
 | down current at 0.85 V (uA) | pump_down_current | 40.15 | 40.07 | 40.23 |
-| gain at 25 and 60 uA, up and down, 0.45 to 1.25 V | pump_gain | 0.977 to 1.014 | 0.968 to 1.013 | 0.984 to 1.025 |
-| mismatch at 0.45 / 0.85 / 1.25 V (%) | pump_mismatch | 1.54 / -0.41 / -2.26 | 1.40 / -0.52 / -2.54 | 2.64 / 0.27 / -1.77 |
-| mismatch at 25 and 60 uA, 0.45 to 1.25 V (%) | pump_mismatch_range | -2.72 to 2.75 | -3.29 to 2.41 | -2.23 to 4.14 |
+| gain at 25 and 60 uA, up and down, 0.45 to 1.25 V | pump_gain | 0.979 to 1.015 | 0.970 to 1.014 | 0.984 to 1.026 |
+| mismatch at 0.45 / 0.85 / 1.25 V (%) | pump_mismatch | 1.67 / -0.29 / -2.14 | 1.52 / -0.40 / -2.42 | 2.75 / 0.38 / -1.66 |
+| mismatch at 25 and 60 uA, 0.45 to 1.25 V (%) | pump_mismatch_range | -2.54 to 2.83 | -3.12 to 2.49 | -2.08 to 4.22 |
 | trim at code 0 / 15 (%) | pump_trim_low, pump_trim_high | -24.17 / 21.12 | -24.15 / 21.04 | -24.20 / 21.22 |
 | mean trim step (%) | pump_trim_step | 3.02 | 3.01 | 3.03 |
 | mean trim step at 25 / 60 uA (%) | pump_trim_step_range | 3.02 / 3.02 | 3.01 / 3.01 | 3.03 / 3.03 |
-| net charge at code 8 (fC) | pump_net_charge | -0.48 | -0.59 | -0.08 |
-| best code and its net charge (fC) | pump_net_charge_trimmed | 9, 0.14 | 9, 0.08 | 8, -0.08 |
+| net charge at code 8 (fC) | pump_net_charge | -0.45 | -0.57 | -0.06 |
+| best code and its net charge (fC) | pump_net_charge_trimmed | 9, 0.17 | 9, 0.11 | 8, -0.06 |
 | leakage into vctrl with en low (nA) | pump_off_leakage | 0.007 | 0.13 | 0.007 |
 | charge per cycle with en low (fC) | pump_off_charge | 0.08 | 0.05 | 0.10 |
-| supply power, en high, switches idle (uW) | pump_power | 161.4 | 153.1 | 170.3 |
+| supply power, en high, switches idle (uW) | pump_power | 161.5 | 153.1 | 170.3 |
 
-The bench also prints the net charge at code 8 and 0.85 V with ipump at the range ends: -0.20 and -0.82 fC at 25 and 60 uA at tt, -0.29 and -0.95 fC at ss, and 0.11 and -0.30 fC at ff. Thirty mismatch samples at typical (cp_match) gave untrimmed mismatch from -4.59 % to 3.13 % with a standard deviation of 1.76 % over the 90 values.
+The bench also prints the net charge at code 8 and 0.85 V with ipump at the range ends: -0.19 and -0.78 fC at 25 and 60 uA at tt, -0.28 and -0.89 fC at ss, and 0.12 and -0.26 fC at ff. Thirty mismatch samples at typical (cp_match) gave untrimmed mismatch from -4.48 % to 3.26 % over the 90 values, with a standard deviation of 1.77 %.
 
-Bench cp was also run at the four crossing corners of the crossings page (`signoff sim doc/crossings/crossings.toml cp --corner ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high -j 2 --out /tmp/cp/crossings2`, schematic). Every row was met except pump_gain at ss, -40 C, 1.71 V, where the up current at ipump = 60 uA and vctrl = 1.25 V is 0.9496 of ipump against the 0.95 limit. At that corner MP1 needs 0.83 V of source-gate voltage, more than the up array's source-drain voltage anywhere in the window, so the 17th unit of MP1 over-corrects and the up gain sits near 0.967 before the window's top takes another 2 %. The gain reached 1.044 at ff, 125 C, 1.71 V, the mismatch over the range stayed within -4.7 to 6.8 %, the trim step within 3.00 to 3.03 %, the trimmed net charge within 0.11 fC, and the power reached 170 uW at ff, -40 C, 1.89 V with res and cap high.
+Bench cp was also run at the four crossing corners of the crossings page (`signoff sim doc/crossings/crossings.toml cp --corner ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high -j 2 --out /tmp/cp/crossings3`, schematic), and every row was met. The gain stayed within 0.963 (ss, -40 C, 1.71 V) and 1.045 (ff, 125 C, 1.71 V), the mismatch over the range within -3.4 to 6.9 %, the trim step within 3.00 to 3.03 %, the trimmed net charge within 0.15 fC, and the power reached 170 uW at ff, -40 C, 1.89 V with res and cap high.
 
 ## Mismatch across the window
 
-The table gives the untrimmed dc mismatch over the control window at code 8 and the net charge per cycle of the pulsed case at the same points, from bench cp at tt_27c_1v80 (schematic, out folder /tmp/cp/r5). One trim code moves the net charge by 0.62 fC at this corner.
+The table gives the untrimmed dc mismatch over the control window at code 8 and the net charge per cycle of the pulsed case at the same points, from bench cp at tt_27c_1v80 (schematic, out folder /tmp/cp/r6). One trim code moves the net charge by 0.62 fC at this corner.
 
 | vctrl (V) | mismatch (%) | net charge at code 8 (fC) |
 |---|---|---|
-| 0.45 | 1.54 | 0.48 |
-| 0.55 | 0.98 | 0.16 |
-| 0.65 | 0.49 | -0.03 |
-| 0.75 | 0.03 | -0.22 |
-| 0.85 | -0.41 | -0.48 |
-| 0.95 | -0.86 | -0.67 |
-| 1.05 | -1.30 | -0.77 |
-| 1.15 | -1.75 | -0.87 |
-| 1.25 | -2.26 | -1.03 |
+| 0.45 | 1.67 | 0.52 |
+| 0.55 | 1.10 | 0.19 |
+| 0.65 | 0.61 | -0.01 |
+| 0.75 | 0.16 | -0.20 |
+| 0.85 | -0.29 | -0.45 |
+| 0.95 | -0.74 | -0.65 |
+| 1.05 | -1.18 | -0.74 |
+| 1.15 | -1.63 | -0.84 |
+| 1.25 | -2.14 | -1.00 |
 
 ## Not built
 
-The fine trim leg below the 4-bit trim is not part of this schematic, so the trimmed net charge can lie up to half a code (about 0.33 fC) from zero at a lock point. The benches drive ipump from an ideal current source. The v2i's own ipump cell, its output resistance and its noise, and the capacitance that MNR and its copies put on the ipump node, are not yet simulated together with the pump. The net charge per comparison that the model measures with the real pfd has not been measured again on this schematic. The up gain at ss, -40 C, 1.71 V misses 0.95 by 0.0004 at the top of the range and the window (crossing corner, recorded above), and no change was made for it.
+The fine trim leg below the 4-bit trim is not part of this schematic, so the trimmed net charge can lie up to half a code (about 0.33 fC) from zero at a lock point. The benches drive ipump from an ideal current source. The v2i's own ipump cell, its output resistance and its noise, and the capacitance that MNR and its copies put on the ipump node, are not yet simulated together with the pump. The net charge per comparison that the model measures with the real pfd has not been measured again on this schematic.
