@@ -24,9 +24,9 @@ Every bias in the cp is taken from ipump. The nfet mirrors (MNR, MN1, MN3 and th
 
 ## Up current and trim
 
-MP1 has 17 units and carries half of ipump. MP3 has 25 units and the legs MPT0 to MPT3 have 1, 2, 4 and 8, so the up current is (25 + code)/33 of its code 8 value, 3.03 % a step, from -24.2 % at code 0 to +21.2 % at code 15. Because the up array sees about 0.8 V of source-drain voltage against 0.6 V on the diode at typical, 17 units rather than 16.5 bring the untrimmed mismatch at 0.85 V close to zero. At the slow, cold corner the diode needs 0.83 V of source-gate voltage and the enable switch MPE drops up to 0.18 V, so the array runs below the diode's voltage instead. MPD, a half-size copy of MPE that is always on, sits in series with MP1's drain and takes the same drop from the diode, which holds the up gain at that corner (see the design note on the up gain at the slow, cold corner). The legs are units of the same array and their step holds at 3.01 to 3.03 % of the code 8 current from 25 to 60 uA.
+MP1 has 17 units and carries half of ipump. MP3 has 25 units and the legs MPT0 to MPT3 have 1, 2, 4 and 8, so the up current is (25 + code)/33 of its code 8 value, 3.03 % a step, from -24.2 % at code 0 to +21.2 % at code 15. Because the up array sees about 0.8 V of source-drain voltage against 0.6 V on the diode at typical, 17 units rather than 16.5 bring the untrimmed mismatch at 0.85 V close to zero. At the slow, cold corner the diode needs 0.83 V of source-gate voltage and the enable switch MPE drops 0.17 to 0.26 V in the lower half of the window, so the array runs below the diode's voltage instead. MPD, a half-size copy of MPE that is always on, sits in series with MP1's drain and takes the same drop from the diode, which holds the up gain at that corner (see the design note on the up gain at the slow, cold corner). The legs are units of the same array and their step holds at 3.01 to 3.03 % of the code 8 current from 25 to 60 uA.
 
-A leg is switched at its gate. With its trim bit high, MNK passes pbias to the gate, and with the bit low, MPK pulls the gate to vdd. MNK is wider and MPK longer than minimum. At 25 uA and the fast, hot corners pbias sits as high as 1.38 V, where MNK conducts only weakly, and MPK's leakage would otherwise hold the leg's gate above pbias (see the design note on the trim leg switches). The trim bits are static, and a code change disturbs pbias while the new leg's gate charges from it.
+A leg is switched at its gate. With its trim bit high, MNK passes pbias to the gate, and with the bit low, MPK pulls the gate to vdd. MNK is wider and MPK longer than minimum. At 25 uA and the fast, hot corner (ff, 125 C, 1.71 V) pbias sits at 1.38 V, where MNK conducts only weakly, and MPK's leakage would otherwise hold the leg's gate above pbias (see the design note on the trim leg switches). The trim bits are static, and a code change disturbs pbias while the new leg's gate charges from it.
 
 ## Follower
 
