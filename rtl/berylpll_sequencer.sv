@@ -31,7 +31,8 @@ module berylpll_sequencer (
     localparam logic [1:0] COUNT = 2'd2;
     localparam logic [1:0] DECIDE = 2'd3;
 
-    localparam int START_CYCLES = 50;
+    // the v2i's 25 pF offset filter settles 1.8 to 2.9 us after en, so the search waits 4 us
+    localparam int START_CYCLES = 200;
     localparam int RESET_CYCLES = 2;
     localparam int SETTLE_CYCLES = 16;
     localparam int SHORT_COUNT = 32;

@@ -16,6 +16,7 @@ RATIO_CODES = {12: 0, 14: 1, 16: 2}
 
 # SAR: four steps of 32 cycles of settling and 64 samples, plus the synchroniser
 SAR_CYCLES = 4 * 96 + 8
+START_CYCLES = 200
 LOCK_BUDGET = 40e-6
 FB_HIGH = 2e-9
 
@@ -608,7 +609,7 @@ async def overlap_3pct(dut):
                 runs[-1][1] += 1
             else:
                 runs.append([record["state"], 1])
-        limits = {"START": 52, "SEARCH": 245, "ACQUIRE": 2 * 300 + 4}
+        limits = {"START": START_CYCLES + 2, "SEARCH": 245, "ACQUIRE": 2 * 300 + 4}
         for state, cycles in runs:
             if state in limits:
                 bench.check(cycles <= limits[state], f"target {side} band 3: {state} lasted {cycles} cycles")

@@ -127,7 +127,7 @@ After rst_n, berylpll_ctrl sits in OFF with the dividers in reset. Writing enabl
 
 | State | Length | What happens |
 |---|---|---|
-| START | 50 reference cycles (1 µs) | bias, v2i, ring and pfd on; vctrl forced to vmid; dividers in reset |
+| START | 200 reference cycles (4 µs) | bias, v2i, ring and pfd on; vctrl forced to vmid; dividers in reset; the v2i's offset filter settles |
 | SEARCH | 243 cycles (4.86 µs), 19 with the band override | binary search of the band at vmid, one bit a step, by counting fb against the reference over 32, 32 and 128 cycles; the band nearest the target is kept |
 | ACQUIRE | until lock, at most 300 cycles a band | force released, pump on; lock is a 32-cycle window with 31 to 33 fb edges and no slip |
 | LOCKED | | locked high; the SAR trims the pump's UP current for 384 cycles (7.68 µs) from code 8 on 64 early samples a bit, then freezes the code |

@@ -41,12 +41,12 @@ The register port can be used from the third rising edge of clk_ref after rst_n 
 | State | Code | Outputs high | Leaves when |
 |---|---|---|---|
 | OFF | 0 | div_rst | enable is set (to START) |
-| START | 1 | en, force_vmid, div_rst | 50 cycles have passed (to SEARCH) |
+| START | 1 | en, force_vmid, div_rst | 200 cycles have passed (to SEARCH) |
 | SEARCH | 2 | en, force_vmid, and div_rst for its first 3 cycles | the band is chosen (to ACQUIRE) |
 | ACQUIRE | 3 | en, cp_en | lock is found (to LOCKED), or a time-out leaves no band to try (to SEARCH) |
 | LOCKED | 4 | en, cp_en, locked | lock is lost or the watchdog holds the pump (to ACQUIRE or SEARCH) |
 
-From any state, enable low goes to OFF. A write to CTRL that changes the division or the band override while enable stays set goes to START. A write is compared by what it means: ratio codes 10 and 11 both divide by 16, and the override value counts only while the override is enabled, so rewriting the same setup in another form keeps the loop locked. Every entry to SEARCH holds the dividers in reset. The outputs are registered with the state, and the locked pin follows one cycle later from its own flip-flop, which the watchdog can clear. force_vmid is already high in START, so vctrl has settled at vmid before the first count (the lpf bench settles within 0.54 µs at typical). The ratio output follows CTRL only in OFF and START, while the dividers are held.
+From any state, enable low goes to OFF. A write to CTRL that changes the division or the band override while enable stays set goes to START. A write is compared by what it means: ratio codes 10 and 11 both divide by 16, and the override value counts only while the override is enabled, so rewriting the same setup in another form keeps the loop locked. Every entry to SEARCH holds the dividers in reset. The outputs are registered with the state, and the locked pin follows one cycle later from its own flip-flop, which the watchdog can clear. force_vmid is already high in START, so vctrl has settled at vmid before the first count (the lpf bench settles within 0.54 µs at typical). START lasts 4 µs because the v2i's offset filter, 25 pF of MIM on pf, takes 1.8 to 2.9 µs after en to bring the ring current within 1 % (model bench, the v2i's start-up run at the three corners), and a search that starts earlier counts a ring that is still speeding up. The ratio output follows CTRL only in OFF and START, while the dividers are held.
 
 ### Band search
 
