@@ -70,7 +70,7 @@ N -1560 60 -1560 150 {lab=vctrl}
 N -1560 150 -1520 150 {lab=vctrl}
 C {capa.sym} -1590 90 0 0 {name=C15 m=1 value=4f}
 C {lab_pin.sym} -1590 120 0 0 {name=l13 lab=vss}
-N -1720 150 -1900 150 {lab=xs}
+N -1720 150 -1860 150 {lab=xg}
 N -1900 150 -1900 -300 {lab=xs}
 N -1900 -300 -660 -300 {lab=xs}
 N -660 -300 -660 40 {lab=xs}
@@ -143,14 +143,14 @@ N -780 -30 -780 100 {lab=x}
 N -780 100 -780 170 {lab=x}
 N -780 100 -700 100 {lab=x}
 N -700 100 -600 100 {lab=x}
-C {sky130_fd_pr/res_high_po.sym} -780 200 0 0 {name=R1 W=1 L=28.65 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -780 200 0 0 {name=R1 W=1 L=28.74 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -780 230 2 0 {name=l37 lab=vss}
 C {lab_pin.sym} -800 200 0 0 {name=l38 lab=vss}
 C {capa.sym} -700 130 0 0 {name=C14 m=1 value=4f}
 C {lab_pin.sym} -700 160 2 0 {name=l39 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -600 70 0 0 {name=R2 W=1 L=123 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -620 70 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -480 70 2 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -480 70 2 0 {name=C1 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 N -600 100 -480 100 {lab=x}
 N -600 40 -500 40 {lab=xs}
 N -500 40 -480 40 {lab=xs}
@@ -163,11 +163,11 @@ C {lab_pin.sym} -500 -60 2 0 {name=l44 lab=vdd}
 C {lab_pin.sym} -540 -60 0 0 {name=l45 lab=vcas}
 N -500 -170 -500 -90 {lab=ssh}
 N -500 -30 -500 40 {lab=xs}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M10 L=1 W=52 nf=10 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M10 L=1 W=47.7 nf=10 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 2 0 {name=l68 lab=vdd}
 C {lab_pin.sym} 220 -200 2 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l70 lab=pref}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=M11 L=0.5 W=52 nf=10 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=M11 L=0.5 W=47.7 nf=10 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -60 2 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 180 -60 0 0 {name=l72 lab=vcas}
 N 220 -170 220 -90 {lab=so}
@@ -182,18 +182,18 @@ C {lab_pin.sym} 320 70 2 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 320 100 2 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 280 100 0 0 {name=l76 lab=en}
 N 320 130 320 160 {lab=pref}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M12 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M12 L=1 W=550 nf=100 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -230 2 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 420 -200 2 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l79 lab=pf}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M13 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M13 L=0.5 W=550 nf=100 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -60 2 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 380 -60 0 0 {name=l81 lab=vcas}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -200 0 0 {name=M14 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -200 0 0 {name=M14 L=1 W=550 nf=100 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -230 2 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 580 -200 2 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 540 -200 0 0 {name=l84 lab=pf}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -60 0 0 {name=M15 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -60 0 0 {name=M15 L=0.5 W=550 nf=100 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -60 2 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 540 -60 0 0 {name=l86 lab=vcas}
 N 420 -170 420 -130 {lab=sao}
@@ -201,29 +201,29 @@ N 420 -130 420 -90 {lab=sao}
 N 580 -170 580 -130 {lab=sao}
 N 580 -130 580 -90 {lab=sao}
 N 420 -130 580 -130 {lab=sao}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=M16 L=1 W=335 nf=67 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=M16 L=1 W=220 nf=40 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -230 2 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 740 -200 2 0 {name=l146 lab=vdd}
 C {lab_pin.sym} 700 -200 0 0 {name=l147 lab=pf}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -60 0 0 {name=M17 L=0.5 W=335 nf=67 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -60 0 0 {name=M17 L=0.5 W=220 nf=40 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -60 2 0 {name=l148 lab=vdd}
 C {lab_pin.sym} 700 -60 0 0 {name=l149 lab=vcas}
 N 740 -170 740 -130 {lab=sao}
 N 740 -130 740 -90 {lab=sao}
 N 580 -130 740 -130 {lab=sao}
 N 740 -30 740 40 {lab=vring}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=M32 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=M32 L=1 W=528 nf=96 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -230 2 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 900 -200 2 0 {name=l88 lab=vdd}
 N 860 -270 860 -200 {lab=g}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -60 0 0 {name=M33 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -60 0 0 {name=M33 L=0.5 W=528 nf=96 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -60 2 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 860 -60 0 0 {name=l90 lab=vcas}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=M34 L=1 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=M34 L=1 W=528 nf=96 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -230 2 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 1060 -200 2 0 {name=l92 lab=vdd}
 N 1020 -270 1020 -200 {lab=g}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -60 0 0 {name=M35 L=0.5 W=520 nf=104 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -60 0 0 {name=M35 L=0.5 W=528 nf=96 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -60 2 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1020 -60 0 0 {name=l94 lab=vcas}
 N 900 -170 900 -130 {lab=sat}
@@ -426,11 +426,11 @@ N 830 360 830 390 {lab=tsw}
 N 830 360 900 360 {lab=tsw}
 C {lab_pin.sym} 900 360 2 0 {name=l186 lab=tsw}
 T {ipump: m36 (52.9/1 on pf) and m38 (40/1 on g) copy the offset and vctrl cells at 1/26, one cascode m37} 1480 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M36 L=1 W=52.9 nf=11 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M36 L=1 W=55 nf=10 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -230 2 0 {name=l300 lab=vdd}
 C {lab_pin.sym} 1520 -200 2 0 {name=l301 lab=vdd}
 C {lab_pin.sym} 1480 -200 0 0 {name=l302 lab=pf}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -200 0 0 {name=M38 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -200 0 0 {name=M38 L=1 W=44 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -230 2 0 {name=l303 lab=vdd}
 C {lab_pin.sym} 1680 -200 2 0 {name=l304 lab=vdd}
 N 1020 -270 1640 -270 {lab=g}
@@ -439,7 +439,16 @@ N 1520 -170 1520 -130 {lab=sap}
 N 1680 -170 1680 -130 {lab=sap}
 N 1520 -130 1680 -130 {lab=sap}
 N 1520 -130 1520 -90 {lab=sap}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -60 0 0 {name=M37 L=0.5 W=92.9 nf=19 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -60 0 0 {name=M37 L=0.5 W=99 nf=18 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -60 2 0 {name=l306 lab=vdd}
 C {lab_pin.sym} 1480 -60 0 0 {name=l307 lab=vcas}
 N 1520 -30 1520 40 {lab=ipump}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 400 0 0 {name=C20 model=cap_mim_m3_1 W=112 L=112 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 370 2 0 {name=l901 lab=vdd}
+C {lab_pin.sym} 2100 430 2 0 {name=l902 lab=pf}
+C {vsource.sym} -1860 180 0 0 {name=Vloop value=0 savecurrent=false}
+N -1860 210 -1900 210 {lab=xs}
+N -1900 210 -1900 150 {lab=xs}
+C {lab_pin.sym} -1860 150 0 0 {name=l903 lab=xg}
+C {lab_pin.sym} -1860 210 0 0 {name=l904 lab=xs}
+
