@@ -62,6 +62,41 @@ let droop = iout / iref
 meas dc vring_max_v when droop=0.99 fall=last
 echo "vring_max_v = $&vring_max_v"
 
+* pump copy: iring/ipump over the window, the ring's range and the pump diode's range
+set share_low = 1e9
+set share_high = -1e9
+set share_sum = 0
+set share_count = 0
+foreach level 0.45 0.85 1.25
+  alter vctrl dc = $level
+  foreach ring 1.1 1.31
+    alter vring dc = $ring
+    foreach diode 0.6 0.85
+      alter vipump dc = $diode
+      op
+      let pump_ratio = i(vring) / i(vipump)
+      let share = i(vipump) / i(vring)
+      echo "vctrl $level V, vring $ring V, ipump node $diode V"
+      echo "pump_ratio = $&pump_ratio"
+      let lowest = $share_low
+      let highest = $share_high
+      if share < lowest
+        set share_low = "$&share"
+      end
+      if share > highest
+        set share_high = "$&share"
+      end
+      let total = $share_sum + share
+      let number = $share_count + 1
+      set share_sum = "$&total"
+      set share_count = "$&number"
+    end
+  end
+end
+let pump_tracking_pct = 100 * ($share_high - $share_low) / ($share_sum / $share_count)
+echo "pump_tracking_pct = $&pump_tracking_pct"
+alter vipump dc = 0.7
+
 * supply rejection of the ring current at vmid, bias and v2i on the moving supply
 alter vctrl dc = 0.85
 alter vring dc = 1.1
@@ -106,4 +141,27 @@ let bw_mhz = bw_hz / 1e6
 let lag_deg = phase_lo - phase_loop
 echo "bw_mhz = $&bw_mhz"
 echo "lag_deg = $&lag_deg"
+
+* the output current's peak above its low-frequency value
+let peak = vecmax(gain_ratio)
+echo "vctrl to iring peaks at $&peak of its low-frequency gain"
+
+* amplifier loop gain by voltage injection (Middlebrook) at vloop, between xs and the gate of m50:
+* the gate loads vloop far more lightly than xs drives it, so T = -v(xs)/v(xg), with the dc point kept
+alter @vctrl[acmag] = 0
+alter @v.xv2i.vloop[acmag] = 1
+foreach level 0.45 0.85 1.25
+  alter vctrl dc = $level
+  ac dec 40 100k 1g
+  let loop = -v(xv2i.xs) / v(xv2i.xg)
+  let loop_mag = abs(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  * a failed meas keeps its old value, so a stale crossover cannot pass
+  let crossover_deg = -1e9
+  meas ac crossover_hz when loop_mag=1 fall=1
+  meas ac crossover_deg find loop_deg at=crossover_hz
+  let loop_margin_deg = 180 + crossover_deg
+  echo "vctrl $level V, loop crossover $&crossover_hz Hz"
+  echo "loop_margin_deg = $&loop_margin_deg"
+end
 .endc
