@@ -1,85 +1,129 @@
 # V-to-I converter
 
-The v2i turns the loop filter voltage vctrl into the ring supply current iring = Gm (vctrl + 1.50 V), with Gm = 0.413 mA/V at typical: 0.81 mA at vctrl = 0.45 V, 0.97 mA at 0.85 V and 1.14 mA at 1.25 V. The whole of iring flows from vdd into vring through cascoded pfet_01v8 cells of 130/1 under 130/0.5 cascodes. Eight cells (M32, M34) share the gate g that an amplifier drives, and 10.6 cells (M12, M14, M16) carry the offset. Every cascode gate sits on vcas, which leaves about 0.2 V across each source device. vctrl sees only the gate of a native input device.
+The v2i turns the loop filter voltage vctrl into the ring supply current iring = Gm (vctrl + Voff), with Gm = 0.412 mA/V and Voff = 1.50 V at typical: 0.80 mA at vctrl = 0.45 V, 0.97 mA at 0.85 V and 1.13 mA at 1.25 V. It also sources the pump's reference ipump = iring/24 into the charge pump's diode, so that the pump current follows the ring current over the window, the bands and the corners. The whole of iring flows from vdd into vring through pfet_01v8 cells of 5.5/1 fingers, each cell over its own res_high_po source resistor and under its own cascode on vcas. The vctrl cells (M32, M34, 1056 um of gate in 192 fingers) share the gate g that an amplifier drives, and 24 offset units (M12, M14, M16) carry the offset. vctrl sees only the gate of a native input device.
 
-The offset cells take their gate from pf, a copy of the offset reference pref that is low-pass filtered at about 5 kHz, so the noise of the bias block's reference and of the v2i's own reference cell does not reach the ring. The same filtered line biases the level shift and the local bias of the amplifier and the cascodes.
+The offset cells take their gate from pf, a copy of the offset reference pref that is low-pass filtered at about 1.2 kHz, so the noise of the bias block's reference and of the v2i's own offset diode does not reach the ring. The same filtered line biases the level shift and the local bias of the amplifier and the cascodes.
 
-The sheet (xschem/v2i.sch) is drawn with the amplifier on the left, the reference cell, Rv and the level shift in the middle, and the cells into vring on the right, so the loop from g through x and xs back to the amplifier can be followed on wires. The two filters and the start-up timer are drawn below the cells. Bias lines, supplies and the enable lines are labels.
+The sheet (xschem/v2i.sch) is drawn with the amplifier on the left, the reference cell, Rv and the level shift in the middle, and the cells into vring and ipump on the right, so the loop from g through x and xs back to the amplifier can be followed on wires. The two filters and the start-up timer are drawn below the cells. The source resistors, the pf capacitor and the estimated wire loads of the amplifier's nodes are drawn to the right of the cells and reach their devices by labels, as do the bias lines, supplies and enable lines.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | vctrl | in | control voltage, a gate load only |
-| en | in | high: on. Low: no current into vring |
-| pref | inout | the diode-connected reference cell that the bias block's offset current flows through |
+| en | in | high: on. Low: no current into vring or ipump |
+| pref | inout | the diode-connected offset diode M10, through which the bias block sinks the offset reference current |
 | vring | inout | ring supply, fed by the cascoded cells |
+| ipump | out | iring/24, sourced into the charge pump's 4/1 nfet diode (about 0.7 V) |
 | vdd, vss | inout | supply |
 
 ## Transfer
 
-The amplifier drives g so that the reference cell M30 (two cells, 260/1, cascoded like the array) holds x at vctrl minus 0.15 V across Rv (R1, about 9.7 kohm of res_high_po). The 0.15 V comes from a 3 uA cascoded slice of the filtered reference (M40, M41) through R2 between xs, the node that the amplifier compares with vctrl, and x. It gives the reference cell's cascode room up to vctrl = 1.45 V at 1.71 V. A 5 pF MIM capacitor C1 bypasses R2, which keeps its pole out of the loop and shunts the noise of R2 and of the slice above about 0.8 MHz.
+The amplifier drives g so that the reference cell M30 (four cells' worth, 528/1 in 96 fingers, over R30 and under the cascode M31 like the array) holds x at vctrl less a level shift across Rv (R1, about 4.8 kohm of res_high_po). The shift, 0.17 to 0.19 V over the corners, comes from a 3 uA slice of pf (M40, 52/8 over R40) through R2 between xs, the node that the amplifier compares with vctrl, and x. It leaves room for the reference cell and its cascode up to vctrl = 1.45 V at 1.71 V. A 20 pF MIM capacitor C1 bypasses R2 above about 130 kHz, so that the slice and R2 reach the ring only at the copy ratio inside the loop's bandwidth.
 
-The array copies the reference cell four times, so Gm = 4/Rv. The reference cell carries x/Rv less the slice, 31 to 114 uA across the window at typical, and the amplifier's loop gain follows that current. The offset cells carry 2.5 times the 25 uA reference current per cell, about 0.68 mA at typical. Every part of the offset is a copy of the bias block's offset current times a res_high_po resistance, so the offset equivalent does not follow temperature (the design note on the temperature-flat offset reference gives the principle). Below about vctrl = 0.2 V the vctrl cells turn off and the offset cells alone keep the ring running, with 0.68 mA at typical.
+The vctrl array is twice the reference cell, so Gm = 2/Rv. The reference cell carries x/Rv less the slice, 55 to 220 uA across the window at typical, and the array twice that. The offset units carry the 25 uA of pref times the ratio of the offset units to the offset diode M10, about 0.70 mA at typical. M10 is degenerated by R10 like an offset unit, and R10 is the trim of the offset equivalent. Every part of the offset is a copy of the bias block's offset current times a res_high_po resistance, so the offset equivalent does not follow temperature (see the design note on the temperature-flat offset reference). Below about vctrl = 0.2 V the vctrl cells turn off and the offset cells alone keep the ring running.
 
-The absolute current scales as 1/res_high_po, like Gm. At ss_125c_1v71 (resistors high and hot) the window runs from 0.70 to 0.97 mA, and at ff_m40c_1v89 (resistors low and cold) from 0.93 to 1.32 mA.
+The absolute current scales as 1/res_high_po, like Gm. At ss_125c_1v71 the window runs from 0.70 to 0.97 mA, and at ff_m40c_1v89 from 0.93 to 1.32 mA. The bands were set from Gm and the offset equivalent of the previous design (0.413, 0.346 and 0.493 mA/V, 1.501, 1.562 and 1.438 V at tt, ss and ff), and the present design keeps Gm within 0.8 % and the offset equivalent within 1.0 % of those values at every corner.
 
-The offset and Gm set each band's span. The first cut had Gm = 0.401 mA/V, 7 offset cells and a 1.66 V offset equivalent, and its bands did not reach from 580 MHz at the fast corner to 1100 MHz at the slow corner (see the ring core's note on the band range over the corners). Gm and the offset equivalent were then set to the widest span that keeps the fitted Gm at most 0.5 mA/V and the offset equivalent at least 1.4 V at the fast corner, at -40 C and at 125 C, and the present design keeps both within 0.3 % of those values.
+## Cells and source degeneration
 
-The first cut copied the reference cell twelve times and added a 25 uA bleed sink at x that raised the reference cell's current. Both multiplied the noise of every current at x, and of the bleed's own nmos mirror, by twelve. Four copies with a four times larger reference current give the same Gm, and the 0.3 mA that the bleed added to the offset now comes from filtered offset cells.
+| Cells | Devices | Fingers of 5.5/1 | Source resistor (res_high_po) | Drop across it |
+|---|---|---|---|---|
+| vctrl unit | M32, M34 (12 units each), M38 (one) | 8 | R32, R34, R38: W = 1, L = 19.62, one per unit (mult) | 0.075 V at vmid, 0.12 V at vctrl = 1.25 V |
+| reference cell | M30 (12 units) | 8 | R30: 12 units | as the vctrl units |
+| offset unit | M12, M14 (10 units each), M16 (4), M36 (one) | 10 | R12, R14, R16, R36: W = 1, L = 11.11, one per unit | 0.12 V |
+| offset diode | M10, 47.45/1 | | R10: W = 1, L = 13.16 | 0.12 V |
+| slice, local bias | M40 (52/8), M70 (31/1), M72 (6.5/1) | | R40, R70, R72 | 0.10 to 0.12 V |
 
-## Amplifier
+ipump is one vctrl unit (M38) and one offset unit (M36) under one cascode M37 (99/0.5, 18 fingers against 432 in the ring's cascodes). The ring has 24 units of each kind, so the ratio is exactly 24 by count, whatever the corner, and the loop filter is designed for that ratio. The bench holds iring/ipump within 23.83 to 23.98 over the window, vring at 1.1 and 1.31 V and the pump node at 0.6 and 0.85 V, and the spread of ipump/iring within 0.63 % at every corner.
 
-The amplifier is a folded cascode with a native nfet_03v3_nvt input pair, which works with inputs from 0.3 V to above 1.45 V. Each input has its own 16 uA tail, and R3 (6 um, about 7 kohm) between the two sources degenerates the pair. The folding sources are 80/2 for gain, and the wide and short pfet cascodes keep them saturated. The tails, their diode M71 and the copies for vcas and vbp are 4 um long, and the nfet mirror is 4/2, because the degeneration turns their current noise, mostly flicker, into input noise. The dominant pole is the gate load on g (about 8 pF), and the next one sits at x, where Rv meets the drain of the reference cell and C1. From vctrl to iring the bandwidth is 35 to 66 MHz, and the lag at the 1.32 MHz crossover of the PLL is 0.9 to 2.8 degrees, which the loop model includes through its fitted v2i poles.
+The previous cells ran at gm/Id of 13 to 17 /V with 0.08 to 0.12 V of saturation voltage, and their channel noise, copied into the ring, was most of the v2i's jitter. A source resistor that drops V_R turns a cell's noise current into about 4kT·I/V_R, the noise of a device at gm/Id = 1/V_R, and divides its flicker noise by (1 + gm R)². The drops are set by headroom. The cascode bias vcas is where it was, because the amplifier's folding node sits one source-gate voltage above it (see the design note on a lower cascode bias), so each cell takes its drop from the slack that vcas left across its source device. The offset units and the vctrl units at 1.25 V use up to 0.12 V of it, which leaves vring 1.375 V at ss_125c_1v71 with 99 % of the current, and the reference cell at vctrl = 1.45 V leaves 0.21 V of mirror headroom there. Because the cell currents scale as 1/res_high_po, each drop is the same at every corner.
+
+The reference cell is half the vctrl array, not a quarter of it, so the noise of the reference cell and of Rv is copied twice instead of four times, at the cost of twice the reference current (about 0.12 mW at typical).
+
+## Amplifier and its loop
+
+The amplifier is a folded cascode with a native nfet_03v3_nvt input pair (16/0.9), which works with inputs from 0.3 V to above 1.45 V. Each input has its own 25 uA tail (36/4), and R3 (0.35 by 3 um) between the two sources degenerates the pair and keeps the amplifier's transconductance from following temperature. The folding sources are 20/2 over 0.16 V of R54 and R55, the cascodes 20/0.5 at 6 uA, and the mirror 1/1 over 0.1 V of R59 and R61, with R73 lifting the cascode bias vbnc by the same drop. The degeneration lets these devices be small, so their drains and gates load the folding nodes fa and fb and the mirror node oa little.
+
+The dominant pole is g with the gates of the cells, about 10 pF, and no capacitor is added there. The next poles are at x, where Rv meets the drain of M31, and in the folding nodes and the mirror. The 80/2 folding sources of the previous design put a pole near 25 MHz (see the design note on the folding pole). The wire loads of the high-impedance nodes are estimated at 2 fF per 10 um from a floorplan sketch that puts the amplifier beside the reference cell and runs g along the cells: g 300 um (60 fF), x 150 um (30 fF), xs 200 um (40 fF), fa and fb 60 um (12 fF) and oa 40 um (8 fF).
+
+The loop is broken for measurement at Vloop, a zero-volt source between xs and the gate of M50. Voltage injection there (Middlebrook) gives the loop gain as -v(xs)/v(xg), because the gate loads the injection point far more lightly than xs drives it, and the operating point is kept. The v2i bench gives, with the real bias block (out folders under Results):
+
+| Phase margin (degrees) at crossover (MHz) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| vctrl = 0.45 V | 71.2 at 9.6 | 72.7 at 7.0 | 69.4 at 13.6 |
+| vctrl = 0.85 V | 64.5 at 15.7 | 65.7 at 11.8 | 63.4 at 20.5 |
+| vctrl = 1.25 V | 64.2 at 15.4 | 63.5 at 12.8 | 65.7 at 17.3 |
+
+The response from vctrl to iring does not peak (its largest gain is its low-frequency gain at every corner), its bandwidth is 22 to 40 MHz, and the lag at the 1.32 MHz crossover of the PLL is 2.0 to 4.7 degrees. A capacitor on g would buy margin only by lowering the crossover, and the lag at ss_125c_1v71 is what limits it. The model fits the response with two real poles at 15 to 29 MHz, which the PLL's loop includes. Against the single poles of 20 to 26 MHz of the previous design they take about 2.5 degrees off the PLL's phase margin at ss_125c_1v71, where the model now gives 53.7 to 59.5 degrees with the present loop filter and pump current (55 required, run /tmp/v2i/runs/model_a, against 56.4 to 61.3 degrees with the previous amplifier and the same pump, run /tmp/v2i/runs/model_base_ss).
 
 ## Filters and start-up
 
-pf reaches pref through R4 to R7, four res_high_po segments of 1000 um (4 Mohm), and the 7.4 pF of cell gates on pf complete the low pass, with its corner near 5 kHz. The thermal noise of the resistors is what the filter leaves, about 2.5 ps rms of jitter at typical, and for the same capacitance it falls as the square root of the resistance. vcas reaches the diode M74 through R8 and R9 (2 Mohm), which keeps the noise of its current source and the swing that the array's cascodes couple from g off the cascode gates. The second filter also takes 1.5 to 1.8 degrees off the lag at 1.32 MHz.
+pf reaches pref through R4 to R7, four res_high_po segments of 1000 um (4 Mohm), and C20 (25 pF of MIM from pf to vdd) with the cell gates on pf completes the low pass, with its corner near 1.2 kHz. C20 goes to vdd because the cells' sources are there, so pf follows vdd above the corner as pref does below it. vcas reaches the diode M74 (6/2 at 8 uA) through R8 and R9 (2 Mohm), which keeps the noise of its current source and the swing that the array's cascodes couple from g off the cascode gates, and a 2.9 pF MIM capacitor holds vcas to vdd.
 
-Without help pf would settle for about 40 us after en. The nfet switches M18 and M19 (1/0.15) short both filters while tsw is high. The timer node t is held at vdd by M20 while en is low and discharged after en by M21, 1/30 of the vbn diode's current, into C3 (0.5 pF). Two inverters turn tsw off with a clean edge 0.8 to 1.4 us after en over the corners, after pref and pf have settled, and the ring current moves by less than 0.3 % as the switches open. Nothing on pf or on vcas carries a dc current, so after start-up both sit within 0.2 mV of their sources.
+The nfet switches M18 and M19 (1/0.15) short both filters while tsw is high. The timer node t is held at vdd by M20 while en is low and discharged after en by M21, 1/30 of the vbn diode's current, into C3 (0.5 pF). Two inverters turn tsw off with a clean edge once t has fallen. Nothing on pf or on vcas carries a dc current, so after start-up both sit at their sources.
+
+The start is slow. When en rises, pref and pf stand at vdd, and the bias block's 25 uA alone must pull C20 and the cell gates down by 1.1 to 1.35 V, which takes 1.4 to 1.7 us. The timer's current comes from vbn, which follows pf, so tsw falls only after that (2.4 us at typical). The ring current is within 1 % of its final value 2.28, 2.90 and 1.82 us after en at tt, ss and ff (the model's start-up deck, runs /tmp/v2i/runs/model_a and /tmp/v2i/runs/model_ff), against 0.46 to 1.0 us before C20, and the start state of the logic lasts 1 us. The design note on the start with a large filter capacitor gives the consequence and what is needed.
 
 ## Supply rejection and headroom
 
-Each cell keeps its own cascode, so the copy ratio does not depend on vring. M74, a diode-connected pfet_01v8 of 8/2 carrying 8 uA, sets vcas 1.15 to 1.4 V below vdd over the corners, and a 2.9 pF MIM capacitor holds vcas to vdd against steps on vring. pf sits on the gates of cells whose sources are at vdd, so above the filter's corner it follows vdd as pref does below it. With vring held, the ring current moves by about 0.01 % per 1 % of supply. The cells keep 99 % of their current up to vring = 1.44 V at ss_125c_1v71 with vctrl = 1.25 V, and the incremental gm stays within 10 % up to 0.23 V above the window there.
+Each cell keeps its own cascode and its source resistor, so the copy ratio does not depend on vring or on the pump node. With vring held, the ring current moves by 0.008 to 0.013 % per 1 % of supply at the three corners (0.09 %/% at ss, -40 C). The cells keep 99 % of their current up to vring = 1.375 V at ss_125c_1v71 with vctrl = 1.25 V, and the incremental gm stays within 10 % up to 0.21 V above the window there.
 
 When the ring starts from its dc operating point, vring falls from about 1.4 V to 1.1 V, and vcas and the amplifier take over 100 ns to recover. The ring, pushing and drift benches therefore hold vring through the operating point at the level where it settles (see the note on the ring bench's held vring).
 
 ## Enable
 
-With en low, M3 and M4 pull pref and g to vdd, the closed switch M18 takes pf with pref, M5 rests vcas at vss (and vcd with it through M19), and M8 opens the supply of the cascode bias diode. No current flows into vring. With the bias block and vring held, the ring current settles within 1 % in 0.61, 1.0 and 0.46 us of en at tt, ss and ff (development runs of the model's start-up deck on the present netlists), against 0.35 to 0.41 us before the filters, because the switches pass the large first step on pf more slowly than a direct connection.
+With en low, M3 and M4 pull pref and g to vdd, the closed switch M18 takes pf with pref, M5 rests vcas at vss (and vcd with it through M19), and M8 opens the supply of the cascode bias diode. No current flows into vring or ipump.
 
 ## Noise
 
-The v2i and its cascoded source set most of the PLL's jitter. The model bench takes the noise on vring from a .noise run of bias and v2i at the 800 MHz lock point, with the ring standing as its small-signal load, and turns it into phase noise through the ring's frequency per volt of vring and the loop's high pass. All figures are model estimates from simulated sensitivities and device noise, from `signoff sim signoff/berylpll.toml model` at each corner on the schematic, the first cut before the filters and the present design after them.
+The v2i and its cascoded source set most of the PLL's jitter. The model bench takes the noise on vring from a .noise run of bias and v2i at the 800 MHz lock point, with the ring standing as its small-signal load, and turns it into phase noise through the ring's frequency per volt of vring and the loop's high pass. All figures are model estimates from simulated sensitivities and device noise, with bias and v2i on the schematic and the ring core extracted, from `signoff sim signoff/berylpll.toml model` at each corner (previous design: the clean-clone CI run of 893bb50; present design: out folders /tmp/v2i/runs/model_a for tt and ss and /tmp/v2i/runs/model_ff for ff). The split by device comes from the same runs' .noise rawfile, weighted by the model's transfer of the v2i's noise to phase.
 
-| Source of jitter at 800 MHz (ps rms, estimate) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+| Jitter at 800 MHz, 10 kHz to 100 MHz (ps rms, estimate) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| v2i and its source, first cut | 20.5 | 25.7 | 17.5 |
-| bias through the v2i and the pump, first cut | 56.6 | 75.1 | 46.5 |
-| v2i and its source | 5.68 | 7.07 | 4.67 |
-| bias through the v2i and the pump | 0.61 | 0.82 | 0.47 |
+| v2i and its source, previous design | 5.69 | 7.00 | 4.69 |
+| v2i and its source | 2.70 | 3.22 | 2.20 |
+| reference cell M30 and R30 | 1.23 | 1.45 | 1.03 |
+| offset units with their resistors | 1.19 | 1.42 | 0.94 |
+| tails M52, M53 and R3 | 1.00 | 1.17 | 0.81 |
+| vctrl units with their resistors | 0.88 | 1.05 | 0.73 |
+| amplifier mirror with R59, R61 | 0.86 | 0.96 | 0.72 |
+| input pair | 0.81 | 1.07 | 0.61 |
+| folding sources with R54, R55 | 0.61 | 0.78 | 0.46 |
+| Rv (R1) | 0.57 | 0.70 | 0.45 |
+| slice M40, R40 and R2 | 0.54 | 0.56 | 0.49 |
+| offset diode M10, R10 and the filter R4 to R7 | 0.19 | 0.21 | 0.17 |
+| bias through the v2i and the pump | 0.14 | 0.15 | 0.14 |
 
-The first-cut figures come from the model before it counted resistor and bipolar noise, which adds about 4 ps to the bias row at typical. At typical the largest remaining parts are the reference cell M30 (2.6 ps), the filter resistors R4 to R7 (2.5 ps together), the folding sources (1.9 ps together), the offset cells' own noise (1.8 ps together), the amplifier's mirror (1.7 ps together), the input pair (1.5 ps together) and the slice M40 (1.4 ps).
+The budget of 3 ps is met at tt and ff and missed by 0.22 ps at ss_125c_1v71. A larger drop across the cells, a smaller R3 or a capacitor on g each gain a few tenths of a picosecond there, and each costs the ring headroom, the mirror headroom or the lag at that corner (see the design notes on the slice headroom and on the folding pole).
 
 ## Results
 
-Bench v2i (benches/v2i.sp), `signoff sim signoff/berylpll.toml v2i` at each corner, schematic with estimated wire loads, with the real bias block. vctrl is swept from 0.45 to 1.25 V with vring held at 1.1 V and at 1.31 V, and the figure is the worse of the two where they differ. The supply run moves bias and v2i together with vring held at 1.1 V and vctrl at 0.85 V.
+Bench v2i (benches/v2i.sp), `signoff sim signoff/berylpll.toml v2i` at each corner, out folders /tmp/v2i/runs/v2i_final_tt_27c_1v80, /tmp/v2i/runs/v2i_final_ss_125c_1v71 and /tmp/v2i/runs/v2i_final (ff_m40c_1v89), schematic with estimated wire loads, with the real bias block. vctrl is swept from 0.45 to 1.25 V with vring held at 1.1 V and at 1.31 V, and the figure is the worse of the two where they differ. The supply run moves bias and v2i together with vring held at 1.1 V and vctrl at 0.85 V.
 
 | Figure | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
 |---|---|---|---|
-| fitted Gm (mA/V) | 0.413 | 0.346 | 0.493 |
-| largest deviation of the incremental Gm (%) | 0.19 | 0.23 | 0.20 |
-| offset equivalent (V) | 1.501 | 1.562 | 1.438 |
-| offset equivalent at -40 / 125 C (V) | 1.508 / 1.495 | 1.583 / 1.562 | 1.438 / 1.431 |
-| mirror headroom above 1.25 V (V) | 0.34 | 0.23 | 0.44 |
-| highest vring at 99 % of the current (V) | 1.56 | 1.44 | 1.67 |
-| ring current change per 1 % of vdd (%) | 0.008 | 0.009 | 0.007 |
-| bandwidth from vctrl to iring (MHz) | 48.5 | 34.7 | 65.6 |
-| lag at 1.32 MHz (degrees) | 1.6 | 2.8 | 0.9 |
-| supply power beside iring (uW) | 360 | 293 | 440 |
+| fitted Gm (mA/V) | 0.412 | 0.343 | 0.494 |
+| largest deviation of the incremental Gm (%) | 0.17 | 0.30 | 0.25 |
+| offset equivalent (V) | 1.504 | 1.576 | 1.428 |
+| offset equivalent at -40 / 125 C (V) | 1.499 / 1.505 | 1.572 / 1.576 | 1.428 / 1.434 |
+| mirror headroom above 1.25 V (V) | 0.30 | 0.21 | 0.38 |
+| highest vring at 99 % of the current (V) | 1.49 | 1.375 | 1.60 |
+| ring current change per 1 % of vdd (%) | 0.009 | 0.013 | 0.008 |
+| bandwidth from vctrl to iring (MHz) | 30.0 | 22.3 | 39.8 |
+| lag at 1.32 MHz (degrees) | 3.1 | 4.7 | 2.0 |
+| amplifier loop's phase margin, least of three points (degrees) | 64.2 | 63.5 | 63.4 |
+| iring/ipump, twelve points | 23.85 to 23.98 | 23.83 to 23.98 | 23.84 to 23.98 |
+| spread of ipump/iring (%) | 0.53 | 0.63 | 0.58 |
+| supply power beside iring, ipump included (uW) | 609 | 494 | 749 |
 
-The fitted Gm at the fast corner lies 1.5 % below the 0.5 mA/V of v2i_gm, and the offset equivalent at the fast corner and 125 C 2.2 % above the 1.4 V of v2i_offset_temperature, so neither can move further to widen the bands.
+Bench ring, `signoff sim signoff/berylpll.toml ring` at each corner (out folders /tmp/v2i/runs/ring_tt and /tmp/v2i/runs/ring_ssff, the extracted ring core with this v2i and the restorers on the schematic), against the previous design's figures in the datasheet:
 
-At the four crossing corners of the crossings page (`make crossings`, out folder /tmp/crossings3/v2i, schematic) every row is met. Gm runs from 0.369 to 0.462 mA/V and the offset equivalent from 1.428 V (ff, 125 C, 1.71 V, 28 mV above its bound) to 1.583 V. The mirror headroom is smallest at ss, 125 C, 1.71 V with res and cap low, 0.208 V against 0.2 V, and the lag is at most 2.78 degrees.
+| Figure | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
+|---|---|---|---|
+| lowest band start (MHz), previous | 409.8, 410.3 | 328.5, 328.6 | 528.1, 529.3 |
+| highest band top (MHz), previous | 1200.7, 1202 | 1016.6, 1019 | 1439.2, 1441 |
+| least band overlap (%), previous | 11.77, 11.81 | 9.13, 9.32 | 13.71, 13.55 |
+| supply power of the v2i with its ring current (mW), previous | 2.387, 2.131 | | |
 
-The pushing bench (python3 -m berylpll.characterise pushing) runs bias, v2i, ring_core and the five restorers on one supply at a held vctrl, with vring held through each operating point at the level where it settles. It finds the band by three binary steps on the frequency at vmid and solves vctrl for 800 MHz, then moves vdd by 1 % with 200 time steps a cycle. It gave 0.025 %/% at typical (band 4, vctrl = 0.953 V, vring = 1.11 V), 0.040 %/% at ss_125c_1v71 (band 6, 0.674 V, 1.01 V) and 0.014 %/% at ff_m40c_1v89 (band 2, 0.925 V, 1.16 V), against the specification's limit of 0.3 %/% (`signoff sim signoff/berylpll.toml pushing` at each corner, schematic). On the extracted ring core it gave 0.026 %/% at typical (band 5, vctrl 0.871 V, vring 1.10 V), 0.042 %/% at ss_125c_1v71 (band 6, 0.935 V, 1.03 V) and 0.018 %/% at ff_m40c_1v89 (band 3, 0.934 V, 1.15 V), from `signoff sim signoff/berylpll.toml pushing --corner CORNER` at each corner.
+The v2i's own power rose by about 0.25 mW at typical: ipump (0.07 mW), the reference cell at half the array (0.12 mW) and the amplifier's larger tails and folding sources. ring_v2i_power keeps 0.11 mW of its 2.5 mW.
