@@ -83,6 +83,24 @@ class Parameters:
 
         self._read_net_charge(data.get("net_charge"))
         self._read_bands(data.get("bands"))
+        self._read_pump_curve(data.get("pump_curve"))
+
+    def _read_pump_curve(self, curve):
+        # a file of the first release, whose pump current was fixed, has no curve
+        if curve is None:
+            self.pump_vctrl, self.pump_scale = np.array([self.vmid]), np.array([1.0])
+            return
+        if not isinstance(curve, dict):
+            raise ValueError("parameter pump_curve must hold vctrl and current")
+        self.pump_vctrl = _grid("pump_curve vctrl", curve.get("vctrl"))
+        current = _vector("pump_curve current", curve.get("current"))
+        if current.size != self.pump_vctrl.size or current.size < 2:
+            raise ValueError("pump_curve needs equal vctrl and current lists of two points or more")
+        if np.any(current <= 0):
+            raise ValueError("pump_curve has a current that is not positive")
+        if not self.pump_vctrl[0] <= self.vmid <= self.pump_vctrl[-1]:
+            raise ValueError("pump_curve does not span vmid")
+        self.pump_scale = current / np.interp(self.vmid, self.pump_vctrl, current)
 
     def _read_net_charge(self, table):
         if not isinstance(table, dict):
@@ -128,8 +146,14 @@ class Parameters:
     def net_charge(self, vctrl, code):
         return float(np.interp(vctrl, self.charge_vctrl, self.charge[:, code]))
 
-    def up_current(self, code):
-        return self.pump_current * (1 + self.trim_step * (code - 8))
+    def dn_current(self, vctrl=None):
+        """DN current at vctrl: pump_current at vmid, following the ring current that the pump copies."""
+        if vctrl is None:
+            return self.pump_current
+        return self.pump_current * float(np.interp(vctrl, self.pump_vctrl, self.pump_scale))
+
+    def up_current(self, code, vctrl=None):
+        return self.dn_current(vctrl) * (1 + self.trim_step * (code - 8))
 
     def vctrl_for(self, band, frequency):
         """Control voltage at which a band runs at frequency, by the same interpolation."""
@@ -265,9 +289,9 @@ class CycleModel:
         if not self.cp_en or self.force:
             return 0.0
         if self.up_since is not None:
-            return self.parameters.up_current(self.trim)
+            return self.parameters.up_current(self.trim, self.vctrl)
         if self.dn_since is not None:
-            return -self.parameters.pump_current
+            return -self.parameters.dn_current(self.vctrl)
         return 0.0
 
     def _filter(self, current, duration):

@@ -62,6 +62,7 @@ class Loop:
     kvco: float
     reset_width: float = 0.0
     v2i_poles: tuple = ()
+    v2i_measured: object = None
 
     def __post_init__(self):
         for name in ("reference_hz", "pump_current", "kvco"):
@@ -73,6 +74,9 @@ class Loop:
         if not (math.isfinite(self.reset_width) and 0 <= self.reset_width < 0.5 / self.reference_hz):
             raise ValueError(f"reset width {self.reset_width!r} s must lie between 0 and half a reference period")
         object.__setattr__(self, "v2i_poles", tuple(_positive("v2i pole", pole) for pole in self.v2i_poles))
+        if self.v2i_measured is not None:
+            object.__setattr__(self, "v2i_measured", MeasuredResponse(*self.v2i_measured)
+                               if not isinstance(self.v2i_measured, MeasuredResponse) else self.v2i_measured)
 
     @property
     def period(self):
@@ -85,6 +89,45 @@ class Loop:
         return 0.5 * self.period + self.reset_width
 
 
+class MeasuredResponse:
+    """A measured small-signal response over its value at the lowest frequency.
+
+    Magnitude is interpolated in log-log and the unwrapped phase in log frequency, so a peak
+    between the measured points is followed as it was measured. Below the first point the
+    response is 1, and above the last it keeps its last magnitude and phase.
+    """
+
+    def __init__(self, frequency, response):
+        frequency = _frequencies(frequency)
+        response = np.asarray(response, dtype=complex)
+        if frequency.ndim != 1 or frequency.size < 2 or response.shape != frequency.shape:
+            raise ValueError("a measured response needs one complex value at each of two or more frequencies")
+        if np.any(np.diff(frequency) <= 0):
+            raise ValueError("the frequencies of a measured response must rise")
+        if not np.all(np.isfinite(response)) or np.any(response == 0):
+            raise ValueError("a measured response must be finite and non-zero")
+        if not response[0].real > 0:
+            raise ValueError("a measured response must be a positive gain at its lowest frequency")
+        self.frequency = frequency
+        self.response = response / response[0]
+        self.log_f = np.log(frequency)
+        self.log_magnitude = np.log(np.abs(self.response))
+        self.phase = np.unwrap(np.angle(self.response))
+
+    def __call__(self, f):
+        log_f = np.log(_frequencies(f))
+        magnitude = np.exp(np.interp(log_f, self.log_f, self.log_magnitude))
+        return magnitude * np.exp(1j * self.angle(f))
+
+    def angle(self, f):
+        """Unwrapped phase in radians."""
+        return np.interp(np.log(_frequencies(f)), self.log_f, self.phase)
+
+    def peak(self):
+        index = int(np.argmax(np.abs(self.response)))
+        return float(abs(self.response[index])), float(self.frequency[index])
+
+
 def impedance(filter, f):
     """Impedance of the filter seen by the pump at frequency f (Hz)."""
     s = 2j * math.pi * _frequencies(f)
@@ -93,7 +136,10 @@ def impedance(filter, f):
 
 
 def v2i_response(loop, f):
+    """vctrl to ring current over its dc value: the measured response where the loop has one, else the poles."""
     f = _frequencies(f)
+    if loop.v2i_measured is not None:
+        return loop.v2i_measured(f)
     response = np.ones_like(f, dtype=complex)
     for pole in loop.v2i_poles:
         response = response / (1 + 1j * f / pole)
@@ -119,8 +165,11 @@ def open_loop_phase_deg(loop, f):
     zero = 1 / (2 * math.pi * loop.filter.resistance * loop.filter.c1)
     pole = 1 / (2 * math.pi * loop.filter.time_constant)
     phase = -math.pi + np.arctan(f / zero) - np.arctan(f / pole)
-    for v2i in loop.v2i_poles:
-        phase = phase - np.arctan(f / v2i)
+    if loop.v2i_measured is not None:
+        phase = phase + loop.v2i_measured.angle(f)
+    else:
+        for v2i in loop.v2i_poles:
+            phase = phase - np.arctan(f / v2i)
     return np.degrees(phase) - 360 * f * loop.delay
 
 
@@ -151,6 +200,22 @@ def bandwidth_hz(loop):
         return abs(closed_loop(loop, math.exp(log_f))[()]) / loop.ratio - 1 / math.sqrt(2)
 
     return math.exp(optimize.brentq(excess, math.log(grid[index]), math.log(grid[index + 1]), xtol=1e-12))
+
+
+def reference_spur_dbc(loop, charge):
+    """Sidebands at the reference offset for a narrow pulse of charge into vctrl once a period.
+
+    The pulse's fundamental, 2·charge·fref, flows into the filter, the v2i carries the ripple
+    to the ring with its response at fref, and a small frequency modulation puts half its
+    index into each sideband. The opposing charge of the same comparison is left out, so the
+    figure is an upper estimate.
+    """
+    f = loop.reference_hz
+    ripple = 2 * abs(charge) * f * abs(impedance(loop.filter, f)[()])
+    index = loop.kvco * abs(v2i_response(loop, f)[()]) * ripple / f
+    if index == 0:
+        return -math.inf
+    return 20 * math.log10(index / 2)
 
 
 def natural_frequency_hz(loop):

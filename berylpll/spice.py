@@ -3,6 +3,7 @@ import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -243,11 +244,22 @@ def bench_main(name, run, *arguments):
     return 0 if result is None else int(result)
 
 
-def run_deck(name, body, folder=None):
+def header_path():
+    """The corner's header of models and options."""
+    return _include("SIGNOFF_HEADER")
+
+
+def run_deck(name, body, folder=None, header=None):
+    """Run a deck on the corner's header, or on header (a sampled copy of it) where given."""
     if not re.fullmatch(r"[\w.+-]+", name):
         raise ValueError(f"deck name {name!r} must be a plain file name")
 
-    header = _include("SIGNOFF_HEADER")
+    if header is None:
+        header = _include("SIGNOFF_HEADER")
+    else:
+        header = pathlib.Path(header).resolve()
+        if not header.is_file():
+            raise SimulationError(f"header {header} is not a file")
     netlist = _include("SIGNOFF_NETLIST")
     folder = (run_folder() if folder is None else pathlib.Path(folder)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -268,8 +280,13 @@ def run_deck(name, body, folder=None):
     # no timeout: the deck's own stop time bounds the run
     try:
         with open(log, "w") as stream:
+            # ngspice buffers its standard output but not its notes on standard error, so a
+            # note can land inside an echoed value; line buffering keeps each line whole
+            command = ["ngspice", "-b", deck.name]
+            if shutil.which("stdbuf"):
+                command = ["stdbuf", "-oL", *command]
             result = subprocess.run(
-                ["ngspice", "-b", deck.name],
+                command,
                 cwd=folder,
                 stdin=subprocess.DEVNULL,
                 stdout=stream,

@@ -159,9 +159,30 @@ def test_search_picks_the_band_nearest_at_vmid(order):
         model.searched(bands, [FakePoint(16, 3)], 16)
 
 
-def test_supply_range():
-    assert model.supply_scales(1.8) == pytest.approx([1.71 / 1.8, 1.0, 1.89 / 1.8])
-    assert model.supply_scales(1.71) == pytest.approx([1.0, 1.89 / 1.71])
+def test_supplies_of_the_rows():
+    assert model.supplies(1.8) == pytest.approx([1.71, 1.8, 1.89])
+    assert model.supplies(1.71) == pytest.approx([1.6245, 1.71, 1.7955, 1.89])
+    assert model.supplies(1.89) == pytest.approx([1.71, 1.7955, 1.89, 1.9845])
+
+
+def test_self_biased_gain_of_a_lock_point():
+    step = model.SLOPE_STEP
+    # f follows iring to the power 0.9, and iring = 0.5 mA/V (vctrl + 1.2 V)
+    current = (0.5e-3 * (0.85 - step + 1.2), 0.5e-3 * (0.85 + step + 1.2))
+    frequency = tuple(800e6 * (value / 0.5e-3 / 2.05) ** 0.9 for value in current)
+    point = model.LockPoint(16, 4, 0.85, frequency, (1.09, 1.10), current)
+    assert point.gamma == pytest.approx(0.9, rel=1e-9)
+    assert point.gm == pytest.approx(0.5e-3, rel=1e-9)
+    assert point.kvco == pytest.approx(point.gamma * point.gm * 800e6 / point.current, rel=1e-3)
+
+
+def test_cancelling_codes_take_the_up_current_nearest_the_mismatch():
+    point = FakePoint(16, 4)
+    # 3 % of code 8 a code
+    point.pump = {1.8: {"up": {code: 40e-6 * (1 + 0.03 * (code - 8)) for code in range(16)}, "dn": 40e-6}}
+    # 3 sigma of 9 % asks for UP at 1/1.09 and 1/0.91 of code 8
+    assert model.cancelling_codes(point, 1.8, 0.03) == [5, 11]
+    assert model.cancelling_codes(point, 1.8, 0.0) == [8, 8]
 
 
 def test_band_sweep_runs_band_0_point_by_point_and_each_later_band_in_one_deck(monkeypatch):

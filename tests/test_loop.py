@@ -14,7 +14,9 @@ from berylpll.loop import (
     open_loop,
     open_loop_phase_deg,
     phase_margin_deg,
+    reference_spur_dbc,
     transient,
+    v2i_response,
 )
 
 FILTER = Filter(13.4e3, 33e-12, 1.75e-12)
@@ -192,3 +194,60 @@ def test_unstable_crossing_is_refused():
     # no crossover below half the reference: the gain is far too high
     with pytest.raises(ValueError):
         phase_margin_deg(Loop(50e6, 1, 1e-3, DESIGN.filter, 5e9))
+
+
+def peaking(f, peak_hz=40e6, q=2.0):
+    """A pole pair that peaks near peak_hz, flat and real at low frequency."""
+    s = 1j * f / peak_hz
+    return 1 / (1 + s / q + s * s)
+
+
+def v2i_loop(measured, poles=(30e6,)):
+    return Loop(50e6, 16, 40e-6, Filter(13.4e3, 33e-12, 1.05e-12), 250e6, 256e-12, poles, measured)
+
+
+def test_measured_v2i_response_is_followed_with_its_peak():
+    f = np.logspace(4, 9, 201)
+    loop = v2i_loop((f, 3 * peaking(f)))
+    at = np.array([1e6, 20e6, 40e6, 50e6])
+    assert np.allclose(v2i_response(loop, at), peaking(at), rtol=0.02, atol=0.01)
+    assert abs(v2i_response(loop, 40e6)[()]) == pytest.approx(2.0, rel=0.02)
+
+
+def test_margin_follows_a_peaking_v2i_that_its_poles_leave_out():
+    from scipy import optimize
+    from berylpll.characterise.model import fit_poles
+
+    # a pole pair at 20 MHz with Q of 2 peaks above the loop's band; the bench fits poles to its phase below 10 MHz
+    f = np.logspace(4, 9, 401)
+    response = peaking(f, 20e6, 2.0)
+    poles, _ = fit_poles(f, response)
+    measured = v2i_loop((f, response), poles)
+    fitted = v2i_loop(None, poles)
+    bare = Loop(50e6, 16, 40e-6, Filter(13.4e3, 33e-12, 1.05e-12), 250e6, 256e-12)
+
+    def excess(log_f):
+        return math.log(abs(open_loop(bare, math.exp(log_f))[()] * peaking(math.exp(log_f), 20e6, 2.0)))
+
+    crossing = math.exp(optimize.brentq(excess, math.log(1e5), math.log(2e7)))
+    expected = 180 + open_loop_phase_deg(bare, crossing)[()] + np.degrees(np.angle(peaking(crossing, 20e6, 2.0)))
+    assert phase_margin_deg(measured) == pytest.approx(expected, abs=0.02)
+    assert abs(phase_margin_deg(fitted) - expected) > 0.2
+    assert abs(open_loop(measured, 20e6)[()] / open_loop(fitted, 20e6)[()]) > 1.5
+
+
+def test_spur_estimate_takes_the_v2i_at_the_reference():
+    f = np.logspace(4, 9, 201)
+    flat = v2i_loop((f, np.ones_like(f, dtype=complex)))
+    peaked = v2i_loop((f, peaking(f, 50e6, 1.43)))
+    # 1.43 at 50 MHz is 3.1 dB more sideband
+    assert reference_spur_dbc(peaked, 1e-15) - reference_spur_dbc(flat, 1e-15) == pytest.approx(
+        20 * math.log10(1.43), abs=0.05)
+    assert reference_spur_dbc(flat, 0.0) == -math.inf
+
+
+def test_measured_response_refused_when_unusable():
+    f = np.logspace(4, 9, 11)
+    for measured in ((f, -np.ones(11)), (f[::-1], np.ones(11)), (f, np.ones(5)), (f, np.zeros(11))):
+        with pytest.raises(ValueError):
+            v2i_loop(measured)

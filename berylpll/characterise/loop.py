@@ -670,15 +670,26 @@ def kvco_at(parameters, band, vctrl):
     return float(2 * square * vctrl + linear)
 
 
+def v2i_measured(parameters):
+    """The v2i's measured response at the model's 800 MHz lock point, where the file holds it."""
+    response = parameters.get("v2i_response")
+    if response is None:
+        return None
+    return (np.asarray(response["frequency"], dtype=float),
+            np.asarray(response["real"], dtype=float) + 1j * np.asarray(response["imag"], dtype=float))
+
+
 def model_loop(parameters, band, vctrl):
+    # the pump copies the ring current, so its current follows vctrl
     return model.Loop(
         reference_hz=REFERENCE_HZ,
         ratio=RATIO,
-        pump_current=parameters["pump_current"],
+        pump_current=cycle.Parameters(parameters).dn_current(vctrl),
         filter=model.Filter(**parameters["filter"]),
         kvco=kvco_at(parameters, band, vctrl),
         reset_width=parameters["reset_width"],
         v2i_poles=tuple(parameters["v2i_poles"]),
+        v2i_measured=v2i_measured(parameters),
     )
 
 
@@ -744,6 +755,9 @@ def run():
     print(f"correction_sign = {whole['correction']}")
     print(f"# {tenfold}, reference sidebands of clk_out over the last {SPUR_CYCLES} cycles")
     print(f"ref_spur_dbc = {whole['spur']:.2f}")
+    estimate = model.reference_spur_dbc(model_loop(parameters, band, final_vctrl), charge(final_vctrl, trim))
+    print(f"# model estimate of the same sidebands from the net charge at code {trim} and the measured v2i "
+          f"response: {estimate:.1f} dBc")
     print(f"# {tenfold}, supply power over the last {SPUR_CYCLES} cycles, clk_out into {LINK_LOAD * 1e12:g} pF")
     print(f"power_mw = {whole['power'] * 1e3:.3f}")
     print(f"# model against the settling run over its first {COMPARED * 1e6:g} us: {settling_agreement:.2f} % "

@@ -22,6 +22,7 @@ WINDOW = (0.45, 1.25)
 EDGE_MARGIN = 0.2
 SLOPE_STEP = 0.03
 SUPPLY_RANGE = (1.71, 1.89)
+SUPPLY_SPREAD = 0.05
 BANDS = range(8)
 SUPPLY_STEP_PCT = 1.0
 
@@ -33,6 +34,10 @@ PHASE_TOLERANCE = math.radians(3)
 # decks of the pump alone take ipump from the v2i with vring held where the ring settles near 800 MHz
 VRING_HOLD = 1.1
 PUMP_REFERENCE = ["xv2i vctrl en pref vring ipump vdd 0 v2i", f"vringhold vring 0 {VRING_HOLD}"]
+
+MISMATCH_SAMPLES = 30
+MISMATCH_SIGMAS = 3
+TRIM_ENDS = (0, 15)
 
 KICKS = 24
 KICK_SPACING = 3
@@ -234,10 +239,15 @@ class LockPoint:
         share = (self.vctrl - vctrl + SLOPE_STEP) / (2 * SLOPE_STEP)
         self.vring = r_low + share * (r_high - r_low)
         self.current = i_low + share * (i_high - i_low)
+        # the ring's exponent in f against its current, and the v2i's slope, along the band
+        self.gamma = math.log(f_high / f_low) / math.log(i_high / i_low)
+        self.gm = (i_high - i_low) / (2 * SLOPE_STEP)
         # the ring's own small-signal resistance, along the band's measured curve
         self.load = (r_high - r_low) / (i_high - i_low)
         self.ring_gain = self.kvco / ((r_high - r_low) / (2 * SLOPE_STEP))
         self.poles = ()
+        self.response = None
+        self.pump = {}
 
     def label(self):
         return f"ratio {self.ratio}, band {self.band}, vctrl {self.vctrl:.3f} V"
@@ -357,6 +367,96 @@ def pump_dc(vdd):
     print(f"# pump at vmid: up {up[8] * 1e6:.2f} uA at code 8, dn {down[middle] * 1e6:.2f} uA, "
           f"trim {up[0] * 1e6:.2f} to {up[15] * 1e6:.2f} uA")
     return pump_current, trim_step, mean
+
+
+def pump_lines(vdd, vctrl, vring):
+    # the v2i's ipump passes through vipsense so that its copy of the ring current is read
+    return [
+        f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}",
+        *spice.bus("trim", 8, 4, vdd),
+        "vup up 0 0", f"vupb up_b 0 {vdd}", "vdn dn 0 0", f"vdnb dn_b 0 {vdd}",
+        f"vhold vctrl 0 {vctrl:.5f}", f"vringhold vring 0 {vring:.5f}",
+        "xbias en pref vdd 0 bias", "xv2i vctrl en pref vring ipump_v2i vdd 0 v2i", "vipsense ipump_v2i ipump 0",
+        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp",
+    ]
+
+
+def pump_runs(vdd, pairs, codes):
+    runs = []
+    for index, (vctrl, vring) in enumerate(pairs):
+        runs += [f"alter vhold dc = {vctrl:.5f}", f"alter vringhold dc = {vring:.5f}", "op",
+                 f'echo "idle_{index} = $&i(vhold)"', f'echo "iring_{index} = $&i(vringhold)"',
+                 f'echo "ipump_{index} = $&i(vipsense)"',
+                 f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "op", f'echo "down_{index} = $&i(vhold)"',
+                 "alter vdn dc = 0", f"alter vdnb dc = {vdd}", f"alter vup dc = {vdd}", "alter vupb dc = 0"]
+        for code in codes:
+            runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(code, 4))]
+            runs += ["op", f'echo "up_{index}_{code} = $&i(vhold)"']
+        runs += ["alter vup dc = 0", f"alter vupb dc = {vdd}"]
+        runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(8, 4))]
+    return runs
+
+
+def pump_read(log, count, codes):
+    found = []
+    for index in range(count):
+        idle = spice.measure(log, f"idle_{index}")
+        found.append({
+            "iring": spice.measure(log, f"iring_{index}"),
+            "ipump": abs(spice.measure(log, f"ipump_{index}")),
+            "dn": idle - spice.measure(log, f"down_{index}"),
+            "up": {code: spice.measure(log, f"up_{index}_{code}") - idle for code in codes},
+        })
+    return found
+
+
+def supplies(vdd):
+    """Supplies of the bandwidth and margin rows: the range of the specification, and ±5 % of the corner's own."""
+    return sorted({round(value, 4) for value in (vdd, *SUPPLY_RANGE, vdd * (1 - SUPPLY_SPREAD), vdd * (1 + SUPPLY_SPREAD))})
+
+
+def pump_at_points(vdd, points, curve):
+    """The pump's currents, the ring current and ipump at each lock point's vctrl and vring, at each supply.
+
+    The bias, v2i and pump run on the supply together, with vring held at the lock point's,
+    so the pump current is what the v2i's copy gives there. curve adds (vctrl, vring) pairs
+    read at the corner's own supply alone.
+    """
+    codes = range(16)
+    pairs = [(point.vctrl, point.vring) for point in points]
+    for supply in supplies(vdd):
+        extra = curve if supply == vdd else []
+        chosen = pairs + list(extra)
+        name = f"pump_points_{supply * 1000:.0f}"
+        log = spice.run_deck(name, "\n".join(pump_lines(supply, *chosen[0]) + spice.control(pump_runs(supply, chosen, codes))))
+        found = pump_read(log, len(chosen), codes)
+        for point, values in zip(points, found):
+            point.pump[supply] = values
+        if extra:
+            curve_values = found[len(pairs):]
+    return curve_values
+
+
+def pump_mismatch(vdd, point):
+    """Untrimmed UP over DN less one at code 8, one dc run for each of MISMATCH_SAMPLES device mismatch samples.
+
+    Each sample is the corner's header with the kit's mismatch switched on and its own seed,
+    as signoff samples the pump's mismatch bench, at the lock point's vctrl and vring.
+    """
+    text = spice.header_path().read_text()
+    if "MC_MM_SWITCH=0" not in text or not re.search(r"^\.option seed=\d+", text, re.M):
+        raise spice.SimulationError("the corner's header sets no mismatch switch or seed to sample with")
+    mismatch = []
+    for seed in range(1, MISMATCH_SAMPLES + 1):
+        header = spice.run_folder() / f"header_mismatch_{seed}.spice"
+        header.write_text(re.sub(r"^\.option seed=\d+", f".option seed={seed}",
+                                 text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), flags=re.M))
+        log = spice.run_deck(f"pump_mismatch_{seed}", "\n".join(
+            pump_lines(vdd, point.vctrl, point.vring) + spice.control(pump_runs(vdd, [(point.vctrl, point.vring)], (8,)))),
+            header=header)
+        values = pump_read(log, 1, (8,))[0]
+        mismatch.append(values["up"][8] / values["dn"] - 1)
+    return np.array(mismatch)
 
 
 def pfd_lines(vdd, vctrl, code):
@@ -549,6 +649,7 @@ def v2i_small_signal(vdd, points, capacitance):
         data = measure.load_wrdata(spice.run_folder() / f"v2i_ac_{index}.txt")
         response = data["hr"] + 1j * data["hi"]
         point.poles, departure = fit_poles(data["time"], response)
+        point.response = (data["time"], response)
         peak = np.argmax(np.abs(response))
         print(f"# v2i at {point.label()}: poles {', '.join(f'{pole / 1e6:.1f}' for pole in point.poles)} MHz, "
               f"magnitude within {100 * departure:.1f} % below {POLE_FIT_HZ / 1e6:g} MHz, "
@@ -612,6 +713,10 @@ def characterise(vdd):
     capacitance = ring_capacitance(vdd, noise_point.band, noise_point.vring)
     v2i_small_signal(vdd, points, capacitance)
     pump_current, trim_step, pump_mean = pump_dc(vdd)
+    noise_band = bands[noise_point.band]
+    curve = pump_at_points(vdd, points, [(vctrl, float(noise_band.ring(vctrl))) for vctrl in controls])
+    curve_current = [0.5 * (values["up"][8] + values["dn"]) for values in curve]
+    mismatch = pump_mismatch(vdd, noise_point)
     timing = pfd_timing(vdd)
     start = start_time(vdd, noise_point, capacitance)
     filt = filter_from_netlist()
@@ -632,11 +737,16 @@ def characterise(vdd):
         "bands": [{"vctrl": list(band.controls), "frequency": list(band.frequency)} for band in bands],
         "kvco_lock": {str(point.ratio): point.kvco for point in picked},
         "v2i_poles": list(noise_point.poles),
+        "v2i_response": {"frequency": list(map(float, noise_point.response[0])),
+                         "real": list(map(float, noise_point.response[1].real)),
+                         "imag": list(map(float, noise_point.response[1].imag))},
+        "pump_curve": {"band": noise_point.band, "vctrl": list(controls), "current": curve_current},
         "start_time": start,
     }
     details = {
         "bands": bands, "points": points, "noise_point": noise_point, "capacitance": capacitance,
-        "pump_mean": pump_mean, "slopes": timing["slopes"], "filter": filt,
+        "pump_mean": pump_mean, "slopes": timing["slopes"], "filter": filt, "mismatch": mismatch,
+        "trim_step": trim_step,
     }
     return parameters, details
 
@@ -648,28 +758,111 @@ def fit(vdd):
 # figures
 
 
-def loop_at(parameters, details, point, pump_current):
+def loop_at(parameters, details, point, pump_current, measured=True):
     return pll.Loop(REFERENCE_HZ, point.ratio, pump_current, details["filter"], point.kvco,
-                    parameters["reset_width"], point.poles)
+                    parameters["reset_width"], point.poles, point.response if measured else None)
 
 
-def supply_scales(vdd):
-    return sorted({1.0, SUPPLY_RANGE[0] / vdd, SUPPLY_RANGE[1] / vdd})
+def pump_mean_at(point, supply, code=8):
+    values = point.pump[supply]
+    return 0.5 * (values["up"][code] + values["dn"])
+
+
+def cancelling_codes(point, supply, sigma):
+    """UP codes that cancel an untrimmed UP excess of +3 sigma and -3 sigma.
+
+    The mismatch is taken to lie in DN, the worse case for the gain, so that the loop's
+    current after trimming is the UP current of the code.
+    """
+    up = point.pump[supply]["up"]
+    codes = []
+    for sign in (1, -1):
+        wanted = up[8] / (1 + sign * MISMATCH_SIGMAS * sigma)
+        codes.append(min(up, key=lambda code: abs(up[code] - wanted)))
+    return codes
+
+
+def print_gains(details, vdd):
+    print("# self-biased gain at each lock point (corner's supply): gamma = d ln f / d ln iring, "
+          "Gm = d iring / d vctrl, k = iring over the pump current (mean of UP at code 8 and DN)")
+    for point in details["points"]:
+        values = point.pump[vdd]
+        current = pump_mean_at(point, vdd)
+        k = values["iring"] / current
+        copy = values["iring"] / values["ipump"]
+        predicted = point.gamma * point.gm * point.target / point.current
+        print(f"# {point.label()}, vring {point.vring:.4f} V: gamma {point.gamma:.3f}, Gm {point.gm * 1e3:.4f} mA/V, "
+              f"iring {values['iring'] * 1e6:.1f} uA, ipump {values['ipump'] * 1e6:.2f} uA (iring/ipump {copy:.2f}), "
+              f"UP {values['up'][8] * 1e6:.2f} uA, DN {values['dn'] * 1e6:.2f} uA, k {k:.2f}, "
+              f"Kvco {point.kvco / 1e6:.1f} MHz/V against gamma Gm f/iring {predicted / 1e6:.1f} MHz/V, "
+              f"Icp Kvco/N {current * point.kvco / point.ratio:.3f} against gamma Gm fref/k "
+              f"{point.gamma * point.gm * REFERENCE_HZ / k:.3f} uA MHz/V")
 
 
 def print_dynamics(parameters, details, vdd):
     spread = [point.kvco / point.target for point in details["points"]]
     print(f"# Kvco/f over {len(spread)} lock points: {min(spread):.3f} to {max(spread):.3f} /V, "
           f"spread {max(spread) / min(spread):.2f} to 1")
+    print_gains(details, vdd)
+    sigma = float(np.std(details["mismatch"], ddof=1))
+    print(f"# untrimmed UP/DN - 1 at code 8 over {MISMATCH_SAMPLES} mismatch samples (seeds 1 to {MISMATCH_SAMPLES}) "
+          f"at {details['noise_point'].label()}: mean {100 * np.mean(details['mismatch']):+.2f} %, "
+          f"sigma {100 * sigma:.2f} %")
+
+    # the specification's rows: every lock point, the mean of UP at code 8 and DN, vdd of 1.71 and 1.89 V
+    specified = sorted({vdd, *SUPPLY_RANGE})
     for point in details["points"]:
-        base = float(details["pump_mean"](np.clip(point.vctrl, *WINDOW)))
-        for scale in supply_scales(vdd):
-            loop = loop_at(parameters, details, point, base * scale)
+        for supply in specified:
+            loop = loop_at(parameters, details, point, pump_mean_at(point, supply))
             poles = ", ".join(f"{pole / 1e6:.0f}" for pole in point.poles)
             print(f"# {point.label()}, Kvco {point.kvco / 1e6:.1f} MHz/V ({point.kvco / point.target:.3f}/V), "
-                  f"Icp {loop.pump_current * 1e6:.2f} uA (vdd {vdd * scale:.2f} V), v2i poles {poles} MHz")
+                  f"Icp {loop.pump_current * 1e6:.2f} uA at vdd {supply:.3f} V, v2i measured (poles {poles} MHz)")
             print(f"bandwidth_mhz = {pll.bandwidth_hz(loop) / 1e6:.4f}")
             print(f"phase_margin_deg = {pll.phase_margin_deg(loop):.3f}")
+
+    # the design's rows: vdd ±5 % of the corner's own, at the codes that cancel ±3 sigma, and at the trim ends
+    spread_supplies = [round(vdd * (1 - SUPPLY_SPREAD), 4), vdd, round(vdd * (1 + SUPPLY_SPREAD), 4)]
+    bandwidths = []
+    for point in details["points"]:
+        for supply in spread_supplies:
+            up = point.pump[supply]["up"]
+            for code in cancelling_codes(point, supply, sigma):
+                loop = loop_at(parameters, details, point, up[code])
+                bandwidth, margin = pll.bandwidth_hz(loop), pll.phase_margin_deg(loop)
+                bandwidths.append((bandwidth, point, supply, code))
+                print(f"# {point.label()}, vdd {supply:.3f} V, code {code} cancelling 3 sigma: UP {up[code] * 1e6:.2f} uA, "
+                      f"bandwidth {bandwidth / 1e6:.3f} MHz")
+                print(f"phase_margin_design_deg = {margin:.3f}")
+            for code in TRIM_ENDS:
+                loop = loop_at(parameters, details, point, up[code])
+                print(f"# {point.label()}, vdd {supply:.3f} V, code {code}: UP {up[code] * 1e6:.2f} uA "
+                      f"({up[code] / up[8]:.3f} of code 8), bandwidth {pll.bandwidth_hz(loop) / 1e6:.3f} MHz")
+                print(f"phase_margin_trim_ends_deg = {pll.phase_margin_deg(loop):.3f}")
+    low, high = min(bandwidths, key=lambda item: item[0]), max(bandwidths, key=lambda item: item[0])
+    for word, (bandwidth, point, supply, code) in (("lowest", low), ("highest", high)):
+        print(f"# {word} bandwidth {bandwidth / 1e6:.3f} MHz at {point.label()}, vdd {supply:.3f} V, code {code}")
+    print(f"bandwidth_spread = {high[0] / low[0]:.4f}")
+
+    # the measured v2i response against its poles
+    for point in details["points"]:
+        current = pump_mean_at(point, vdd)
+        measured = loop_at(parameters, details, point, current)
+        fitted = loop_at(parameters, details, point, current, measured=False)
+        peak, where = measured.v2i_measured.peak()
+        print(f"# {point.label()}: v2i peak {peak:.2f} at {where / 1e6:.1f} MHz, margin {pll.phase_margin_deg(measured):.2f} deg "
+              f"with the measured response, {pll.phase_margin_deg(fitted):.2f} deg with its poles alone; "
+              f"|H| at the reference {abs(pll.v2i_response(measured, REFERENCE_HZ)[()]):.3f}")
+
+
+def print_spur(parameters, details, vdd):
+    """Reference sidebands of the model from the net charge at the lock point's vctrl and code 8."""
+    charge = interpolate.interp1d(parameters["net_charge"]["vctrl"],
+                                  [row[8] for row in parameters["net_charge"]["coulomb"]], fill_value="extrapolate")
+    for point in details["points"]:
+        loop = loop_at(parameters, details, point, pump_mean_at(point, vdd))
+        net = float(charge(point.vctrl))
+        print(f"# {point.label()}: reference spur estimate {pll.reference_spur_dbc(loop, net):.1f} dBc for "
+              f"{net * 1e15:.2f} fC a comparison (measured v2i), {pll.reference_spur_dbc(loop_at(parameters, details, point, loop.pump_current, measured=False), net):.1f} dBc with its poles")
 
 
 def ring_noise(vdd, point):
@@ -783,8 +976,7 @@ def edge_noise(vdd):
 
 def phase_noise(vdd, parameters, details):
     point = details["noise_point"]
-    pump_current = float(details["pump_mean"](np.clip(point.vctrl, *WINDOW)))
-    loop = loop_at(parameters, details, point, pump_current)
+    loop = loop_at(parameters, details, point, pump_mean_at(point, vdd))
     sources = {}
 
     ring, isf, period = ring_noise(vdd, point)
@@ -839,6 +1031,8 @@ def print_noise(sources, point):
     carrier = point.target
     for name, density in sources.items():
         print(f"# {name}: {noise.rms_jitter(OFFSETS, density, carrier, *JITTER_BAND) * 1e12:.3f} ps rms")
+    print(f"# v2i and its cascoded source alone, estimate from simulated sensitivities and device noise ({point.label()})")
+    print(f"v2i_jitter_ps = {noise.rms_jitter(OFFSETS, sources['v2i and source'], carrier, *JITTER_BAND) * 1e12:.4f}")
     total = sum(sources.values())
     print(f"# estimate from simulated sensitivities and device noise ({point.label()}), 10 kHz to 100 MHz")
     print(f"jitter_rms_ps = {noise.rms_jitter(OFFSETS, total, carrier, *JITTER_BAND) * 1e12:.4f}")
@@ -896,6 +1090,7 @@ def run():
     print(f"# parameters in {path}")
 
     print_dynamics(parameters, details, vdd)
+    print_spur(parameters, details, vdd)
     reached = {point.ratio for point in details["points"]}
     unreached = [ratio for ratio in RATIOS if ratio not in reached]
     sources, loop, supply = phase_noise(vdd, parameters, details)
