@@ -88,19 +88,21 @@ class Parameters:
     def _read_pump_curve(self, curve):
         # a file of the first release, whose pump current was fixed, has no curve
         if curve is None:
-            self.pump_vctrl, self.pump_scale = np.array([self.vmid]), np.array([1.0])
+            self.pump_vctrl = np.array([self.vmid])
+            self.up_scale, self.dn_scale = np.array([1.0]), np.array([1.0])
             return
         if not isinstance(curve, dict):
-            raise ValueError("parameter pump_curve must hold vctrl and current")
+            raise ValueError("parameter pump_curve must hold vctrl, up and dn")
         self.pump_vctrl = _grid("pump_curve vctrl", curve.get("vctrl"))
-        current = _vector("pump_curve current", curve.get("current"))
-        if current.size != self.pump_vctrl.size or current.size < 2:
-            raise ValueError("pump_curve needs equal vctrl and current lists of two points or more")
-        if np.any(current <= 0):
+        up, dn = _vector("pump_curve up", curve.get("up")), _vector("pump_curve dn", curve.get("dn"))
+        if not up.size == dn.size == self.pump_vctrl.size or up.size < 2:
+            raise ValueError("pump_curve needs equal vctrl, up and dn lists of two points or more")
+        if np.any(up <= 0) or np.any(dn <= 0):
             raise ValueError("pump_curve has a current that is not positive")
         if not self.pump_vctrl[0] <= self.vmid <= self.pump_vctrl[-1]:
             raise ValueError("pump_curve does not span vmid")
-        self.pump_scale = current / np.interp(self.vmid, self.pump_vctrl, current)
+        middle = np.interp(self.vmid, self.pump_vctrl, 0.5 * (up + dn))
+        self.up_scale, self.dn_scale = up / middle, dn / middle
 
     def _read_net_charge(self, table):
         if not isinstance(table, dict):
@@ -147,13 +149,16 @@ class Parameters:
         return float(np.interp(vctrl, self.charge_vctrl, self.charge[:, code]))
 
     def dn_current(self, vctrl=None):
-        """DN current at vctrl: pump_current at vmid, following the ring current that the pump copies."""
+        """DN current at vctrl, pump_current at vmid; the pump copies the ring current, so it follows vctrl."""
         if vctrl is None:
             return self.pump_current
-        return self.pump_current * float(np.interp(vctrl, self.pump_vctrl, self.pump_scale))
+        return self.pump_current * float(np.interp(vctrl, self.pump_vctrl, self.dn_scale))
 
     def up_current(self, code, vctrl=None):
-        return self.dn_current(vctrl) * (1 + self.trim_step * (code - 8))
+        share = 1 + self.trim_step * (code - 8)
+        if vctrl is None:
+            return self.pump_current * share
+        return self.pump_current * float(np.interp(vctrl, self.pump_vctrl, self.up_scale)) * share
 
     def vctrl_for(self, band, frequency):
         """Control voltage at which a band runs at frequency, by the same interpolation."""

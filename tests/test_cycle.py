@@ -53,24 +53,31 @@ def test_first_cut_file_reads():
 
 
 def test_pump_follows_its_curve_in_vctrl():
-    p = Parameters(data(pump_curve={"band": 4, "vctrl": [0.2, 0.85, 1.6], "current": [30e-6, 40e-6, 48e-6]}))
+    curve = {"band": 4, "vctrl": [0.2, 0.85, 1.6], "up": [30e-6, 40e-6, 44e-6], "dn": [30e-6, 40e-6, 52e-6]}
+    p = Parameters(data(pump_curve=curve))
     assert p.dn_current(0.85) == pytest.approx(p.pump_current)
-    assert p.dn_current(1.6) == pytest.approx(p.pump_current * 1.2)
+    assert p.dn_current(1.6) == pytest.approx(p.pump_current * 1.3)
+    # UP loses its headroom at the top of vctrl
+    assert p.up_current(8, 1.6) == pytest.approx(p.pump_current * 1.1)
     assert p.up_current(15, 0.2) == pytest.approx(p.pump_current * 0.75 * (1 + 7 * p.trim_step))
     # without a curve the pump is the fixed one of the first release
     assert load_parameters(FIRST_CUT).dn_current(1.25) == pytest.approx(32e-6)
-    for curve in ({"vctrl": [0.9, 1.6], "current": [40e-6, 48e-6]}, {"vctrl": [0.2, 1.6], "current": [0.0, 4e-5]},
-                  {"vctrl": [0.2, 1.6], "current": [4e-5]}, [1, 2]):
+    for bad in ({"vctrl": [0.9, 1.6], "up": [4e-5, 5e-5], "dn": [4e-5, 5e-5]},
+                {"vctrl": [0.2, 1.6], "up": [0.0, 4e-5], "dn": [4e-5, 5e-5]},
+                {"vctrl": [0.2, 1.6], "up": [4e-5], "dn": [4e-5, 5e-5]},
+                {"vctrl": [0.2, 1.6], "current": [4e-5, 5e-5]}, [1, 2]):
         with pytest.raises(ValueError):
-            Parameters(data(pump_curve=curve))
+            Parameters(data(pump_curve=bad))
 
 
 def test_pump_current_moves_with_vctrl_in_acquisition():
-    curve = {"band": 4, "vctrl": [0.2, 0.85, 1.6], "current": [20e-6, 40e-6, 60e-6]}
+    curve = {"band": 4, "vctrl": [0.2, 0.85, 1.6], "up": [20e-6, 40e-6, 60e-6], "dn": [20e-6, 40e-6, 60e-6]}
     for vctrl, share in ((0.525, 30 / 40), (1.225, 50 / 40)):
         model = CycleModel(Parameters(data(pump_curve=curve)), vctrl=vctrl, band=4)
         model.dn_since = 0.0
         assert model._current() == pytest.approx(-32e-6 * share, rel=1e-6)
+        model.dn_since, model.up_since = None, 0.0
+        assert model._current() == pytest.approx(32e-6 * share, rel=1e-6)
 
 
 def test_trim_scales_up_current_only():

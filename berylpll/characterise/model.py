@@ -715,7 +715,6 @@ def characterise(vdd):
     pump_current, trim_step, pump_mean = pump_dc(vdd)
     noise_band = bands[noise_point.band]
     curve = pump_at_points(vdd, points, [(vctrl, float(noise_band.ring(vctrl))) for vctrl in controls])
-    curve_current = [0.5 * (values["up"][8] + values["dn"]) for values in curve]
     mismatch = pump_mismatch(vdd, noise_point)
     timing = pfd_timing(vdd)
     start = start_time(vdd, noise_point, capacitance)
@@ -740,7 +739,8 @@ def characterise(vdd):
         "v2i_response": {"frequency": list(map(float, noise_point.response[0])),
                          "real": list(map(float, noise_point.response[1].real)),
                          "imag": list(map(float, noise_point.response[1].imag))},
-        "pump_curve": {"band": noise_point.band, "vctrl": list(controls), "current": curve_current},
+        "pump_curve": {"band": noise_point.band, "vctrl": list(controls),
+                       "up": [values["up"][8] for values in curve], "dn": [values["dn"] for values in curve]},
         "start_time": start,
     }
     details = {
@@ -769,11 +769,7 @@ def pump_mean_at(point, supply, code=8):
 
 
 def cancelling_codes(point, supply, sigma):
-    """UP codes that cancel an untrimmed UP excess of +3 sigma and -3 sigma.
-
-    The mismatch is taken to lie in DN, the worse case for the gain, so that the loop's
-    current after trimming is the UP current of the code.
-    """
+    """UP codes that cancel an untrimmed UP excess of +3 sigma and -3 sigma."""
     up = point.pump[supply]["up"]
     codes = []
     for sign in (1, -1):
@@ -826,13 +822,17 @@ def print_dynamics(parameters, details, vdd):
     for point in details["points"]:
         for supply in spread_supplies:
             up = point.pump[supply]["up"]
+            # the mismatch is shared by UP and DN, so the loop's current after trimming is the
+            # mean of the code's UP and DN, as at code 8 in the rows above
             for code in cancelling_codes(point, supply, sigma):
-                loop = loop_at(parameters, details, point, up[code])
+                current = pump_mean_at(point, supply, code)
+                loop = loop_at(parameters, details, point, current)
                 bandwidth, margin = pll.bandwidth_hz(loop), pll.phase_margin_deg(loop)
                 bandwidths.append((bandwidth, point, supply, code))
                 print(f"# {point.label()}, vdd {supply:.3f} V, code {code} cancelling 3 sigma: UP {up[code] * 1e6:.2f} uA, "
-                      f"bandwidth {bandwidth / 1e6:.3f} MHz")
+                      f"DN {point.pump[supply]['dn'] * 1e6:.2f} uA, bandwidth {bandwidth / 1e6:.3f} MHz")
                 print(f"phase_margin_design_deg = {margin:.3f}")
+            # a code at either end leaves its UP current to carry the error, the harsher reading
             for code in TRIM_ENDS:
                 loop = loop_at(parameters, details, point, up[code])
                 print(f"# {point.label()}, vdd {supply:.3f} V, code {code}: UP {up[code] * 1e6:.2f} uA "
