@@ -5,13 +5,13 @@ K {}
 V {}
 S {}
 E {}
-T {zero resistor, 13.4 kohm} -450 -700 0 0 0.3 0.3 {}
-T {3.35 kohm each} -380 -530 0 0 0.2 0.2 {}
+T {zero resistor, 14.0 kohm} -450 -700 0 0 0.3 0.3 {}
+T {3.5 kohm each} -380 -530 0 0 0.2 0.2 {}
 T {c2} -500 -560 0 0 0.3 0.3 {}
-T {one 1.05 pf unit, for phase margin at the fast corner} -490 -430 0 0 0.2 0.2 {}
+T {one 0.5 pf unit, pole near 25 mhz for phase margin} -490 -430 0 0 0.2 0.2 {}
 T {c1, 20 units of 1.65 pf, 28.57 um square} 200 -680 0 0 0.3 0.3 {}
 T {force switches, vmid sits at vdd while off} 1280 -700 0 0 0.3 0.3 {}
-T {lvt 8/0.15: charges c1 without the 13.4 kohm} 1280 -480 0 0 0.2 0.2 {}
+T {lvt 8/0.15: charges c1 without the 14 kohm} 1280 -480 0 0 0.2 0.2 {}
 T {lvt 8/0.15: on at the slow cold corner,} 1560 -670 0 0 0.2 0.2 {}
 T {reverse vgs while off} 1560 -650 0 0 0.2 0.2 {}
 T {vmid divider, 150 ua while forced} 1800 -760 0 0 0.3 0.3 {}
@@ -106,12 +106,12 @@ C {iopin.sym} -640 -600 0 1 {name=p1 lab=vctrl}
 C {ipin.sym} -640 -760 0 0 {name=p2 lab=force}
 C {iopin.sym} -640 -840 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -640 -800 0 1 {name=p4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -400 -600 3 0 {name=R1 W=1.41 L=13.32 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} -250 -600 3 0 {name=R2 W=1.41 L=13.32 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} -100 -600 3 0 {name=R3 W=1.41 L=13.32 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 50 -600 3 0 {name=R4 W=1.41 L=13.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -600 3 0 {name=R1 W=1.41 L=14.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -250 -600 3 0 {name=R2 W=1.41 L=14.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 -600 3 0 {name=R3 W=1.41 L=14.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 50 -600 3 0 {name=R4 W=1.41 L=14.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -430 -560 0 0 {name=l1 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -500 0 0 {name=C21 model=cap_mim_m3_1 W=22.76 L=22.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -500 0 0 {name=C21 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {lab_pin.sym} -520 -450 0 0 {name=l2 lab=vss}
 C {lab_wire.sym} 120 -600 0 0 {name=l3 lab=vc1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=C1 model=cap_mim_m3_1 W=28.57 L=28.57 MF=1 spiceprefix=X}
