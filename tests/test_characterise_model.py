@@ -219,3 +219,40 @@ def test_band_sweep_refuses_a_point_off_mode_1(monkeypatch):
         {"mode": 2 if index == 3 else 1, "frequency": 600e6, "vring": 1.1} for index, _ in enumerate(points)])
     with pytest.raises(ValueError, match="band 1 at vctrl 1.250 V runs in mode 2"):
         model.band_frequencies(1.8, [0.2, 0.45, 0.85, 1.25, 1.6])
+
+
+def test_pump_mismatch_samples_the_header_with_its_own_seeds(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    seen = []
+
+    def run_deck(name, body, folder=None, header=None):
+        text = pathlib.Path(header).read_text()
+        seen.append(text)
+        seed = int(text.split(".option seed=")[1].split()[0])
+        log = tmp_path / f"{name}.log"
+        # UP 1 % strong on odd seeds, 1 % weak on even ones
+        up = 40.4e-6 if seed % 2 else 39.6e-6
+        log.write_text(f"idle_0 = 0\niring_0 = 1e-3\nipump_0 = 4e-5\ndown_0 = -4e-5\nup_0_8 = {up}\n")
+        return log
+
+    monkeypatch.setattr(model.spice, "run_deck", run_deck)
+    point = FakePoint(16, 5)
+    point.vctrl, point.vring = 0.9, 1.1
+    mismatch = model.pump_mismatch(1.8, point)
+    assert len(seen) == model.MISMATCH_SAMPLES
+    assert all("MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text for text in seen)
+    assert [int(text.split(".option seed=")[1].split()[0]) for text in seen] == list(range(1, 31))
+    assert np.allclose(mismatch, [0.01 if seed % 2 else -0.01 for seed in range(1, 31)])
+
+
+def test_pump_mismatch_refuses_a_header_without_its_switch(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    point = FakePoint(16, 5)
+    point.vctrl, point.vring = 0.9, 1.1
+    with pytest.raises(spice.SimulationError):
+        model.pump_mismatch(1.8, point)

@@ -28,7 +28,7 @@ ngspice lets an edge computed from a smooth node fall between two long time step
 | static_phase_error_ps | magnitude of the mean t_fb - t_ref over the same edges |
 | early_pct | share of the pfd's early output read half a reference period after each of those edges, after the capture flip-flop has taken that comparison |
 
-The model (`berylpll.loop.transient`) is run from the same start (vc1 and vctrl at the preset, the first measured phase error, no frequency error, and the net charge of the model's pump at that vctrl and code) and compared at every reference edge of the first 2.5 us.
+The model (`berylpll.loop.transient`) is run from the same start (vc1 and vctrl at the preset, the first measured phase error, no frequency error, and the net charge of the model's pump at that vctrl and code) and compared at every reference edge of the first 2.5 us. Its pump current is the model's DN current at that vctrl, taken from the pump curve of the parameter file, since the pump copies the ring current.
 
 ## Ten-cycle run
 
@@ -42,6 +42,8 @@ A first pass runs with the pump off (cp_en low) and no reference until the secon
 | correction_sign | 1 when, at the tenth reference edge, the phase error is smaller than at the first and earlier than the unpumped ring would put it (the first pass's frequency carried on), and vctrl has risen; else 0 |
 | ref_spur_dbc | larger sideband at 800 ± 50 MHz of clk_out over the last five reference cycles |
 | power_mw | vdd times the mean supply current over the last five cycles, clk_out into 0.5 pF |
+
+Beside ref_spur_dbc the bench prints the model's estimate of the same sidebands, from the net charge at the trim code and the final vctrl and the v2i's measured response at 50 MHz (see the phase-domain model).
 
 The model is run from the state at the first reference edge (vc1, vctrl, the measured error, the first pass's frequency offset and the pump's net charge) and compared at each of the ten edges. step_error_pct is the larger of the two comparisons, each the largest difference of model and transistor phase error as a share of its step.
 

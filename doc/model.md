@@ -12,11 +12,21 @@ and the open loop, with Kvco in Hz/V at the lock point, is
 
     G(s) = Icp Z(s) Kvco H(s) exp(-s Td) / (N s),   Td = 1 / (2 fref) + tr
 
-where H(s) is the v2i-to-frequency response as a product of real poles 1/(1 + s/(2π p)), and Td is the pump's sampling delay of half a reference period plus the PFD's reset width tr. The closed loop is N·G/(1 + G), the output phase over the reference phase. The bandwidth is the highest frequency at which it falls through N/√2, and the phase margin is 180° plus the phase of G where |G| = 1, taken from its poles, zero and delay so that it never wraps.
+where H(s) is the v2i's response from vctrl to vring over its dc value, as measured by .ac at the lock point, and Td is the pump's sampling delay of half a reference period plus the PFD's reset width tr. The closed loop is N·G/(1 + G), the output phase over the reference phase. The bandwidth is the highest frequency at which it falls through N/√2, and the phase margin is 180° plus the phase of G where |G| = 1, taken from its poles, zero and delay and the unwrapped phase of H so that it never wraps.
+
+H(s) is interpolated from the measured complex response, its magnitude in log-log and its unwrapped phase against log frequency, so the amplifier's peak above the loop's band (up to 1.29 at 32 MHz at tt_27c_1v80) enters the open loop, the margin and the reference spur estimate as measured. Real poles fitted to the phase below 10 MHz are still kept, because the per-cycle `transient` needs a state-space form, and the bench prints the margin with each form at every lock point. A unit test holds the margin to a hand computation for a v2i that peaks, where the poles alone miss it.
+
+The pump copies the ring current: the v2i delivers ipump = iring/k into the pump's own diode. With γ = d ln f / d ln iring and Gm = d iring / d vctrl at the lock point, Kvco = γ·Gm·f/iring, and because f = N·fref in lock,
+
+    Icp·Kvco/N = γ·Gm·fref/k
+
+which does not depend on vctrl, band, ratio or supply. The model bench reads γ from the two chain runs either side of each lock point and their v2i currents, Gm from the same currents, and k from the ring current and the pump current that bias, v2i and cp give together with vring held at the lock point's vring. It prints Icp·Kvco/N both ways at each lock point.
+
+The reference spur estimate takes the net charge q of one comparison at zero error (code 8, the lock point's vctrl) as a narrow pulse, whose fundamental 2·q·fref flows into Z(fref). The ripple reaches the ring through H(fref) and Kvco, and each sideband holds half the modulation index, 20·log10(Kvco·|H(fref)|·2·q·|Z(fref)|/(2 fref)). The opposing charge of the same comparison is left out, so the estimate is an upper one. The loop bench prints the same estimate beside its measured ref_spur_dbc.
 
 For the textbook loop without C2, delay or v2i, ωn² = Icp·Kvco/(N·C1) and ζ = R·C1·ωn/2. The unit tests hold the code to that loop's natural frequency, damping, phase margin (65.5° at ζ = 0.707) and bandwidth (2.058·ωn at ζ = 0.707).
 
-`transient` steps the loop once per reference cycle. At each reference edge the pump runs for |error| (UP when fb is late) and then, over the reset width, adds the net charge that the pump delivers at zero phase error. Filter.step gives the exact voltages on C1 and vctrl for each constant current, and the rest of the cycle is cut into 16 steps. Over each step vctrl is taken as linear in time, and the v2i poles and the fb phase are advanced by the exact matrix exponential, so the phase error at the next edge is
+`transient` steps the loop once per reference cycle, with the v2i as its fitted poles. At each reference edge the pump runs for |error| (UP when fb is late) and then, over the reset width, adds the net charge that the pump delivers at zero phase error. Filter.step gives the exact voltages on C1 and vctrl for each constant current, and the rest of the cycle is cut into 16 steps. Over each step vctrl is taken as linear in time, and the v2i poles and the fb phase are advanced by the exact matrix exponential, so the phase error at the next edge is
 
     e(k+1) = e(k) - (1 / (N fref)) ∫ (f_error + Kvco (x - v0)) dt
 
@@ -55,7 +65,11 @@ Each quantity is measured at the corner by berylpll/characterise/model.py throug
 | f(vctrl) of every band | bias, v2i, ring core and restorers together (chain.oscillate) at vctrl 0.2, 0.45, 0.85, 1.25 V and vdd - 0.2 V. Band 0 runs one vctrl at a time, each run set from the last; each later band is set from the two below it, so its five runs share one deck (chain.oscillate_all), each tran from its own operating point. Only the reading of the models, about 1.5 s a deck, is shared |
 | lock points | every band whose window of 0.45 to 1.25 V holds 600, 700 or 800 MHz, and the band nearest at vmid where none does |
 | Kvco, vring and the ring's load at a lock point | the same chain 30 mV either side of the lock point, with the v2i's dc current at the measured vring. The runs of every lock point share one deck |
-| v2i-to-frequency poles | .ac of bias and v2i from vctrl to vring, the ring standing as its small-signal resistance along the band and its capacitance on vring (.ac with the taps held at snapshots of a cycle). One or two real poles are fitted to the phase below 10 MHz |
+| v2i response | .ac of bias and v2i from vctrl to vring, the ring standing as its small-signal resistance along the band and its capacitance on vring (.ac with the taps held at snapshots of a cycle), 10 kHz to 1 GHz at every lock point. The response itself goes into the loop, and one or two real poles fitted to its phase below 10 MHz go into `transient` |
+| γ, Gm and iring at a lock point | the two chain runs either side of it and the v2i's dc currents at their vctrl and vring |
+| pump at a lock point | bias, v2i and cp on one supply with vctrl and vring held at the lock point's, ipump read through a zero-volt source, UP at every code and DN. One deck for each supply: the corner's, 1.71 and 1.89 V, and 0.95 and 1.05 of the corner's |
+| pump mismatch | 30 dc runs of the same deck at the 800 MHz lock point, code 8, each on the corner's header with the kit's mismatch switch on and its own seed (1 to 30), the sampling that signoff gives the cp_match bench |
+| pump curve for the cold start | the same deck at the band vctrl points with vring from the 800 MHz lock point's band, UP at code 8 and DN |
 | filter R, C1, C2 | the lpf of the run's netlist, fitted to its impedance from 10 kHz to 100 MHz |
 | pump current and trim step | dc runs of bias and cp with UP or DN held on, at 0.45, 0.85 and 1.25 V and every code at 0.85 V |
 | net pump charge at zero phase error | pfd, cp and bias with ref and fb rising at the same instant, one whole cycle, at codes 0, 8 and 15 and vctrl 0.45, 0.85 and 1.25 V. Codes between are interpolated |
@@ -67,21 +81,25 @@ Each quantity is measured at the corner by berylpll/characterise/model.py throug
 | v2i, bias and pump noise | .noise of bias and v2i at the lock point (output vring) and of bias and cp with both switches on (output the current into vctrl), device by device |
 | pfd timing noise | .noise of the pfd's ref and fb input buffers held at their threshold, over the buffers' edge rate |
 
-The dividers' own stages, the restorers and the output buffer are not in the jitter estimate, and the v2i's response is represented by real poles that follow its phase below 10 MHz while its peak near 20 MHz is left out (the bench prints the size of that peak at each lock point).
+The dividers' own stages, the restorers and the output buffer are not in the jitter estimate.
 
 The bench writes the parameters as JSON (model_params.json in the run folder) for the logic bench's per-cycle model, and the phase noise by source as phase_noise.csv. The cold-start lock time comes from `tb/run.py --case cold_start` at each ratio with that file.
+
+In the per-cycle model (berylpll/cycle.py) the pump's currents move with vctrl during acquisition, as the ring current that the pump copies does. UP at a code is pump_current times the UP curve over the mean of both curves at vmid, times 1 + trim_step·(code - 8), and DN is pump_current times the DN curve over the same mean. The two curves are kept apart because UP loses its headroom above the window while DN keeps rising (see the note on overlap_3pct with a pump that follows vctrl). The curves are read at one band's vring, and the band's own vring moves the ring current at a given vctrl by a few percent, which the model leaves out. A file without pump_curve describes the fixed pump of the first release.
 
 | Key | Content |
 |---|---|
 | source | the command, corner and netlist kind that made the file |
 | reference_hz, vdd, vmid | 50 MHz, the corner's supply, 0.85 V |
 | filter | resistance, c1, c2 |
-| pump_current, trim_step | mean of UP at code 8 and DN at 0.85 V, and the share of it per trim code |
+| pump_current, trim_step | mean of UP at code 8 and DN at 0.85 V with vring held at 1.1 V, and the share of it per trim code |
+| pump_curve | band, vctrl, and UP at code 8 and DN at each vctrl, in ampere |
 | net_charge | vctrl, code and the net pump charge per comparison in coulomb, UP positive |
 | reset_width, arbiter_offset, slip_threshold | seconds; the offset is the fb delay at which early flips |
 | bands | vctrl and frequency of each band |
 | kvco_lock | Kvco at the lock point that the band search picks, by ratio |
 | v2i_poles | poles of the v2i at the 800 MHz lock point, Hz |
+| v2i_response | frequency, real and imag of the v2i's measured response at that lock point |
 | start_time | seconds |
 
 ## Results
