@@ -20,15 +20,15 @@ With force low, MN1 is off and vmid rests at vdd through R5. The gates of MN3 an
 
 ## Results
 
-Bench lpf (benches/lpf.sp), `signoff sim signoff/berylpll.toml lpf` at each corner with C2 of 1.05 pF, schematic with estimated wire loads. The supply current while forced comes from the first filter's runs and does not depend on C2. The settling time is measured from the force edge until vctrl stays within 5 mV of its final value, starting from both ends of the control window with C1 and C2 at the same voltage. The zero is taken from the ratio of the C1 node voltage to vctrl at 0.36 MHz.
+Bench lpf (benches/lpf.sp), `signoff sim signoff/berylpll.toml lpf --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 1 --out /tmp/model/lpf` with the filter above, schematic with estimated wire loads. The supply current while forced comes from the first filter's runs and does not depend on R, C1 or C2. The settling time is measured from the force edge until vctrl stays within 5 mV of its final value, starting from both ends of the control window with C1 and C2 at the same voltage. The zero is taken from the ratio of the C1 node voltage to vctrl at 0.36 MHz.
 
 | Figure | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
 |---|---|---|---|
 | vmid (V) | 0.851 | 0.810 | 0.891 |
-| settling from 1.25 V / 0.45 V (us) | 0.47 / 0.53 | 0.63 / 0.80 | 0.35 / 0.35 |
-| step after force falls (mV) | -0.35 | -0.29 | -0.46 |
+| settling from 1.25 V / 0.45 V (us) | 0.51 / 0.57 | 0.68 / 0.86 | 0.38 / 0.38 |
+| step after force falls (mV) | -0.33 | -0.27 | -0.43 |
 | current out of the filter at 0.45 and 1.25 V, force low (nA) | -0.003 | -0.18 | -0.002 |
-| zero (MHz) | 0.360 | 0.269 | 0.486 |
+| zero (MHz) | 0.337 | 0.252 | 0.455 |
 | supply current while forced (uA) | 150 | 120 | 187 |
 
-The zero moves with the kit's resistor and MIM corners, which the slow and fast corners take at their high and low ends. At the crossing corners, run again with C2 of 1.05 pF (`make crossings`, out folder /tmp/crossings3/lpf, schematic), the settling time stayed under 0.85 us (ss, -40 C, 1.71 V) and the leakage under 0.18 nA (ff, 125 C, 1.71 V). Because vmid is a fraction of vdd, it moves by 42 mV over the supply range.
+The zero moves with the kit's resistor and MIM corners, which the slow and fast corners take at their high and low ends. At the slow corner it lies 0.6 % above filter_zero's 0.25 MHz, so R·C1 cannot grow further without moving that row. The longer charge of the larger C1 through the divider adds 0.06 us to the settling time at the slow corner. Because vmid is a fraction of vdd, it moves by 42 mV over the supply range.

@@ -104,35 +104,50 @@ In the per-cycle model (berylpll/cycle.py) the pump's currents move with vctrl d
 
 ## Results
 
-Runs: `signoff sim signoff/berylpll.toml model --corner CORNER --out /tmp/final/model-CORNER` at each corner, with the extracted ring core (Magic, wiring capacitance, no resistance), the schematic of every other block and C2 of 1.05 pF in the filter. Bandwidth and phase margin are taken at every lock point with the pump scaled to vdd of 1.71 and 1.89 V as well. All figures are model figures, and jitter figures are estimates.
+Runs: `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80 --out /tmp/model/m3` and `signoff sim signoff/berylpll.toml model --corner ff_m40c_1v89,ss_125c_1v71 -j 2 --out /tmp/model/m2`, on the circuits of commit 58180da: the extracted ring core (Magic, wiring capacitance, no resistance), the schematic of every other block, the v2i's pump copy at k = 24 and the filter of 13.0 kOhm, 36.4 pF and 0.40 pF. All figures are model figures, and jitter figures are estimates from simulated sensitivities and device noise.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| lock points | 6 | 6 | 8 |
-| Kvco/f at the lock points (/V) | 0.286 to 0.398 | 0.296 to 0.374 | 0.294 to 0.402 |
-| pump current at 0.85 V (uA) | 37.5 | 30.0 | 47.2 |
-| trim step (%) | 3.00 | 2.98 | 3.02 |
-| filter R, C1, C2 | 13.38 kOhm, 33.05 pF, 1.07 pF | 15.97 kOhm, 37.09 pF, 1.20 pF | 11.21 kOhm, 29.22 pF, 0.94 pF |
-| reset width (ps) | 256 | 370 | 182 |
-| arbiter offset (ps) | -0.5 | -0.5 | -0.5 |
-| net charge at code 8, 0.45 / 0.85 / 1.25 V (fC) | 1.25 / 0.38 / -0.37 | 1.38 / 0.39 / -0.86 | 1.24 / 0.56 / 0.01 |
-| v2i poles at 800 MHz (MHz) | 27.4 | 20.0 | 41.3 |
-| start time of the ring current (us) | 0.60 | 1.00 | 0.46 |
-| bandwidth (MHz) | 1.69 to 2.89 | 1.77 to 2.87 | 1.81 to 2.85 |
-| phase margin (deg) | 57.2 to 61.0 | 55.8 to 62.0 | 57.4 to 58.7 |
-| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 6.78 | 8.62 | 5.52 |
-| of it ring devices / v2i / bias (ps rms) | 3.15 / 5.69 / 0.61 | 4.42 / 7.00 / 0.82 | 2.47 / 4.69 / 0.47 |
-| of it pump / loop resistor / reference / pfd (ps rms) | 1.51 / 0.93 / 0.43 / 0.24 | 1.84 / 1.15 / 0.42 / 0.40 | 1.22 / 0.73 / 0.44 / 0.13 |
-| static supply gain at 800 MHz (%/%) | -0.026 | -0.040 | -0.018 |
-| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 5.8 | 7.6 | 9.3 |
-| lock time from cold start (us) | 7.2 to 7.8 | 7.8 | 7.8 |
-| CPU (minutes of one core) | 6.6 | 6.8 | 7.9 |
+| lock points | 6 | 6 | 7 |
+| Kvco/f at the lock points (/V) | 0.303 to 0.397 | 0.293 to 0.366 | 0.309 to 0.392 |
+| γ = d ln f / d ln iring | 0.783 to 0.799 | 0.761 to 0.785 | 0.780 to 0.798 |
+| Gm = d iring / d vctrl (mA/V) | 0.402 to 0.408 | 0.339 to 0.343 | 0.479 to 0.486 |
+| k = iring over the pump current (mean of UP at code 8 and DN) | 23.92 to 24.01 | 23.92 to 24.06 | 23.84 to 23.91 |
+| iring over ipump | 23.93 to 23.98 | 23.94 to 23.99 | 23.93 to 23.96 |
+| Icp·Kvco/N (uA·MHz/V) | 666 to 673 | 538 to 557 | 795 to 803 |
+| untrimmed UP/DN - 1, mean and sigma of 30 samples (%) | -0.57, 0.67 | -0.68, 0.61 | -0.71, 0.70 |
+| codes that cancel ±3 sigma | 7 and 9 | 7 and 9 | 7 and 9 |
+| pump current at 0.85 V, vring 1.1 V (uA) | 39.8 | 34.5 | 46.0 |
+| trim step (%) | 3.01 | 3.01 | 3.03 |
+| filter R, C1, C2 | 12.99 kOhm, 36.34 pF, 0.42 pF | 15.51 kOhm, 40.79 pF, 0.47 pF | 10.89 kOhm, 32.14 pF, 0.37 pF |
+| reset width (ps) | 256 | 369 | 182 |
+| net charge at code 8, 0.45 / 0.85 / 1.25 V (fC) | 1.23 / 0.33 / -0.16 | 1.27 / 0.29 / -0.59 | 1.20 / 0.56 / 0.25 |
+| largest v2i peak at a lock point | 1.25 at 32 MHz | 1.12 at 20 MHz | 1.34 at 50 MHz |
+| margin gained by the measured v2i over its poles (deg) | 0.42 to 0.88 | 0.53 to 0.93 | 0.33 to 0.65 |
+| bandwidth, row bandwidth (MHz) | 2.01 to 2.14 | 2.00 to 2.16 | 2.05 to 2.12 |
+| phase margin, row phase_margin (deg) | 63.8 to 66.6 | 64.2 to 67.9 | 62.4 to 63.6 |
+| phase margin at the cancelling codes, row phase_margin_design (deg) | 63.8 to 66.6 | 64.2 to 68.0 | 62.3 to 63.8 |
+| phase margin at codes 0 and 15, row phase_margin_trim_ends (deg) | 62.9 to 66.8 | 62.8 to 67.6 | 60.0 to 64.7 |
+| bandwidth at the cancelling codes (MHz) | 1.98 to 2.18 | 1.96 to 2.20 | 2.03 to 2.16 |
+| row bandwidth_spread | 1.100 | 1.122 | 1.064 |
+| reference spur estimate at the lock points (dBc) | -95.9 to -63.0 | -92.9 to -68.7 | -63.3 to -57.3 |
+| start time of the ring current (us) | 2.14 | 2.83 | 1.60 |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 5.70 | 6.87 | 4.81 |
+| of it v2i and source, row v2i_jitter (ps rms, estimate) | 4.70 | 5.45 | 4.03 |
+| of it ring devices / bias (ps rms) | 2.93 / 0.14 | 3.82 / 0.14 | 2.39 / 0.13 |
+| of it pump / loop resistor / reference / pfd (ps rms) | 0.91 / 0.88 / 0.43 / 0.24 | 1.20 / 1.05 / 0.42 / 0.43 | 0.68 / 0.70 / 0.44 / 0.13 |
+| static supply gain at 800 MHz (%/%) | -0.026 | -0.040 | -0.019 |
+| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 3.2 | 7.4 | 1.6 |
+| lock time from cold start at ratio 12 / 14 / 16 (us) | 14.46 / 7.82 / 7.82 | 24.68 / 14.46 / 8.46 | 13.82 / 8.46 / 7.82 |
+| CPU (minutes of one core) | 7.6 | 6.5 | 9.5 |
 
-Every row of the model is met at every corner, and the jitter estimate is within the specification's stretch of 9 ps. The least phase margin is 55.8 degrees, 0.8 degrees above the limit, at ss_125c_1v71 in band 7 at vctrl 0.472 V (N = 16) with the pump scaled to vdd of 1.89 V. The widest bandwidth, 2.89 MHz at tt_27c_1v80, lies 0.11 MHz under its limit. The extracted core runs slower than the schematic with estimated wire loads, so the lock points move to higher bands and lower vctrl, where Kvco/f is larger. C2 of 0.63 pF raised the least margin to 58.9 degrees but was not kept, because the logic bench's ratio_change case failed on the parameter file fitted with it (see the note on the phase margin on the extracted ring core). The schematic with estimated wire loads and the same filter had given 1.63 to 2.78 MHz, 57.3 to 62.4 degrees and 6.76, 8.65 and 5.51 ps rms. The first filter (C2 of 1.75 pF) and the unfiltered offset reference gave 53.8 to 57.5 degrees and 49.8 to 79.5 ps rms on the schematic, of which 46.5 to 75.1 ps came from the bias block (see the design notes on the phase margin of the first filter and on the offset reference's noise, and the record of attempts for jitter_rms).
+The rows bandwidth and phase_margin are read at every lock point with vdd of 1.71 V, the corner's own and 1.89 V, and the loop's current the mean of UP at code 8 and DN, each measured at that supply. The design rows add vdd at 0.95 and 1.05 of the corner's. The bandwidth at the typical lock point (ratio 16, band 5, vctrl 0.923 V at tt_27c_1v80) is 2.04 MHz. Icp·Kvco/N stays within 1.1 % over the lock points of a corner, as γ·Gm·fref/k predicts, and the bench's two readings of it agree to 0.01 %. Across the corners it follows Gm, 538 to 803 uA·MHz/V, but the loop resistor is the same res_high_po as the v2i's, so Gm·R stays at 5.26 to 5.29 and Icp·R·Kvco/N with it. The bandwidth therefore moves by only 2.00 to 2.16 MHz over the three corners. The least margin is 62.3 degrees at ff_m40c_1v89, where the kit's resistor and MIM corners put the zero at 0.45 MHz. The spread within a corner comes from the cancelling codes (1.03 to 1 in the loop's current between codes 7 and 9), the v2i's response at the different lock points (1.05) and the supply (1.03).
+
+Every row of the model bench is met at every corner but lock_time at ss_125c_1v71 (24.68 us at ratio 12 against 20) and v2i_jitter (4.03 to 5.45 ps against 3). jitter_rms stays under the design target of 6 ps at tt and ff but reads 6.87 ps at ss. The lock times of 13.8 to 24.7 us come from the v2i's start time, which the merged v2i (25 pF on pf and 20 pF across the level shift) raised from 0.60, 1.04 and 0.46 us to 2.14, 2.83 and 1.60 us, longer than START's 50 reference cycles (see the note on the v2i's start time and the band search). The first release, with the pump fixed at 38.5 uA·vdd/1.8 V and the filter of 13.4 kOhm, 33 pF and 1.05 pF, had given 1.69 to 2.89 MHz and 55.8 to 62.0 degrees over 46 lock points.
 
 The noise estimate was checked by hand for its two largest sources before the redesign (see the design note on resistor and bipolar noise in the sums). The device noise of M30 of bias, worked through its mirror ratio, the v2i's gain from pref to the ring current, Kvco/Gm and the loop's high pass, gives 34.5 ps against the model's 36.1 ps, and M45 of the v2i gives 9.3 ps against 9.5 ps. The check found that the sums left out every resistor and bipolar, which is mended.
 
-The v2i's response at the lock points with the highest vctrl peaks by up to 1.43 at 50 MHz at the fast corner in the runs above (the real poles follow its phase below 10 MHz), against 1.19 before the amplifier was made less degenerated.
+The v2i's response at the lock points with the highest vctrl peaks by up to 1.34 at 50 MHz at the fast corner in the runs above, against 1.43 in the first release. The loop takes that response as measured, so the peak raises the reference spur estimate by 3.5 to 5.9 dB over the fitted poles at ff_m40c_1v89, while the margin gains 0.3 to 0.9 degrees, because the response's phase above 10 MHz lags less than the poles fitted below it.
 
 ![Phase noise by source](plots/phase_noise.png)
 
