@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from berylpll.characterise import loop
+from berylpll import spice
+from berylpll.characterise import chain, loop
 
 PERIOD = loop.PERIOD
 RING = loop.PERIOD / loop.RATIO
@@ -254,3 +255,24 @@ def test_ring_fit_rejects_a_falling_frequency():
     vring = 1.1 + np.array(loop.FIT_OFFSETS)
     with pytest.raises(ValueError):
         loop.RingFit(4, 1.1, vring, 800e6 - 1e9 * (vring - 1.1), 1e-3 + 5e-3 * (vring - 1.1), 0.1e-12)
+
+
+def test_preset_deck_holds_the_pump_input(monkeypatch):
+    class Fit:
+        def vring_for(self, frequency):
+            return 1.1
+
+        def current(self, vring):
+            return 1e-3
+
+    decks = []
+
+    def run_deck(name, body, folder=None, header=None):
+        decks.append(body)
+        raise spice.SimulationError("stop after the deck is written")
+
+    monkeypatch.setattr(loop.spice, "run_deck", run_deck)
+    with pytest.raises(spice.SimulationError):
+        loop.preset_vctrl(1.8, Fit())
+    assert "xv2i vctrl en pref vring ipump vdd 0 v2i" in decks[0]
+    assert all(line in decks[0] for line in chain.PUMP_INPUT)

@@ -10,6 +10,7 @@ import numpy as np
 
 from berylpll import cycle, measure, spice
 from berylpll import loop as model
+from berylpll.characterise import chain
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
