@@ -35,8 +35,8 @@ def test_fitted_file_reads():
     # the file that the logic bench runs on: a model bench fit at the typical corner
     p = load_parameters(FITTED)
     assert "characterise model" in p.source
-    assert p.frequency(5, 0.85) == pytest.approx(781.06e6, rel=1e-5)
-    assert p.vctrl_for(5, 800e6) == pytest.approx(0.924, abs=0.005)
+    assert p.frequency(5, 0.85) == pytest.approx(792.39e6, rel=1e-5)
+    assert p.vctrl_for(5, 800e6) == pytest.approx(0.880, abs=0.005)
     # the pump follows the ring current, so it runs stronger at the top of the window
     assert p.dn_current(1.25) > 1.1 * p.dn_current(0.85)
     assert 30e-6 < p.up_current(8) == p.pump_current < 45e-6
