@@ -207,8 +207,8 @@ def reference_spur_dbc(loop, charge):
 
     The pulse's fundamental, 2·charge·fref, flows into the filter, the v2i carries the ripple
     to the ring with its response at fref, and a small frequency modulation puts half its
-    index into each sideband. The opposing charge of the same comparison is left out, so the
-    figure is an upper estimate.
+    index into each sideband. Only the ripple of the net charge is counted; the pump's
+    switching transients and every path that bypasses vctrl are not.
     """
     f = loop.reference_hz
     ripple = 2 * abs(charge) * f * abs(impedance(loop.filter, f)[()])
