@@ -8,7 +8,7 @@ E {}
 T {zero resistor, 13.0 kohm} -450 -700 0 0 0.3 0.3 {}
 T {3.25 kohm each} -380 -530 0 0 0.2 0.2 {}
 T {c2} -500 -560 0 0 0.3 0.3 {}
-T {one 0.4 pf unit, pole near 31 mhz for phase margin at the fast corner} -490 -430 0 0 0.2 0.2 {}
+T {one 0.25 pf unit, pole near 49 mhz for phase margin at the fast corner} -490 -430 0 0 0.2 0.2 {}
 T {c1, 22 units of 1.65 pf, 28.57 um square} 200 -680 0 0 0.3 0.3 {}
 T {force switches, vmid sits at vdd while off} 1280 -700 0 0 0.3 0.3 {}
 T {lvt 8/0.15: charges c1 without the 13 kohm} 1280 -480 0 0 0.2 0.2 {}
@@ -118,7 +118,7 @@ C {sky130_fd_pr/res_high_po.sym} -250 -600 3 0 {name=R2 W=1.41 L=12.9 model=res_
 C {sky130_fd_pr/res_high_po.sym} -100 -600 3 0 {name=R3 W=1.41 L=12.9 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 50 -600 3 0 {name=R4 W=1.41 L=12.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -430 -560 0 0 {name=l1 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -500 0 0 {name=C21 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -500 0 0 {name=C21 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} -520 -450 0 0 {name=l2 lab=vss}
 C {lab_wire.sym} 120 -600 0 0 {name=l3 lab=vc1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=C1 model=cap_mim_m3_1 W=28.57 L=28.57 MF=1 spiceprefix=X}

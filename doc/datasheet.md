@@ -34,7 +34,7 @@ interface between the two.
 |---|---|---|
 | pfd | delayed-reset PFD of kit flip-flops, NAND arbiter with a captured decision (early), slip flag | doc/pfd.md |
 | cp | switched-source pump of 38.5 µA with a follower on the idle nodes and a 4-bit UP trim | doc/cp.md |
-| lpf | 13.0 kΩ of res_high_po, 36.4 pF and 0.40 pF of cap_mim_m3_1, force switch to 0.85 V | doc/lpf.md |
+| lpf | 13.0 kΩ of res_high_po, 36.4 pF and 0.25 pF of cap_mim_m3_1, force switch to 0.85 V | doc/lpf.md |
 | bias | pump reference k·vdd/Rb, and a supply-independent, temperature-flat offset reference | doc/bias.md |
 | v2i | linear transconductor with a filtered offset, mirrored into vring by cascoded PMOS cells | doc/v2i.md |
 | ring_core | five-stage feedforward ring, α = 2.5, with 1, 2 and 4 switched MIM units on every node | doc/ring_core.md |

@@ -1,8 +1,8 @@
 # Loop filter
 
-The loop filter (lpf) is a second-order passive network on vctrl: the zero resistor R in series with C1, and C2 in parallel with both. R is four res_high_po segments of W = 1.41 um and L = 12.9 um, 3.25 kOhm each, 13.0 kOhm in all. C1 is 22 cap_mim_m3_1 units of 28.57 um square, 1.65 pF each and 36.4 pF in all, placed as separate instances. C2 is one 14.0 um square unit of 0.40 pF. The zero lies at 1/(2 pi R C1) = 0.34 MHz and the pole at 1/(2 pi R C1 C2/(C1 + C2)) = 31 MHz.
+The loop filter (lpf) is a second-order passive network on vctrl: the zero resistor R in series with C1, and C2 in parallel with both. R is four res_high_po segments of W = 1.41 um and L = 12.9 um, 3.25 kOhm each, 13.0 kOhm in all. C1 is 22 cap_mim_m3_1 units of 28.57 um square, 1.65 pF each and 36.4 pF in all, placed as separate instances. C2 is one 11.03 um square unit of 0.25 pF. The zero lies at 1/(2 pi R C1) = 0.34 MHz and the pole at 1/(2 pi R C1 C2/(C1 + C2)) = 49 MHz.
 
-The pump copies the ring current, so the loop gain Icp·Kvco/N equals γ·Gm·fref/k and barely moves over the lock points, ratios and supplies (see the phase-domain model). The filter is set for that gain. R sets the bandwidth, 2 MHz at the typical lock point. The zero is held by the filter_zero row, 0.25 to 0.52 MHz at every corner, and the kit's resistor and MIM corners move it by 0.75 and 1.35 times between the typical and the slow and fast corners, so the typical zero can only lie between about 0.335 and 0.385 MHz. It is put near the low end, because the fast corner, where the zero rises toward the crossover, holds the least margin. At a given bandwidth and zero the margin then depends on C2 alone. The first release's 1.05 pF put the pole at 11.7 MHz and gave 57.9 to 61.2 degrees at tt_27c_1v80 on the self-biased pump, under the design target of 62, and 0.50 pF with R of 14.0 kOhm still gave 61.7 degrees at ff_m40c_1v89 (see the note on the margin of the first filter on the self-biased pump). At 0.40 pF the pole lies at 31 MHz. A smaller C2 carries more of each comparison's charge on vctrl as ripple, so it was not taken lower than the margin at the fast corner needs, and the reference spur is checked on the loop bench.
+The pump copies the ring current, so the loop gain Icp·Kvco/N equals γ·Gm·fref/k and barely moves over the lock points, ratios and supplies (see the phase-domain model). The filter is set for that gain. R sets the bandwidth, 2 MHz at the typical lock point. The zero is held by the filter_zero row, 0.25 to 0.52 MHz at every corner, and the kit's resistor and MIM corners move it by 0.75 and 1.35 times between the typical and the slow and fast corners, so the typical zero can only lie between about 0.335 and 0.385 MHz. It is put near the low end, because the fast corner, where the zero rises toward the crossover, holds the least margin. At a given bandwidth and zero the margin then depends on C2 alone. The first release's 1.05 pF put the pole at 11.7 MHz and gave 57.9 to 61.2 degrees at tt_27c_1v80 on the self-biased pump, under the design target of 62, and 0.40 pF with R of 13.0 kOhm still gave 61.8 degrees at ff_m40c_1v89 once the v2i's amplifier no longer peaked (see the note on the margin of the first filter on the self-biased pump). At 0.25 pF the pole lies at 49 MHz. A smaller C2 carries more of each comparison's charge on vctrl as ripple, so it was not taken lower than the margin at the fast corner needs, and the reference spur is checked on the loop bench.
 
 A force input holds vctrl at vmid for the band search. A res_high_po divider from vdd (R5, R6) sets vmid to 0.472 vdd, 0.85 V at 1.8 V, and its bottom end is switched by MN1, so it draws current only while force is high. Two nfet_01v8_lvt switches connect vmid to vctrl (MN3) and to the C1 node (MN4), so C1 charges through the divider's 3 kOhm Thevenin resistance and not through R.
 
