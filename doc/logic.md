@@ -94,7 +94,7 @@ CTRL, TRIM, STATUS and CODES at addresses 0 to 3 are given field by field in the
 
 berylpll/cycle.py is the loop that the testbench closes around the RTL. CycleModel moves from edge to edge, so that the bench can stop or move the reference and apply cp_en the moment the watchdog drops it. The ring frequency comes from the band curves of the parameter file, interpolated linearly in vctrl and held at the table ends, and the fb phase is integrated over steps of at most 0.5 ns. The pfd is the tri-state kind: UP runs with the trimmed current from the reference edge to the fb edge, DN with the pump current from the fb edge to the reference edge, and each completed comparison adds the net charge of the table at that vctrl and code over the reset width. Every current passes through Filter.step of the loop model, and vctrl is clipped to the rails. early is 1 when the error is below the arbiter offset, and slip when its magnitude exceeds the slip threshold. force holds both capacitors at vmid, div_rst stops fb and the first fb edge comes one ring period after its release, and the ring starts start_time after en. cp_en low stops the pump while the pfd keeps its state, so with clk_ref stopped the DN that the first lone fb edge starts runs until cp_en falls. tests/test_cycle.py holds it to known answers.
 
-The testbench reads tests/cases/model_typical.json unless told otherwise. It is the parameter file that the model bench (`python3 -m berylpll.characterise model`, run by `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80 --out /tmp/model/m4`) fitted at tt_27c_1v80 with the extracted ring core and the schematic of every other block (filter of 13.0 kOhm, 36.4 pF and 0.40 pF, v2i with its pump copy at k = 24), copied unchanged but for its source key; a circuit change calls for the same run again. Its bands are the v2i and ring run together at 0.2, 0.45, 0.85, 1.25 and 1.6 V (band 5 from 612.3 to 984.8 MHz, with 800 MHz at vctrl 0.880 V), the pump gives 40.6 µA at vmid with a 3.0 % trim step, UP and DN follow the ring current in vctrl (pump_curve, 28.2 to 54.0 µA of DN from 0.2 to 1.6 V), the reset width is 256 ps, the slip threshold 990 ps, the arbiter offset -0.47 ps and the ring current's start time 2.28 µs. The net charge per comparison runs from -5.0 fC at code 0 to 5.3 fC at code 15 at 0.85 V, from the pfd and cp transient of the model bench. The first cut of the file was typed in from hand figures of the first loop (32 µA, straight-line bands), and it stays as tests/cases/model_first_cut.json for the known answers of tests/test_cycle.py.
+The testbench reads tests/cases/model_typical.json unless told otherwise. It is the parameter file that the model bench (`python3 -m berylpll.characterise model`, run by `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80 --out /tmp/model/m8`) fitted at tt_27c_1v80 with the extracted ring core and the schematic of every other block (filter of 13.0 kOhm, 36.4 pF and 0.25 pF, v2i with its pump copy at k = 24), copied unchanged but for its source key; a circuit change calls for the same run again. Its bands are the v2i and ring run together at 0.2, 0.45, 0.85, 1.25 and 1.6 V (band 5 from 612.3 to 984.8 MHz, with 800 MHz at vctrl 0.880 V), the pump gives 40.6 µA at vmid with a 3.0 % trim step, UP and DN follow the ring current in vctrl (pump_curve, 28.2 to 54.0 µA of DN from 0.2 to 1.6 V), the reset width is 256 ps, the slip threshold 990 ps, the arbiter offset -0.47 ps and the ring current's start time 2.28 µs. The net charge per comparison runs from -5.0 fC at code 0 to 5.3 fC at code 15 at 0.85 V, from the pfd and cp transient of the model bench. The first cut of the file was typed in from hand figures of the first loop (32 µA, straight-line bands), and it stays as tests/cases/model_first_cut.json for the known answers of tests/test_cycle.py.
 
 ## Testbench
 
@@ -181,7 +181,7 @@ In overlap_3pct with the target 0.3 % below the end of band 3, band 3 can reach 
 
 ratio_change passes on this file but failed on a file fitted with C2 of 0.63 pF and an earlier drawing of the core, where the ring ran at 599.18 MHz, 0.14 % off 600 MHz, on the edge where locked rose, and C2 therefore stays at 1.05 pF (see the note on the phase margin on the extracted ring core).
 
-The table above was run on the file of the first release. On the file of the self-biased loop (`python3 tb/run.py --out /tmp/model/logic2`, file from /tmp/model/m4) 16 of the 18 cases pass. lock_12 and lock_14 fail, because the ring current's start time of 2.28 µs outlasts START, so the first search picks a band too high and the trim then leaves 31.4 and 29.6 ps of static error at the bottom of that band (see the note on the v2i's start time and the band search). With start_time set to 0.9 µs in a copy of the file those two pass and overlap_3pct fails on the target-below side, where the pump that follows vctrl leaves the count more than one off at the time-out (see the note on overlap_3pct with a pump that follows vctrl).
+The table above was run on the file of the first release. On the file of the self-biased loop (`python3 tb/run.py --out /tmp/model/logic3`, file from /tmp/model/m8) 16 of the 18 cases pass. lock_12 and lock_14 fail, because the ring current's start time of 2.28 µs outlasts START, so the first search picks a band too high and the trim then leaves 31.4 and 29.6 ps of static error at the bottom of that band (see the note on the v2i's start time and the band search). With start_time set to 0.9 µs in a copy of the file those two pass and overlap_3pct fails on the target-below side, where the pump that follows vctrl leaves the count more than one off at the time-out (see the note on overlap_3pct with a pump that follows vctrl).
 
 DN runs for one fb period after the reference stops, as the two-fb-edge rule allows, and that period is 21.82 ns rather than 20 ns because DN's I·R step of about 0.5 V on vctrl slows the ring while it flows. At the fitted 37.5 µA into C1 + C2 = 34.1 pF this lowers vctrl by 24.0 mV. The plan's "about 20 mV" was worked out for 32 µA and an unstretched period. The case holds vctrl to the charge of the period that it measures, with 5 % for the filter's redistribution, so it still fails if the pump runs past the second fb edge.
 
