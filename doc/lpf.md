@@ -20,12 +20,12 @@ With force low, MN1 is off and vmid rests at vdd through R5. The gates of MN3 an
 
 ## Results
 
-Bench lpf (benches/lpf.sp), `signoff sim signoff/berylpll.toml lpf --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 1 --out /tmp/model/lpf` with the filter above, schematic with estimated wire loads. The supply current while forced comes from the first filter's runs and does not depend on R, C1 or C2. The settling time is measured from the force edge until vctrl stays within 5 mV of its final value, starting from both ends of the control window with C1 and C2 at the same voltage. The zero is taken from the ratio of the C1 node voltage to vctrl at 0.36 MHz.
+Bench lpf (benches/lpf.sp), `signoff sim signoff/berylpll.toml lpf --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 1 --out /tmp/model/lpf2` with the filter above, schematic with estimated wire loads. The supply current while forced comes from the first filter's runs and does not depend on R, C1 or C2. The settling time is measured from the force edge until vctrl stays within 5 mV of its final value, starting from both ends of the control window with C1 and C2 at the same voltage. The zero is taken from the ratio of the C1 node voltage to vctrl at 0.36 MHz.
 
 | Figure | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
 |---|---|---|---|
 | vmid (V) | 0.851 | 0.810 | 0.891 |
-| settling from 1.25 V / 0.45 V (us) | 0.51 / 0.57 | 0.68 / 0.86 | 0.38 / 0.38 |
+| settling from 1.25 V / 0.45 V (us) | 0.50 / 0.57 | 0.68 / 0.86 | 0.38 / 0.38 |
 | step after force falls (mV) | -0.33 | -0.27 | -0.43 |
 | current out of the filter at 0.45 and 1.25 V, force low (nA) | -0.003 | -0.18 | -0.002 |
 | zero (MHz) | 0.337 | 0.252 | 0.455 |

@@ -14,7 +14,7 @@ and the open loop, with Kvco in Hz/V at the lock point, is
 
 where H(s) is the v2i's response from vctrl to vring over its dc value, as measured by .ac at the lock point, and Td is the pump's sampling delay of half a reference period plus the PFD's reset width tr. The closed loop is N·G/(1 + G), the output phase over the reference phase. The bandwidth is the highest frequency at which it falls through N/√2, and the phase margin is 180° plus the phase of G where |G| = 1, taken from its poles, zero and delay and the unwrapped phase of H so that it never wraps.
 
-H(s) is interpolated from the measured complex response, its magnitude in log-log and its unwrapped phase against log frequency, so the amplifier's peak above the loop's band (up to 1.29 at 32 MHz at tt_27c_1v80) enters the open loop, the margin and the reference spur estimate as measured. Real poles fitted to the phase below 10 MHz are still kept, because the per-cycle `transient` needs a state-space form, and the bench prints the margin with each form at every lock point. A unit test holds the margin to a hand computation for a v2i that peaks, where the poles alone miss it.
+H(s) is interpolated from the measured complex response, its magnitude in log-log and its unwrapped phase against log frequency, so a peak of the amplifier above the loop's band (up to 1.29 at 32 MHz at tt_27c_1v80 on the first copy of the v2i) enters the open loop, the margin and the reference spur estimate as measured. Real poles fitted to the phase below 10 MHz are still kept, because the per-cycle `transient` needs a state-space form, and the bench prints the margin with each form at every lock point. A unit test holds the margin to a hand computation for a v2i that peaks, where the poles alone miss it.
 
 The pump copies the ring current: the v2i delivers ipump = iring/k into the pump's own diode. With γ = d ln f / d ln iring and Gm = d iring / d vctrl at the lock point, Kvco = γ·Gm·f/iring, and because f = N·fref in lock,
 
@@ -104,50 +104,50 @@ In the per-cycle model (berylpll/cycle.py) the pump's currents move with vctrl d
 
 ## Results
 
-Runs: `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80 --out /tmp/model/m3` and `signoff sim signoff/berylpll.toml model --corner ff_m40c_1v89,ss_125c_1v71 -j 2 --out /tmp/model/m2`, on the circuits of commit 58180da: the extracted ring core (Magic, wiring capacitance, no resistance), the schematic of every other block, the v2i's pump copy at k = 24 and the filter of 13.0 kOhm, 36.4 pF and 0.40 pF. All figures are model figures, and jitter figures are estimates from simulated sensitivities and device noise.
+Runs: `signoff sim signoff/berylpll.toml model --corner CORNER --out /tmp/model/RUN` with RUN m8 (tt_27c_1v80), m9 (ss_125c_1v71) and m7 (ff_m40c_1v89), on the circuits of commit 8e2f5d9: the extracted ring core (Magic, wiring capacitance, no resistance), the schematic of every other block, the v2i with its pump copy at k = 24 and every cell degenerated, the pump for ipump of 25 to 60 uA, and the filter of 13.0 kOhm, 36.4 pF and 0.25 pF. All figures are model figures, and jitter figures are estimates from simulated sensitivities and device noise.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| lock points | 6 | 6 | 7 |
-| Kvco/f at the lock points (/V) | 0.303 to 0.397 | 0.293 to 0.366 | 0.309 to 0.392 |
-| γ = d ln f / d ln iring | 0.783 to 0.799 | 0.761 to 0.785 | 0.780 to 0.798 |
-| Gm = d iring / d vctrl (mA/V) | 0.402 to 0.408 | 0.339 to 0.343 | 0.479 to 0.486 |
-| k = iring over the pump current (mean of UP at code 8 and DN) | 23.92 to 24.01 | 23.92 to 24.06 | 23.84 to 23.91 |
-| iring over ipump | 23.93 to 23.98 | 23.94 to 23.99 | 23.93 to 23.96 |
-| Icp·Kvco/N (uA·MHz/V) | 666 to 673 | 538 to 557 | 795 to 803 |
-| untrimmed UP/DN - 1, mean and sigma of 30 samples (%) | -0.57, 0.67 | -0.68, 0.61 | -0.71, 0.70 |
+| lock points | 6 | 6 | 8 |
+| Kvco/f at the lock points (/V) | 0.285 to 0.397 | 0.294 to 0.371 | 0.295 to 0.403 |
+| γ = d ln f / d ln iring | 0.775 to 0.799 | 0.761 to 0.785 | 0.774 to 0.798 |
+| Gm = d iring / d vctrl (mA/V) | 0.412 | 0.343 | 0.493 to 0.494 |
+| k = iring over the pump current (mean of UP at code 8 and DN) | 23.87 to 24.06 | 23.88 to 24.00 | 23.80 to 23.91 |
+| iring over ipump | 23.88 to 23.97 | 23.90 to 23.96 | 23.87 to 23.96 |
+| Icp·Kvco/N (uA·MHz/V) | 664 to 687 | 546 to 564 | 799 to 826 |
+| untrimmed UP/DN - 1, mean and sigma of 30 samples (%) | -0.57, 0.90 | -0.76, 0.82 | -0.61, 0.96 |
 | codes that cancel ±3 sigma | 7 and 9 | 7 and 9 | 7 and 9 |
-| pump current at 0.85 V, vring 1.1 V (uA) | 39.8 | 34.5 | 46.0 |
+| pump current at 0.85 V, vring 1.1 V (uA) | 40.6 | 34.9 | 47.3 |
 | trim step (%) | 3.01 | 3.01 | 3.03 |
-| filter R, C1, C2 | 12.99 kOhm, 36.34 pF, 0.42 pF | 15.51 kOhm, 40.79 pF, 0.47 pF | 10.89 kOhm, 32.14 pF, 0.37 pF |
+| filter R, C1, C2 | 12.99 kOhm, 36.34 pF, 0.27 pF | 15.51 kOhm, 40.79 pF, 0.30 pF | 10.89 kOhm, 32.14 pF, 0.24 pF |
 | reset width (ps) | 256 | 369 | 182 |
-| net charge at code 8, 0.45 / 0.85 / 1.25 V (fC) | 1.23 / 0.33 / -0.16 | 1.27 / 0.29 / -0.59 | 1.20 / 0.56 / 0.25 |
-| largest v2i peak at a lock point | 1.25 at 32 MHz | 1.12 at 20 MHz | 1.34 at 50 MHz |
-| margin gained by the measured v2i over its poles (deg) | 0.42 to 0.88 | 0.53 to 0.93 | 0.33 to 0.65 |
-| bandwidth, row bandwidth (MHz) | 2.01 to 2.14 | 2.00 to 2.16 | 2.05 to 2.12 |
-| phase margin, row phase_margin (deg) | 63.8 to 66.6 | 64.2 to 67.9 | 62.4 to 63.6 |
-| phase margin at the cancelling codes, row phase_margin_design (deg) | 63.8 to 66.6 | 64.2 to 68.0 | 62.3 to 63.8 |
-| phase margin at codes 0 and 15, row phase_margin_trim_ends (deg) | 62.9 to 66.8 | 62.8 to 67.6 | 60.0 to 64.7 |
-| bandwidth at the cancelling codes (MHz) | 1.98 to 2.18 | 1.96 to 2.20 | 2.03 to 2.16 |
-| row bandwidth_spread | 1.100 | 1.122 | 1.064 |
-| reference spur estimate at the lock points (dBc) | -95.9 to -63.0 | -92.9 to -68.7 | -63.3 to -57.3 |
-| start time of the ring current (us) | 2.14 | 2.83 | 1.60 |
-| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 5.70 | 6.87 | 4.81 |
-| of it v2i and source, row v2i_jitter (ps rms, estimate) | 4.70 | 5.45 | 4.03 |
-| of it ring devices / bias (ps rms) | 2.93 / 0.14 | 3.82 / 0.14 | 2.39 / 0.13 |
-| of it pump / loop resistor / reference / pfd (ps rms) | 0.91 / 0.88 / 0.43 / 0.24 | 1.20 / 1.05 / 0.42 / 0.43 | 0.68 / 0.70 / 0.44 / 0.13 |
-| static supply gain at 800 MHz (%/%) | -0.026 | -0.040 | -0.019 |
-| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 3.2 | 7.4 | 1.6 |
-| lock time from cold start at ratio 12 / 14 / 16 (us) | 14.46 / 7.82 / 7.82 | 24.68 / 14.46 / 8.46 | 13.82 / 8.46 / 7.82 |
-| CPU (minutes of one core) | 7.6 | 6.5 | 9.5 |
+| net charge at code 8, 0.45 / 0.85 / 1.25 V (fC) | 1.26 / 0.37 / -0.12 | 1.30 / 0.32 / -0.55 | 1.23 / 0.59 / 0.30 |
+| largest v2i peak at a lock point | none (1.00) | none (1.00) | none (1.00) |
+| margin of the measured v2i over its fitted poles (deg) | +1.1 to +1.8 | +0.9 to +1.6 | +1.0 to +1.7 |
+| bandwidth, row bandwidth (MHz) | 2.02 to 2.16 | 2.03 to 2.20 | 2.07 to 2.13 |
+| phase margin, row phase_margin (deg) | 64.3 to 66.3 | 63.7 to 67.7 | 62.6 to 63.4 |
+| phase margin at the cancelling codes, row phase_margin_design (deg) | 64.3 to 66.3 | 63.6 to 67.7 | 62.5 to 63.5 |
+| phase margin at codes 0 and 15, row phase_margin_trim_ends (deg) | 63.6 to 66.3 | 62.0 to 67.5 | 60.2 to 64.2 |
+| bandwidth at the cancelling codes (MHz) | 1.99 to 2.20 | 1.98 to 2.23 | 2.06 to 2.17 |
+| row bandwidth_spread | 1.106 | 1.129 | 1.055 |
+| reference spur estimate at the lock points (dBc) | -84.8 to -64.2 | -84.3 to -67.9 | -69.8 to -58.9 |
+| start time of the ring current (us) | 2.28 | 2.90 | 1.82 |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 4.11 | 5.14 | 3.36 |
+| of it v2i and source, row v2i_jitter (ps rms, estimate) | 2.55 | 2.99 | 2.11 |
+| of it ring devices / bias (ps rms) | 2.92 / 0.15 | 3.81 / 0.15 | 2.39 / 0.14 |
+| of it pump / loop resistor / reference / pfd (ps rms) | 0.91 / 0.88 / 0.43 / 0.24 | 1.21 / 1.05 / 0.42 / 0.43 | 0.68 / 0.70 / 0.44 / 0.13 |
+| static supply gain at 800 MHz (%/%) | -0.024 | -0.039 | -0.017 |
+| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 2.5 | 6.0 | 2.5 |
+| lock time from cold start at ratio 12 / 14 / 16 (us) | 14.46 / 7.82 / 7.18 | 24.68 / 14.46 / 8.46 | 24.04 / 14.46 / 8.46 |
+| CPU (minutes of one core) | 8.2 | 7.6 | 10.3 |
 
-The rows bandwidth and phase_margin are read at every lock point with vdd of 1.71 V, the corner's own and 1.89 V, and the loop's current the mean of UP at code 8 and DN, each measured at that supply. The design rows add vdd at 0.95 and 1.05 of the corner's. The bandwidth at the typical lock point (ratio 16, band 5, vctrl 0.923 V at tt_27c_1v80) is 2.04 MHz. Icp·Kvco/N stays within 1.1 % over the lock points of a corner, as γ·Gm·fref/k predicts, and the bench's two readings of it agree to 0.01 %. Across the corners it follows Gm, 538 to 803 uA·MHz/V, but the loop resistor is the same res_high_po as the v2i's, so Gm·R stays at 5.26 to 5.29 and Icp·R·Kvco/N with it. The bandwidth therefore moves by only 2.00 to 2.16 MHz over the three corners. The least margin is 62.3 degrees at ff_m40c_1v89, where the kit's resistor and MIM corners put the zero at 0.45 MHz. The spread within a corner comes from the cancelling codes (1.03 to 1 in the loop's current between codes 7 and 9), the v2i's response at the different lock points (1.05) and the supply (1.03).
+The rows bandwidth and phase_margin are read at every lock point with vdd of 1.71 V, the corner's own and 1.89 V, and the loop's current the mean of UP at code 8 and DN, each measured at that supply. The design rows add vdd at 0.95 and 1.05 of the corner's. The bandwidth at the typical lock point (ratio 16, band 5, vctrl 0.879 V at tt_27c_1v80) is 2.06 MHz. Icp·Kvco/N stays within 3.5 % over the lock points of a corner, as γ·Gm·fref/k predicts, and the bench's two readings of it agree to 0.01 %. Across the corners it follows Gm, 546 to 826 uA·MHz/V, but the loop resistor is the same res_high_po as the v2i's, so Gm·R stays at 5.32 to 5.37 kOhm·mA/V and Icp·R·Kvco/N with it. The bandwidth therefore moves by only 2.02 to 2.20 MHz over the three corners. The least margin at the design points is 62.5 degrees at ff_m40c_1v89, where the kit's resistor and MIM corners put the zero at 0.45 MHz. The spread within a corner comes from the cancelling codes (1.03 to 1 in the loop's current between codes 7 and 9), the v2i's response at the different lock points (1.05) and the supply (1.03).
 
-Every row of the model bench is met at every corner but lock_time at ss_125c_1v71 (24.68 us at ratio 12 against 20) and v2i_jitter (4.03 to 5.45 ps against 3). jitter_rms stays under the design target of 6 ps at tt and ff but reads 6.87 ps at ss. The lock times of 13.8 to 24.7 us come from the v2i's start time, which the merged v2i (25 pF on pf and 20 pF across the level shift) raised from 0.60, 1.04 and 0.46 us to 2.14, 2.83 and 1.60 us, longer than START's 50 reference cycles (see the note on the v2i's start time and the band search). The first release, with the pump fixed at 38.5 uA·vdd/1.8 V and the filter of 13.4 kOhm, 33 pF and 1.05 pF, had given 1.69 to 2.89 MHz and 55.8 to 62.0 degrees over 46 lock points.
+Every row of the model bench is met at every corner but lock_time at ss_125c_1v71 and ff_m40c_1v89 (24.68 and 24.04 us at ratio 12 against 20). v2i_jitter is met with 0.01 ps to spare at ss_125c_1v71, and jitter_rms stays under the design target of 6 ps at every corner. The lock times of 14.5 to 24.7 us come from the v2i's start time, which its 25 pF filter capacitor on pf raised from 0.60, 1.04 and 0.46 us to 2.28, 2.90 and 1.82 us, longer than START's 50 reference cycles (see the note on the v2i's start time and the band search). The first release, with the pump fixed at 38.5 uA·vdd/1.8 V and the filter of 13.4 kOhm, 33 pF and 1.05 pF, had given 1.69 to 2.89 MHz and 55.8 to 62.0 degrees over 46 lock points.
 
 The noise estimate was checked by hand for its two largest sources before the redesign (see the design note on resistor and bipolar noise in the sums). The device noise of M30 of bias, worked through its mirror ratio, the v2i's gain from pref to the ring current, Kvco/Gm and the loop's high pass, gives 34.5 ps against the model's 36.1 ps, and M45 of the v2i gives 9.3 ps against 9.5 ps. The check found that the sums left out every resistor and bipolar, which is mended.
 
-The v2i's response at the lock points with the highest vctrl peaks by up to 1.34 at 50 MHz at the fast corner in the runs above, against 1.43 in the first release. The loop takes that response as measured, so the peak raises the reference spur estimate by 3.5 to 5.9 dB over the fitted poles at ff_m40c_1v89, while the margin gains 0.3 to 0.9 degrees, because the response's phase above 10 MHz lags less than the poles fitted below it.
+The v2i's response no longer peaks at any lock point (1.43 at 50 MHz at the fast corner in the first release, 1.34 on the first copy at k = 24). The loop takes the response as measured, which gives 0.9 to 1.8 degrees more margin than the poles fitted below 10 MHz, because its phase above 10 MHz lags less than theirs, and 0.4 to 3.3 dB more reference spur estimate. On the first copy at k = 24, whose amplifier still peaked, the measured response raised the spur estimate by 3.5 to 5.9 dB at ff_m40c_1v89 (/tmp/model/m2).
 
 ![Phase noise by source](plots/phase_noise.png)
 
