@@ -49,24 +49,24 @@ The model is run from the state at the first reference edge (vc1, vctrl, the mea
 
 ## Results
 
-With the pump taken from the ring current (v2i with its pump copy at k = 24, pump for ipump of 25 to 60 uA, filter of 13.0 kOhm, 36.4 pF and 0.40 pF), the bench ran at tt_27c_1v80 as `signoff sim signoff/berylpll.toml loop --corner tt_27c_1v80 --out /tmp/model/loop_tt3` on commit b3c634a, extracted ring core and the schematic of every other block. The logic's SAR around the model picked band 5 and trim code 7.
+With the pump taken from the ring current (v2i with its pump copy at k = 24, pump for ipump of 25 to 60 uA, filter of 13.0 kOhm, 36.4 pF and 0.25 pF), the bench ran at tt_27c_1v80 as `signoff sim signoff/berylpll.toml loop --corner tt_27c_1v80 --out /tmp/model/loop_tt4` on commit 8e2f5d9, extracted ring core and the schematic of every other block. The logic's SAR around the model picked band 5 and trim code 7.
 
 | Figure | tt_27c_1v80 | Row limit | Run |
 |---|---|---|---|
-| hold_error_ps | 2.43 | at most 200 | settling |
-| static_phase_error_ps | 2.10 | at most 80 | settling |
+| hold_error_ps | 2.38 | at most 200 | settling |
+| static_phase_error_ps | 2.14 | at most 80 | settling |
 | early_pct | 0 | 30 to 70 (own row, pending) | settling |
 | count_errors | 0 | 0 | ten-cycle |
 | correction_sign | 1 | 1 | ten-cycle |
-| ref_spur_dbc | -55.60 | at most -35 | ten-cycle |
-| model estimate of the same sidebands (dBc) | -72.6 | | model |
-| power_mw | 5.327 | at most 14 | ten-cycle |
-| step error against the settling run (%) | 7.53 | | settling |
-| step error against the ten-cycle run (%) | 6.19 | | ten-cycle |
-| step_error_pct, the larger | 7.53 | at most 20 | both |
-| model fit / both runs (min of one core) | 6.2 / 7.9 | | |
+| ref_spur_dbc | -55.17 | at most -35 | ten-cycle |
+| model estimate of the same sidebands (dBc) | -70.1 | | model |
+| power_mw | 5.326 | at most 14 | ten-cycle |
+| step error against the settling run (%) | 8.20 | | settling |
+| step error against the ten-cycle run (%) | 5.93 | | ten-cycle |
+| step_error_pct, the larger | 8.20 | at most 20 | both |
+| model fit / both runs (min of one core) | 6.3 / 8.2 | | |
 
-Every row but loop_early_balance is met. The slow and fast corners were not run with the self-biased pump.
+Every row but loop_early_balance is met. With C2 of 0.40 pF the same run had read -55.60 dBc, 2.10 ps and 7.53 % (out folder /tmp/model/loop_tt3), so the smaller C2 costs 0.4 dB of spur. The slow and fast corners were not run with the self-biased pump.
 
 The first release's figures below come from `signoff sim signoff/berylpll.toml loop --corner CORNER --out /tmp/final/loop-CORNER` at each corner, with the extracted ring core, the schematic of every other block and C2 of 1.05 pF. The settling run's stand-in is fitted to the extracted core, and the ten-cycle run simulates it. The logic's SAR, run around the model fitted at each corner, picked the band and code of the table. The last column gives the schematic figures with estimated wire loads, from the clean-clone CI run of 6e7c7e1, at the corner named.
 

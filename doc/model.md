@@ -22,7 +22,7 @@ The pump copies the ring current: the v2i delivers ipump = iring/k into the pump
 
 which does not depend on vctrl, band, ratio or supply. The model bench reads γ from the two chain runs either side of each lock point and their v2i currents, Gm from the same currents, and k from the ring current and the pump current that bias, v2i and cp give together with vring held at the lock point's vring. It prints Icp·Kvco/N both ways at each lock point.
 
-The reference spur estimate takes the net charge q of one comparison at zero error (code 8, the lock point's vctrl) as a narrow pulse, whose fundamental 2·q·fref flows into Z(fref). The ripple reaches the ring through H(fref) and Kvco, and each sideband holds half the modulation index, 20·log10(Kvco·|H(fref)|·2·q·|Z(fref)|/(2 fref)). It counts only the ripple of the net charge, not the pump's switching transients or any path that bypasses vctrl, so it shows the v2i's share and not the whole spur. The loop bench prints the same estimate beside its measured ref_spur_dbc: -72.6 dBc against -55.6 dBc measured in the ten-cycle transistor run at tt_27c_1v80 (`signoff sim signoff/berylpll.toml loop --corner tt_27c_1v80 --out /tmp/model/loop_tt3`).
+The reference spur estimate takes the net charge q of one comparison at zero error (code 8, the lock point's vctrl) as a narrow pulse, whose fundamental 2·q·fref flows into Z(fref). The ripple reaches the ring through H(fref) and Kvco, and each sideband holds half the modulation index, 20·log10(Kvco·|H(fref)|·2·q·|Z(fref)|/(2 fref)). It counts only the ripple of the net charge, not the pump's switching transients or any path that bypasses vctrl, so it shows the v2i's share and not the whole spur. The loop bench prints the same estimate beside its measured ref_spur_dbc: -70.1 dBc against -55.2 dBc measured in the ten-cycle transistor run at tt_27c_1v80 (`signoff sim signoff/berylpll.toml loop --corner tt_27c_1v80 --out /tmp/model/loop_tt4`).
 
 For the textbook loop without C2, delay or v2i, ωn² = Icp·Kvco/(N·C1) and ζ = R·C1·ωn/2. The unit tests hold the code to that loop's natural frequency, damping, phase margin (65.5° at ζ = 0.707) and bandwidth (2.058·ωn at ζ = 0.707).
 
