@@ -32,3 +32,5 @@ Bench lpf (benches/lpf.sp), `signoff sim signoff/berylpll.toml lpf --corner tt_2
 | supply current while forced (uA) | 150 | 120 | 187 |
 
 The zero moves with the kit's resistor and MIM corners, which the slow and fast corners take at their high and low ends. At the slow corner it lies 0.6 % above filter_zero's 0.25 MHz, so R·C1 cannot grow further without moving that row. The longer charge of the larger C1 through the divider adds 0.06 us to the settling time at the slow corner. Because vmid is a fraction of vdd, it moves by 42 mV over the supply range.
+
+The fault lpf_zero_resistor_quarter of signoff/berylpll.toml (tests/faults/lpf_zero_resistor_quarter.patch) puts a second vc1 label between R1 and R2, so the zero resistor is R1 alone. Applied with `git apply` to a copy of the project and netlisted, the model bench at tt_27c_1v80 (out folder /tmp/model/fault_tt2) read 1.12 to 1.14 MHz of bandwidth against the row's 1.5 MHz and 23.2 to 24.0 degrees of margin, so spec:bandwidth fails as the fault expects.
