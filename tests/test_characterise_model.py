@@ -159,9 +159,30 @@ def test_search_picks_the_band_nearest_at_vmid(order):
         model.searched(bands, [FakePoint(16, 3)], 16)
 
 
-def test_supply_range():
-    assert model.supply_scales(1.8) == pytest.approx([1.71 / 1.8, 1.0, 1.89 / 1.8])
-    assert model.supply_scales(1.71) == pytest.approx([1.0, 1.89 / 1.71])
+def test_supplies_of_the_rows():
+    assert model.supplies(1.8) == pytest.approx([1.71, 1.8, 1.89])
+    assert model.supplies(1.71) == pytest.approx([1.6245, 1.71, 1.7955, 1.89])
+    assert model.supplies(1.89) == pytest.approx([1.71, 1.7955, 1.89, 1.9845])
+
+
+def test_self_biased_gain_of_a_lock_point():
+    step = model.SLOPE_STEP
+    # f follows iring to the power 0.9, and iring = 0.5 mA/V (vctrl + 1.2 V)
+    current = (0.5e-3 * (0.85 - step + 1.2), 0.5e-3 * (0.85 + step + 1.2))
+    frequency = tuple(800e6 * (value / 0.5e-3 / 2.05) ** 0.9 for value in current)
+    point = model.LockPoint(16, 4, 0.85, frequency, (1.09, 1.10), current)
+    assert point.gamma == pytest.approx(0.9, rel=1e-9)
+    assert point.gm == pytest.approx(0.5e-3, rel=1e-9)
+    assert point.kvco == pytest.approx(point.gamma * point.gm * 800e6 / point.current, rel=1e-3)
+
+
+def test_cancelling_codes_take_the_up_current_nearest_the_mismatch():
+    point = FakePoint(16, 4)
+    # 3 % of code 8 a code
+    point.pump = {1.8: {"up": {code: 40e-6 * (1 + 0.03 * (code - 8)) for code in range(16)}, "dn": 40e-6}}
+    # 3 sigma of 9 % asks for UP at 1/1.09 and 1/0.91 of code 8
+    assert model.cancelling_codes(point, 1.8, 0.03) == [5, 11]
+    assert model.cancelling_codes(point, 1.8, 0.0) == [8, 8]
 
 
 def test_band_sweep_runs_band_0_point_by_point_and_each_later_band_in_one_deck(monkeypatch):
@@ -198,3 +219,40 @@ def test_band_sweep_refuses_a_point_off_mode_1(monkeypatch):
         {"mode": 2 if index == 3 else 1, "frequency": 600e6, "vring": 1.1} for index, _ in enumerate(points)])
     with pytest.raises(ValueError, match="band 1 at vctrl 1.250 V runs in mode 2"):
         model.band_frequencies(1.8, [0.2, 0.45, 0.85, 1.25, 1.6])
+
+
+def test_pump_mismatch_samples_the_header_with_its_own_seeds(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    seen = []
+
+    def run_deck(name, body, folder=None, header=None):
+        text = pathlib.Path(header).read_text()
+        seen.append(text)
+        seed = int(text.split(".option seed=")[1].split()[0])
+        log = tmp_path / f"{name}.log"
+        # UP 1 % strong on odd seeds, 1 % weak on even ones
+        up = 40.4e-6 if seed % 2 else 39.6e-6
+        log.write_text(f"idle_0 = 0\niring_0 = 1e-3\nipump_0 = 4e-5\ndown_0 = -4e-5\nup_0_8 = {up}\n")
+        return log
+
+    monkeypatch.setattr(model.spice, "run_deck", run_deck)
+    point = FakePoint(16, 5)
+    point.vctrl, point.vring = 0.9, 1.1
+    mismatch = model.pump_mismatch(1.8, point)
+    assert len(seen) == model.MISMATCH_SAMPLES
+    assert all("MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text for text in seen)
+    assert [int(text.split(".option seed=")[1].split()[0]) for text in seen] == list(range(1, 31))
+    assert np.allclose(mismatch, [0.01 if seed % 2 else -0.01 for seed in range(1, 31)])
+
+
+def test_pump_mismatch_refuses_a_header_without_its_switch(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    point = FakePoint(16, 5)
+    point.vctrl, point.vring = 0.9, 1.1
+    with pytest.raises(spice.SimulationError):
+        model.pump_mismatch(1.8, point)

@@ -35,8 +35,10 @@ def test_fitted_file_reads():
     # the file that the logic bench runs on: a model bench fit at the typical corner
     p = load_parameters(FITTED)
     assert "characterise model" in p.source
-    assert p.frequency(5, 0.85) == pytest.approx(793.41e6, rel=1e-5)
-    assert p.vctrl_for(5, 800e6) == pytest.approx(0.876, abs=0.005)
+    assert p.frequency(5, 0.85) == pytest.approx(792.39e6, rel=1e-5)
+    assert p.vctrl_for(5, 800e6) == pytest.approx(0.880, abs=0.005)
+    # the pump follows the ring current, so it runs stronger at the top of the window
+    assert p.dn_current(1.25) > 1.1 * p.dn_current(0.85)
     assert 30e-6 < p.up_current(8) == p.pump_current < 45e-6
     assert p.net_charge(0.85, 0) < 0 < p.net_charge(0.85, 15)
 
@@ -50,6 +52,34 @@ def test_first_cut_file_reads():
     assert p.net_charge(0.85, 8) == pytest.approx(1.0e-15)
     assert p.net_charge(0.9, 8) == pytest.approx(0.935e-15)
     assert p.net_charge(0.85, 5) - p.net_charge(0.85, 4) == pytest.approx(0.41e-15)
+
+
+def test_pump_follows_its_curve_in_vctrl():
+    curve = {"band": 4, "vctrl": [0.2, 0.85, 1.6], "up": [30e-6, 40e-6, 44e-6], "dn": [30e-6, 40e-6, 52e-6]}
+    p = Parameters(data(pump_curve=curve))
+    assert p.dn_current(0.85) == pytest.approx(p.pump_current)
+    assert p.dn_current(1.6) == pytest.approx(p.pump_current * 1.3)
+    # UP loses its headroom at the top of vctrl
+    assert p.up_current(8, 1.6) == pytest.approx(p.pump_current * 1.1)
+    assert p.up_current(15, 0.2) == pytest.approx(p.pump_current * 0.75 * (1 + 7 * p.trim_step))
+    # without a curve the pump is the fixed one of the first release
+    assert load_parameters(FIRST_CUT).dn_current(1.25) == pytest.approx(32e-6)
+    for bad in ({"vctrl": [0.9, 1.6], "up": [4e-5, 5e-5], "dn": [4e-5, 5e-5]},
+                {"vctrl": [0.2, 1.6], "up": [0.0, 4e-5], "dn": [4e-5, 5e-5]},
+                {"vctrl": [0.2, 1.6], "up": [4e-5], "dn": [4e-5, 5e-5]},
+                {"vctrl": [0.2, 1.6], "current": [4e-5, 5e-5]}, [1, 2]):
+        with pytest.raises(ValueError):
+            Parameters(data(pump_curve=bad))
+
+
+def test_pump_current_moves_with_vctrl_in_acquisition():
+    curve = {"band": 4, "vctrl": [0.2, 0.85, 1.6], "up": [20e-6, 40e-6, 60e-6], "dn": [20e-6, 40e-6, 60e-6]}
+    for vctrl, share in ((0.525, 30 / 40), (1.225, 50 / 40)):
+        model = CycleModel(Parameters(data(pump_curve=curve)), vctrl=vctrl, band=4)
+        model.dn_since = 0.0
+        assert model._current() == pytest.approx(-32e-6 * share, rel=1e-6)
+        model.dn_since, model.up_since = None, 0.0
+        assert model._current() == pytest.approx(32e-6 * share, rel=1e-6)
 
 
 def test_trim_scales_up_current_only():

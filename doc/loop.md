@@ -28,7 +28,7 @@ ngspice lets an edge computed from a smooth node fall between two long time step
 | static_phase_error_ps | magnitude of the mean t_fb - t_ref over the same edges |
 | early_pct | share of the pfd's early output read half a reference period after each of those edges, after the capture flip-flop has taken that comparison |
 
-The model (`berylpll.loop.transient`) is run from the same start (vc1 and vctrl at the preset, the first measured phase error, no frequency error, and the net charge of the model's pump at that vctrl and code) and compared at every reference edge of the first 2.5 us.
+The model (`berylpll.loop.transient`) is run from the same start (vc1 and vctrl at the preset, the first measured phase error, no frequency error, and the net charge of the model's pump at that vctrl and code) and compared at every reference edge of the first 2.5 us. Its pump current is the model's DN current at that vctrl, taken from the pump curve of the parameter file, since the pump copies the ring current.
 
 ## Ten-cycle run
 
@@ -43,11 +43,32 @@ A first pass runs with the pump off (cp_en low) and no reference until the secon
 | ref_spur_dbc | larger sideband at 800 ± 50 MHz of clk_out over the last five reference cycles |
 | power_mw | vdd times the mean supply current over the last five cycles, clk_out into 0.5 pF |
 
+Beside ref_spur_dbc the bench prints the model's estimate of the same sidebands, from the net charge at the trim code and the final vctrl and the v2i's measured response at 50 MHz (see the phase-domain model).
+
 The model is run from the state at the first reference edge (vc1, vctrl, the measured error, the first pass's frequency offset and the pump's net charge) and compared at each of the ten edges. step_error_pct is the larger of the two comparisons, each the largest difference of model and transistor phase error as a share of its step.
 
 ## Results
 
-The figures below come from `signoff sim signoff/berylpll.toml loop --corner CORNER --out /tmp/final/loop-CORNER` at each corner, with the extracted ring core, the schematic of every other block and C2 of 1.05 pF. The settling run's stand-in is fitted to the extracted core, and the ten-cycle run simulates it. The logic's SAR, run around the model fitted at each corner, picked the band and code of the table. The last column gives the schematic figures with estimated wire loads, from the clean-clone CI run of 6e7c7e1, at the corner named.
+With the pump taken from the ring current (v2i with its pump copy at k = 24, pump for ipump of 25 to 60 uA, filter of 13.0 kOhm, 36.4 pF and 0.25 pF), the bench ran at tt_27c_1v80 as `signoff sim signoff/berylpll.toml loop --corner tt_27c_1v80 --out /tmp/model/loop_tt4` on commit 8e2f5d9, extracted ring core and the schematic of every other block. The logic's SAR around the model picked band 5 and trim code 7.
+
+| Figure | tt_27c_1v80 | Row limit | Run |
+|---|---|---|---|
+| hold_error_ps | 2.38 | at most 200 | settling |
+| static_phase_error_ps | 2.14 | at most 80 | settling |
+| early_pct | 0 | 30 to 70 (own row, pending) | settling |
+| count_errors | 0 | 0 | ten-cycle |
+| correction_sign | 1 | 1 | ten-cycle |
+| ref_spur_dbc | -55.17 | at most -35 | ten-cycle |
+| model estimate of the same sidebands (dBc) | -70.1 | | model |
+| power_mw | 5.326 | at most 14 | ten-cycle |
+| step error against the settling run (%) | 8.20 | | settling |
+| step error against the ten-cycle run (%) | 5.93 | | ten-cycle |
+| step_error_pct, the larger | 8.20 | at most 20 | both |
+| model fit / both runs (min of one core) | 6.3 / 8.2 | | |
+
+Every row but loop_early_balance is met. With C2 of 0.40 pF the same run had read -55.60 dBc, 2.10 ps and 7.53 % (out folder /tmp/model/loop_tt3), so the smaller C2 costs 0.4 dB of spur. The slow and fast corners were not run with the self-biased pump.
+
+The first release's figures below come from `signoff sim signoff/berylpll.toml loop --corner CORNER --out /tmp/final/loop-CORNER` at each corner, with the extracted ring core, the schematic of every other block and C2 of 1.05 pF. The settling run's stand-in is fitted to the extracted core, and the ten-cycle run simulates it. The logic's SAR, run around the model fitted at each corner, picked the band and code of the table. The last column gives the schematic figures with estimated wire loads, from the clean-clone CI run of 6e7c7e1, at the corner named.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Row limit | Run | Schematic, worst |
 |---|---|---|---|---|---|---|

@@ -12,11 +12,21 @@ and the open loop, with Kvco in Hz/V at the lock point, is
 
     G(s) = Icp Z(s) Kvco H(s) exp(-s Td) / (N s),   Td = 1 / (2 fref) + tr
 
-where H(s) is the v2i-to-frequency response as a product of real poles 1/(1 + s/(2π p)), and Td is the pump's sampling delay of half a reference period plus the PFD's reset width tr. The closed loop is N·G/(1 + G), the output phase over the reference phase. The bandwidth is the highest frequency at which it falls through N/√2, and the phase margin is 180° plus the phase of G where |G| = 1, taken from its poles, zero and delay so that it never wraps.
+where H(s) is the v2i's response from vctrl to vring over its dc value, as measured by .ac at the lock point, and Td is the pump's sampling delay of half a reference period plus the PFD's reset width tr. The closed loop is N·G/(1 + G), the output phase over the reference phase. The bandwidth is the highest frequency at which it falls through N/√2, and the phase margin is 180° plus the phase of G where |G| = 1, taken from its poles, zero and delay and the unwrapped phase of H so that it never wraps.
+
+H(s) is interpolated from the measured complex response, its magnitude in log-log and its unwrapped phase against log frequency, so a peak of the amplifier above the loop's band (up to 1.29 at 32 MHz at tt_27c_1v80 on the first copy of the v2i) enters the open loop, the margin and the reference spur estimate as measured. Real poles fitted to the phase below 10 MHz are still kept, because the per-cycle `transient` needs a state-space form, and the bench prints the margin with each form at every lock point. A unit test holds the margin to a hand computation for a v2i that peaks, where the poles alone miss it.
+
+The pump copies the ring current: the v2i delivers ipump = iring/k into the pump's own diode. With γ = d ln f / d ln iring and Gm = d iring / d vctrl at the lock point, Kvco = γ·Gm·f/iring, and because f = N·fref in lock,
+
+    Icp·Kvco/N = γ·Gm·fref/k
+
+which does not depend on vctrl, band, ratio or supply. The model bench reads γ from the two chain runs either side of each lock point and their v2i currents, Gm from the same currents, and k from the ring current and the pump current that bias, v2i and cp give together with vring held at the lock point's vring. It prints Icp·Kvco/N both ways at each lock point.
+
+The reference spur estimate takes the net charge q of one comparison at zero error (code 8, the lock point's vctrl) as a narrow pulse, whose fundamental 2·q·fref flows into Z(fref). The ripple reaches the ring through H(fref) and Kvco, and each sideband holds half the modulation index, 20·log10(Kvco·|H(fref)|·2·q·|Z(fref)|/(2 fref)). It counts only the ripple of the net charge, not the pump's switching transients or any path that bypasses vctrl, so it shows the v2i's share and not the whole spur. The loop bench prints the same estimate beside its measured ref_spur_dbc: -70.1 dBc against -55.2 dBc measured in the ten-cycle transistor run at tt_27c_1v80 (`signoff sim signoff/berylpll.toml loop --corner tt_27c_1v80 --out /tmp/model/loop_tt4`).
 
 For the textbook loop without C2, delay or v2i, ωn² = Icp·Kvco/(N·C1) and ζ = R·C1·ωn/2. The unit tests hold the code to that loop's natural frequency, damping, phase margin (65.5° at ζ = 0.707) and bandwidth (2.058·ωn at ζ = 0.707).
 
-`transient` steps the loop once per reference cycle. At each reference edge the pump runs for |error| (UP when fb is late) and then, over the reset width, adds the net charge that the pump delivers at zero phase error. Filter.step gives the exact voltages on C1 and vctrl for each constant current, and the rest of the cycle is cut into 16 steps. Over each step vctrl is taken as linear in time, and the v2i poles and the fb phase are advanced by the exact matrix exponential, so the phase error at the next edge is
+`transient` steps the loop once per reference cycle, with the v2i as its fitted poles. At each reference edge the pump runs for |error| (UP when fb is late) and then, over the reset width, adds the net charge that the pump delivers at zero phase error. Filter.step gives the exact voltages on C1 and vctrl for each constant current, and the rest of the cycle is cut into 16 steps. Over each step vctrl is taken as linear in time, and the v2i poles and the fb phase are advanced by the exact matrix exponential, so the phase error at the next edge is
 
     e(k+1) = e(k) - (1 / (N fref)) ∫ (f_error + Kvco (x - v0)) dt
 
@@ -55,7 +65,11 @@ Each quantity is measured at the corner by berylpll/characterise/model.py throug
 | f(vctrl) of every band | bias, v2i, ring core and restorers together (chain.oscillate) at vctrl 0.2, 0.45, 0.85, 1.25 V and vdd - 0.2 V. Band 0 runs one vctrl at a time, each run set from the last; each later band is set from the two below it, so its five runs share one deck (chain.oscillate_all), each tran from its own operating point. Only the reading of the models, about 1.5 s a deck, is shared |
 | lock points | every band whose window of 0.45 to 1.25 V holds 600, 700 or 800 MHz, and the band nearest at vmid where none does |
 | Kvco, vring and the ring's load at a lock point | the same chain 30 mV either side of the lock point, with the v2i's dc current at the measured vring. The runs of every lock point share one deck |
-| v2i-to-frequency poles | .ac of bias and v2i from vctrl to vring, the ring standing as its small-signal resistance along the band and its capacitance on vring (.ac with the taps held at snapshots of a cycle). One or two real poles are fitted to the phase below 10 MHz |
+| v2i response | .ac of bias and v2i from vctrl to vring, the ring standing as its small-signal resistance along the band and its capacitance on vring (.ac with the taps held at snapshots of a cycle), 10 kHz to 1 GHz at every lock point. The response itself goes into the loop, and one or two real poles fitted to its phase below 10 MHz go into `transient` |
+| γ, Gm and iring at a lock point | the two chain runs either side of it and the v2i's dc currents at their vctrl and vring |
+| pump at a lock point | bias, v2i and cp on one supply with vctrl and vring held at the lock point's, ipump read through a zero-volt source, UP at every code and DN. One deck for each supply: the corner's, 1.71 and 1.89 V, and 0.95 and 1.05 of the corner's |
+| pump mismatch | 30 dc runs of the same deck at the 800 MHz lock point, code 8, each on the corner's header with the kit's mismatch switch on and its own seed (1 to 30), the sampling that signoff gives the cp_match bench |
+| pump curve for the cold start | the same deck at the band vctrl points with vring from the 800 MHz lock point's band, UP at code 8 and DN |
 | filter R, C1, C2 | the lpf of the run's netlist, fitted to its impedance from 10 kHz to 100 MHz |
 | pump current and trim step | dc runs of bias and cp with UP or DN held on, at 0.45, 0.85 and 1.25 V and every code at 0.85 V |
 | net pump charge at zero phase error | pfd, cp and bias with ref and fb rising at the same instant, one whole cycle, at codes 0, 8 and 15 and vctrl 0.45, 0.85 and 1.25 V. Codes between are interpolated |
@@ -67,54 +81,73 @@ Each quantity is measured at the corner by berylpll/characterise/model.py throug
 | v2i, bias and pump noise | .noise of bias and v2i at the lock point (output vring) and of bias and cp with both switches on (output the current into vctrl), device by device |
 | pfd timing noise | .noise of the pfd's ref and fb input buffers held at their threshold, over the buffers' edge rate |
 
-The dividers' own stages, the restorers and the output buffer are not in the jitter estimate, and the v2i's response is represented by real poles that follow its phase below 10 MHz while its peak near 20 MHz is left out (the bench prints the size of that peak at each lock point).
+The dividers' own stages, the restorers and the output buffer are not in the jitter estimate.
 
 The bench writes the parameters as JSON (model_params.json in the run folder) for the logic bench's per-cycle model, and the phase noise by source as phase_noise.csv. The cold-start lock time comes from `tb/run.py --case cold_start` at each ratio with that file.
+
+In the per-cycle model (berylpll/cycle.py) the pump's currents move with vctrl during acquisition, as the ring current that the pump copies does. UP at a code is pump_current times the UP curve over the mean of both curves at vmid, times 1 + trim_step·(code - 8), and DN is pump_current times the DN curve over the same mean. The two curves are kept apart because UP loses its headroom above the window while DN keeps rising (see the note on overlap_3pct with a pump that follows vctrl). The curves are read at one band's vring, and the band's own vring moves the ring current at a given vctrl by a few percent, which the model leaves out. A file without pump_curve describes the fixed pump of the first release.
 
 | Key | Content |
 |---|---|
 | source | the command, corner and netlist kind that made the file |
 | reference_hz, vdd, vmid | 50 MHz, the corner's supply, 0.85 V |
 | filter | resistance, c1, c2 |
-| pump_current, trim_step | mean of UP at code 8 and DN at 0.85 V, and the share of it per trim code |
+| pump_current, trim_step | mean of UP at code 8 and DN at 0.85 V with vring held at 1.1 V, and the share of it per trim code |
+| pump_curve | band, vctrl, and UP at code 8 and DN at each vctrl, in ampere |
 | net_charge | vctrl, code and the net pump charge per comparison in coulomb, UP positive |
 | reset_width, arbiter_offset, slip_threshold | seconds; the offset is the fb delay at which early flips |
 | bands | vctrl and frequency of each band |
 | kvco_lock | Kvco at the lock point that the band search picks, by ratio |
 | v2i_poles | poles of the v2i at the 800 MHz lock point, Hz |
+| v2i_response | frequency, real and imag of the v2i's measured response at that lock point |
 | start_time | seconds |
 
 ## Results
 
-Runs: `signoff sim signoff/berylpll.toml model --corner CORNER --out /tmp/final/model-CORNER` at each corner, with the extracted ring core (Magic, wiring capacitance, no resistance), the schematic of every other block and C2 of 1.05 pF in the filter. Bandwidth and phase margin are taken at every lock point with the pump scaled to vdd of 1.71 and 1.89 V as well. All figures are model figures, and jitter figures are estimates.
+Runs: `signoff sim signoff/berylpll.toml model --corner CORNER --out /tmp/model/RUN` with RUN m8 (tt_27c_1v80), m9 (ss_125c_1v71) and m7 (ff_m40c_1v89), on the circuits of commit 8e2f5d9: the extracted ring core (Magic, wiring capacitance, no resistance), the schematic of every other block, the v2i with its pump copy at k = 24 and every cell degenerated, the pump for ipump of 25 to 60 uA, and the filter of 13.0 kOhm, 36.4 pF and 0.25 pF. All figures are model figures, and jitter figures are estimates from simulated sensitivities and device noise.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | lock points | 6 | 6 | 8 |
-| Kvco/f at the lock points (/V) | 0.286 to 0.398 | 0.296 to 0.374 | 0.294 to 0.402 |
-| pump current at 0.85 V (uA) | 37.5 | 30.0 | 47.2 |
-| trim step (%) | 3.00 | 2.98 | 3.02 |
-| filter R, C1, C2 | 13.38 kOhm, 33.05 pF, 1.07 pF | 15.97 kOhm, 37.09 pF, 1.20 pF | 11.21 kOhm, 29.22 pF, 0.94 pF |
-| reset width (ps) | 256 | 370 | 182 |
-| arbiter offset (ps) | -0.5 | -0.5 | -0.5 |
-| net charge at code 8, 0.45 / 0.85 / 1.25 V (fC) | 1.25 / 0.38 / -0.37 | 1.38 / 0.39 / -0.86 | 1.24 / 0.56 / 0.01 |
-| v2i poles at 800 MHz (MHz) | 27.4 | 20.0 | 41.3 |
-| start time of the ring current (us) | 0.60 | 1.00 | 0.46 |
-| bandwidth (MHz) | 1.69 to 2.89 | 1.77 to 2.87 | 1.81 to 2.85 |
-| phase margin (deg) | 57.2 to 61.0 | 55.8 to 62.0 | 57.4 to 58.7 |
-| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 6.78 | 8.62 | 5.52 |
-| of it ring devices / v2i / bias (ps rms) | 3.15 / 5.69 / 0.61 | 4.42 / 7.00 / 0.82 | 2.47 / 4.69 / 0.47 |
-| of it pump / loop resistor / reference / pfd (ps rms) | 1.51 / 0.93 / 0.43 / 0.24 | 1.84 / 1.15 / 0.42 / 0.40 | 1.22 / 0.73 / 0.44 / 0.13 |
-| static supply gain at 800 MHz (%/%) | -0.026 | -0.040 | -0.018 |
-| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 5.8 | 7.6 | 9.3 |
-| lock time from cold start (us) | 7.2 to 7.8 | 7.8 | 7.8 |
-| CPU (minutes of one core) | 6.6 | 6.8 | 7.9 |
+| Kvco/f at the lock points (/V) | 0.285 to 0.397 | 0.294 to 0.371 | 0.295 to 0.403 |
+| γ = d ln f / d ln iring | 0.775 to 0.799 | 0.761 to 0.785 | 0.774 to 0.798 |
+| Gm = d iring / d vctrl (mA/V) | 0.412 | 0.343 | 0.493 to 0.494 |
+| k = iring over the pump current (mean of UP at code 8 and DN) | 23.87 to 24.06 | 23.88 to 24.00 | 23.80 to 23.91 |
+| iring over ipump | 23.88 to 23.97 | 23.90 to 23.96 | 23.87 to 23.96 |
+| Icp·Kvco/N (uA·MHz/V) | 664 to 687 | 546 to 564 | 799 to 826 |
+| untrimmed UP/DN - 1, mean and sigma of 30 samples (%) | -0.57, 0.90 | -0.76, 0.82 | -0.61, 0.96 |
+| codes that cancel ±3 sigma | 7 and 9 | 7 and 9 | 7 and 9 |
+| pump current at 0.85 V, vring 1.1 V (uA) | 40.6 | 34.9 | 47.3 |
+| trim step (%) | 3.01 | 3.01 | 3.03 |
+| filter R, C1, C2 | 12.99 kOhm, 36.34 pF, 0.27 pF | 15.51 kOhm, 40.79 pF, 0.30 pF | 10.89 kOhm, 32.14 pF, 0.24 pF |
+| reset width (ps) | 256 | 369 | 182 |
+| net charge at code 8, 0.45 / 0.85 / 1.25 V (fC) | 1.26 / 0.37 / -0.12 | 1.30 / 0.32 / -0.55 | 1.23 / 0.59 / 0.30 |
+| largest v2i peak at a lock point | none (1.00) | none (1.00) | none (1.00) |
+| margin of the measured v2i over its fitted poles (deg) | +1.1 to +1.8 | +0.9 to +1.6 | +1.0 to +1.7 |
+| bandwidth, row bandwidth (MHz) | 2.02 to 2.16 | 2.03 to 2.20 | 2.07 to 2.13 |
+| phase margin, row phase_margin (deg) | 64.3 to 66.3 | 63.7 to 67.7 | 62.6 to 63.4 |
+| phase margin at the cancelling codes, row phase_margin_design (deg) | 64.3 to 66.3 | 63.6 to 67.7 | 62.5 to 63.5 |
+| phase margin at codes 0 and 15, row phase_margin_trim_ends (deg) | 63.6 to 66.3 | 62.0 to 67.5 | 60.2 to 64.2 |
+| bandwidth at the cancelling codes (MHz) | 1.99 to 2.20 | 1.98 to 2.23 | 2.06 to 2.17 |
+| row bandwidth_spread | 1.106 | 1.129 | 1.055 |
+| reference spur estimate at the lock points (dBc) | -84.8 to -64.2 | -84.3 to -67.9 | -69.8 to -58.9 |
+| start time of the ring current (us) | 2.28 | 2.90 | 1.82 |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 4.11 | 5.14 | 3.36 |
+| of it v2i and source, row v2i_jitter (ps rms, estimate) | 2.55 | 2.99 | 2.11 |
+| of it ring devices / bias (ps rms) | 2.92 / 0.15 | 3.81 / 0.15 | 2.39 / 0.14 |
+| of it pump / loop resistor / reference / pfd (ps rms) | 0.91 / 0.88 / 0.43 / 0.24 | 1.21 / 1.05 / 0.42 / 0.43 | 0.68 / 0.70 / 0.44 / 0.13 |
+| static supply gain at 800 MHz (%/%) | -0.024 | -0.039 | -0.017 |
+| ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 2.5 | 6.0 | 2.5 |
+| lock time from cold start at ratio 12 / 14 / 16 (us) | 14.46 / 7.82 / 7.18 | 24.68 / 14.46 / 8.46 | 24.04 / 14.46 / 8.46 |
+| CPU (minutes of one core) | 8.2 | 7.6 | 10.3 |
 
-Every row of the model is met at every corner, and the jitter estimate is within the specification's stretch of 9 ps. The least phase margin is 55.8 degrees, 0.8 degrees above the limit, at ss_125c_1v71 in band 7 at vctrl 0.472 V (N = 16) with the pump scaled to vdd of 1.89 V. The widest bandwidth, 2.89 MHz at tt_27c_1v80, lies 0.11 MHz under its limit. The extracted core runs slower than the schematic with estimated wire loads, so the lock points move to higher bands and lower vctrl, where Kvco/f is larger. C2 of 0.63 pF raised the least margin to 58.9 degrees but was not kept, because the logic bench's ratio_change case failed on the parameter file fitted with it (see the note on the phase margin on the extracted ring core). The schematic with estimated wire loads and the same filter had given 1.63 to 2.78 MHz, 57.3 to 62.4 degrees and 6.76, 8.65 and 5.51 ps rms. The first filter (C2 of 1.75 pF) and the unfiltered offset reference gave 53.8 to 57.5 degrees and 49.8 to 79.5 ps rms on the schematic, of which 46.5 to 75.1 ps came from the bias block (see the design notes on the phase margin of the first filter and on the offset reference's noise, and the record of attempts for jitter_rms).
+The rows bandwidth and phase_margin are read at every lock point with vdd of 1.71 V, the corner's own and 1.89 V, and the loop's current the mean of UP at code 8 and DN, each measured at that supply. The design rows add vdd at 0.95 and 1.05 of the corner's. The bandwidth at the typical lock point (ratio 16, band 5, vctrl 0.879 V at tt_27c_1v80) is 2.06 MHz. Icp·Kvco/N stays within 3.5 % over the lock points of a corner, as γ·Gm·fref/k predicts, and the bench's two readings of it agree to 0.01 %. Across the corners it follows Gm, 546 to 826 uA·MHz/V, but the loop resistor is the same res_high_po as the v2i's, so Gm·R stays at 5.32 to 5.37 kOhm·mA/V and Icp·R·Kvco/N with it. The bandwidth therefore moves by only 2.02 to 2.20 MHz over the three corners. The least margin at the design points is 62.5 degrees at ff_m40c_1v89, where the kit's resistor and MIM corners put the zero at 0.45 MHz. The spread within a corner comes from the cancelling codes (1.03 to 1 in the loop's current between codes 7 and 9), the v2i's response at the different lock points (1.05) and the supply (1.03).
+
+Every row of the model bench is met at every corner but lock_time at ss_125c_1v71 and ff_m40c_1v89 (24.68 and 24.04 us at ratio 12 against 20). v2i_jitter is met with 0.01 ps to spare at ss_125c_1v71, and jitter_rms stays under the design target of 6 ps at every corner. The lock times of 14.5 to 24.7 us come from the v2i's start time, which its 25 pF filter capacitor on pf raised from 0.60, 1.04 and 0.46 us to 2.28, 2.90 and 1.82 us, longer than START's 50 reference cycles (see the note on the v2i's start time and the band search). The first release, with the pump fixed at 38.5 uA·vdd/1.8 V and the filter of 13.4 kOhm, 33 pF and 1.05 pF, had given 1.69 to 2.89 MHz and 55.8 to 62.0 degrees over 46 lock points.
 
 The noise estimate was checked by hand for its two largest sources before the redesign (see the design note on resistor and bipolar noise in the sums). The device noise of M30 of bias, worked through its mirror ratio, the v2i's gain from pref to the ring current, Kvco/Gm and the loop's high pass, gives 34.5 ps against the model's 36.1 ps, and M45 of the v2i gives 9.3 ps against 9.5 ps. The check found that the sums left out every resistor and bipolar, which is mended.
 
-The v2i's response at the lock points with the highest vctrl peaks by up to 1.43 at 50 MHz at the fast corner in the runs above (the real poles follow its phase below 10 MHz), against 1.19 before the amplifier was made less degenerated.
+The v2i's response no longer peaks at any lock point (1.43 at 50 MHz at the fast corner in the first release, 1.34 on the first copy at k = 24). The loop takes the response as measured, which gives 0.9 to 1.8 degrees more margin than the poles fitted below 10 MHz, because its phase above 10 MHz lags less than theirs, and 0.4 to 3.3 dB more reference spur estimate. On the first copy at k = 24, whose amplifier still peaked, the measured response raised the spur estimate by 3.5 to 5.9 dB at ff_m40c_1v89 (/tmp/model/m2).
 
 ![Phase noise by source](plots/phase_noise.png)
 
