@@ -76,6 +76,8 @@ module berylpll_sequencer (
     logic        faster;
     logic        slower;
     logic        neighbour;
+    logic        realign;
+    logic        realigned;
 
     // lock monitor
     logic [4:0]  monitor_timer;
@@ -139,6 +141,12 @@ module berylpll_sequencer (
     assign lock_found = window_end && count_ok && !monitor_slip && !slip;
     assign last_ok = last_count >= LOCK_WINDOW - 1 && last_count <= LOCK_WINDOW + 1;
 
+    // a pull-in that ends on the right frequency with the phase still slipping restarts the
+    // dividers once, because near a band's end the ring cannot run fast enough to take the
+    // error out before the time-out; two whole windows of exactly 32 edges, and never on a relock
+    assign realign = state == ACQUIRE && next == ACQUIRE && window_end && monitor_next == LOCK_WINDOW
+                     && last_count == LOCK_WINDOW && (monitor_slip || slip) && !realigned;
+
     assign slips_next = (slip_active ? slips : 3'd0) + {2'd0, slip};
     assign slip_limit = slip && slips_next >= SLIP_LIMIT;
 
@@ -196,6 +204,7 @@ module berylpll_sequencer (
             below_count <= 12'd0;
             above_count <= 12'd0;
             tried <= 1'b0;
+            realigned <= 1'b0;
             relock <= 1'b0;
             acquire_count <= 10'd0;
             search_fail <= 1'b0;
@@ -209,6 +218,7 @@ module berylpll_sequencer (
                 below_valid <= 1'b0;
                 above_valid <= 1'b0;
                 tried <= 1'b0;
+                realigned <= state == LOCKED;
                 acquire_count <= 10'd0;
                 relock <= state == LOCKED;
                 case (next)
@@ -269,6 +279,7 @@ module berylpll_sequencer (
                     ACQUIRE: begin
                         timer <= timer + 9'd1;
                         acquire_count <= acquire_next;
+                        if (realign) realigned <= 1'b1;
                         if (window_end) relock <= 1'b0;
                         if (timeout) begin
                             timer <= 9'd0;
@@ -278,6 +289,7 @@ module berylpll_sequencer (
                             end else if (neighbour) begin
                                 band <= faster ? band + 3'd1 : band - 3'd1;
                                 tried <= 1'b1;
+                                realigned <= 1'b0;
                             end
                         end
                     end
@@ -334,9 +346,9 @@ module berylpll_sequencer (
             locked <= 1'b0;
         end else begin
             en <= next != OFF;
-            cp_en <= next == ACQUIRE || next == LOCKED;
+            cp_en <= (next == ACQUIRE || next == LOCKED) && !realign;
             force_vmid <= next == START || next == SEARCH;
-            div_rst <= next == OFF || next == START || (next == SEARCH && (entry || phase == RESET));
+            div_rst <= next == OFF || next == START || (next == SEARCH && (entry || phase == RESET)) || realign;
             locked <= next == LOCKED;
         end
     end
