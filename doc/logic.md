@@ -43,7 +43,7 @@ The register port can be used from the third rising edge of clk_ref after rst_n 
 | OFF | 0 | div_rst | enable is set (to START) |
 | START | 1 | en, force_vmid, div_rst | 200 cycles have passed (to SEARCH) |
 | SEARCH | 2 | en, force_vmid, and div_rst for its first 3 cycles | the band is chosen (to ACQUIRE) |
-| ACQUIRE | 3 | en, cp_en | lock is found (to LOCKED), or a time-out leaves no band to try (to SEARCH) |
+| ACQUIRE | 3 | en, cp_en, and div_rst for one cycle at a realignment | lock is found (to LOCKED), or a time-out leaves no band to try (to SEARCH) |
 | LOCKED | 4 | en, cp_en, locked | lock is lost or the watchdog holds the pump (to ACQUIRE or SEARCH) |
 
 From any state, enable low goes to OFF. A write to CTRL that changes the division or the band override while enable stays set goes to START. A write is compared by what it means: ratio codes 10 and 11 both divide by 16, and the override value counts only while the override is enabled, so rewriting the same setup in another form keeps the loop locked. Every entry to SEARCH holds the dividers in reset. The outputs are registered with the state, and the locked pin follows one cycle later from its own flip-flop, which the watchdog can clear. force_vmid is already high in START, so vctrl has settled at vmid before the first count (the lpf bench settles within 0.54 µs at typical). START lasts 4 µs because the v2i's offset filter, 25 pF of MIM on pf, takes 1.8 to 2.9 µs after en to bring the ring current within 1 % (model bench, the v2i's start-up run at the three corners), and a search that starts earlier counts a ring that is still speeding up. The ratio output follows CTRL only in OFF and START, while the dividers are held.
@@ -57,6 +57,8 @@ fb edges are counted by a 4-bit Gray counter in the clk_fb domain. Its value cro
 ### Acquisition and lock
 
 In ACQUIRE the loop is closed from vmid. Lock is declared at the end of a 32-cycle window that holds 31 to 33 fb edges and no slip. The windows are back to back, so lock is found 32 to 64 cycles after the loop has settled.
+
+When two windows in a row hold exactly 32 fb edges and the second still saw a slip, the frequency is right but the phase error left by the pull-in is not. The sequencer then holds div_rst and drops cp_en for one cycle, which restarts fb about one ring cycle after the reference edge, and it does this once in each band that ACQUIRE tries after a search. A relock from LOCKED keeps its phase. The realignment matters where the target lies just below a band's end. The pull-in overshoots into the flat end and winds vctrl up to the rail with up to 17 ns of phase error, and 0.3 % of frequency in hand takes that out in about 280 cycles, too close to the time-out.
 
 After 300 cycles without lock, the fb edges of the whole time-out are compared with 300. Fewer means that the band is too slow, and the next band up is tried once, while more means the next band down. A count of exactly 300, a band at the end of the range, or a second time-out sets search_fail and starts SEARCH again. With the band override set, each time-out sets search_fail and ACQUIRE goes on in the override band.
 
@@ -131,6 +133,7 @@ Each case was run once on a copy of the RTL that breaks what its name claims, an
 | the hold cleared by any change of the synchronised marker (fault logic_hold_stale_edge) | reference_stop and reference_stop_after_edge, with vctrl 48.6 mV lower against a bound of 25.2 mV |
 | one early sample a bit in the SAR | trim_majority (codes 9 in three of the 12 trims) |
 | the neighbour always tried below | overlap_3pct (search_fail at both placements), neighbour_band_up |
+| the sequencer without the realignment in ACQUIRE, on the parameter file of the self-biased loop | overlap_3pct (target below band 3's end: search_fail and six searches, vctrl at the rail at each time-out) |
 | a SAR settling 40 cycles a bit instead of 32 | lock_12, lock_14, lock_16 (SAR not done within 400 cycles), trim_majority, trim_fail |
 | the bench's wait after the final code cut to 2 cycles (bench copy) | lock_12, lock_14, lock_16 (static error read 2 cycles after the final code) |
 
@@ -152,38 +155,32 @@ The first release's test printed unknown_outputs = 0 and exited 0 on the first o
 
 ## Results
 
-The figures below come from `signoff sim signoff/berylpll.toml logic --corner tt_27c_1v80`, which runs `python3 tb/reset.py` and `python3 tb/run.py` with the RTL around the model and the fitted typical parameter file above (model, no transistors). All 18 cases passed (failures = 0, cases = 18), and the reset test gave unknown_flops = 0, reset_value_errors = 0 and unknown_outputs = 0 over 210 flip-flop bits (208 in the gate-level netlist) and 28 reset values. The bench took 32 s.
+The figures below come from `python3 tb/run.py --out /tmp/lead/logicRE` and `python3 tb/reset.py --out /tmp/lead/resetRE`, with the RTL around the model and the committed typical parameter file of the self-biased loop (tests/cases/model_typical.json, from a model run at tt_27c_1v80), model and no transistors. All 18 cases passed (failures = 0, cases = 18), and the reset test gave unknown_flops = 0, reset_value_errors = 0 and unknown_outputs = 0.
 
 | Case | Result | Figures |
 |---|---|---|
-| lock_12 | pass | lock in 7.18 µs, band 3 at vctrl 0.796 V, trim code 7, static phase error 4.0 ps from 52 cycles after the final code |
-| lock_14 | pass | lock in 7.82 µs, band 4 at vctrl 0.783 V, trim code 7, static phase error 3.3 ps from 52 cycles after the final code |
-| lock_16 | pass | lock in 7.82 µs, band 5 at vctrl 0.876 V, trim code 7, static phase error 8.7 ps from 52 cycles after the final code |
-| trim_majority | pass | code 7 in 11 trims and 6 in one, expected 7, 42.0 ps rms at the pfd |
-| trim_fail | pass | end code 0, trim_fail 1, static phase error -84.7 ps |
-| reference_stop | pass | cp_en low 21.83 ns, locked 43.38 ns and lol 104.22 ns after the first missing reference edge; vctrl 24.0 mV lower against a bound of 25.2 mV |
+| lock_12 | pass | lock in 10.18 µs, band 3 at vctrl 0.800 V, trim code 7, static phase error 6.5 ps from 52 cycles after the final code |
+| lock_14 | pass | lock in 11.46 µs, band 4 at vctrl 0.787 V, trim code 7, static phase error 6.1 ps |
+| lock_16 | pass | lock in 10.82 µs, band 5 at vctrl 0.880 V, trim code 7, static phase error 9.2 ps |
+| trim_majority | pass | code 7 in 10 trims and 8 in two, expected 7, 42.3 ps rms at the pfd |
+| trim_fail | pass | end code 0, trim_fail 1, static phase error -68.9 ps |
+| reference_stop | pass | cp_en low 23.0 ns, locked 43.64 ns and lol 104.06 ns after the first missing reference edge; vctrl 21.5 mV lower against a bound of 26.8 mV |
 | reference_stop_after_edge | pass | the same, with the last falling edge 300 ps before the fb edge |
-| override_unreachable | pass | search_fail at 7.52 µs |
-| overlap_3pct | pass | bands 3 then 4 at both placements, locked in band 4 at 0.261 V (above, 17.02 µs) and 0.250 V (below, 16.38 µs) |
-| neighbour_band | pass | bands moved up by 1.3707, bands 5 then 4, locked 7.94 µs after ACQUIRE began |
-| neighbour_band_up | pass | bands moved down by 0.7745, bands 5 then 6, locked 7.94 µs after ACQUIRE began |
+| override_unreachable | pass | search_fail at 10.52 µs |
+| overlap_3pct | pass | above: bands 3 then 4, locked in band 4 at 0.261 V in 20.02 µs; below: band 3 realigned and locked at 1.440 V in 15.94 µs |
+| neighbour_band | pass | bands moved up by 1.372, bands 5 then 4, locked 9.22 µs after ACQUIRE began |
+| neighbour_band_up | pass | bands moved down by 0.774, bands 5 then 6, locked 9.22 µs after ACQUIRE began |
 | reference_step | pass | 4 slips in the 16 cycles after the step, back to LOCKED through ACQUIRE |
-| reference_step_sweep | pass | 26 steps, 24 through ACQUIRE, a hold at the 12 steps of 11.69 ns or more either way, longest relock 103 cycles |
+| reference_step_sweep | pass | 26 steps, 24 through ACQUIRE, a hold at 11 of them, longest relock 103 cycles |
 | dont_care_writes | pass | |
 | enable_clear | pass | |
 | relock | pass | band 5 to band 7 through ACQUIRE and SEARCH |
 | ratio_change | pass | relocked at N = 12 in band 3 |
-| cold_start | pass | lock in 7.82 µs, band 5, trim code 7, no flag |
+| cold_start | pass | lock in 10.82 µs, band 5, trim code 7, no flag |
 
-Lock is 0.02 µs later than with the first release's RTL, because the locked pin now follows the state through its own flip-flop.
+Lock comes about 3 µs later than in the first release because START lasts 4 µs.
 
-In overlap_3pct with the target 0.3 % below the end of band 3, band 3 can reach the target only at 1.446 V, 10 mV from its end. The pull-in from vmid overshoots past the end and winds up to the rail, where the band holds 802.4 MHz, so with 0.3 % of frequency in hand it cannot be pulled back within the 300-cycle time-out. The fb count of the time-out is below 300, band 4 is tried and locks. This is the windup of the note named above, at the model's flat band end.
-
-ratio_change passes on this file but failed on a file fitted with C2 of 0.63 pF and an earlier drawing of the core, where the ring ran at 599.18 MHz, 0.14 % off 600 MHz, on the edge where locked rose, and C2 therefore stays at 1.05 pF (see the note on the phase margin on the extracted ring core).
-
-The table above was run on the file of the first release. On the file of the self-biased loop (`python3 tb/run.py --out /tmp/model/logic3`, file from /tmp/model/m8) 16 of the 18 cases pass. lock_12 and lock_14 fail, because the ring current's start time of 2.28 µs outlasts START, so the first search picks a band too high and the trim then leaves 31.4 and 29.6 ps of static error at the bottom of that band (see the note on the v2i's start time and the band search). With start_time set to 0.9 µs in a copy of the file those two pass and overlap_3pct fails on the target-below side, where the pump that follows vctrl leaves the count more than one off at the time-out (see the note on overlap_3pct with a pump that follows vctrl).
-
-DN runs for one fb period after the reference stops, as the two-fb-edge rule allows, and that period is 21.82 ns rather than 20 ns because DN's I·R step of about 0.5 V on vctrl slows the ring while it flows. At the fitted 37.5 µA into C1 + C2 = 34.1 pF this lowers vctrl by 24.0 mV. The plan's "about 20 mV" was worked out for 32 µA and an unstretched period. The case holds vctrl to the charge of the period that it measures, with 5 % for the filter's redistribution, so it still fails if the pump runs past the second fb edge.
+DN runs for one fb period after the reference stops, as the two-fb-edge rule allows, and that period is 23.0 ns rather than 20 ns because DN's I·R step of about 0.5 V on vctrl slows the ring while it flows. On the typical file this lowers vctrl by 21.5 mV. The case holds vctrl to the charge of the period that it measures, with 5 % for the filter's redistribution, so it still fails if the pump runs past the second fb edge.
 
 Two faults of signoff/berylpll.toml plant logic bugs for row logic_bench. logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a synchronised reference edge, so it flags a missing reference whenever the ring runs faster than the reference during the search. On a copy of the project with the patch applied, `python3 tb/run.py` failed 17 of its 18 cases (all but override_unreachable). logic_hold_stale_edge (tests/faults/logic_hold_stale_edge.patch) clears the hold on any change of the synchronised marker, and on a copy with that patch reference_stop and reference_stop_after_edge failed, and only they (failures = 2).
 
