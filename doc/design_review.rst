@@ -278,3 +278,68 @@ logic_reset) that now covers each.
      - The hold captures the marker at its set and clears only on a synchronised value different from it.
      - Cases reference_stop and reference_stop_after_edge, and the fault logic_hold_stale_edge, under which both
        fail.
+
+Review of the first release: the loop gain and the v2i
+------------------------------------------------------
+
+The first release met every row, but its bandwidth followed where vctrl settled and its v2i gave most of the jitter.
+The findings below were fixed in the pump's reference, the v2i, the filter and the model. Figures are from the
+model bench (model estimates from simulated sensitivities and device noise) and the block benches on the
+schematic with the extracted ring core, `signoff sim signoff/berylpll.toml BENCH` at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A2
+     - With a fixed pump of 38.5 µA·vdd/1.8 V the bandwidth followed Kvco/f at the lock point, the supply and
+       Icp·R over the corners: 1.69 to 2.89 MHz and 55.8 to 62.0° over 46 lock points.
+     - serious
+     - The pump's reference is ipump, one cell in 24 of the v2i's array, so Icp·Kvco/N = γ·Gm·fref/k. The
+       model reads γ (0.76 to 0.80), Gm and k (23.8 to 24.1) at every lock point. The filter was re-set to
+       13.0 kΩ, 36.4 pF and 0.25 pF for 2 MHz. bias lost its pump reference, and the pump holds its gain within
+       0.97 to 1.03 over ipump of 25 to 60 µA.
+     - Rows bandwidth_spread (1.06 to 1.13), phase_margin_design (at least 62.5°) and phase_margin_trim_ends
+       (at least 60.2°) on the model bench, v2i_pump_ratio and v2i_pump_tracking on the v2i bench, pump_gain,
+       pump_mismatch_range and pump_trim_step_range on the cp bench. The copy with the pump fed from a fixed
+       40 µA reads a spread of 1.49.
+   * - P4
+     - At trim codes 0 and 15, UP at 0.76 and 1.21 of nominal spreads the bandwidth 1.28 by itself.
+     - serious
+     - The spread is judged at the codes that cancel the pump's untrimmed mismatch at ±3σ (codes 7 and 9, σ from
+       30 dc samples in the model bench), and the margin at codes 0 and 15 is held to 55°.
+     - Rows bandwidth_spread and phase_margin_trim_ends.
+   * - A3
+     - The v2i's sources ran at gm/Id of 13 to 17 /V, the reference was copied four times, and the offset filter
+       had 7.4 pF: 5.69, 7.00 and 4.69 ps of jitter from the v2i at tt, ss and ff.
+     - medium
+     - res_high_po degeneration under every cell and bias source (effective gm/Id of 7 to 9 /V, the headroom
+       rows set the limit), a reference cell half the array, 25 pF of MIM on pf and a resized amplifier.
+     - Row v2i_jitter (at most 3 ps): 2.55, 2.99 and 2.11 ps. The earlier v2i of the same branch read 4.0 to
+       5.5 ps.
+   * - A5
+     - The v2i's amplifier had 44 to 56° of margin, and its response peaked 1.43 at 50 MHz at ff, while the
+       model fitted only real poles below 10 MHz.
+     - medium
+     - Folding sources of 20/2 over degeneration move the second pole up, wire loads on the high-impedance
+       nodes are estimated, and the loop takes the measured response, peaking included, into the margin and
+       the spur estimate.
+     - Row v2i_loop_margin (63.4 to 72.7° by voltage injection), which fails at 45 to 55° on the copy with the
+       old folding sources, and a unit test with a peaking response.
+   * - S1
+     - The 25 pF on pf made the ring current settle 1.8 to 2.9 µs after en, longer than START's 1 µs, so the
+       search picked a band too high and the cold start took 24.7 µs at ss against 20.
+     - serious
+     - START lasts 200 reference cycles (4 µs).
+     - Row lock_time, and overlap_3pct, which bounds START to its count.
+   * - S2
+     - With the pump following vctrl, a target just below a band's end left the pull-in at the rail with up to
+       17 ns of phase error, and the time-out came before the 0.3 % of frequency in hand took it out.
+     - medium
+     - ACQUIRE restarts the dividers once after two windows of exactly 32 fb edges that still slip.
+     - overlap_3pct, which fails without it (six searches).

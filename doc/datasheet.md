@@ -34,10 +34,10 @@ interface between the two.
 | Block | Function | Page |
 |---|---|---|
 | pfd | delayed-reset PFD of kit flip-flops, NAND arbiter with a captured decision (early), slip flag | doc/pfd.md |
-| cp | switched-source pump of 38.5 µA with a follower on the idle nodes and a 4-bit UP trim | doc/cp.md |
+| cp | switched-source pump whose current is ipump from the v2i (about 40 µA at 800 MHz), with a follower on the idle nodes and a 4-bit UP trim | doc/cp.md |
 | lpf | 13.0 kΩ of res_high_po, 36.4 pF and 0.25 pF of cap_mim_m3_1, force switch to 0.85 V | doc/lpf.md |
-| bias | pump reference k·vdd/Rb, and a supply-independent, temperature-flat offset reference | doc/bias.md |
-| v2i | linear transconductor with a filtered offset, mirrored into vring by cascoded PMOS cells | doc/v2i.md |
+| bias | supply-independent, temperature-flat offset reference for the v2i | doc/bias.md |
+| v2i | linear transconductor with a filtered offset, mirrored into vring by degenerated, cascoded PMOS cells, and one cell in 24 into ipump | doc/v2i.md |
 | ring_core | five-stage feedforward ring, α = 2.5, with 1, 2 and 4 switched MIM units on every node | doc/ring_core.md |
 | restorer | AC-coupled self-biased inverter from a tap to full swing | doc/restorer.md |
 | div2, div678 | TSPC divide-by-2 and divide-by-6, 7 or 8 | doc/divider.md |
@@ -129,7 +129,7 @@ After rst_n, berylpll_ctrl sits in OFF with the dividers in reset. Writing enabl
 |---|---|---|
 | START | 200 reference cycles (4 µs) | bias, v2i, ring and pfd on; vctrl forced to vmid; dividers in reset; the v2i's offset filter settles |
 | SEARCH | 243 cycles (4.86 µs), 19 with the band override | binary search of the band at vmid, one bit a step, by counting fb against the reference over 32, 32 and 128 cycles; the band nearest the target is kept |
-| ACQUIRE | until lock, at most 300 cycles a band | force released, pump on; lock is a 32-cycle window with 31 to 33 fb edges and no slip |
+| ACQUIRE | until lock, at most 300 cycles a band | force released, pump on; lock is a 32-cycle window with 31 to 33 fb edges and no slip; two windows of exactly 32 edges that still slip restart the dividers once |
 | LOCKED | | locked high; the SAR trims the pump's UP current for 384 cycles (7.68 µs) from code 8 on 64 early samples a bit, then freezes the code |
 
 The model of the cold start, with berylpll_ctrl in Icarus, locks in 7.18 to 7.82 µs at the three ratios and corners (lock_time
@@ -345,7 +345,7 @@ tt_27c_1v80, from the run named under Performance (`python3 tools/plot_noise.py`
 | loop_early_balance, the project's own row | 0 % at tt_27c_1v80 and ff_m40c_1v89, 100 % at ss_125c_1v71 | 30 to 70 % early | the settling run has no noise, so the settled loop gives the arbiter one answer at every comparison, and one trim code moves the static error by about 17 ps (doc/attempts/loop_early_balance.md, three attempts recorded; with seeded reference jitter of the model's size the best shares were 10, 90 and 32 %) |
 | phase_spacing, a stretch row | 55.58 ps (mean plus 3 sigma of 30 samples at tt_27c_1v80) | at most 8 ps at 3 sigma | the restorers' input inverters and their replicas are minimum devices, and their threshold mismatch moves each tap's crossing; the ring taps alone give 15.56 ps (doc/ring_core.md, section Phase spacing under mismatch) |
 
-Besides the rows, the design targets of the plan that are not reached are the static phase error of 20 ps (50.6 ps
-at ss_125c_1v71, where fb settles ahead of the reference, partly from the slower fb edge at the pfd) and the logic's
-power budget of 0.3 mW (the flow's estimate in lock at typical is higher, see the power table). Thin margins
-remain on phase_margin at ss_125c_1v71 and on bandwidth at tt_27c_1v80.
+Besides the rows, the design targets of the plan that are not reached are the static phase error of 10 ps between
+the pins (50.6 ps at ss_125c_1v71 in the first release, where fb settles ahead of the reference, partly from the
+slower fb edge at the pfd) and the logic's power budget of 0.3 mW (the flow's estimate in lock at typical is higher,
+see the power table). The v2i's own jitter meets its 3 ps budget at ss_125c_1v71 with 0.01 ps to spare.
