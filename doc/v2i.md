@@ -63,7 +63,7 @@ pf reaches pref through R4 to R7, four res_high_po segments of 1000 um (4 Mohm),
 
 The nfet switches M18 and M19 (1/0.15) short both filters while tsw is high. The timer node t is held at vdd by M20 while en is low and discharged after en by M21, 1/30 of the vbn diode's current, into C3 (0.5 pF). Two inverters turn tsw off with a clean edge once t has fallen. Nothing on pf or on vcas carries a dc current, so after start-up both sit at their sources.
 
-The start is slow. When en rises, pref and pf stand at vdd, and the bias block's 25 uA alone must pull C20 and the cell gates down by 1.1 to 1.35 V, which takes 1.4 to 1.7 us. The timer's current comes from vbn, which follows pf, so tsw falls only after that (2.4 us at typical). The ring current is within 1 % of its final value 2.28, 2.90 and 1.82 us after en at tt, ss and ff (the model's start-up deck, runs /tmp/v2i/runs/model_a and /tmp/v2i/runs/model_ff), against 0.46 to 1.0 us before C20, and the start state of the logic lasts 1 us. The design note on the start with a large filter capacitor gives the consequence and what is needed.
+The start is slow. When en rises, pref and pf stand at vdd, and the bias block's 25 uA alone must pull C20 and the cell gates down by 1.1 to 1.35 V, which takes 1.4 to 1.7 us. The timer's current comes from vbn, which follows pf, so tsw falls only after that (2.4 us at typical). The ring current is within 1 % of its final value 2.28, 2.90 and 1.82 us after en at tt, ss and ff (the model's start-up deck, runs /tmp/v2i/runs/model_a and /tmp/v2i/runs/model_ff), against 0.46 to 1.0 us before C20. The logic's START state therefore lasts 4 us (see the design notes on the start with a large filter capacitor and on START).
 
 ## Supply rejection and headroom
 

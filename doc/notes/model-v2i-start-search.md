@@ -5,3 +5,5 @@ After the v2i of k = 24 was merged (25 pF of MIM on pf and 20 pF across the leve
 The start time belongs to the v2i and the length of START to the logic, so the model does not change. The figures are listed against lock_time and the logic bench until one of the two moves.
 
 On the later v2i, every cell degenerated, the start time reads 2.28, 2.90 and 1.82 us, and the cold start at ratio 12 takes 14.46, 24.68 and 24.04 us at tt, ss and ff (runs /tmp/model/m8, m9 and m7), so lock_time is missed at the slow and the fast corner.
+
+START now lasts 200 reference cycles (4 us), and the cold start locks within the limit at every corner (see the note on START and the v2i's start-up).
