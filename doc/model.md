@@ -138,12 +138,13 @@ Runs: `signoff sim signoff/berylpll.toml model --corner CORNER --out /tmp/model/
 | of it pump / loop resistor / reference / pfd (ps rms) | 0.91 / 0.88 / 0.43 / 0.24 | 1.21 / 1.05 / 0.42 / 0.43 | 0.68 / 0.70 / 0.44 / 0.13 |
 | static supply gain at 800 MHz (%/%) | -0.024 | -0.039 | -0.017 |
 | ripple jitter, worst of 0.1 to 20 MHz (ps pp, estimate) | 2.5 | 6.0 | 2.5 |
-| lock time from cold start at ratio 12 / 14 / 16 (us) | 14.46 / 7.82 / 7.18 | 24.68 / 14.46 / 8.46 | 24.04 / 14.46 / 8.46 |
+| lock time from cold start at ratio 12 / 14 / 16 (us), START of 1 us | 14.46 / 7.82 / 7.18 | 24.68 / 14.46 / 8.46 | 24.04 / 14.46 / 8.46 |
+| lock time from cold start at ratio 12 / 14 / 16 (us), START of 4 us (clean-clone CI run of cf1b4d2) | 10.18 / 11.46 / 10.82 | 10.82 / 11.46 / 10.82 | 10.18 / 10.82 / 10.18 |
 | CPU (minutes of one core) | 8.2 | 7.6 | 10.3 |
 
 The rows bandwidth and phase_margin are read at every lock point with vdd of 1.71 V, the corner's own and 1.89 V, and the loop's current the mean of UP at code 8 and DN, each measured at that supply. The design rows add vdd at 0.95 and 1.05 of the corner's. The bandwidth at the typical lock point (ratio 16, band 5, vctrl 0.879 V at tt_27c_1v80) is 2.06 MHz. Icp·Kvco/N stays within 3.5 % over the lock points of a corner, as γ·Gm·fref/k predicts, and the bench's two readings of it agree to 0.01 %. Across the corners it follows Gm, 546 to 826 uA·MHz/V, but the loop resistor is the same res_high_po as the v2i's, so Gm·R stays at 5.32 to 5.37 kOhm·mA/V and Icp·R·Kvco/N with it. The bandwidth therefore moves by only 2.02 to 2.20 MHz over the three corners. The least margin at the design points is 62.5 degrees at ff_m40c_1v89, where the kit's resistor and MIM corners put the zero at 0.45 MHz. The spread within a corner comes from the cancelling codes (1.03 to 1 in the loop's current between codes 7 and 9), the v2i's response at the different lock points (1.05) and the supply (1.03).
 
-Every row of the model bench is met at every corner but lock_time at ss_125c_1v71 and ff_m40c_1v89 (24.68 and 24.04 us at ratio 12 against 20). v2i_jitter is met with 0.01 ps to spare at ss_125c_1v71, and jitter_rms stays under the design target of 6 ps at every corner. The lock times of 14.5 to 24.7 us come from the v2i's start time, which its 25 pF filter capacitor on pf raised from 0.60, 1.04 and 0.46 us to 2.28, 2.90 and 1.82 us, longer than START's 50 reference cycles (see the note on the v2i's start time and the band search). The first release, with the pump fixed at 38.5 uA·vdd/1.8 V and the filter of 13.4 kOhm, 33 pF and 1.05 pF, had given 1.69 to 2.89 MHz and 55.8 to 62.0 degrees over 46 lock points.
+Every row of the model bench is met at every corner. With START of 1 us the cold start missed lock_time at ss_125c_1v71 and ff_m40c_1v89 (24.68 and 24.04 us at ratio 12 against 20), because the v2i's 25 pF filter capacitor on pf raised the ring current's start time to 2.28, 2.90 and 1.82 us. START now lasts 4 us, and the clean-clone CI run of cf1b4d2 gives 10.18 to 11.46 us over the ratios and corners (see the note on START and the v2i's start-up). v2i_jitter is met with 0.01 ps to spare at ss_125c_1v71, and jitter_rms stays under the design target of 6 ps at every corner.
 
 The noise estimate was checked by hand for its two largest sources before the redesign (see the design note on resistor and bipolar noise in the sums). The device noise of M30 of bias, worked through its mirror ratio, the v2i's gain from pref to the ring current, Kvco/Gm and the loop's high pass, gives 34.5 ps against the model's 36.1 ps, and M45 of the v2i gives 9.3 ps against 9.5 ps. The check found that the sums left out every resistor and bipolar, which is mended.
 
