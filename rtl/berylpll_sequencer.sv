@@ -314,6 +314,9 @@ module berylpll_sequencer (
             monitor_timer <= 5'd0;
             monitor_count <= 10'd0;
             monitor_slip <= 1'b0;
+            // a count from another band or ratio must not realign the dividers, so only the
+            // lock window itself is carried into LOCKED
+            last_count <= next == LOCKED ? monitor_next : 10'd0;
             slip_active <= 1'b0;
             slip_timer <= 4'd0;
             slips <= 3'd0;

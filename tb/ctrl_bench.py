@@ -880,6 +880,71 @@ async def ratio_change(dut):
     bench.finish()
 
 
+# relock after a band or ratio change, with no realignment on a count from before the search
+
+LOCK_WINDOW = 32
+# a realignment needs two windows of the band being tried, so the first can come 64 cycles
+# into ACQUIRE; one at 32 cycles rests on a count left from LOCKED
+EARLY_REALIGN = 48
+
+
+async def relock_without_early_realign(bench, name, change, ratio):
+    # a few whole windows in LOCKED first, so that the monitor's last count is 32
+    await bench.run(3 * LOCK_WINDOW * bench.period)
+    bench.check(bench.state() == "LOCKED", f"{name}: state {bench.state()} before the change, not LOCKED")
+    changed = bench.model.time
+    await change()
+    searching = await bench.run(LOCK_BUDGET, until=lambda: bench.state() == "SEARCH")
+    bench.check(searching, f"{name}: no SEARCH after the change")
+    relocked = searching and await bench.run(LOCK_BUDGET, until=lambda: bench.pins["locked"] == 1)
+    bench.check(relocked, f"{name}: no relock")
+
+    # the first ACQUIRE after the search
+    searched = next((record["time"] for record in bench.history
+                     if record["time"] > changed and record["state"] == "SEARCH"), None)
+    entry = next((record["time"] for record in bench.history
+                  if searched is not None and record["time"] > searched and record["state"] == "ACQUIRE"), None)
+    bench.check(entry is not None, f"{name}: no ACQUIRE after a SEARCH")
+    if entry is not None:
+        rises = [time for time, pin, value in bench.pin_changes
+                 if pin == "div_rst" and value == 1 and entry <= time < entry + EARLY_REALIGN * bench.period]
+        bench.check(not rises, f"{name}: div_rst pulsed {(rises[0] - entry) / bench.period:.0f} cycles into ACQUIRE"
+                    if rises else "")
+        realigned = [time for time, pin, value in bench.pin_changes if pin == "div_rst" and value == 1 and time >= entry]
+        bench.figures[f"{name}_acquire_us"] = round(entry * 1e6, 2)
+        bench.figures[f"{name}_early_div_rst"] = len(rises)
+        bench.figures[f"{name}_realign_cycles"] = round((realigned[0] - entry) / bench.period) if realigned else "none"
+    if relocked:
+        bench.figures[f"{name}_band"] = bench.pins["band"]
+        bench.figures[f"{name}_relock_us"] = round((bench.model.time - changed) * 1e6, 2)
+        await bench.run(2 * LOCK_WINDOW * bench.period)
+        offset = bench.model.ring_frequency / (ratio * bench.parameters.reference_hz) - 1
+        bench.check(abs(offset) < 1e-3 and bench.pins["locked"] == 1,
+                    f"{name}: {offset * 100:.2f} % off target, locked {bench.pins['locked']}, 64 cycles after the relock")
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def relock_fresh_count(dut):
+    bench = await Bench.start(dut, load(), "relock_fresh_count")
+    locked, _ = await bench.lock(16, calibrate=False)
+    if locked:
+        async def drop():
+            bench.model.frequency_scale = 0.7
+        await relock_without_early_realign(bench, "band_drop", drop, 16)
+
+    first = bench
+    bench = await Bench.start(dut, load(), "relock_fresh_count")
+    bench.failures = first.failures + bench.failures
+    bench.figures = first.figures
+    locked, _ = await bench.lock(16, calibrate=False)
+    if locked:
+        async def rewrite():
+            bench.write(CTRL, ctrl_word(True, 14))
+            await bench.settle_write()
+        await relock_without_early_realign(bench, "ratio_14", rewrite, 14)
+    bench.finish()
+
+
 # cold start from vctrl = 0
 
 @cocotb.test(timeout_time=200, timeout_unit="us")

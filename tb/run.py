@@ -9,7 +9,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 CASES = ("lock_12", "lock_14", "lock_16", "trim_majority", "trim_fail", "reference_stop", "reference_stop_after_edge",
          "override_unreachable", "overlap_3pct", "neighbour_band", "neighbour_band_up", "reference_step",
-         "reference_step_sweep", "dont_care_writes", "enable_clear", "relock", "ratio_change", "cold_start")
+         "reference_step_sweep", "dont_care_writes", "enable_clear", "relock", "ratio_change", "relock_fresh_count",
+         "cold_start")
 COLD_START_FIGURES = ("lock_time_us", "band", "trim_code", "trim_fail", "search_fail")
 
 

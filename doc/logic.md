@@ -1,6 +1,6 @@
 # Control logic
 
-berylpll_ctrl starts the analog blocks in order, finds the band by counting fb against the reference, closes the loop, detects lock, trims the pump's UP current for zero static phase error, and watches for loss of lock and for a missing reference. It runs on clk_ref, with a small clk_fb domain for the fb edge counter and the reference watchdog. The RTL is in rtl/, one module a file, written for the kit's stock OpenROAD flow on sky130hd with an asynchronous active-low reset, no initial blocks and no latches. A generic Yosys synthesis (no kit cells) gives 210 flip-flops and 847 other cells.
+berylpll_ctrl starts the analog blocks in order, finds the band by counting fb against the reference, closes the loop, detects lock, trims the pump's UP current for zero static phase error, and watches for loss of lock and for a missing reference. It runs on clk_ref, with a small clk_fb domain for the fb edge counter and the reference watchdog. The RTL is in rtl/, one module a file, written for the kit's stock OpenROAD flow on sky130hd with an asynchronous active-low reset, no initial blocks and no latches. A generic Yosys synthesis with no kit cells (`read_verilog -sv rtl/*.sv; synth -top berylpll_ctrl -flatten; stat`, on the RTL of the sequencer's realignment fix) gives 211 flip-flops and 884 other cells.
 
 | Module | Function |
 |---|---|
@@ -58,7 +58,7 @@ fb edges are counted by a 4-bit Gray counter in the clk_fb domain. Its value cro
 
 In ACQUIRE the loop is closed from vmid. Lock is declared at the end of a 32-cycle window that holds 31 to 33 fb edges and no slip. The windows are back to back, so lock is found 32 to 64 cycles after the loop has settled.
 
-When two windows in a row hold exactly 32 fb edges and the second still saw a slip, the frequency is right but the phase error left by the pull-in is not. The sequencer then holds div_rst and drops cp_en for one cycle, which restarts fb about one ring cycle after the reference edge, and it does this once in each band that ACQUIRE tries after a search. A relock from LOCKED keeps its phase. The realignment matters where the target lies just below a band's end. The pull-in overshoots into the flat end and winds vctrl up to the rail with up to 17 ns of phase error, and 0.3 % of frequency in hand takes that out in about 280 cycles, too close to the time-out.
+When two windows in a row hold exactly 32 fb edges and the second still saw a slip, the frequency is right but the phase error left by the pull-in is not. The sequencer then holds div_rst and drops cp_en for one cycle, which restarts fb about one ring cycle after the reference edge, and it does this once in each band that ACQUIRE tries after a search. A relock from LOCKED keeps its phase. Only windows of the band and ratio being tried count towards a realignment. The monitor's last window count is cleared on entry to START, SEARCH and ACQUIRE and at an ACQUIRE time-out, so a count of 32 left from LOCKED at another band or ratio cannot realign the dividers at the end of the first window, and the earliest realignment comes 64 cycles into ACQUIRE. LOCKED starts with its lock window as the last count. The realignment matters where the target lies just below a band's end. The pull-in overshoots into the flat end and winds vctrl up to the rail with up to 17 ns of phase error, and 0.3 % of frequency in hand takes that out in about 280 cycles, too close to the time-out.
 
 After 300 cycles without lock, the fb edges of the whole time-out are compared with 300. Fewer means that the band is too slow, and the next band up is tried once, while more means the next band down. A count of exactly 300, a band at the end of the range, or a second time-out sets search_fail and starts SEARCH again. With the band override set, each time-out sets search_fail and ACQUIRE goes on in the override band.
 
@@ -96,7 +96,7 @@ CTRL, TRIM, STATUS and CODES at addresses 0 to 3 are given field by field in the
 
 berylpll/cycle.py is the loop that the testbench closes around the RTL. CycleModel moves from edge to edge, so that the bench can stop or move the reference and apply cp_en the moment the watchdog drops it. The ring frequency comes from the band curves of the parameter file, interpolated linearly in vctrl and held at the table ends, and the fb phase is integrated over steps of at most 0.5 ns. The pfd is the tri-state kind: UP runs with the trimmed current from the reference edge to the fb edge, DN with the pump current from the fb edge to the reference edge, and each completed comparison adds the net charge of the table at that vctrl and code over the reset width. Every current passes through Filter.step of the loop model, and vctrl is clipped to the rails. early is 1 when the error is below the arbiter offset, and slip when its magnitude exceeds the slip threshold. force holds both capacitors at vmid, div_rst stops fb and the first fb edge comes one ring period after its release, and the ring starts start_time after en. cp_en low stops the pump while the pfd keeps its state, so with clk_ref stopped the DN that the first lone fb edge starts runs until cp_en falls. tests/test_cycle.py holds it to known answers.
 
-The testbench reads tests/cases/model_typical.json unless told otherwise. It is the parameter file that the model bench (`python3 -m berylpll.characterise model`, run by `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80 --out /tmp/model/m8`) fitted at tt_27c_1v80 with the extracted ring core and the schematic of every other block (filter of 13.0 kOhm, 36.4 pF and 0.25 pF, v2i with its pump copy at k = 24), copied unchanged but for its source key; a circuit change calls for the same run again. Its bands are the v2i and ring run together at 0.2, 0.45, 0.85, 1.25 and 1.6 V (band 5 from 612.3 to 984.8 MHz, with 800 MHz at vctrl 0.880 V), the pump gives 40.6 µA at vmid with a 3.0 % trim step, UP and DN follow the ring current in vctrl (pump_curve, 28.2 to 54.0 µA of DN from 0.2 to 1.6 V), the reset width is 256 ps, the slip threshold 990 ps, the arbiter offset -0.47 ps and the ring current's start time 2.28 µs. The net charge per comparison runs from -5.0 fC at code 0 to 5.3 fC at code 15 at 0.85 V, from the pfd and cp transient of the model bench. The first cut of the file was typed in from hand figures of the first loop (32 µA, straight-line bands), and it stays as tests/cases/model_first_cut.json for the known answers of tests/test_cycle.py.
+The testbench reads tests/cases/model_typical.json unless told otherwise. It is the parameter file that the model bench (`python3 -m berylpll.characterise model`, run by `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80` through `make model-typical` on commit 9d80b30) fitted at tt_27c_1v80 with the extracted ring core and the schematic of every other block (filter of 14.3 kOhm and 33.0 pF with 0.25 pF on vctrl from the pump, v2i and wires, v2i with its pump copy at k = 24 and its new start circuit), written by tools/model_typical.py, which changes only its source key; a circuit change calls for `make model-typical` again. Its bands are the v2i and ring run together at 0.2, 0.45, 0.85, 1.25 and 1.6 V (band 5 from 612.3 to 984.8 MHz, with 800 MHz at vctrl 0.880 V), the pump gives 40.6 µA at vmid with a 3.0 % trim step, UP and DN follow the ring current in vctrl (pump_curve, 28.2 to 54.0 µA of DN from 0.2 to 1.6 V), the reset width is 256 ps, the slip threshold 990 ps, the arbiter offset -0.47 ps and the ring current's start time 1.66 µs. The net charge per comparison runs from -5.0 fC at code 0 to 5.3 fC at code 15 at 0.85 V, from the pfd and cp transient of the model bench. The first cut of the file was typed in from hand figures of the first loop (32 µA, straight-line bands), and it stays as tests/cases/model_first_cut.json for the known answers of tests/test_cycle.py.
 
 ## Testbench
 
@@ -121,6 +121,7 @@ tb/ctrl_bench.py is a cocotb 2.1 testbench that runs berylpll_ctrl in Icarus aro
 | enable_clear | CTRL written with enable low while locked | OFF within three cycles with the outputs off, and it stays OFF |
 | relock | the bands move down by 30 % while locked | SEARCH within two count windows of the loss of lock, dividers held with no fb edge, first fb edge one ring period after the release, relock in a faster band, no search_fail |
 | ratio_change | ratio 12 written while locked at 16 | START, the ratio output changing only under div_rst, relock at 600 MHz |
+| relock_fresh_count | after three count windows in LOCKED at 16, the bands drop by 30 %; then, after a new reset and lock at 16 and three windows, ratio 14 is written | SEARCH and relock after each change, no div_rst in the first 48 cycles of the ACQUIRE that follows the search, ring within 0.1 % of the target 64 cycles after the relock |
 | cold_start | enable at the ratio of --ratio (16 by default) | lock, then the figures after the trim |
 
 The 40 ps of trim_majority is chosen from the trim step. One code moves the static error by about 17.6 ps, so the codes two away from the balance sit 26 to 28 ps from the arbiter's flip. A single sample there goes the wrong way about one time in four, while the majority of 64 needs 33 early samples where about 16 are expected. The 3 % overlap bands follow vctrl up to 1.45 V, where the v2i still has its gain, and stay flat beyond. The note "logic: pull-in winds up where a band stops at its window end" gives the reason.
@@ -130,18 +131,21 @@ Each case was run once on a copy of the RTL that breaks what its name claims, an
 | Copy | Cases that failed |
 |---|---|
 | the first release's watchdog and register block | reference_step_sweep (SEARCH and missing after each of the 12 steps of 11.69 ns or more either way), dont_care_writes |
-| the hold cleared by any change of the synchronised marker (fault logic_hold_stale_edge) | reference_stop and reference_stop_after_edge, with vctrl 48.6 mV lower against a bound of 25.2 mV |
+| the hold cleared by any change of the synchronised marker (fault logic_hold_stale_edge) | reference_stop and reference_stop_after_edge, with vctrl 42.9 mV lower against a bound of 26.8 mV (on commit fe03811) |
 | one early sample a bit in the SAR | trim_majority (codes 9 in three of the 12 trims) |
 | the neighbour always tried below | overlap_3pct (search_fail at both placements), neighbour_band_up |
 | the sequencer without the realignment in ACQUIRE, on the parameter file of the self-biased loop | overlap_3pct (target below band 3's end: search_fail and six searches, vctrl at the rail at each time-out) |
 | a SAR settling 40 cycles a bit instead of 32 | lock_12, lock_14, lock_16 (SAR not done within 400 cycles), trim_majority, trim_fail |
 | the bench's wait after the final code cut to 2 cycles (bench copy) | lock_12, lock_14, lock_16 (static error read 2 cycles after the final code) |
+| the sequencer of commit 488ecbd, whose last window count outlives START and SEARCH | relock_fresh_count (div_rst 32 cycles into ACQUIRE after the band drop and after the ratio write) |
+
+The last copy was run as `python3 tb/run.py --case relock_fresh_count relock ratio_change` on commit fe03811 with rtl/berylpll_sequencer.sv taken from commit 488ecbd. relock and ratio_change passed there, because neither looks at div_rst in ACQUIRE.
 
 ### Reset test
 
 `python3 tb/reset.py [--out DIR]` is the reset test. On every run, Yosys lists the flip-flops of the flattened RTL and synthesises a generic gate-level netlist, in which clock enables are turned back into multiplexers, and a probe of every flip-flop bit is written for both views into the run folder. New flip-flops are therefore covered without a change to the test. Icarus runs the RTL and the gate-level netlist on the same stimulus (tb/reset_test.sv). rst_n falls from unknown before any clock edge and is released with fb stopped, and the PLL then searches, locks and trims, loses its reference, and is reset once with both clocks running and once with both stopped. At every reference cycle the test reads every output bit at each register address and every flip-flop in both views. After each reset it compares every register field and output pin with the Reset columns of the datasheet's Pins and Registers tables. Just before the first reset every probe must read unknown, which shows that it reads its flip-flop.
 
-It prints one line per unknown flip-flop, unknown output or wrong reset value, then `unknown_flops`, `reset_value_errors` and `unknown_outputs` (rows logic_reset_flops, logic_reset_values and logic_reset), and exits with 1 on any of them and with 2 when a tool, table, column or report line is missing. The probes find a flip-flop without a reset even when the outputs mask it, and the gate-level netlist passes an unknown through every multiplexer where an RTL `if` on an unknown condition takes the else branch. The test cannot see states that arise only in sequences that it does not drive, such as a band override, a ratio change while running or the trim_fail path. It cannot see an unknown that a gate with a forcing input also resolves (an AND with 0), and a flip-flop that synthesis merges or removes is checked in the RTL only (two bits of 210).
+It prints one line per unknown flip-flop, unknown output or wrong reset value, then `unknown_flops`, `reset_value_errors` and `unknown_outputs` (rows logic_reset_flops, logic_reset_values and logic_reset), and exits with 1 on any of them and with 2 when a tool, table, column or report line is missing. The probes find a flip-flop without a reset even when the outputs mask it, and the gate-level netlist passes an unknown through every multiplexer where an RTL `if` on an unknown condition takes the else branch. The test cannot see states that arise only in sequences that it does not drive, such as a band override, a ratio change while running or the trim_fail path. It cannot see an unknown that a gate with a forcing input also resolves (an AND with 0), and a flip-flop that synthesis merges or removes is checked in the RTL only (two bits of 211).
 
 | Copy | Result |
 |---|---|
@@ -155,7 +159,7 @@ The first release's test printed unknown_outputs = 0 and exited 0 on the first o
 
 ## Results
 
-The figures below come from `python3 tb/run.py --out /tmp/lead/logicRE` and `python3 tb/reset.py --out /tmp/lead/resetRE`, with the RTL around the model and the committed typical parameter file of the self-biased loop (tests/cases/model_typical.json, from a model run at tt_27c_1v80), model and no transistors. All 18 cases passed (failures = 0, cases = 18), and the reset test gave unknown_flops = 0, reset_value_errors = 0 and unknown_outputs = 0.
+The figures below come from `signoff sim signoff/berylpll.toml logic` on commit fe03811, which runs the reset test and then every case, with the RTL around the model and the committed typical parameter file of the self-biased loop (tests/cases/model_typical.json, from a model run at tt_27c_1v80), model and no transistors. All 19 cases passed (failures = 0, cases = 19), and the reset test gave unknown_flops = 0, reset_value_errors = 0 and unknown_outputs = 0 over 211 flip-flop bits in the RTL and 209 in the gate-level netlist. The bench took 36 s of CPU time.
 
 | Case | Result | Figures |
 |---|---|---|
@@ -174,15 +178,16 @@ The figures below come from `python3 tb/run.py --out /tmp/lead/logicRE` and `pyt
 | reference_step_sweep | pass | 26 steps, 24 through ACQUIRE, a hold at 11 of them, longest relock 103 cycles |
 | dont_care_writes | pass | |
 | enable_clear | pass | |
-| relock | pass | band 5 to band 7 through ACQUIRE and SEARCH |
+| relock | pass | band 5 to band 7 through ACQUIRE and SEARCH, realigned 64 cycles into the second ACQUIRE (25.70 µs), locked at 26.98 µs |
 | ratio_change | pass | relocked at N = 12 in band 3 |
+| relock_fresh_count | pass | band drop: ACQUIRE at 18.50 µs, realigned 64 cycles in, relocked in band 7 8.22 µs after the drop; ratio 14: ACQUIRE at 21.78 µs, realigned 64 cycles in, relocked in band 4 11.50 µs after the write |
 | cold_start | pass | lock in 10.82 µs, band 5, trim code 7, no flag |
 
 Lock comes about 3 µs later than in the first release because START lasts 4 µs.
 
 DN runs for one fb period after the reference stops, as the two-fb-edge rule allows, and that period is 23.0 ns rather than 20 ns because DN's I·R step of about 0.5 V on vctrl slows the ring while it flows. On the typical file this lowers vctrl by 21.5 mV. The case holds vctrl to the charge of the period that it measures, with 5 % for the filter's redistribution, so it still fails if the pump runs past the second fb edge.
 
-Two faults of signoff/berylpll.toml plant logic bugs for row logic_bench. logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a synchronised reference edge, so it flags a missing reference whenever the ring runs faster than the reference during the search. On a copy of the project with the patch applied, `python3 tb/run.py` failed 17 of its 18 cases (all but override_unreachable). logic_hold_stale_edge (tests/faults/logic_hold_stale_edge.patch) clears the hold on any change of the synchronised marker, and on a copy with that patch reference_stop and reference_stop_after_edge failed, and only they (failures = 2).
+Two faults of signoff/berylpll.toml plant logic bugs for row logic_bench. logic_watchdog_no_clear (tests/faults/logic_watchdog_no_clear.patch) stops the watchdog from clearing its fb cycle count on a synchronised reference edge, so it flags a missing reference whenever the ring runs faster than the reference during the search. On a copy of commit fe03811 with the patch applied, `python3 tb/run.py` failed 18 of its 19 cases (all but override_unreachable). logic_hold_stale_edge (tests/faults/logic_hold_stale_edge.patch) clears the hold on any change of the synchronised marker, and on a copy of the same commit with that patch reference_stop and reference_stop_after_edge failed, and only they (failures = 2, vctrl 42.9 mV lower against a bound of 26.8 mV).
 
 ## Flow
 
@@ -228,18 +233,18 @@ cell = ["bias", "v2i", "ring_core", "restorer"]
 
 ### Results
 
-The figures come from `flow/run.sh` with NUM_CORES=4 and SIGNOFF_DIR set to a scratch folder, on the RTL with the two-step watchdog. The flow took 225 s on 4 cores. Detailed routing ended with 0 violations (route_violations = 0).
+The figures come from `NUM_CORES=1 signoff sim signoff/berylpll.toml flow` on commit aca4c81, whose RTL is that of fe03811. The flow took 336 s on one core. Detailed routing ended with 0 violations (route_violations = 0).
 
 | Figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.124 | 1.731 |
-| worst hold slack (ns) | 0.232 | 0.080 |
-| logic power (mW) | 1.474 | 2.153 |
+| worst setup slack (ns) | 0.210 | 1.731 |
+| worst hold slack (ns) | 0.237 | 0.085 |
+| logic power (mW) | 1.517 | 2.216 |
 
-The worst setup path runs from the marker's first synchroniser flop through the hold's compare to the captured value (held) in the clk_fb domain at the slow corner, and the worst hold check is the removal check of the released fb reset at the watchdog's idle counter, at the fast corner. The unsynchronised compare of the reference marker has 0.41 ns of slack against its bound at the slow corner, and cp_en 0.24 ns against its output delay. The bench prints setup_slack_ns = 0.1241 and hold_slack_ns = 0.0800, the worst of both corners.
+The worst setup path runs from the marker's first synchroniser flop (sample) through the hold's compare to the captured value (held) in the clk_fb domain at the slow corner, and the worst hold check is the removal check of the released fb reset at the marker's last flop (marker_last), at the fast corner. The unsynchronised compare of the reference marker has 0.42 ns of slack against its bound at the slow corner, and cp_en 0.23 ns against its output delay (report_checks in OpenROAD on the same run's final layout). The bench prints setup_slack_ns = 0.2096 and hold_slack_ns = 0.0848, the worst of both corners.
 
-The die is 173.0 µm square (29,933 µm²) with a core of 26,876 µm². It holds 1,447 cells with 12,608 µm² (46.9 % of the core): 210 flip-flops, 686 gates of more than one input, 86 inverters, 84 buffers from timing repair, 22 clock buffers, 18 clock inverters and 341 tap cells, with 2,439 fill cells besides.
+The die is 175.5 µm square (30,806 µm²) with a core of 27,705 µm². It holds 1,545 cells with 12,990 µm² (46.9 % of the core): 211 flip-flops, 740 gates of more than one input, 81 inverters, 95 buffers from timing repair, 23 clock buffers, 17 clock inverters and 378 tap cells, with 2,501 fill cells besides.
 
-The power is OpenSTA's report on the routed netlist and its parasitics with the default activity, since no simulation activity is read: every input toggles 0.1 times a clock period and the activity is propagated through the logic. In the timing session each clock runs at its SDC period, so clk_fb runs at 3.4 ns and the slow corner gives 1.47 mW, of which 0.61 mW is the clock tree. The figure for the power budget, logic_power_mw, is taken in a second session at the kit's typical Liberty (sky130_fd_sc_hd__tt_025C_1v80) with both clocks at the 20 ns that they have in lock: 0.975 mW, of which 0.41 mW is the clock tree and 0.44 mW the flip-flops' internal power. The plan's budget of 0.3 mW for the logic is exceeded, and the whole IP stays well inside the specification's 14 mW.
+The power is OpenSTA's report on the routed netlist and its parasitics with the default activity, since no simulation activity is read: every input toggles 0.1 times a clock period and the activity is propagated through the logic. In the timing session each clock runs at its SDC period, so clk_fb runs at 3.4 ns and the slow corner gives 1.52 mW, of which 0.59 mW is the clock tree. The figure for the power budget, logic_power_mw, is taken in a second session at the kit's typical Liberty (sky130_fd_sc_hd__tt_025C_1v80) with both clocks at the 20 ns that they have in lock: 1.023 mW, of which 0.40 mW is the clock tree and 0.44 mW the flip-flops' internal power (report_power on the same run). The plan's budget of 0.3 mW for the logic is exceeded, and the whole IP stays well inside the specification's 14 mW.
 
 Both corners are timed with the same parasitics, which OpenRCX extracts with the platform's rules. signoff does not time the block itself, because its configuration is of kind models, so the figures are the flow's own timing. The flow's LVS, a DRC of the GDS, a gate-level simulation and an equivalence check of the netlist are not run. The flow's IR-drop figures are not judged, and the block is not yet placed beside the analog blocks.
