@@ -22,6 +22,12 @@ xv2i vctrl en pref vring ipump vddv 0 v2i
 vipump ipump 0 0.7
 
 
+* Gear integration: under the trapezoidal rule the current through vpref alternates from step to
+* step (29.22 and 28.83 uA at ff_m40c_1v89, 1.4 % pp) around its settled 29.03 uA, and grows past
+* 1 % when the v2i's bypass switch opens at 2.09 us; Gear damps that numerical ringing and leaves
+* the circuit's own step there (28.90 to 29.09 uA)
+.option method=gear
+
 .control
 * vectors do not outlive their analysis, so results are carried in variables
 op

@@ -4,7 +4,7 @@ The v2i turns the loop filter voltage vctrl into the ring supply current iring =
 
 The offset cells take their gate from pf, a copy of the offset reference pref that is low-pass filtered at about 1.2 kHz, so the noise of the bias block's reference and of the v2i's own offset diode does not reach the ring. The same filtered line biases the level shift and the local bias of the amplifier and the cascodes.
 
-The sheet (xschem/v2i.sch) is drawn with the amplifier on the left, the reference cell, Rv and the level shift in the middle, and the cells into vring and ipump on the right, so the loop from g through x and xs back to the amplifier can be followed on wires. The two filters and the start-up timer are drawn below the cells. The source resistors, the pf capacitor and the estimated wire loads of the amplifier's nodes are drawn to the right of the cells and reach their devices by labels, as do the bias lines, supplies and enable lines.
+The sheet (xschem/v2i.sch) is drawn with the amplifier on the left, the reference cell, Rv and the level shift in the middle, and the cells into vring and ipump on the right, so the loop from g through x and xs back to the amplifier can be followed on wires. The two filters, the start-up timer, the start pull-down and the off pull-up are drawn below the cells. The source resistors, the pf capacitor and the estimated wire loads of the amplifier's nodes are drawn to the right of the cells and reach their devices by labels, as do the bias lines, supplies and enable lines.
 
 ## Ports
 
@@ -47,23 +47,41 @@ The amplifier is a folded cascode with a native nfet_03v3_nvt input pair (16/0.9
 
 The dominant pole is g with the gates of the cells, about 10 pF, and no capacitor is added there. The next poles are at x, where Rv meets the drain of M31, and in the folding nodes and the mirror. The 80/2 folding sources of the previous design put a pole near 25 MHz (see the design note on the folding pole). The wire loads of the high-impedance nodes are estimated at 2 fF per 10 um from a floorplan sketch that puts the amplifier beside the reference cell and runs g along the cells: g 300 um (60 fF), x 150 um (30 fF), xs 200 um (40 fF), fa and fb 60 um (12 fF) and oa 40 um (8 fF).
 
-The loop is broken for measurement at Vloop, a zero-volt source between xs and the gate of M50. Voltage injection there (Middlebrook) gives the loop gain as -v(xs)/v(xg), because the gate loads the injection point far more lightly than xs drives it, and the operating point is kept. The v2i bench gives, with the real bias block (out folders under Results):
+The sheet holds no source for breaking the loop. The v2i bench writes its own copy of the netlist (v2i_probe) in which a zero-volt source vloop sits between xs and the gate of M50, and voltage injection there (Middlebrook) gives the loop gain as -v(xs)/v(xg), because the gate loads the injection point far more lightly than xs drives it, and the operating point is kept. The bench refuses a netlist in which M50's gate is not xs. With the real bias block, the ring fitted to the extracted core on vring and the pump's diode on ipump, it gives (runs under Results):
 
 | Phase margin (degrees) at crossover (MHz) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | vctrl = 0.45 V | 71.2 at 9.6 | 72.7 at 7.0 | 69.4 at 13.6 |
-| vctrl = 0.85 V | 64.5 at 15.7 | 65.7 at 11.8 | 63.4 at 20.5 |
-| vctrl = 1.25 V | 64.2 at 15.4 | 63.5 at 12.8 | 65.7 at 17.3 |
+| vctrl = 0.85 V | 64.5 at 15.7 | 65.6 at 11.8 | 63.4 at 20.5 |
+| vctrl = 1.25 V | 64.3 at 15.4 | 63.5 at 12.8 | 65.9 at 17.2 |
 
-The response from vctrl to iring does not peak (its largest gain is its low-frequency gain at every corner), its bandwidth is 22 to 40 MHz, and the lag at the 1.32 MHz crossover of the PLL is 2.0 to 4.7 degrees. A capacitor on g would buy margin only by lowering the crossover, and the lag at ss_125c_1v71 is what limits it. The model fits the response with two real poles at 15 to 29 MHz, which the PLL's loop includes. Against the single poles of 20 to 26 MHz of the previous design they take about 2.5 degrees off the PLL's phase margin at ss_125c_1v71, where the model now gives 53.7 to 59.5 degrees with the present loop filter and pump current (55 required, run /tmp/v2i/runs/model_a, against 56.4 to 61.3 degrees with the previous amplifier and the same pump, run /tmp/v2i/runs/model_base_ss).
+The response from vctrl to iring does not peak (its largest gain is its low-frequency gain at every corner), its bandwidth is 24 to 41 MHz, and the lag at the 1.32 MHz crossover of the PLL is 2.0 to 4.5 degrees. A capacitor on g would buy margin only by lowering the crossover, and the lag at ss_125c_1v71 is what limits it. The model fits the response with two real poles at 15 to 29 MHz, which the PLL's loop includes. Against the single poles of 20 to 26 MHz of the previous design they take about 2.5 degrees off the PLL's phase margin at ss_125c_1v71, where the model gave 53.7 to 59.5 degrees with the present loop filter and pump current (55 required), against 56.4 to 61.3 degrees with the previous amplifier and the same pump (`signoff sim signoff/berylpll.toml model --corner ss_125c_1v71`, runs before commit 82d3bae).
 
-## Filters and start-up
+## Filters
 
-pf reaches pref through R4 to R7, four res_high_po segments of 1000 um (4 Mohm), and C20 (25 pF of MIM from pf to vdd) with the cell gates on pf completes the low pass, with its corner near 1.2 kHz. C20 goes to vdd because the cells' sources are there, so pf follows vdd above the corner as pref does below it. vcas reaches the diode M74 (6/2 at 8 uA) through R8 and R9 (2 Mohm), which keeps the noise of its current source and the swing that the array's cascodes couple from g off the cascode gates, and a 2.9 pF MIM capacitor holds vcas to vdd.
+pf reaches pref through R4 to R7, four res_high_po segments of 1000 um (4 Mohm), and C20 (25 pF of MIM from pf to vdd) with the cell gates on pf completes the low pass, with its corner near 1.2 kHz. C20 goes to vdd because the cells' sources are there, so pf follows vdd above the corner as pref does below it. vcas reaches the diode M74 (6/2 at 8 uA) through R8 and R9 (2 Mohm), which keeps the noise of its current source and the swing that the array's cascodes couple from g off the cascode gates, and a 2.9 pF MIM capacitor holds vcas to vdd. Nothing on pf or on vcas carries a dc current, so once the bypass is released both sit at their sources.
 
-The nfet switches M18 and M19 (1/0.15) short both filters while tsw is high. The timer node t is held at vdd by M20 while en is low and discharged after en by M21, 1/30 of the vbn diode's current, into C3 (0.5 pF). Two inverters turn tsw off with a clean edge once t has fallen. Nothing on pf or on vcas carries a dc current, so after start-up both sit at their sources.
+## Start
 
-The start is slow. When en rises, pref and pf stand at vdd, and the bias block's 25 uA alone must pull C20 and the cell gates down by 1.1 to 1.35 V, which takes 1.4 to 1.7 us. The timer's current comes from vbn, which follows pf, so tsw falls only after that (2.4 us at typical). The ring current is within 1 % of its final value 2.28, 2.90 and 1.82 us after en at tt, ss and ff (the model's start-up deck, runs /tmp/v2i/runs/model_a and /tmp/v2i/runs/model_ff), against 0.46 to 1.0 us before C20. The logic's START state therefore lasts 4 us (see the design notes on the start with a large filter capacitor and on START).
+The ring current at the end of START (200 reference cycles, 4 us after en) must be within 0.5 % of its settled value, so that the band search reads the ring at its settled speed. pf must therefore be at its final level before the bypass of its filter is released, because any remainder then decays through 4 Mohm into 25 pF, with a time constant of about 100 us.
+
+| Step | Devices | What happens |
+|---|---|---|
+| en low | M3 (4/0.15), M9 (4/0.15) | pref at vdd, pf joined to pref and so also at vdd |
+| en rises | M26 to M29, R11, C4 | pd, a pulse of about 0.15 us from a NOR of en_b and en delayed through 1 Mohm and 0.2 pF |
+| during pd | M41 (2/0.15), M18 | pref, and pf with it through the bypass, pulled below their level |
+| after pd | M10 | the offset diode lifts pref and pf from below, with the bypass still closed |
+| release | M20, M21, C3, R17 to R20 | t, precharged to vdd while en was low, discharges through 3.8 Mohm into 0.53 pF, and two inverters turn tsw and the bypass switches M18 and M19 off 1.9 to 3.4 us after en |
+
+The bias block's 25 uA alone would need 1.4 to 2.9 us to pull C20 and the cell gates down from vdd, which left too little time before the release. The pulse pulls them down in a fraction of that, and pref then settles from below, at the diode's own rate, while pf follows it through M18 (4/0.15, wide so that pf keeps up). The timer is an RC of res_high_po and MIM, so it slows at the corners where the diode settles slowly. Its earlier form drew its current from vbn and so from pf, and after a fast pull-down it released the bypass while pf was still far below its level.
+
+In the v2i bench the ring current stays within 1 % of its settled value from 1.1 to 2.3 us after en on, over the three corners and their temperature runs, and the remainder at 4 us is at most 0.34 %, at ss_125c_1v71 and -40 C (see Results). The logic's START therefore stays at 200 cycles.
+
+## Enable
+
+With en low, M3 pulls pref to vdd and M9, a pfet whose gate is en, joins pf to pref, so pf reaches vdd itself and the offset cells are off. M4 pulls g to vdd, M5 rests vcas at vss (and vcd with it through M19), M6 and M7 rest vbn and vbnc, and M8 opens the supply of the cascode bias diode. No current flows into vring or ipump. While en is high, M9's gate sits more than 1 V above pf and pref, and what it leaks lands on pref, which the bias block holds, not on the 4 Mohm node.
+
+The nfet bypass M18 alone could lift pf only to vdd less its threshold. With M3 and M18 at 1/0.15, as before M9 was added, the ring current 0.2 us after en falls was 5.6 % of its running value at tt_27c_1v80 (see Checks of the rows). With M9, it is below 0.04 % at every corner.
 
 ## Supply rejection and headroom
 
@@ -71,13 +89,9 @@ Each cell keeps its own cascode and its source resistor, so the copy ratio does 
 
 When the ring starts from its dc operating point, vring falls from about 1.4 V to 1.1 V, and vcas and the amplifier take over 100 ns to recover. The ring, pushing and drift benches therefore hold vring through the operating point at the level where it settles (see the note on the ring bench's held vring).
 
-## Enable
-
-With en low, M3 and M4 pull pref and g to vdd, the closed switch M18 takes pf with pref, M5 rests vcas at vss (and vcd with it through M19), and M8 opens the supply of the cascode bias diode. No current flows into vring or ipump.
-
 ## Noise
 
-The v2i and its cascoded source set most of the PLL's jitter. The model bench takes the noise on vring from a .noise run of bias and v2i at the 800 MHz lock point, with the ring standing as its small-signal load, and turns it into phase noise through the ring's frequency per volt of vring and the loop's high pass. All figures are model estimates from simulated sensitivities and device noise, with bias and v2i on the schematic and the ring core extracted, from `signoff sim signoff/berylpll.toml model` at each corner (previous design: the clean-clone CI run of 893bb50; present design: out folders /tmp/v2i/runs/model_a for tt and ss and /tmp/v2i/runs/model_ff for ff). The split by device comes from the same runs' .noise rawfile, weighted by the model's transfer of the v2i's noise to phase.
+The v2i and its cascoded source set most of the PLL's jitter. The model bench takes the noise on vring from a .noise run of bias and v2i at the 800 MHz lock point, with the ring standing as its small-signal load, and turns it into phase noise through the ring's frequency per volt of vring and the loop's high pass. All figures are model estimates from simulated sensitivities and device noise, with bias and v2i on the schematic and the ring core extracted, from `signoff sim signoff/berylpll.toml model` at each corner (previous design: the clean-clone CI run of 893bb50; present design: runs before commit 82d3bae, before the start pull-down and the off pull-up were added, and not repeated since). The split by device comes from the same runs' .noise rawfile, weighted by the model's transfer of the v2i's noise to phase.
 
 | Jitter at 800 MHz, 10 kHz to 100 MHz (ps rms, estimate) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
@@ -99,25 +113,53 @@ The budget of 3 ps is met at tt and ff and missed by 0.22 ps at ss_125c_1v71. A 
 
 ## Results
 
-Bench v2i (benches/v2i.sp), `signoff sim signoff/berylpll.toml v2i` at each corner, out folders /tmp/v2i/runs/v2i_final_tt_27c_1v80, /tmp/v2i/runs/v2i_final_ss_125c_1v71 and /tmp/v2i/runs/v2i_final (ff_m40c_1v89), schematic with estimated wire loads, with the real bias block. vctrl is swept from 0.45 to 1.25 V with vring held at 1.1 V and at 1.31 V, and the figure is the worse of the two where they differ. The supply run moves bias and v2i together with vring held at 1.1 V and vctrl at 0.85 V.
+Bench v2i, `signoff sim signoff/berylpll.toml v2i --corner CORNER -j 1` at each corner on commit 85829ed, bias and v2i on the schematic with estimated wire loads, the ring fitted to the extracted ring core. The bench is a command (python3 -m berylpll.characterise v2i) that runs five decks.
 
-| Figure | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
+| Deck | Loads | Held, and why |
+|---|---|---|
+| transfer, headroom and supply | the pump's diode on ipump | vring at 1.1 and 1.31 V, because the rows are defined there or sweep it |
+| pump ratio | none | vring at 1.1 and 1.31 V and the pump node at 0.6 and 0.85 V, the ends of their ranges, because the rows are defined there |
+| bandwidth and lag | the behavioural ring fitted at the corner to the ring bench's I(vring) and f(vring) in the band that the logic's search picks, with the node's capacitance, and the pump's diode | vctrl at the 800 MHz lock point, the row's condition |
+| amplifier loop | as the lag deck, with the bench's own copy v2i_probe | vctrl at 0.45, 0.85 and 1.25 V, the row's points |
+| start and stop | as the lag deck | vctrl at the 800 MHz lock point; en from a source through 100 ohm, high for 4.3 us |
+
+The ring fit is the one that the settling run of the loop bench uses. In the start and stop deck the settled current comes from the operating point of the same circuit with en high, and the transient starts from en low. v2i_start_error is the mean ring current over the 20 ns that end 4 us after en rises, against that settled current. v2i_off_current is the mean over the 20 ns that end 0.2 us after en falls, as a share of the same settled current. The running current just before en falls is within 0.3 % of it at every corner and temperature.
+
+| Figure | Row | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
+|---|---|---|---|---|
+| fitted Gm, vring at 1.1 / 1.31 V (mA/V) | v2i_gm | 0.412 / 0.412 | 0.343 / 0.343 | 0.494 / 0.494 |
+| largest deviation of the incremental Gm (%) | v2i_linearity | 0.17 | 0.30 | 0.25 |
+| offset equivalent (V) | v2i_offset | 1.504 | 1.575 | 1.428 |
+| offset equivalent at -40 / 125 C (V) | v2i_offset_temperature | 1.499 / 1.504 | 1.571 / 1.575 | 1.428 / 1.431 |
+| mirror headroom above 1.25 V (V) | v2i_mirror_headroom | 0.30 | 0.21 | 0.38 |
+| highest vring at 99 % of the current (V) | v2i_ring_headroom | 1.49 | 1.375 | 1.60 |
+| ring current change per 1 % of vdd (%) | v2i_supply | 0.009 | 0.013 | 0.009 |
+| bandwidth from vctrl to iring (MHz) | | 30.5 | 23.8 | 40.6 |
+| lag at 1.32 MHz (degrees) | v2i_lag | 3.11 | 4.49 | 2.04 |
+| amplifier loop's phase margin, least of three points (degrees) | v2i_loop_margin | 64.3 | 63.5 | 63.4 |
+| iring/ipump, twelve points | v2i_pump_ratio | 23.85 to 23.98 | 23.83 to 23.98 | 23.84 to 23.98 |
+| spread of ipump/iring (%) | v2i_pump_tracking | 0.53 | 0.63 | 0.58 |
+| band of the lock point, vctrl (V) | | 5, 0.878 | 6, 0.939 | 3, 0.949 |
+| ring current 4 us after en, from settled (%) | v2i_start_error | +0.040 | +0.017 | +0.041 |
+| ring current 0.2 us after en falls (%) | v2i_off_current | 0.014 | 0.033 | 0.018 |
+| supply power beside iring, ipump included (uW) | | 609 | 494 | 749 |
+
+The temperature runs of the same commands give a start error of +0.093 and -0.021 % at tt (-40 and 125 C), +0.339 % at ss and -40 C, and +0.075 % at ff and 125 C, and an off current of at most 0.034 %. Slow and cold is the slowest start. There pref's own settling from below leaves a tail of about 2 us, and the bypass is released into it. Every row of the bench is met at every corner. One temperature run of the bench takes 140 to 210 s of ngspice CPU time, of which about 80 s go to the held decks, 55 to 100 s to the band search and the ring fit, and 5 s to the ring-loaded decks. The lag at ss_125c_1v71 is the closest to its limit, with 0.5 degrees to spare.
+
+## Checks of the rows
+
+Each start and stop row was run once on a copy of the v2i netlist of commit 85829ed that breaks what the row claims, with `signoff sim signoff/berylpll.toml v2i --corner tt_27c_1v80 --at temp=27` in a copy of the project outside the repository.
+
+| Copy | Row | Figure | Result |
 |---|---|---|---|
-| fitted Gm (mA/V) | 0.412 | 0.343 | 0.494 |
-| largest deviation of the incremental Gm (%) | 0.17 | 0.30 | 0.25 |
-| offset equivalent (V) | 1.504 | 1.576 | 1.428 |
-| offset equivalent at -40 / 125 C (V) | 1.499 / 1.505 | 1.572 / 1.576 | 1.428 / 1.434 |
-| mirror headroom above 1.25 V (V) | 0.30 | 0.21 | 0.38 |
-| highest vring at 99 % of the current (V) | 1.49 | 1.375 | 1.60 |
-| ring current change per 1 % of vdd (%) | 0.009 | 0.013 | 0.008 |
-| bandwidth from vctrl to iring (MHz) | 30.0 | 22.3 | 39.8 |
-| lag at 1.32 MHz (degrees) | 3.1 | 4.7 | 2.0 |
-| amplifier loop's phase margin, least of three points (degrees) | 64.2 | 63.5 | 63.4 |
-| iring/ipump, twelve points | 23.85 to 23.98 | 23.83 to 23.98 | 23.84 to 23.98 |
-| spread of ipump/iring (%) | 0.53 | 0.63 | 0.58 |
-| supply power beside iring, ipump included (uW) | 609 | 494 | 749 |
+| the start-up timer of before the start pull-down (M21 a 1.3/4 sink on vbn, C3 of 15.7 um square), which releases the bypass while pf is still below its level | v2i_start_error | 65.7 % | missed, as it must be |
+| no start pull-down (M41 removed), so the 25 uA of the bias block alone pulls pf down from vdd | v2i_start_error | 2.06 % | missed, as it must be |
+| the en-low network of before M9 (no M9, M3 and M18 at 1/0.15), which lifts pf only to vdd less an nfet threshold | v2i_off_current | 5.57 % | missed, as it must be |
+| M9 removed, M3 and M18 kept at 4/0.15 | v2i_off_current | 0.43 % | met |
 
-Bench ring, `signoff sim signoff/berylpll.toml ring` at each corner (out folders /tmp/v2i/runs/ring_tt and /tmp/v2i/runs/ring_ssff, the extracted ring core with this v2i and the restorers on the schematic), against the previous design's figures in the datasheet:
+The last copy shows that the wider M3 and M18 already bring pf close enough to the off level at tt_27c_1v80 to meet 1 %: the current is 3.7 % at 50 ns and then falls slowly as the nfet passes its subthreshold current. M9 takes the current below 0.02 % in 0.2 us and does not rest on that subthreshold current. In the two copies built for other rows the figures of the untouched row were 0.018 % (off current, early release) and 0.298 % (start error, old en-low network).
+
+Bench ring, `signoff sim signoff/berylpll.toml ring` at each corner in runs before commit 82d3bae (the extracted ring core with the v2i of that time and the restorers on the schematic), against the previous design's figures in the datasheet:
 
 | Figure | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # bias: settling read on a ringing ammeter
 
-bias_settle missed its limit of 1 us at two crossing corners of the second crossing pass (`make crossings`, out folder /tmp/crossings2/bias, schematic): 1.64 us at ff_125c_1v71 and 1.04 us at ss_125c_1v71_rc_low. The block itself settles in time. At both corners every node of the bias block and of the v2i's filters (pref, pf, vcas, pg, qa, qb, nb, ncas) moves by less than 0.3 mV from 1.25 us into the run to its end (en rises at 0.2 us), and the mean of two adjacent time steps of the current into pref stays within 1 % of its final value from 0.18 us after en.
+bias_settle missed its limit of 1 us at two crossing corners of the second crossing pass (`make crossings` in a run before commit db5f2cc, schematic): 1.64 us at ff_125c_1v71 and 1.04 us at ss_125c_1v71_rc_low. The block itself settles in time. At both corners every node of the bias block and of the v2i's filters (pref, pf, vcas, pg, qa, qb, nb, ncas) moves by less than 0.3 mV from 1.25 us into the run to its end (en rises at 0.2 us), and the mean of two adjacent time steps of the current into pref stays within 1 % of its final value from 0.18 us after en.
 
 ## Cause
 
@@ -21,7 +21,7 @@ Gear integration for the settling transient removes the alternation as well and 
 
 ## Figures
 
-Short decks in /tmp/crossings3/bias_settle, built from the bench decks of /tmp/crossings2/bias at the crossings and of `signoff sim signoff/berylpll.toml bias --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 1 --out /tmp/crossings3/bias_corners` at the locked corners, and run in ngspice with the start-up settings that signoff writes (schematic). The first column is the bench's own figure, the next two the last sample outside 1 % of either reference with each change, and the last the largest amplitude of the step-to-step alternation of the current into pref from 2.5 to 3 us as the bench stands.
+Short decks, built from the bench decks of that crossing run and of `signoff sim signoff/berylpll.toml bias --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 1` at the locked corners (runs before commit db5f2cc), and run in ngspice with the start-up settings that signoff writes (schematic). The first column is the bench's own figure, the next two the last sample outside 1 % of either reference with each change, and the last the largest amplitude of the step-to-step alternation of the current into pref from 2.5 to 3 us as the bench stands.
 
 | Corner | As run (us) | 100 ohm in series (us) | Gear (us) | Alternation left at the end (%) |
 |---|---|---|---|---|
@@ -35,4 +35,4 @@ Short decks in /tmp/crossings3/bias_settle, built from the bench decks of /tmp/c
 
 With either change every corner and crossing settles within 0.63 us. The pump reference sets the figure at each of them, and the offset reference alone settles within 0.18 to 0.22 us.
 
-The mended bench gave 0.521, 0.628 and 0.410 µs at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (`signoff sim signoff/berylpll.toml bias --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 3 --out /tmp/coord/bias3`) and 0.513, 0.553, 0.561 and 0.466 µs at the four crossings (`signoff sim doc/crossings/crossings.toml bias ... --out /tmp/coord/biasx`), with every other bias row unchanged.
+The mended bench gave 0.521, 0.628 and 0.410 µs at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (`signoff sim signoff/berylpll.toml bias --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 3` in a run before commit db5f2cc) and 0.513, 0.553, 0.561 and 0.466 µs at the four crossings (`signoff sim doc/crossings/crossings.toml bias --corner ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high -j 2` in a run before commit db5f2cc), with every other bias row unchanged.
