@@ -1,18 +1,46 @@
 charge pump currents over the control window and trim, and net charge at lock
 
 vsup vdd 0 {vdd}
-* the v2i's ipump, here a bench source, flows into the pump's own diode
-ibias vdd ipump 40u
+* bias and v2i feed ipump, on their own supply so that the pump's power is read alone
+vsupv vddv 0 {vdd}
+venv env 0 {vdd}
+xbias env pref vddv 0 bias
+* the pump's rows do not involve the ring, so a source holds vring where the ring sits
+vring vring 0 1.1
+xv2i vctrl env pref vring ipump_v2i vddv 0 v2i
+rfeed ipump_v2i ipump 1m
+* rows defined at ipump = 40, 25 or 60 uA take it from this source, with the v2i's copy opened
+ibias vdd ipump 0
+cw_ipump ipump 0 8f
 
-* pfd outputs, 250 ps at half swing every reference cycle
-vup upin 0 dc 0 pulse(0 {vdd} 5n 60p 60p 190p 20n)
-vupb up_bin 0 dc {vdd} pulse({vdd} 0 5n 60p 60p 190p 20n)
-vdn dnin 0 dc 0 pulse(0 {vdd} 5n 60p 60p 190p 20n)
-vdnb dn_bin 0 dc {vdd} pulse({vdd} 0 5n 60p 60p 190p 20n)
+* the pfd's outputs for the pulsed runs, its ref and fb from 50 MHz edges through 100 ohm at
+* zero phase error; on its own supply so that the pump's power is read alone
+vsupd vddd 0 {vdd}
+vref refin 0 dc 0 pulse(0 {vdd} 5n 60p 60p 9.94n 20n)
+vfb fbin 0 dc 0 pulse(0 {vdd} 5n 60p 60p 9.94n 20n)
+rref refin ref 100
+rfb fbin fb 100
+xpfd ref fb vddd pup pup_b pdn pdn_b early slip vddd 0 pfd
+cearly early 0 5f
+cslip slip 0 5f
+rpup pup up 1e12
+rpupb pup_b up_b 1e12
+rpdn pdn dn 1e12
+rpdnb pdn_b dn_b 1e12
+
+* the dc rows hold a switch on or off, which the pfd cannot, so sources hold them there through 100 ohm
+vup upin 0 0
+vupb up_bin 0 {vdd}
+vdn dnin 0 0
+vdnb dn_bin 0 {vdd}
 rup upin up 100
 rupb up_bin up_b 100
 rdn dnin dn 100
 rdnb dn_bin dn_b 100
+cw_up up 0 4f
+cw_up_b up_b 0 4f
+cw_dn dn 0 4f
+cw_dn_b dn_b 0 4f
 ven en 0 dc {vdd} pulse({vdd} 0 {toff} 60p 60p 1 2)
 .param toff=1
 vt0 trim0 0 0
@@ -31,41 +59,32 @@ xlpf vctrl force vdd 0 lpf
 .ic v(vctrl)={vstart} v(xlpf.vc1)={vstart}
 
 .control
-* cp supply power, less the bench bias current
+* cp supply power at ipump = 40 uA, less that source
 op
 let supply = v(vdd)
 set vhi = "$&supply"
-let power_uw = -1e6 * supply * (i(vsup) + 40u)
+alter rfeed r = 1e12
+alter ibias dc = 40u
+op
+let power_uw = -1e6 * $vhi * (i(vsup) + 40u)
 echo "power_uw = $&power_uw"
 
-* window at code 8
-foreach point 0.45 0.55 0.65 0.75 0.85 0.95 1.05 1.15 1.25
-  alter vhold dc = $point
-  alter vup dc = $vhi
-  alter vupb dc = 0
-  op
-  let current = i(vsense)
-  set iup = "$&current"
-  alter vup dc = 0
-  alter vupb dc = $vhi
-  alter vdn dc = $vhi
-  alter vdnb dc = 0
-  op
-  let idn = -i(vsense)
-  let mismatch = 100 * ($iup - idn) / idn
-  echo "window $point V: up $iup A, down $&idn A, mismatch $&mismatch %"
-  if $point = 0.85
-    let iup_ua = 1e6 * $iup
-    let idn_ua = 1e6 * idn
-    echo "iup_ua = $&iup_ua"
-    echo "idn_ua = $&idn_ua"
-  end
-  if $point = 0.45 | $point = 0.85 | $point = 1.25
-    echo "mismatch_pct = $&mismatch"
-  end
-  alter vdn dc = 0
-  alter vdnb dc = $vhi
-end
+* up and down currents at vmid and ipump = 40 uA
+alter vhold dc = 0.85
+alter vup dc = $vhi
+alter vupb dc = 0
+op
+let iup_ua = 1e6 * i(vsense)
+echo "iup_ua = $&iup_ua"
+alter vup dc = 0
+alter vupb dc = $vhi
+alter vdn dc = $vhi
+alter vdnb dc = 0
+op
+let idn_ua = -1e6 * i(vsense)
+echo "idn_ua = $&idn_ua"
+alter vdn dc = 0
+alter vdnb dc = $vhi
 
 * gain, mismatch and trim step at the ends of the ipump range
 foreach ip 25u 60u
@@ -120,7 +139,33 @@ foreach ip 25u 60u
   alter vup dc = 0
   alter vupb dc = $vhi
 end
-alter ibias dc = 40u
+
+* from here on the v2i's ipump feeds the pump, as in the loop
+alter ibias dc = 0
+alter rfeed r = 1m
+
+* window at code 8
+foreach point 0.45 0.55 0.65 0.75 0.85 0.95 1.05 1.15 1.25
+  alter vhold dc = $point
+  alter vup dc = $vhi
+  alter vupb dc = 0
+  op
+  let current = i(vsense)
+  set iup = "$&current"
+  alter vup dc = 0
+  alter vupb dc = $vhi
+  alter vdn dc = $vhi
+  alter vdnb dc = 0
+  op
+  let idn = -i(vsense)
+  let mismatch = 100 * ($iup - idn) / idn
+  echo "window $point V: up $iup A, down $&idn A, mismatch $&mismatch %"
+  if $point = 0.45 | $point = 0.85 | $point = 1.25
+    echo "mismatch_pct = $&mismatch"
+  end
+  alter vdn dc = 0
+  alter vdnb dc = $vhi
+end
 
 * trim at vmid
 alter vhold dc = 0.85
@@ -161,8 +206,12 @@ foreach side up dn
   alter v{$side}b dc = $vhi
 end
 
-* pulsed at lock on the real filter, charge over the second cycle
+* pulsed at lock on the real filter, up and down from the pfd, charge over the second cycle
 alter rhold r = 1e12
+foreach wire up upb dn dnb
+  alter r{$wire} r = 1e12
+  alter rp{$wire} r = 1
+end
 set best = 8
 set qbest = 1
 foreach code 8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
@@ -178,6 +227,9 @@ foreach code 8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
   echo "lock code $code: net charge $&qcycle fC"
   if $code = 8
     echo "net_charge_fc = $&qcycle"
+    let halfway = $vhi / 2
+    meas tran up_width trig v(up) val=$&halfway rise=1 targ v(up) val=$&halfway fall=1
+    echo "up pulse from the pfd: $&up_width s"
   end
   if abs(qcycle) < abs($qbest)
     set qbest = "$&qcycle"
@@ -192,6 +244,10 @@ foreach point 0.45 0.55 0.65 0.75 0.95 1.05 1.15 1.25
   alterparam vstart = $point
   reset
   alter rhold r = 1e12
+  foreach wire up upb dn dnb
+    alter r{$wire} r = 1e12
+    alter rp{$wire} r = 1
+  end
   tran 1p 40n 20n 5p
   let charge = integ(i(vsense))
   let qcycle = 1e15 * charge[length(charge) - 1]
@@ -202,19 +258,28 @@ end
 alterparam vstart = 0.85
 foreach ip 25u 60u
   reset
+  alter rfeed r = 1e12
   alter ibias dc = $ip
   alter rhold r = 1e12
+  foreach wire up upb dn dnb
+    alter r{$wire} r = 1e12
+    alter rp{$wire} r = 1
+  end
   tran 1p 40n 20n 5p
   let charge = integ(i(vsense))
   let qcycle = 1e15 * charge[length(charge) - 1]
   echo "lock at ipump $ip, code 8: net charge $&qcycle fC"
 end
 
-* pump switched off in the first cycle, pulses still running
+* pump switched off in the first cycle, the pfd still pulsing
 alterparam vstart = 0.85
 alterparam toff = 10n
 reset
 alter rhold r = 1e12
+foreach wire up upb dn dnb
+  alter r{$wire} r = 1e12
+  alter rp{$wire} r = 1
+end
 tran 1p 40n 20n 5p
 let charge = integ(i(vsense))
 let off_charge_fc = 1e15 * charge[length(charge) - 1]

@@ -19,7 +19,7 @@ T {8/2 lvt: keeps ma1 saturated at 1.25 v} -1100 -870 0 0 0.2 0.2 {}
 T {matches ma3} -560 -860 0 0 0.2 0.2 {}
 T {20/2: n pair for the top, long against dibl offset, wide for gm} -1140 -725 0 0 0.2 0.2 {}
 T {matches ma1} -520 -740 0 0 0.2 0.2 {}
-T {8 units of mnr: half of ipump, on while the pump is off} -690 -615 0 0 0.2 0.2 {}
+T {12 units of mnr: three quarters of ipump, for gm against the idle up/down difference} -690 -615 0 0 0.2 0.2 {}
 T {8 units of 6/3: a quarter of icp} -690 -525 0 0 0.2 0.2 {}
 T {40/2: p pair for the bottom, wide for gm} -1100 -330 0 0 0.2 0.2 {}
 T {matches mb1} -520 -350 0 0 0.2 0.2 {}
@@ -46,6 +46,7 @@ T {4 units: 12 % leg} 1640 -965 0 0 0.2 0.2 {}
 T {8 units: 24 % leg} 2040 -965 0 0 0.2 0.2 {}
 T {0.42/1, static: long, so its leakage cannot lift the leg gate off pbias} 600 -800 0 0 0.2 0.2 {}
 T {1.68/0.15 lvt: passes pbias up to 1.38 v at 25 ua, ff, 125 c} 600 -600 0 0 0.2 0.2 {}
+T {5/5 mim, about 55 ff on pu0: takes about 0.15 fc off the untrimmed net charge} 160 -760 0 0 0.2 0.2 {}
 N -1500 -1000 2020 -1000 {lab=vdd}
 N -1500 -700 -1320 -700 {lab=en}
 N -1320 -760 -1320 -640 {lab=en}
@@ -239,6 +240,8 @@ N -140 130 -140 160 {lab=vss}
 N -20 130 -20 160 {lab=vss}
 N 100 130 100 160 {lab=vss}
 N 220 130 220 160 {lab=vss}
+N 140 -810 140 -840 {lab=pu0}
+N 140 -750 140 -730 {lab=vss}
 C {ipin.sym} -1500 -900 0 0 {name=p1 lab=up}
 C {ipin.sym} -1500 -850 0 0 {name=p2 lab=up_b}
 C {ipin.sym} -1500 -800 0 0 {name=p3 lab=dn}
@@ -268,7 +271,7 @@ C {lab_pin.sym} -930 -760 0 0 {name=l8 lab=vctrl}
 C {lab_pin.sym} -830 -760 0 1 {name=l9 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 -760 0 1 {name=MA2 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -630 -760 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -750 -640 0 0 {name=MA5 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -750 -640 0 0 {name=MA5 L=4 W=48 nf=12 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -800 -640 0 0 {name=l11 lab=ipump}
 C {lab_pin.sym} -700 -640 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} -730 -590 0 0 {name=l13 lab=vss}
@@ -416,3 +419,5 @@ C {lab_pin.sym} -240 -890 0 0 {name=l206 lab=pbias}
 C {lab_pin.sym} -300 -940 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} -220 -940 0 1 {name=l208 lab=vdd}
 T {8/0.15, always on: half of mpe, so mp1 loses the same vsd as the up array} -560 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -780 0 0 {name=CU model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 140 -730 0 0 {name=l212 lab=vss}

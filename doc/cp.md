@@ -20,7 +20,7 @@ The pump current is a copy of ipump, the v2i's scaled copy of the ring current. 
 
 ipump lies between about 27 and 58 uA over the control window (0.45 to 1.25 V), the bands and the corners, and the pump is designed for 25 to 60 uA. Its gain, Icp over ipump, must stay within 0.95 to 1.05 for up and down over that range, the window and every corner. The loop's bandwidth spread is held to 1.25 over every lock point at a corner, and a pump gain within ±5 % uses 1.105 of it, which leaves about 1.13 for γ, the v2i's ratio and the filter.
 
-Every bias in the cp is taken from ipump. The nfet mirrors (MNR, MN1, MN3 and the follower tail MA5) are built from one unit, nfet_01v8 of W = 4 um and L = 4 um. MNR and MN3 have 16 units, MN1 8 and MA5 8. In a dc run of the cp alone at 60 uA and ss_125c_1v71 (development deck with the corner's models, schematic), MNR's gate sits at 0.70 V and MN3 has a saturation voltage of 0.21 V with 0.37 V across it at vctrl = 0.45 V. The up devices (MP1, the base MP3, the trim legs and the p follower tail MB5) are built from pfet_01v8_lvt units of W = 6 um and L = 3 um. At the same corner and 1.25 V the up array has a saturation voltage of 0.21 V with 0.375 V across it, after 61 mV across the up switch MSU (8/0.35) and 24 mV across the enable switch MPE (16/0.15). The long units keep each copy within about 2 % over its drain range. Their area puts about 6.5 pF of gate capacitance on the ipump node and about 9 pF on pbias (estimated from the gate areas), which slows only a trim code change or a step in ipump.
+Every bias in the cp is taken from ipump. The nfet mirrors (MNR, MN1, MN3 and the follower tail MA5) are built from one unit, nfet_01v8 of W = 4 um and L = 4 um. MNR and MN3 have 16 units, MN1 8 and MA5 12. In a dc run of the cp alone at 60 uA and ss_125c_1v71 (development deck with the corner's models, schematic), MNR's gate sits at 0.70 V and MN3 has a saturation voltage of 0.21 V with 0.37 V across it at vctrl = 0.45 V. The up devices (MP1, the base MP3, the trim legs and the p follower tail MB5) are built from pfet_01v8_lvt units of W = 6 um and L = 3 um. At the same corner and 1.25 V the up array has a saturation voltage of 0.21 V with 0.375 V across it, after 61 mV across the up switch MSU (8/0.35) and 24 mV across the enable switch MPE (16/0.15). The long units keep each copy within about 2 % over its drain range. Their area puts about 6.5 pF of gate capacitance on the ipump node and about 9 pF on pbias (estimated from the gate areas), which slows only a trim code change or a step in ipump.
 
 ## Up current and trim
 
@@ -30,9 +30,9 @@ A leg is switched at its gate. With its trim bit high, MNK passes pbias to the g
 
 ## Follower
 
-The follower is a single-stage amplifier with an nfet_01v8_lvt input pair (MA1, MA2, 20/2) for the top of the control window and a pfet_01v8_lvt pair (MB1, MB2, 40/2) for the bottom. The two pairs drive vrep in parallel through their own current mirrors. MA5 gives the n pair a tail of half of ipump, and MB5, 8 units on pbias, gives the p pair a quarter of it, so the follower scales with the pump. A 0.46 pF MIM capacitor holds vrep while only one source is switched to vctrl. All follower devices have L = 2 um, because the offset at the window ends comes from drain-induced barrier lowering between input devices at different drain voltages. With both switches idle at typical and ipump = 40 uA, vrep sits 10.8 mV above vctrl at 0.45 V and 7.6 mV below it at 1.25 V (dc run of the cp alone with the corner's models, schematic).
+The follower is a single-stage amplifier with an nfet_01v8_lvt input pair (MA1, MA2, 20/2) for the top of the control window and a pfet_01v8_lvt pair (MB1, MB2, 40/2) for the bottom. The two pairs drive vrep in parallel through their own current mirrors. MA5 gives the n pair a tail of three quarters of ipump, and MB5, 8 units on pbias, gives the p pair a quarter of it, so the follower scales with the pump. A 0.46 pF MIM capacitor holds vrep while only one source is switched to vctrl. All follower devices have L = 2 um, because the offset at the window ends comes from drain-induced barrier lowering between input devices at different drain voltages. With both switches idle at typical and ipump = 40 uA, vrep sits 10.6 mV above vctrl at 0.45 V and 7.4 mV below it at 1.25 V (development deck from bench cp at tt_27c_1v80 on commit 1e35183, schematic).
 
-The follower also sets how much one trim code moves the net charge. Away from balance the difference between the up and down currents flows into vrep while both switches are idle, so vrep moves off vctrl and the drain capacitance of pu0 and pd0 is shared onto vctrl at each pulse. The strong n tail and the wide pairs hold one code to 0.58 to 0.68 fC per cycle over the three corners (see the design note on the trimmed net charge). Half of ipump through the reference branch pays for the tail, so the idle power is no higher than with the fixed reference.
+The pairs' gates take vctrl directly. One trim code moved the net charge by 0.78 fC per cycle at ss_125c_1v71 with the earlier tail of half of ipump, against 0.23 fC with vrep held exactly at vctrl. About a third of the difference comes from the follower's static offset, because away from balance the difference between the up and down currents flows into vrep while both switches are idle, and another third from the charge of the pairs' gates on vctrl. The larger n tail takes the offset from 5.6 to 4.6 mV a code at ss, and one code now moves 0.45 to 0.72 fC over the three corners. CU, about 55 fF of MIM on pu0, lowers the untrimmed net charge by 0.12 to 0.15 fC without changing the step. The larger tail costs 16.5 to 18.2 uW, and the pump draws 188.5 uW at ff_m40c_1v89 against the 200 uW of pump_power. A 100 kOhm resistor in front of the gates halved the gates' share, but the model's pump decks, which hold vctrl with a source, then no longer matched the loop, and it was withdrawn (see the design note on the follower gates and the trim step).
 
 ## Enable
 
@@ -40,48 +40,55 @@ When en is low, MPE and MNE open the drains of the up array and the down sink. M
 
 ## Input timing
 
-The complementary inputs must switch together. In a development run of the pulsed case at tt_27c_1v80 and code 8 (the cp bench deck of /tmp/cp/r6 with shifted complements, schematic), delaying up_b and dn_b by 20 ps moved the net charge from -0.45 fC to +0.64 fC a cycle, and delaying them by -20 ps moved it to -1.52 fC. A skew between the up and the down pulses themselves has no such effect.
+The complementary inputs must switch together. In a development run of the pulsed case at tt_27c_1v80 and code 8 (the cp bench's deck on the design of commit 80478b5, with ideal pulses and shifted complements, schematic), delaying up_b and dn_b by 20 ps moved the net charge from -0.45 fC to +0.64 fC a cycle, and delaying them by -20 ps moved it to -1.52 fC. A skew between the up and the down pulses themselves has no such effect.
 
 ## Results
 
-Bench cp (benches/cp.sp) and bench cp_match (benches/cp_match.sp), `signoff sim signoff/berylpll.toml cp --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 2 --out /tmp/cp/r6` and `signoff sim signoff/berylpll.toml cp_match --corner tt_27c_1v80 --out /tmp/cp/m3`, schematic with estimated wire loads. A bench source drives ipump, 40 uA unless a row says otherwise. The currents are dc with one switch held on and vctrl held by a bench source. The net charge comes from up and down both pulsing 250 ps every 20 ns into the real loop filter.
+Bench cp (benches/cp.sp) was run with `signoff sim signoff/berylpll.toml cp --corner CORNER` at each of the three corners and bench cp_match (benches/cp_match.sp) with `signoff sim signoff/berylpll.toml cp_match --corner tt_27c_1v80`, both on commit 1e35183, schematic with estimated wire loads. The pulsed rows (net charge, the step, the best code, the charge with en low) come from the clean-clone CI run of commit 4ef66a7, which removed the follower's input resistor of 1e35183; the dc rows and the power do not depend on that resistor and read the same in both. The rows defined at 25, 40 or 60 uA take ipump from a held bench source, and the others take it from the v2i at the point's vctrl. The currents are dc with one switch held on and vctrl held by a bench source. The net charge comes from up and down driven by the pfd at zero phase error, every 20 ns into the real loop filter. The pfd's up pulse is 252 ps wide at tt, 362 ps at ss and 179 ps at ff.
 
 | Figure | Row | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
 |---|---|---|---|---|
-| up current at 0.85 V, code 8 (uA) | pump_up_current | 40.04 | 39.91 | 40.38 |
-| down current at 0.85 V (uA) | pump_down_current | 40.15 | 40.07 | 40.23 |
+| up current at 0.85 V, code 8, 40 uA (uA) | pump_up_current | 40.04 | 39.91 | 40.38 |
+| down current at 0.85 V, 40 uA (uA) | pump_down_current | 40.15 | 40.08 | 40.23 |
 | gain at 25 and 60 uA, up and down, 0.45 to 1.25 V | pump_gain | 0.979 to 1.015 | 0.970 to 1.014 | 0.984 to 1.026 |
-| mismatch at 0.45 / 0.85 / 1.25 V (%) | pump_mismatch | 1.67 / -0.29 / -2.14 | 1.52 / -0.40 / -2.42 | 2.75 / 0.38 / -1.66 |
-| mismatch at 25 and 60 uA, 0.45 to 1.25 V (%) | pump_mismatch_range | -2.54 to 2.83 | -3.12 to 2.49 | -2.08 to 4.22 |
-| trim at code 0 / 15 (%) | pump_trim_low, pump_trim_high | -24.17 / 21.12 | -24.15 / 21.04 | -24.20 / 21.22 |
+| mismatch at 0.45 / 0.85 / 1.25 V (%) | pump_mismatch | 2.05 / -0.31 / -2.31 | 2.12 / -0.20 / -2.45 | 2.83 / 0.08 / -2.00 |
+| mismatch at 25 and 60 uA, 0.45 to 1.25 V (%) | pump_mismatch_range | -2.54 to 2.83 | -3.13 to 2.47 | -2.08 to 4.22 |
+| trim at code 0 / 15 (%) | pump_trim_low, pump_trim_high | -24.17 / 21.12 | -24.15 / 21.05 | -24.20 / 21.21 |
 | mean trim step (%) | pump_trim_step | 3.02 | 3.01 | 3.03 |
 | mean trim step at 25 / 60 uA (%) | pump_trim_step_range | 3.02 / 3.02 | 3.01 / 3.01 | 3.03 / 3.03 |
-| net charge at code 8 (fC) | pump_net_charge | -0.45 | -0.57 | -0.06 |
-| best code and its net charge (fC) | pump_net_charge_trimmed | 9, 0.17 | 9, 0.11 | 8, -0.06 |
-| leakage into vctrl with en low (nA) | pump_off_leakage | 0.007 | 0.13 | 0.007 |
-| charge per cycle with en low (fC) | pump_off_charge | 0.08 | 0.05 | 0.10 |
-| supply power, en high, switches idle (uW) | pump_power | 161.5 | 153.1 | 170.3 |
+| net charge at code 8 (fC) | pump_net_charge | 0.16 | 0.10 | 0.41 |
+| net charge a code, mean from code 0 to 15 (fC) | | 0.54 | 0.72 | 0.45 |
+| best code and its net charge (fC) | pump_net_charge_trimmed | 8, 0.16 | 8, 0.10 | 7, -0.03 |
+| leakage into vctrl with en low, largest (nA) | pump_off_leakage | 0.007 | 0.13 | 0.007 |
+| charge per cycle with en low (fC) | pump_off_charge | -0.24 | -0.35 | -0.25 |
+| supply power, en high, switches idle, 40 uA (uW) | pump_power | 178.9 | 169.6 | 188.5 |
 
-The bench also prints the net charge at code 8 and 0.85 V with ipump at the range ends: -0.19 and -0.78 fC at 25 and 60 uA at tt, -0.28 and -0.89 fC at ss, and 0.12 and -0.26 fC at ff. Thirty mismatch samples at typical (cp_match) gave untrimmed mismatch from -4.48 % to 3.26 % over the 90 values, with a standard deviation of 1.77 %.
+The net charge at code 8 with ipump held at the range ends, printed beside the rows and judged by none, was read on commit 1e35183 with the input resistor and is not given here for the design without it. Thirty mismatch samples at typical (cp_match) gave untrimmed mismatch from -3.73 % to 4.48 % over the 90 values, with a standard deviation of 1.99 %.
 
-Bench cp was also run at the four crossing corners of the crossings page (`signoff sim doc/crossings/crossings.toml cp --corner ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high -j 2 --out /tmp/cp/crossings3`, schematic), and every row was met. The gain stayed within 0.963 (ss, -40 C, 1.71 V) and 1.045 (ff, 125 C, 1.71 V), the mismatch over the range within -3.4 to 6.9 %, the trim step within 3.00 to 3.03 %, the trimmed net charge within 0.15 fC, and the power reached 170 uW at ff, -40 C, 1.89 V with res and cap high.
+Before the larger n tail and CU, the same bench at ss_125c_1v71 (commit a0241b2) read -0.35 fC at code 7 and 0.45 fC at code 8, so pump_net_charge_trimmed was missed, and one code moved 0.79 fC. With the tail and CU the row holds at every corner, but only because a code lands within 0.3 fC of zero: half of the step at ss is 0.36 fC, and no row judges the step itself.
+
+The model bench's rows on this design come from the same CI run, at every corner (see the datasheet).
+
+The four crossing corners of the crossings page were last run on the design of commit 80478b5, with ideal pulses and a held 40 uA, and every row was met there. They have not been run on this design.
 
 ## Mismatch across the window
 
-The table gives the untrimmed dc mismatch over the control window at code 8 and the net charge per cycle of the pulsed case at the same points, from bench cp at tt_27c_1v80 (schematic, out folder /tmp/cp/r6). One trim code moves the net charge by 0.62 fC at this corner.
+The table gives the untrimmed dc mismatch over the control window at code 8 and the net charge per cycle of the pulsed case at the same points, both with ipump from the v2i, from the bench cp runs of commit 1e35183 (schematic), which had the follower's input resistor. Without it the net charge at each point moves as at 0.85 V, where it fell by 0.42 to 0.65 fC. The window was not run again.
 
-| vctrl (V) | mismatch (%) | net charge at code 8 (fC) |
+| vctrl (V) | mismatch at tt (%) | net charge at code 8, tt / ss / ff (fC) |
 |---|---|---|
-| 0.45 | 1.67 | 0.52 |
-| 0.55 | 1.10 | 0.19 |
-| 0.65 | 0.61 | -0.01 |
-| 0.75 | 0.16 | -0.20 |
-| 0.85 | -0.29 | -0.45 |
-| 0.95 | -0.74 | -0.65 |
-| 1.05 | -1.18 | -0.74 |
-| 1.15 | -1.63 | -0.84 |
-| 1.25 | -2.14 | -1.00 |
+| 0.45 | 2.05 | 0.84 / 0.88 / 0.80 |
+| 0.55 | 1.36 | 0.77 / 0.70 / 0.72 |
+| 0.65 | 0.76 | 0.75 / 0.60 / 0.76 |
+| 0.75 | 0.21 | 0.71 / 0.64 / 0.80 |
+| 0.85 | -0.31 | 0.68 / 0.75 / 0.83 |
+| 0.95 | -0.82 | 0.74 / 0.82 / 0.83 |
+| 1.05 | -1.30 | 0.78 / 0.77 / 0.88 |
+| 1.15 | -1.77 | 0.71 / 0.59 / 0.87 |
+| 1.25 | -2.31 | 0.51 / 0.26 / 0.74 |
+
+The net charge holds within 0.26 to 0.88 fC over the window, against -0.34 to 1.30 fC at ss before the input resistor (commit a0241b2).
 
 ## Not built
 
-The fine trim leg below the 4-bit trim is not part of this schematic, so the trimmed net charge can lie up to half a code (about 0.33 fC) from zero at a lock point. The benches drive ipump from an ideal current source. The v2i's own ipump cell, its output resistance and its noise, and the capacitance that MNR and its copies put on the ipump node, are not yet simulated together with the pump. The net charge per comparison that the model measures with the real pfd has not been measured again on this schematic.
+The fine trim leg below the 4-bit trim is not part of this schematic, so the trimmed net charge can lie up to half a code (0.15 to 0.22 fC over the three corners) from zero at a lock point. The net charge at code 8 sits 0.7 to 0.8 fC above zero with the pfd's pulses. An ideal follower leaves 1.07 fC at ss (see the design note on the follower gates and the trim step), so this charge does not come from the follower, and only the trim takes it out. Bench cp feeds the pump from the v2i, so the v2i's output resistance and the capacitance on the ipump node are simulated with it, but it runs no noise analysis.
