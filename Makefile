@@ -6,7 +6,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlist layout layout-plot test signoff flow crossings loop-transistor clean
+.PHONY: all netlist layout layout-plot test signoff flow crossings loop-transistor model-typical clean
 
 all: netlist
 
@@ -52,6 +52,11 @@ signoff: netlist layout build/python.stamp
 # berylpll_ctrl through the kit's OpenROAD flow into build/flow, with its route and slack figures
 flow:
 	flow/run.sh
+
+# the logic bench's parameter file, from the model bench at the typical corner on a clean worktree
+model-typical: netlist layout build/python.stamp
+	signoff sim signoff/berylpll.toml model --corner tt_27c_1v80 --out build/model-typical
+	$(PYTHON) tools/model_typical.py build/model-typical/spec/model/tt_27c_1v80
 
 # corner crossings, run once outside CI
 CROSSINGS := ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high

@@ -7,7 +7,7 @@ PHASES = 5
 MODE_TOLERANCE = 0.05
 PERIOD_TOLERANCE = 0.02
 SPACING_TOLERANCE = 0.25
-SAMPLES_PER_CYCLE = 64
+SAMPLES_PER_CYCLE = 1024
 
 
 def _array(name, values):
@@ -344,7 +344,9 @@ def spur_dbc(t, v, f_carrier, f_offset, start=None, stop=None):
         raise ValueError(f"the window holds {cycles} carrier cycles, at least 20 are needed")
 
     # sampling at a whole multiple of the carrier over whole cycles puts the carrier and
-    # its harmonics (and their aliases) on bins, away from the sidebands
+    # its harmonics on bins, away from the sidebands. Piecewise-linear edges alias the
+    # sidebands of harmonics near the sampling rate onto the fundamental's, so the rate is
+    # high: at 64 samples a cycle a modulated clock read up to 6 dB off.
     size = cycles * SAMPLES_PER_CYCLE
     rate = SAMPLES_PER_CYCLE * f_carrier
     bin_width = rate / size
@@ -358,15 +360,19 @@ def spur_dbc(t, v, f_carrier, f_offset, start=None, stop=None):
     grid = start + np.arange(size) / rate
     samples = np.interp(grid, time, values)
     samples -= samples.mean()
-    spectrum = np.abs(np.fft.rfft(samples * _blackman_harris(size)))
+    window = _blackman_harris(size)
+    amplitude = 2 * np.abs(np.fft.rfft(samples * window)) / window.sum()
 
     def peak(target):
         centre = int(round(target / bin_width))
-        return spectrum[max(centre - 1, 0):centre + 2].max()
+        return amplitude[max(centre - 1, 0):centre + 2].max()
 
+    # a square clock puts about 0.9 of its rms swing times root 2 into the fundamental
     carrier = peak(f_carrier)
-    if carrier <= 0:
-        raise ValueError("the carrier has no power in the window")
+    swing = math.sqrt(2) * samples.std()
+    if not swing > 0 or carrier < 0.5 * swing:
+        raise ValueError(f"the window holds no clock at {f_carrier:g} Hz: the carrier has no power or under half "
+                         "of the swing")
     sideband = max(peak(f_carrier - f_offset), peak(f_carrier + f_offset))
     if sideband <= 0:
         return -math.inf

@@ -277,16 +277,17 @@ def run_deck(name, body, folder=None, header=None):
     ]
     deck.write_text("\n".join(lines))
 
+    # ngspice buffers its standard output but not its notes on standard error, so a note can
+    # land inside an echoed value; stdbuf's line buffering keeps each line whole
+    stdbuf = shutil.which("stdbuf")
+    if stdbuf is None:
+        raise SimulationError(f"stdbuf is not on PATH, so {deck.name} cannot run with line-buffered output")
+
     # no timeout: the deck's own stop time bounds the run
     try:
         with open(log, "w") as stream:
-            # ngspice buffers its standard output but not its notes on standard error, so a
-            # note can land inside an echoed value; line buffering keeps each line whole
-            command = ["ngspice", "-b", deck.name]
-            if shutil.which("stdbuf"):
-                command = ["stdbuf", "-oL", *command]
             result = subprocess.run(
-                command,
+                [stdbuf, "-oL", "ngspice", "-b", deck.name],
                 cwd=folder,
                 stdin=subprocess.DEVNULL,
                 stdout=stream,
@@ -304,6 +305,31 @@ def run_deck(name, body, folder=None, header=None):
             f"ngspice exited with code {result.returncode} on {deck.name}, see {log}"
         )
     return log
+
+
+def nodesets(path):
+    """The node voltages that ngspice's wrnodev wrote to path, as .nodeset lines."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"node voltage file {path} was not written")
+    found = re.findall(rf"^\.ic\s+(v\([^()\s]+\))\s*=\s*({NUMBER_PATTERN})\s*$", path.read_text(errors="replace"), re.M)
+    if not found:
+        raise SimulationError(f"{path} holds no node voltages")
+    return [f".nodeset {node}={value}" for node, value in found]
+
+
+def operating_starts(name, lines, settings):
+    """.nodeset lines from an operating point of a circuit at each list of alter lines in settings.
+
+    ngspice begins every operating point from its junction guesses, and the v2i then needs
+    gmin stepping, which took most of each run. A later deck of the same circuit given these
+    nodesets converges straight to the same solution.
+    """
+    runs = []
+    for index, alters in enumerate(settings):
+        runs += [*alters, "op", f"wrnodev {name}_{index}.ic"]
+    run_deck(name, "\n".join([*lines, *control(runs)]))
+    return [nodesets(run_folder() / f"{name}_{index}.ic") for index in range(len(settings))]
 
 
 def measures(log_path):

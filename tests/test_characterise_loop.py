@@ -276,3 +276,264 @@ def test_preset_deck_holds_the_pump_input(monkeypatch):
         loop.preset_vctrl(1.8, Fit())
     assert "xv2i vctrl en pref vring ipump vdd 0 v2i" in decks[0]
     assert all(line in decks[0] for line in chain.PUMP_INPUT)
+
+
+# ring frequency from the pump-off pass
+
+def test_ring_frequency_through_placement_noise():
+    count = np.arange(27)
+    edges = 2.1e-9 + count / 800e6 + 1.5e-12 * (-1) ** count
+    assert loop.ring_frequency(edges) == pytest.approx(800e6, rel=2e-6)
+    assert loop.ring_frequency(edges[::2]) == pytest.approx(400e6, rel=2e-6)
+
+
+@pytest.mark.parametrize("edges", [
+    np.arange(5) * 1.25e-9,
+    np.arange(12)[::-1] * 1.25e-9,
+    np.append(np.arange(11) * 1.25e-9, np.nan),
+    np.array([]),
+])
+def test_ring_frequency_garbled(edges):
+    with pytest.raises(ValueError):
+        loop.ring_frequency(edges)
+
+
+# filters moved to the target frequency
+
+def linear_ring(slope, sample=None):
+    passes = []
+
+    def free_pass(vdd, band, trim, vc1, vctrl, state, name="free"):
+        passes.append((vc1, vctrl))
+        frequency = 800e6 + slope * (vctrl - 0.879) if sample is None else sample(vctrl)
+        return 9.4e-9, frequency
+
+    return free_pass, passes
+
+
+def test_lock_start_moves_both_capacitors_together(monkeypatch):
+    free_pass, passes = linear_ring(250e6)
+    monkeypatch.setattr(loop, "free_pass", free_pass)
+    vc1, vctrl, placed, ring_hz, measured = loop.lock_start(1.8, 5, 7, 0.878010, 0.878000, {}, 262e6)
+    assert vctrl - 0.879 == pytest.approx(0, abs=80e-6)
+    assert vc1 - vctrl == pytest.approx(10e-6, abs=1e-12)
+    assert ring_hz == pytest.approx(800e6, rel=loop.FREQUENCY_TOLERANCE)
+    assert placed == 9.4e-9
+    assert len(passes) == len(measured) == 2
+
+
+def test_lock_start_takes_the_measured_slope(monkeypatch):
+    # a model gain twice the ring's leaves the first step halfway, the secant then lands
+    free_pass, passes = linear_ring(125e6)
+    monkeypatch.setattr(loop, "free_pass", free_pass)
+    _, vctrl, _, ring_hz, _ = loop.lock_start(1.8, 5, 7, 0.878, 0.878, {}, 250e6)
+    assert len(passes) == 3
+    assert vctrl == pytest.approx(0.879, abs=1e-7)
+
+
+@pytest.mark.parametrize("sample", [
+    lambda vctrl: 800e6 - 250e6 * (vctrl - 0.879),
+    lambda vctrl: 799.9e6 if vctrl < 0.8787 else 800.1e6,
+])
+def test_lock_start_fails_on_a_ring_it_cannot_centre(monkeypatch, sample):
+    free_pass, _ = linear_ring(0, sample)
+    monkeypatch.setattr(loop, "free_pass", free_pass)
+    with pytest.raises(ValueError):
+        loop.lock_start(1.8, 5, 7, 0.878, 0.878, {}, 262e6)
+
+
+# charge into the filter
+
+def test_net_charges_known():
+    vc1 = np.array([0.8780, 0.8781, 0.8781, 0.8779])
+    vctrl = vc1 + np.array([0.0, 1e-3, 0.0, 0.0])
+    charges = loop.net_charges(vc1, vctrl, 36e-12, 0.25e-12)
+    assert charges == pytest.approx([3.875e-15, -0.25e-15, -7.25e-15], abs=1e-20)
+    assert loop.net_charges(vc1, vctrl, 72e-12, 0.5e-12) == pytest.approx(2 * charges, abs=1e-20)
+
+
+@pytest.mark.parametrize("vc1, vctrl, c1", [
+    (np.zeros(3), np.zeros(4), 36e-12),
+    (np.zeros(1), np.zeros(1), 36e-12),
+    (np.array([0.0, math.nan]), np.zeros(2), 36e-12),
+    (np.zeros(3), np.zeros(3), 0.0),
+    (np.zeros(3), np.zeros(3), math.inf),
+])
+def test_net_charges_garbled(vc1, vctrl, c1):
+    with pytest.raises(ValueError):
+        loop.net_charges(vc1, vctrl, c1, 0.25e-12)
+
+
+# the lock pass
+
+C1, C2 = 36e-12, 0.25e-12
+
+
+def modulated_clock(stop, tones, extra=()):
+    # an 800 MHz square clock whose edges are phase modulated by each {offset: index}, sampled as
+    # a simulator writes it: every corner of its edges and a 25 ps grid
+    halves = np.arange(0, 2 * math.ceil(stop * 800e6) + 2) / 2
+    clock = halves / 800e6
+    for offset, index in tones.items():
+        clock = clock - index / (2 * np.pi * 800e6) * np.sin(2 * np.pi * offset * halves / 800e6)
+    corners = np.concatenate([clock - 20e-12, clock + 20e-12])
+    levels = np.concatenate([np.where(halves % 1 == 0, 0.0, VDD), np.where(halves % 1 == 0, VDD, 0.0)])
+    order = np.argsort(corners)
+    time = np.unique(np.concatenate([np.arange(0, stop, 25e-12), corners[(corners > 0) & (corners < stop)],
+                                     *extra, [stop]]))
+    return time, np.interp(time, corners[order], levels[order])
+
+
+def clock_edges(beta, noise=0.0, periods=5, seed=3):
+    count = np.arange(periods * loop.RATIO + 3)
+    edges = 100e-9 + count * RING - beta / (2 * np.pi * 800e6) * np.sin(2 * np.pi * 50e6 * count * RING)
+    return edges + noise * np.random.default_rng(seed).standard_normal(edges.size)
+
+
+def test_periodic_spur_known():
+    spur, noise, level = loop.periodic_spur_dbc(clock_edges(2e-4), 100e-9 - RING / 4, 5)
+    assert spur == pytest.approx(-80.0, abs=0.01)
+    assert noise < 1e-15
+    assert level < -200
+    assert loop.periodic_spur_dbc(clock_edges(4e-4), 100e-9 - RING / 4, 5)[0] == pytest.approx(-80.0 + 6.02, abs=0.01)
+
+
+def test_periodic_spur_edge_noise():
+    # 1 ps of random edge noise, about what the loop bench's transients show; 2 x 1 ps / root 80
+    # of fundamental, as a phase index at 800 MHz, is -65.0 dBc
+    readings, levels = [], []
+    for seed in range(40):
+        spur, noise, level = loop.periodic_spur_dbc(clock_edges(0.0, noise=1e-12, seed=seed), 100e-9 - RING / 4, 5)
+        assert noise == pytest.approx(1e-12, rel=0.3)
+        readings.append(10 ** (spur / 10))
+        levels.append(level)
+    assert np.mean(levels) == pytest.approx(-65.0, abs=0.5)
+    assert 10 * math.log10(np.mean(readings)) == pytest.approx(-65.0, abs=1.0)
+    doubled = loop.periodic_spur_dbc(clock_edges(0.0, noise=2e-12, seed=0), 100e-9 - RING / 4, 5)[2]
+    assert doubled - levels[0] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_periodic_spur_ignores_a_frequency_offset():
+    edges = clock_edges(2e-4)
+    edges = edges + (edges - edges[0]) * 2e-5
+    assert loop.periodic_spur_dbc(edges, 100e-9 - RING / 4, 5)[0] == pytest.approx(-80.0, abs=0.01)
+
+
+@pytest.mark.parametrize("edges, periods", [
+    (clock_edges(2e-4)[::2], 5),
+    (clock_edges(2e-4), 6),
+    (clock_edges(2e-4), 1),
+    (clock_edges(2e-4)[::-1], 5),
+    (np.append(clock_edges(2e-4), np.nan), 5),
+])
+def test_periodic_spur_garbled(edges, periods):
+    with pytest.raises(ValueError):
+        loop.periodic_spur_dbc(edges, 100e-9 - RING / 4, periods)
+
+
+def lock_record(charge=0.2e-15, error=-20e-12, beta=2e-4, placed=10e-9, first_error=None, drift=0.0):
+    # reference edges every period from placed less the error, fb edges error after them, a
+    # charge into the filter at each comparison, and a clock phase modulated by beta at 50 MHz
+    first_reference = placed - error
+    reference = first_reference + np.arange(loop.LOCK_CYCLES) * PERIOD
+    fb = reference + error + drift * np.arange(loop.LOCK_CYCLES)
+    if first_error is not None:
+        fb[0] = reference[0] + first_error
+    stop = first_reference + loop.LOCK_CYCLES * PERIOD + loop.LOCK_TAIL
+
+    time, clock = modulated_clock(stop, {50e6: beta}, [edges + shift for edges in (reference, fb)
+                                                     for shift in (-30e-12, 0, 30e-12)])
+    steps = np.searchsorted(reference + 1e-9, time)
+    vc1 = 0.878 + steps * charge / (C1 + C2)
+    return {
+        "time": time,
+        "v(ref)": square(time, reference, PERIOD / 2),
+        "v(fb)": square(time, fb, PERIOD / 2),
+        "v(clk_out)": clock,
+        "v(xdut.vctrl)": vc1,
+        "v(xdut.xlpf.vc1)": vc1,
+        "i(vsupply)": np.where(time < reference[loop.LOCK_SKIP], -9e-3, -3e-3),
+    }
+
+
+def test_lock_figures_known():
+    figures = loop.lock_figures(lock_record(), VDD, 10e-9, C1, C2)
+    assert figures["errors"] == pytest.approx(np.full(loop.LOCK_CYCLES, -20e-12), abs=0.05e-12)
+    assert figures["charges"] == pytest.approx(np.full(loop.LOCK_CYCLES, 0.2e-15), rel=1e-6)
+    assert figures["spur"] == pytest.approx(-80.0, abs=0.5)
+    assert figures["edge_spur"][0] == pytest.approx(-80.0, abs=0.5)
+    assert figures["power"] == pytest.approx(5.4e-3, rel=1e-3)
+    assert figures["span"][1] - figures["span"][0] == pytest.approx((loop.LOCK_CYCLES - loop.LOCK_SKIP) * PERIOD)
+
+
+def test_lock_figures_follow_the_record():
+    figures = loop.lock_figures(lock_record(charge=0.4e-15, beta=4e-4), VDD, 10e-9, C1, C2)
+    assert figures["mean_charge"] == pytest.approx(0.4e-15, rel=1e-6)
+    assert figures["spur"] == pytest.approx(-80.0 + 20 * math.log10(2), abs=0.5)
+
+
+@pytest.mark.parametrize("charge", [4e-15, -4e-15, 0.6e-15])
+def test_lock_refused_while_the_loop_pulls_in(charge):
+    figures = loop.lock_figures(lock_record(charge=charge), VDD, 10e-9, C1, C2)
+    assert figures["mean_charge"] == pytest.approx(charge, rel=1e-6)
+    assert loop.lock_faults(figures["mean_charge"], figures["drift"])
+    with pytest.raises(ValueError, match="fC a cycle into the filter.*not in lock"):
+        loop.require_lock(figures["mean_charge"], figures["drift"])
+
+
+@pytest.mark.parametrize("drift", [2e-12, -2e-12, 1.2e-12])
+def test_lock_refused_while_the_phase_moves(drift):
+    figures = loop.lock_figures(lock_record(charge=0.0, drift=drift), VDD, 10e-9, C1, C2)
+    assert figures["drift"] == pytest.approx(drift, abs=0.02e-12)
+    with pytest.raises(ValueError, match="phase error .* a cycle.*not in lock"):
+        loop.require_lock(figures["mean_charge"], figures["drift"])
+
+
+@pytest.mark.parametrize("charge, drift", [(0.4e-15, 0.0), (-0.4e-15, 0.8e-12), (0.0, -0.8e-12)])
+def test_lock_held(charge, drift):
+    figures = loop.lock_figures(lock_record(charge=charge, drift=drift), VDD, 10e-9, C1, C2)
+    assert not loop.lock_faults(figures["mean_charge"], figures["drift"])
+    loop.require_lock(figures["mean_charge"], figures["drift"])
+
+
+@pytest.mark.parametrize("charge, drift", [(math.nan, 0.0), (0.0, math.inf)])
+def test_lock_garbled(charge, drift):
+    with pytest.raises(ValueError):
+        loop.require_lock(charge, drift)
+
+
+def test_error_drift_reads_only_the_read_cycles():
+    errors = np.full(loop.LOCK_CYCLES, -20e-12)
+    errors[:loop.LOCK_SKIP] = [-300e-12, -150e-12, -60e-12][:loop.LOCK_SKIP]
+    assert loop.error_drift(errors) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(ValueError):
+        loop.error_drift(errors[:loop.LOCK_SKIP + 1])
+
+
+def test_balance_error_carries_the_charge_back():
+    errors = np.array([-4.7e-12, -16.6e-12, -24.4e-12])
+    charges = np.array([0.9e-15, 0.37e-15, -0.012e-15])
+    assert loop.balance_error(errors, charges, 40e-6) == pytest.approx(-24.1e-12, abs=0.01e-12)
+    assert loop.balance_error(errors, np.zeros(3), 40e-6) == pytest.approx(-24.4e-12)
+
+
+@pytest.mark.parametrize("errors, charges, current", [
+    ([-4e-12, math.nan], [0.1e-15, 0.0], 40e-6),
+    ([-4e-12, -5e-12], [0.1e-15, 0.0], 0.0),
+    ([-4e-12, -5e-12], [0.1e-15, 0.0], math.nan),
+])
+def test_balance_error_garbled(errors, charges, current):
+    with pytest.raises(ValueError):
+        loop.balance_error(np.array(errors), np.array(charges), current)
+
+
+def test_lock_figures_check_the_placement():
+    with pytest.raises(ValueError, match="more than 100 ps"):
+        loop.lock_figures(lock_record(first_error=130e-12), VDD, 10e-9, C1, C2)
+
+
+def test_lock_figures_need_every_cycle():
+    record = lock_record()
+    keep = record["time"] < record["time"][-1] - 2 * PERIOD
+    with pytest.raises(ValueError):
+        loop.lock_figures({name: values[keep] for name, values in record.items()}, VDD, 10e-9, C1, C2)

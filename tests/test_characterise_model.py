@@ -1,88 +1,9 @@
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
-from berylpll import spice
 from berylpll.characterise import model
-
-CASES = pathlib.Path(__file__).parent / "cases"
-
-
-def test_device_noise_splits_flicker():
-    raw = model.read_raw(CASES / "noise_devices.raw")
-    assert raw["frequency"] == pytest.approx([1e4, 1e5])
-    devices = model.device_noise(raw)
-    assert set(devices) == {
-        "m.xbias.xm30.msky130_fd_pr__nfet_01v8",
-        "m.xv2i.xm45.msky130_fd_pr__nfet_01v8",
-        "r.xbias.xr2.rsky130_fd_pr__res_high_po",
-    }
-    flicker, rest = devices["m.xbias.xm30.msky130_fd_pr__nfet_01v8"]
-    # the file holds root densities (V/rtHz); the parts add in power
-    assert flicker == pytest.approx([16e-14, 0.25e-14])
-    assert rest == pytest.approx([25e-14 - 16e-14, 1.69e-14 - 0.25e-14])
-    flicker, rest = devices["r.xbias.xr2.rsky130_fd_pr__res_high_po"]
-    assert flicker == pytest.approx([0.0, 0.0])
-    assert rest == pytest.approx([1e-14, 1e-14])
-
-
-def test_groups_by_instance():
-    devices = model.device_noise(model.read_raw(CASES / "noise_devices.raw"))
-    sums = model.grouped(devices, {"bias": "xbias", "v2i": "xv2i"})
-    assert sums["bias"] == pytest.approx([25e-14 + 1e-14, 1.69e-14 + 1e-14])
-    assert sums["v2i"] == pytest.approx([4e-14, 1e-14])
-    with pytest.raises(spice.SimulationError):
-        model.grouped(devices, {"pump": "xcp"})
-
-
-def test_resistors_and_bipolars_in_ngspice_names():
-    # ngspice writes onoise_r.NAME_thermal and onoise_q.NAME_ic beside onoise.m.NAME.id
-    devices = model.device_noise(model.read_raw(CASES / "noise_devices_ngspice.raw"))
-    assert set(devices) == {
-        "m.xbias.xm30.msky130_fd_pr__nfet_01v8",
-        "r.xv2i.xr1.rbody",
-        "q.xbias.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40",
-        "rring",
-    }
-    flicker, rest = devices["r.xv2i.xr1.rbody"]
-    assert flicker == pytest.approx([0.0, 0.0])
-    assert rest == pytest.approx([9e-14, 9e-14])
-    flicker, rest = devices["q.xbias.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40"]
-    assert flicker == pytest.approx([1e-14, 1e-14])
-    assert rest == pytest.approx([3e-14, 3e-14])
-    sums = model.grouped(devices, {"bias": "xbias", "v2i": "xv2i"})
-    assert sums["bias"] == pytest.approx([16e-14 + 4e-14, 1e-14 + 4e-14])
-    assert sums["v2i"] == pytest.approx([9e-14, 9e-14])
-
-
-def test_devices_must_add_up(tmp_path):
-    text = (CASES / "noise_devices_ngspice.raw").read_text()
-    short = tmp_path / "short.raw"
-    short.write_text(text.replace("\t5.477226e-07", "\t4.0e-07"))
-    with pytest.raises(spice.SimulationError):
-        model.device_noise(model.read_raw(short))
-    orphan = tmp_path / "orphan.raw"
-    orphan.write_text(text.replace("onoise_r.xv2i.xr1.rbody_1overf", "onoise_r.xv2i.xr2.rbody_1overf"))
-    with pytest.raises(spice.SimulationError):
-        model.device_noise(model.read_raw(orphan))
-
-
-def test_bad_rawfiles(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        model.read_raw(tmp_path / "absent.raw")
-    text = (CASES / "noise_devices.raw").read_text()
-    cut = tmp_path / "cut.raw"
-    cut.write_text(text[: text.index("Values:")])
-    with pytest.raises(spice.SimulationError):
-        model.read_raw(cut)
-    short = tmp_path / "short.raw"
-    short.write_text(text.rsplit("\n", 3)[0] + "\n")
-    with pytest.raises(spice.SimulationError):
-        model.read_raw(short)
-    with pytest.raises(spice.SimulationError):
-        model.device_noise({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
 
 
 def low_pass(frequency, *poles):
@@ -221,38 +142,53 @@ def test_band_sweep_refuses_a_point_off_mode_1(monkeypatch):
         model.band_frequencies(1.8, [0.2, 0.45, 0.85, 1.25, 1.6])
 
 
-def test_pump_mismatch_samples_the_header_with_its_own_seeds(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    seen = []
-
-    def run_deck(name, body, folder=None, header=None):
-        text = pathlib.Path(header).read_text()
-        seen.append(text)
-        seed = int(text.split(".option seed=")[1].split()[0])
-        log = tmp_path / f"{name}.log"
-        # UP 1 % strong on odd seeds, 1 % weak on even ones
-        up = 40.4e-6 if seed % 2 else 39.6e-6
-        log.write_text(f"idle_0 = 0\niring_0 = 1e-3\nipump_0 = 4e-5\ndown_0 = -4e-5\nup_0_8 = {up}\n")
-        return log
-
-    monkeypatch.setattr(model.spice, "run_deck", run_deck)
-    point = FakePoint(16, 5)
-    point.vctrl, point.vring = 0.9, 1.1
-    mismatch = model.pump_mismatch(1.8, point)
-    assert len(seen) == model.MISMATCH_SAMPLES
-    assert all("MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text for text in seen)
-    assert [int(text.split(".option seed=")[1].split()[0]) for text in seen] == list(range(1, 31))
-    assert np.allclose(mismatch, [0.01 if seed % 2 else -0.01 for seed in range(1, 31)])
+def test_settle_time_against_the_settled_current():
+    time = np.linspace(0, 100e-6, 10001)
+    # 5 % high decaying with 20 us, against a settled 1 mA
+    current = 1e-3 * (1 + 0.05 * np.exp(-time / 20e-6))
+    expected = 20e-6 * math.log(5) - 10e-9
+    assert model.settle_time(time, current, 1e-3, 10e-9) == pytest.approx(expected, abs=20e-9)
+    # a 40 us record read against its own last sample settles far too early
+    assert model.settle_time(time[:4001], current[:4001], current[4000], 10e-9) < 0.75 * expected
+    # low by the same amount
+    assert model.settle_time(time, 2e-3 - current, 1e-3, 10e-9) == pytest.approx(expected, abs=20e-9)
 
 
-def test_pump_mismatch_refuses_a_header_without_its_switch(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 27\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    point = FakePoint(16, 5)
-    point.vctrl, point.vring = 0.9, 1.1
-    with pytest.raises(spice.SimulationError):
-        model.pump_mismatch(1.8, point)
+def test_settle_time_refuses_a_record_that_ends_outside():
+    time = np.linspace(0, 10e-6, 101)
+    current = 1e-3 * (1 + 0.05 * np.exp(-time / 20e-6))
+    with pytest.raises(ValueError, match="still"):
+        model.settle_time(time, current, 1e-3, 0)
+    with pytest.raises(ValueError):
+        model.settle_time(time, current, 0.0, 0)
+    with pytest.raises(ValueError):
+        model.settle_time(time[::-1], current, 1e-3, 0)
+    with pytest.raises(ValueError):
+        model.settle_time(time, current[:-1], 1e-3, 0)
+
+
+def test_fit_filter_takes_the_band_below_its_limit():
+    frequency = np.logspace(4, 8, 41)
+    exact = model.pll.Filter(13e3, 36e-12, 0.5e-12)
+    impedance = model.pll.impedance(exact, frequency)
+    # above the limit a negative conductance, as the pump's follower shows, that the fit must leave out
+    admittance = 1 / impedance - 1e-20 * frequency ** 2
+    fitted, worst, above = model.fit_filter(frequency, 1 / admittance)
+    assert fitted.resistance == pytest.approx(13e3, rel=0.01)
+    assert fitted.c1 == pytest.approx(36e-12, rel=0.01)
+    assert fitted.c2 == pytest.approx(0.5e-12, rel=0.03)
+    assert worst < 0.02
+    assert above > 0.05
+    # C2 doubled shows
+    assert model.fit_filter(frequency, model.pll.impedance(model.pll.Filter(13e3, 36e-12, 1e-12), frequency))[0].c2 \
+        == pytest.approx(1e-12, rel=0.01)
+    with pytest.raises(ValueError):
+        model.fit_filter(frequency[-3:], impedance[-3:])
+
+
+def test_top_wires_on_the_pump_and_v2i_nets():
+    wires = model.top_wires(("vctrl", "ipump"))
+    assert sorted(line.split()[1] for line in wires) == ["ipump", "vctrl"]
+    assert all(line.split()[2] == "0" for line in wires)
+    with pytest.raises(ValueError):
+        model.top_wires(("vctrl", "nowhere"))

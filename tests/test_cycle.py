@@ -35,6 +35,11 @@ def test_fitted_file_reads():
     # the file that the logic bench runs on: a model bench fit at the typical corner
     p = load_parameters(FITTED)
     assert "characterise model" in p.source
+    # generated, so it names its generator and the run, never a scratch folder
+    assert "tools/model_typical.py" in p.source and "--corner tt_27c_1v80" in p.source
+    assert "/tmp" not in p.source and "/work/" not in p.source
+    # the filter as the pump sees it, with the capacitance beside the lpf in C2
+    assert 0.2e-12 < json.loads(FITTED.read_text())["filter"]["c2"] < 0.35e-12
     assert p.frequency(5, 0.85) == pytest.approx(792.39e6, rel=1e-5)
     assert p.vctrl_for(5, 800e6) == pytest.approx(0.880, abs=0.005)
     # the pump follows the ring current, so it runs stronger at the top of the window

@@ -339,6 +339,65 @@ def test_spur_rejects_short_windows():
         measure.spur_dbc(t, v, F_RING, F_SPUR, stop=60e-9)
 
 
+def modulated_clock(beta, stop, edge, late=None, step=25e-12):
+    # a square clock whose edges are phase modulated by beta at F_SPUR (by late instead after
+    # 100 ns), sampled as a simulator writes it: every corner of its edges and a 25 ps grid
+    halves = np.arange(-4, 2 * math.ceil(stop / T_RING) + 4) / 2
+    index = np.where(halves * T_RING < 100e-9, beta, beta if late is None else late)
+    edges = halves * T_RING - index / (2 * np.pi * F_RING) * np.sin(2 * np.pi * F_SPUR * halves * T_RING)
+    corners = np.concatenate([edges - edge / 2, edges + edge / 2])
+    levels = np.concatenate([np.where(halves % 1 == 0, 0.0, 1.8), np.where(halves % 1 == 0, 1.8, 0.0)])
+    order = np.argsort(corners)
+    corners, levels = corners[order], levels[order]
+    t = np.unique(np.concatenate([np.arange(0.0, stop, step), corners[(corners > 0) & (corners < stop)], [stop]]))
+    return t, np.interp(t, corners, levels)
+
+
+@pytest.mark.parametrize("edge", [30e-12, 45e-12, 80e-12])
+def test_spur_of_a_modulated_clock_over_five_reference_periods(edge):
+    t, v = modulated_clock(2e-4, 300e-9, edge)
+    assert measure.spur_dbc(t, v, F_RING, F_SPUR, 100e-9, 200e-9) == pytest.approx(-80.0, abs=0.5)
+
+
+def test_spur_follows_the_modulation():
+    t, v = modulated_clock(2e-4, 300e-9, 45e-12)
+    t2, v2 = modulated_clock(4e-4, 300e-9, 45e-12)
+    doubled = measure.spur_dbc(t2, v2, F_RING, F_SPUR, 100e-9, 200e-9) - measure.spur_dbc(t, v, F_RING, F_SPUR, 100e-9, 200e-9)
+    assert doubled == pytest.approx(20 * math.log10(2), abs=0.2)
+
+
+def test_spur_of_lock_after_pull_in():
+    t, v = modulated_clock(2e-3, 300e-9, 45e-12, late=2e-4)
+    assert measure.spur_dbc(t, v, F_RING, F_SPUR, 0.0, 100e-9) == pytest.approx(-60.0, abs=0.5)
+    assert measure.spur_dbc(t, v, F_RING, F_SPUR, 150e-9, 250e-9) == pytest.approx(-80.0, abs=0.5)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, v: (t, np.where(t > 150e-9, np.nan, v)), "NaN"),
+    (lambda t, v: (t[::-1], v), "increasing"),
+    (lambda t, v: (t, v[:-1]), "samples but v has"),
+    (lambda t, v: (t, np.full(t.size, 0.9)), "no clock"),
+    (lambda t, v: (t, 0.9 + 0.9 * np.sin(np.pi * F_RING * t)), "no clock"),
+    (lambda t, v: (t[t < 180e-9], v[t < 180e-9]), "not inside the record"),
+])
+def test_spur_rejects_garbled_records(change, message):
+    t, v = change(*modulated_clock(2e-4, 300e-9, 45e-12))
+    with pytest.raises(ValueError, match=message):
+        measure.spur_dbc(t, v, F_RING, F_SPUR, 100e-9, 200e-9)
+
+
+@pytest.mark.parametrize("carrier, offset, start, stop", [
+    (F_RING, F_RING, 100e-9, 200e-9),
+    (F_RING, -F_SPUR, 100e-9, 200e-9),
+    (F_RING, F_SPUR, 200e-9, 100e-9),
+    (F_RING, math.nan, 100e-9, 200e-9),
+])
+def test_spur_rejects_bad_settings(carrier, offset, start, stop):
+    t, v = modulated_clock(2e-4, 300e-9, 45e-12)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v, carrier, offset, start, stop)
+
+
 # supply sensitivity
 
 def test_supply_sensitivity_takes_larger_side():

@@ -1,4 +1,6 @@
 import pathlib
+import shutil
+import subprocess
 
 import pytest
 
@@ -46,6 +48,32 @@ def test_run_deck_measures_divider(signoff_files):
 
     assert spice.measure(log, "vout") == pytest.approx(1.2, rel=1e-6)
     assert spice.measure(log, "TRISE") == pytest.approx(80e-12, rel=1e-3)
+
+
+def test_run_deck_refuses_to_run_without_stdbuf(signoff_files, monkeypatch):
+    # a PATH that holds ngspice alone
+    bin_folder = signoff_files / "bin"
+    bin_folder.mkdir()
+    ngspice = shutil.which("ngspice")
+    assert ngspice is not None
+    (bin_folder / "ngspice").symlink_to(ngspice)
+    monkeypatch.setenv("PATH", str(bin_folder))
+    with pytest.raises(spice.SimulationError, match="stdbuf"):
+        spice.run_deck("divider", BENCH)
+    assert not (signoff_files / "run" / "divider.log").exists()
+
+
+def test_run_deck_runs_ngspice_under_stdbuf(signoff_files, monkeypatch):
+    commands = []
+    real = subprocess.run
+
+    def spy(command, **options):
+        commands.append(command)
+        return real(command, **options)
+
+    monkeypatch.setattr(spice.subprocess, "run", spy)
+    spice.run_deck("divider", BENCH)
+    assert [pathlib.Path(commands[0][0]).name, *commands[0][1:]] == ["stdbuf", "-oL", "ngspice", "-b", "divider.sp"]
 
 
 def test_run_deck_in_given_folder(signoff_files):
@@ -180,3 +208,23 @@ def test_cell_source_reads_the_extraction_header(signoff_files):
     assert spice.cell_source("ring_core", extracted) == "extracted"
     assert spice.cell_source("restorer", extracted) == "schematic"
     assert spice.cell_source("ring_core") == "schematic"
+
+
+def test_nodesets_from_a_wrnodev_file(tmp_path):
+    path = tmp_path / "start.ic"
+    path.write_text("* Intermediate Transient Solution\n* Circuit: t\n* Recorded at simulation time: 0\n"
+                    ".ic v(vdd) = 1.8\n.ic v(xv2i.pf) = 0.547123\n.ic v(x1.y) = -2.5e-05\n")
+    assert spice.nodesets(path) == [".nodeset v(vdd)=1.8", ".nodeset v(xv2i.pf)=0.547123", ".nodeset v(x1.y)=-2.5e-05"]
+    with pytest.raises(spice.SimulationError):
+        spice.nodesets(tmp_path / "absent.ic")
+    path.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.8V?\n")
+    with pytest.raises(spice.SimulationError):
+        spice.nodesets(path)
+
+
+def test_operating_starts_give_the_solution_of_each_setting(signoff_files):
+    lines = ["vin in 0 1", "x1 in out 0 divider"]
+    starts = spice.operating_starts("starts", lines, [[], ["alter vin dc = 3"]])
+    values = [dict(line.split()[1].split("=") for line in start) for start in starts]
+    assert float(values[0]["v(out)"]) == pytest.approx(2 / 3, rel=1e-5)
+    assert float(values[1]["v(out)"]) == pytest.approx(2, rel=1e-5)

@@ -5,11 +5,10 @@ K {}
 V {}
 S {}
 E {}
-T {zero resistor, 13.0 kohm} -450 -700 0 0 0.3 0.3 {}
-T {3.25 kohm each} -380 -530 0 0 0.2 0.2 {}
-T {c2} -500 -560 0 0 0.3 0.3 {}
-T {one 0.25 pf unit, pole near 49 mhz for phase margin at the fast corner} -490 -430 0 0 0.2 0.2 {}
-T {c1, 22 units of 1.65 pf, 28.57 um square} 200 -680 0 0 0.3 0.3 {}
+T {zero resistor, 14.3 kohm} -450 -700 0 0 0.3 0.3 {}
+T {3.57 kohm each} -380 -530 0 0 0.2 0.2 {}
+T {c1, 20 units of 1.65 pf, 28.57 um square} 200 -680 0 0 0.3 0.3 {}
+T {no c2 of its own: the pump, v2i and wires put 0.23 to 0.30 pf on vctrl} -600 -500 0 0 0.2 0.2 {}
 T {force switches, vmid sits at vdd while off} 1280 -700 0 0 0.3 0.3 {}
 T {lvt 8/0.15: charges c1 without the 13 kohm} 1280 -480 0 0 0.2 0.2 {}
 T {lvt 8/0.15: on at the slow cold corner,} 1560 -670 0 0 0.2 0.2 {}
@@ -30,8 +29,6 @@ N -250 -580 -250 -560 {lab=vss}
 N -100 -580 -100 -560 {lab=vss}
 N 50 -580 50 -560 {lab=vss}
 N -430 -560 50 -560 {lab=vss}
-N -520 -530 -520 -600 {lab=vctrl}
-N -520 -470 -520 -450 {lab=vss}
 N 150 -600 150 -400 {lab=vc1}
 N 150 -400 1100 -400 {lab=vc1}
 N 200 -530 200 -600 {lab=vc1}
@@ -76,13 +73,6 @@ N 900 -270 900 -240 {lab=vss}
 N 1000 -270 1000 -240 {lab=vss}
 N 1100 -270 1100 -240 {lab=vss}
 N 200 -240 1100 -240 {lab=vss}
-N 1200 -530 1200 -600 {lab=vc1}
-N 1200 -470 1200 -440 {lab=vss}
-N 1100 -440 1200 -440 {lab=vss}
-N 1100 -400 1200 -400 {lab=vc1}
-N 1200 -330 1200 -400 {lab=vc1}
-N 1200 -270 1200 -240 {lab=vss}
-N 1100 -240 1200 -240 {lab=vss}
 N 1320 -560 1290 -560 {lab=force}
 N 1360 -560 1390 -560 {lab=vss}
 N 1620 -590 1620 -610 {lab=vctrl}
@@ -113,13 +103,11 @@ C {iopin.sym} -640 -600 0 1 {name=p1 lab=vctrl}
 C {ipin.sym} -640 -760 0 0 {name=p2 lab=force}
 C {iopin.sym} -640 -840 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -640 -800 0 1 {name=p4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -400 -600 3 0 {name=R1 W=1.41 L=12.9 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} -250 -600 3 0 {name=R2 W=1.41 L=12.9 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} -100 -600 3 0 {name=R3 W=1.41 L=12.9 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 50 -600 3 0 {name=R4 W=1.41 L=12.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -600 3 0 {name=R1 W=1.41 L=14.31 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -250 -600 3 0 {name=R2 W=1.41 L=14.31 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 -600 3 0 {name=R3 W=1.41 L=14.31 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 50 -600 3 0 {name=R4 W=1.41 L=14.31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -430 -560 0 0 {name=l1 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -500 0 0 {name=C21 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
-C {lab_pin.sym} -520 -450 0 0 {name=l2 lab=vss}
 C {lab_wire.sym} 120 -600 0 0 {name=l3 lab=vc1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=C1 model=cap_mim_m3_1 W=28.57 L=28.57 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C2 model=cap_mim_m3_1 W=28.57 L=28.57 MF=1 spiceprefix=X}
@@ -141,8 +129,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=C17 model=cap_mim_m3_1 W=28
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=C18 model=cap_mim_m3_1 W=28.57 L=28.57 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=C19 model=cap_mim_m3_1 W=28.57 L=28.57 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=C20 model=cap_mim_m3_1 W=28.57 L=28.57 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -500 0 0 {name=C22 model=cap_mim_m3_1 W=28.57 L=28.57 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=C23 model=cap_mim_m3_1 W=28.57 L=28.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -440 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} 1100 -240 0 1 {name=l5 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -560 0 0 {name=MN4 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-SUBCOMMANDS = ("ring", "alpha", "pushing", "drift", "loop", "model", "core", "mismatch")
+SUBCOMMANDS = ("ring", "alpha", "pushing", "drift", "loop", "model", "core", "mismatch", "v2i")
 
 
 def main(argv=None):

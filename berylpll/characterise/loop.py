@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import json
 import math
 import pathlib
@@ -61,7 +62,16 @@ PLACEMENT_LIMIT = 100e-12
 RESET_RELEASE = 8e-9
 FIRST_PASS = 6e-9
 WHOLE_STEP = 25e-12
-SPUR_CYCLES = 5
+FREE_SETTLE = 2e-9
+FREQUENCY_TOLERANCE = 2e-5
+FREQUENCY_PASSES = 3
+LOCK_CYCLES = 8
+LOCK_SKIP = 3
+LOCK_CHARGE = 0.5e-15
+# the transient's own phase noise at ff puts up to 0.7 ps a cycle into a line through five cycles
+LOCK_DRIFT = 1e-12
+LOCK_PASSES = 2
+LOCK_TAIL = 10 * WHOLE_STEP
 
 OSCILLATOR_CELLS = ("ring_core", "restorer", "div2", "outbuf")
 OSCILLATOR_PORTS = ("vring", "band0", "band1", "band2", "div_rst", "vdd", "vss")
@@ -79,6 +89,20 @@ def _edges(name, values):
     if np.any(np.diff(array) <= 0):
         raise ValueError(f"{name} is not in rising order")
     return array
+
+
+def ring_frequency(edges):
+    """Frequency of a clock from a straight line through its rising edges against their count.
+
+    The simulator places single edges a picosecond or two off the ring's own phase, and one fb
+    period after the dividers' reset also carries their first latency, so neither serves to the
+    few parts per million that lock needs.
+    """
+    edges = _edges("the clock", edges)
+    if edges.size < 8:
+        raise ValueError(f"the clock gave {edges.size} rising edges, at least 8 are needed")
+    period = np.polyfit(np.arange(edges.size), edges, 1)[0]
+    return float(1 / period)
 
 
 def placement_error(placed, first_fb, limit=PLACEMENT_LIMIT):
@@ -548,10 +572,10 @@ def snapshot(vdd, band, vring):
     return values
 
 
-def whole_deck(vdd, band, trim, vctrl, state, first_reference, stop, name, cp_enable=True):
+def whole_deck(vdd, band, trim, vc1, vctrl, state, first_reference, stop, name, cp_enable=True):
     """The whole transistor deck from a running ring, with the dividers in reset until RESET_RELEASE."""
-    values = {"xdut.vctrl": vctrl, "xdut.xlpf.vc1": vctrl, **state}
-    initial = [f"v({node})={value:.6f}" for node, value in values.items()]
+    values = {"xdut.vctrl": vctrl, "xdut.xlpf.vc1": vc1, **state}
+    initial = [f"v({node})={value:.7f}" for node, value in values.items()]
     return "\n".join([
         f".include \"{ROOT / 'spice' / 'berylpll.spice'}\"",
         *controls(vdd, band, trim, cp_enable=cp_enable, reset_until=RESET_RELEASE),
@@ -571,49 +595,104 @@ def whole_deck(vdd, band, trim, vctrl, state, first_reference, stop, name, cp_en
     ])
 
 
+def free_pass(vdd, band, trim, vc1, vctrl, state, name="free"):
+    """First fb edge and ring frequency of the whole deck with the pump off and no reference."""
+    spice.run_deck(name, whole_deck(vdd, band, trim, vc1, vctrl, state, None, RESET_RELEASE + FIRST_PASS + PERIOD,
+                                    name, cp_enable=False))
+    free = measure.load_wrdata(spice.run_folder() / f"{name}.txt")
+    edges = measure.crossings(free["time"], free["v(fb)"], vdd / 2)
+    if edges.size < 2:
+        raise ValueError(f"the pump-off pass {name} gave {edges.size} fb edges, not two")
+    clock_edges = measure.crossings(free["time"], free["v(xdut.clk)"], vdd / 2)
+    return edges[0], ring_frequency(clock_edges[clock_edges >= FREE_SETTLE])
+
+
+def placed_pass(vdd, band, trim, vc1, vctrl, state, first_reference, stop_after, name):
+    spice.run_deck(name, whole_deck(vdd, band, trim, vc1, vctrl, state, first_reference,
+                                    first_reference + stop_after, name))
+    return measure.load_wrdata(spice.run_folder() / f"{name}.txt")
+
+
 def whole_run(vdd, band, trim, vctrl, vring, offset, stop_after, name):
     """A pump-off pass over the first fb period, then the loop with its reference placed offset before that edge."""
     state = snapshot(vdd, band, vring)
-    spice.run_deck("free", whole_deck(vdd, band, trim, vctrl, state, None, RESET_RELEASE + FIRST_PASS + PERIOD,
-                                      "free", cp_enable=False))
-    free = measure.load_wrdata(spice.run_folder() / "free.txt")
-    edges = measure.crossings(free["time"], free["v(fb)"], vdd / 2)
-    if edges.size < 2:
-        raise ValueError(f"the pump-off pass gave {edges.size} fb edges, not two")
-    # the first whole fb period gives the ring frequency; shorter spans of ring cycles carry the
-    # few picoseconds by which single ring periods differ
-    ring_hz = RATIO / (edges[1] - edges[0])
+    placed, ring_hz = free_pass(vdd, band, trim, vctrl, vctrl, state)
+    data = placed_pass(vdd, band, trim, vctrl, vctrl, state, placed - offset, stop_after, name)
+    return data, placed, ring_hz
 
-    first_reference = edges[0] - offset
-    spice.run_deck(name, whole_deck(vdd, band, trim, vctrl, state, first_reference, first_reference + stop_after, name))
-    return measure.load_wrdata(spice.run_folder() / f"{name}.txt"), edges[0], ring_hz
+
+def lock_start(vdd, band, trim, vc1, vctrl, state, kvco):
+    """Filter voltages at which the transistor ring runs at the target, by pump-off passes from the settled state.
+
+    Both capacitors move by one step, so the charge that the settling run left between them is kept.
+    The first step takes the model's Kvco, later ones the slope between the last two passes. The
+    last pass places the reference of every pass that follows it.
+    """
+    passes = []
+    for number in range(FREQUENCY_PASSES):
+        placed, ring_hz = free_pass(vdd, band, trim, vc1, vctrl, state, f"free{number}")
+        passes.append((vctrl, ring_hz))
+        print(f"# pump-off pass {number}: vctrl {vctrl:.6f} V, vc1 {vc1:.6f} V, ring at {ring_hz / 1e6:.4f} MHz, "
+              f"first fb edge at {placed * 1e9:.4f} ns")
+        if abs(ring_hz / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE:
+            return vc1, vctrl, placed, ring_hz, passes
+        if len(passes) > 1:
+            (before, before_hz), (now, now_hz) = passes[-2:]
+            kvco = (now_hz - before_hz) / (now - before)
+        if not kvco > 0:
+            raise ValueError(f"the ring frequency does not rise with vctrl near {vctrl:.4f} V")
+        shift = (TARGET_HZ - ring_hz) / kvco
+        vc1, vctrl = vc1 + shift, vctrl + shift
+    raise ValueError(f"{FREQUENCY_PASSES} pump-off passes left the ring at {ring_hz / 1e6:.4f} MHz, more than "
+                     f"{FREQUENCY_TOLERANCE * 100:g} % from {TARGET_HZ / 1e6:g} MHz")
 
 
 def supply_power(data, vdd, start, stop):
     return -measure.window_mean(data["time"], data["i(vsupply)"], start, stop) * vdd
 
 
-def ten_cycle_figures(data, vdd, placed, ring_hz):
+def net_charges(vc1, vctrl, c1, c2):
+    """Charge (C) into the filter over each interval between samples, from C1 and C2 at its ends."""
+    vc1 = np.asarray(vc1, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if vc1.ndim != 1 or vc1.size < 2 or vc1.shape != vctrl.shape:
+        raise ValueError("vc1 and vctrl need the same two or more samples")
+    if not (np.all(np.isfinite(vc1)) and np.all(np.isfinite(vctrl))):
+        raise ValueError("a filter voltage is not finite")
+    if not (math.isfinite(c1) and math.isfinite(c2) and c1 > 0 and c2 > 0):
+        raise ValueError("the filter capacitors must be finite and positive")
+    return c1 * np.diff(vc1) + c2 * np.diff(vctrl)
+
+
+def pass_edges(data, vdd, placed, cycles):
     time = data["time"]
     reference_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
     fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
-    clock_edges = measure.crossings(time, data["v(xdut.clk)"], vdd / 2)
     if not fb_edges.size:
-        raise ValueError("the second pass gave no fb edge")
+        raise ValueError("the pass gave no fb edge")
     placement = placement_error(placed, fb_edges[0])
-    if reference_edges.size < CYCLES:
-        raise ValueError(f"the second pass holds {reference_edges.size} reference edges, not {CYCLES}")
-    reference_edges = reference_edges[:CYCLES]
+    if reference_edges.size < cycles:
+        raise ValueError(f"the pass holds {reference_edges.size} reference edges, not {cycles}")
+    reference_edges = reference_edges[:cycles]
     errors = measure.paired_errors(reference_edges, fb_edges)
+    return reference_edges, fb_edges, errors, placement
+
+
+def filter_before(data, instants):
+    # read just before each comparison, when the pump is off and vctrl has come back to vc1
+    before = np.asarray(instants) - 5 * WHOLE_STEP
+    return (np.interp(before, data["time"], data["v(xdut.xlpf.vc1)"]),
+            np.interp(before, data["time"], data["v(xdut.vctrl)"]))
+
+
+def ten_cycle_figures(data, vdd, placed, ring_hz):
+    reference_edges, fb_edges, errors, placement = pass_edges(data, vdd, placed, CYCLES)
+    clock_edges = measure.crossings(data["time"], data["v(xdut.clk)"], vdd / 2)
     miscounts, counts = count_errors(clock_edges, fb_edges[fb_edges <= reference_edges[-1] + PERIOD / 2], RATIO)
 
     # the unpumped ring keeps its pass-one frequency against the same reference edges
     free = errors[0] + np.arange(CYCLES) * (RATIO / ring_hz - PERIOD)
-    before = reference_edges - 5 * WHOLE_STEP
-    vctrl = np.interp(before, time, data["v(xdut.vctrl)"])
-    vc1 = np.interp(before, time, data["v(xdut.xlpf.vc1)"])
-
-    span = (time[-1] - SPUR_CYCLES * PERIOD, time[-1])
+    vc1, vctrl = filter_before(data, reference_edges)
     return {
         "placement": placement,
         "errors": errors,
@@ -623,7 +702,113 @@ def ten_cycle_figures(data, vdd, placed, ring_hz):
         "correction": correction_sign(errors, free, vctrl[0], vctrl[-1]),
         "vctrl": vctrl,
         "vc1": vc1,
-        "spur": measure.spur_dbc(time, data["v(clk_out)"], TARGET_HZ, REFERENCE_HZ, *span),
+    }
+
+
+def periodic_spur_dbc(edges, start, periods):
+    """Reference sideband of a clock from its rising edges averaged over whole reference periods, with the edge noise.
+
+    Each edge's distance from an even grid is averaged at each of the RATIO places in a period,
+    which keeps what repeats every period. The fundamental of that average, as a phase index,
+    gives the sideband. The rms of what the average leaves is the edge noise (s), and the level
+    that this noise alone gives the same reading is returned with it. The grid's slope comes from
+    the means of whole periods, since a line fitted to the edges would take part of the pattern.
+    """
+    edges = _edges("the clock", edges)
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 2:
+        raise ValueError(f"periods must be an integer of 2 or more, got {periods!r}")
+    chosen = edges[(edges >= start) & (edges < start + periods * PERIOD)]
+    if chosen.size != periods * RATIO:
+        raise ValueError(f"the clock has {chosen.size} rising edges in {periods} reference periods, not "
+                         f"{periods * RATIO}")
+    count = np.arange(chosen.size)
+    offsets = (chosen - count * PERIOD / RATIO).reshape(periods, RATIO)
+    drift = np.polyfit(np.arange(periods), offsets.mean(axis=1), 1)[0]
+    deviation = offsets - drift * (np.arange(periods)[:, None] + np.arange(RATIO)[None, :] / RATIO)
+    pattern = deviation.mean(axis=0)
+    fundamental = 2 * abs(np.sum(pattern * np.exp(-2j * np.pi * np.arange(RATIO) / RATIO))) / RATIO
+    noise = float(np.sqrt(np.sum((deviation - pattern) ** 2) / (chosen.size - RATIO)))
+
+    def level(amplitude):
+        index = 2 * math.pi * TARGET_HZ * amplitude
+        return 20 * math.log10(index / 2) if index > 0 else -math.inf
+
+    return level(fundamental), noise, level(2 * noise / math.sqrt(chosen.size))
+
+
+def error_drift(errors):
+    """Slope of the phase error over the read cycles (s a cycle), from a straight line through them."""
+    read = np.asarray(errors, dtype=float)[LOCK_SKIP:]
+    if read.size < 2 or not np.all(np.isfinite(read)):
+        raise ValueError("the lock pass needs two or more finite phase errors in its read cycles")
+    return float(np.polyfit(np.arange(read.size), read, 1)[0])
+
+
+def lock_faults(mean_charge, drift):
+    """Why the read cycles are not those of lock; empty when they are.
+
+    A loop that still pulls in moves vctrl every cycle, and its sawtooth, not the ripple of lock,
+    then sets the sidebands. A loop that has stopped pumping but still runs off frequency moves
+    its phase error instead.
+    """
+    if not (math.isfinite(mean_charge) and math.isfinite(drift)):
+        raise ValueError("the net charge or the phase drift of the lock pass is not finite")
+    faults = []
+    if abs(mean_charge) > LOCK_CHARGE:
+        faults.append(f"moves {mean_charge * 1e15:+.2f} fC a cycle into the filter, more than "
+                      f"{LOCK_CHARGE * 1e15:g} fC")
+    if abs(drift) > LOCK_DRIFT:
+        faults.append(f"moves its phase error {drift * 1e12:+.2f} ps a cycle, more than {LOCK_DRIFT * 1e12:g} ps")
+    return faults
+
+
+def require_lock(mean_charge, drift):
+    faults = lock_faults(mean_charge, drift)
+    if faults:
+        raise ValueError(f"over its read cycles the lock pass {' and '.join(faults)}, so it is not in lock")
+
+
+def balance_error(errors, charges, pump_current):
+    """Phase error at which the pump would put no net charge into the filter, from the last cycle of a pass.
+
+    The last cycle's charge is carried back to zero along the pump current, so this holds only
+    near balance, where that charge is small.
+    """
+    if not (math.isfinite(pump_current) and pump_current > 0):
+        raise ValueError("the pump current must be finite and positive")
+    error, charge = float(errors[-1]), float(charges[-1])
+    if not (math.isfinite(error) and math.isfinite(charge)):
+        raise ValueError("the last phase error or net charge of the pass is not finite")
+    return error - charge / pump_current
+
+
+def lock_figures(data, vdd, placed, c1, c2):
+    """Phase error and net charge of every cycle of the lock pass, and the spur and power of the read cycles.
+
+    The read cycles run from reference edge LOCK_SKIP to the end of the pass.
+    """
+    reference_edges, _, errors, placement = pass_edges(data, vdd, placed, LOCK_CYCLES)
+    stop = data["time"][-1]
+    if stop < reference_edges[-1] + PERIOD - WHOLE_STEP:
+        raise ValueError("the lock pass ends before its last cycle is whole")
+    vc1, vctrl = filter_before(data, np.append(reference_edges, reference_edges[-1] + PERIOD))
+    charges = net_charges(vc1, vctrl, c1, c2)
+    mean_charge = float(np.mean(charges[LOCK_SKIP:]))
+    drift = error_drift(errors)
+    span = (reference_edges[LOCK_SKIP], reference_edges[LOCK_SKIP] + (LOCK_CYCLES - LOCK_SKIP) * PERIOD)
+    # the edge average starts between two clock edges, so that none falls on its bounds
+    clock_edges = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2)
+    return {
+        "placement": placement,
+        "errors": errors,
+        "charges": charges,
+        "mean_charge": mean_charge,
+        "drift": drift,
+        "vctrl": vctrl,
+        "span": span,
+        "spur": measure.spur_dbc(data["time"], data["v(clk_out)"], TARGET_HZ, REFERENCE_HZ, *span),
+        "edge_spur": periodic_spur_dbc(clock_edges, clock_edges[clock_edges >= span[0]][0] - PERIOD / RATIO / 2,
+                                       LOCK_CYCLES - LOCK_SKIP),
         "power": supply_power(data, vdd, *span),
     }
 
@@ -634,8 +819,9 @@ def start_point(vdd):
     """Model parameters at this corner, and the band and trim code that the logic picks around them."""
     from berylpll.characterise import model as characterised
 
+    # only what the parameter file needs at this bench's ratio; the model bench measures the rest
     before = spice.cpu_seconds()
-    parameters = characterised.fit(vdd)
+    parameters = characterised.fit(vdd, ratios=(RATIO,), rows=False)
     cycle.Parameters(parameters)
     path = spice.run_folder() / "loop_params.json"
     path.write_text(json.dumps(parameters, indent=1) + "\n")
@@ -719,14 +905,44 @@ def run():
                                 net_charge=charge(vctrl, trim))
     settling_agreement = model_difference(settled["errors"][1:compared], predicted, start)
 
-    ten, placed, ring_hz = whole_run(vdd, band, trim, final_vctrl, final_vring, OFFSET, CYCLES * PERIOD, "ten")
+    # the ten-cycle run starts from the filter as the settling run left it, moved together until the
+    # transistor ring runs at the target, with fb placed where the settling run holds it
+    _, settled_mean = measure.settle_stats(settled["edges"], settled["errors"], SETTLE_STOP - HELD, SETTLE_STOP)
+    settled_at = spice.cpu_seconds()
+    state = snapshot(vdd, band, final_vring)
+    lock_vc1, lock_vctrl, placed, ring_hz, passes = lock_start(
+        vdd, band, trim, float(data["v(xdut.xlpf.vc1)"][-1]), float(data["v(xdut.vctrl)"][-1]), state,
+        kvco_at(parameters, band, final_vctrl))
+
+    # the offset pass and the lock passes start from the same state, so the offset pass runs beside them
+    offset_at = spice.cpu_seconds()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as background:
+        ten_run = background.submit(placed_pass, vdd, band, trim, lock_vc1, lock_vctrl, state, placed - OFFSET,
+                                    CYCLES * PERIOD, "ten")
+
+        # the lock pass starts where the settling run holds fb; the whole deck can balance its pump at
+        # another phase error, and then a second pass starts at the error that the first one reached
+        filt = parameters["filter"]
+        pump_current = cycle.Parameters(parameters).dn_current(lock_vctrl)
+        lock_offset = settled_mean
+        lock_passes = []
+        for number in range(LOCK_PASSES):
+            held = placed_pass(vdd, band, trim, lock_vc1, lock_vctrl, state, placed - lock_offset,
+                               LOCK_CYCLES * PERIOD + LOCK_TAIL, f"locked{number}")
+            locked = lock_figures(held, vdd, placed, filt["c1"], filt["c2"])
+            lock_passes.append((lock_offset, locked))
+            if not lock_faults(locked["mean_charge"], locked["drift"]):
+                break
+            lock_offset += balance_error(locked["errors"], locked["charges"], pump_current) - locked["errors"][0]
+        ten = ten_run.result()
+    spent = spice.cpu_seconds() - begin
+
     whole = ten_cycle_figures(ten, vdd, placed, ring_hz)
     step = whole["errors"][0]
-    expected = model.transient(model_loop(parameters, band, final_vctrl), whole["vc1"][0], whole["vctrl"][0], step,
+    expected = model.transient(model_loop(parameters, band, lock_vctrl), whole["vc1"][0], whole["vctrl"][0], step,
                                CYCLES - 1, frequency_error=ring_hz - TARGET_HZ,
                                net_charge=charge(whole["vctrl"][0], trim))
     ten_agreement = model_difference(whole["errors"][1:], expected, step)
-    spent = spice.cpu_seconds() - begin
 
     core = spice.cell_source("ring_core")
     settling = (f"settling run at {name} (schematic pfd, cp, lpf, bias and v2i, behavioural ring fitted to the "
@@ -744,29 +960,58 @@ def run():
     print(f"# {settling}, share of the pfd's captured early decisions over the last microsecond")
     print(f"early_pct = {settled['early']:.1f}")
 
-    print(f"# ten-cycle run: ring at {ring_hz / 1e6:.4f} MHz with the pump off, first fb edge "
-          f"{whole['placement'] * 1e12:+.2f} ps from where the reference was placed")
+    if len(passes) > 1:
+        print(f"# ten-cycle run: the settled filter ran the ring at {passes[0][1] / 1e6:.4f} MHz with the pump off, "
+              f"so both capacitors start {(lock_vctrl - passes[0][0]) * 1e3:+.3f} mV from where the settling run "
+              f"left them")
+    print(f"# ten-cycle run: ring at {ring_hz / 1e6:.4f} MHz with the pump off, vctrl {lock_vctrl:.6f} V and vc1 "
+          f"{lock_vc1:.6f} V at the start")
+    print(f"# offset pass: first fb edge {whole['placement'] * 1e12:+.2f} ps from where the reference was placed, "
+          f"{OFFSET * 1e12:.0f} ps after it")
     for edge, (error, free, guess) in enumerate(zip(whole["errors"], whole["free"],
                                                    np.concatenate([[step], expected]))):
         print(f"# edge {edge}: phase error {error * 1e12:+8.2f} ps, {free * 1e12:+8.2f} ps unpumped, "
               f"model {guess * 1e12:+8.2f} ps, vctrl {whole['vctrl'][edge]:.5f} V")
-    print(f"# {tenfold}, ring cycles in each fb period: {' '.join(str(value) for value in whole['counts'])}")
+    print(f"# {tenfold}, offset pass, ring cycles in each fb period: "
+          f"{' '.join(str(value) for value in whole['counts'])}")
     print(f"count_errors = {whole['count_errors']}")
-    print(f"# {tenfold}, phase error and vctrl after fb is placed {OFFSET * 1e12:.0f} ps late")
+    print(f"# {tenfold}, offset pass, phase error and vctrl after fb is placed {OFFSET * 1e12:.0f} ps late")
     print(f"correction_sign = {whole['correction']}")
-    print(f"# {tenfold}, reference sidebands of clk_out over the last {SPUR_CYCLES} cycles")
-    print(f"ref_spur_dbc = {whole['spur']:.2f}")
-    estimate = model.reference_spur_dbc(model_loop(parameters, band, final_vctrl), charge(final_vctrl, trim))
+
+    for number, (offset, figures) in enumerate(lock_passes):
+        where = ("as the settling run holds it" if number == 0 else
+                 "where the last pass's final error and charge put the pump's balance")
+        print(f"# lock pass {number}: fb placed {offset * 1e12:+.2f} ps from the reference, {where}; first fb edge "
+              f"{figures['placement'] * 1e12:+.2f} ps from there")
+        for edge, (error, moved) in enumerate(zip(figures["errors"], figures["charges"])):
+            mark = "read" if edge >= LOCK_SKIP else "    "
+            print(f"# {mark} cycle {edge}: phase error {error * 1e12:+7.2f} ps, net charge {moved * 1e15:+7.3f} fC, "
+                  f"vctrl {figures['vctrl'][edge]:.6f} V")
+        print(f"# lock pass {number}: over the read cycles, mean net charge {figures['mean_charge'] * 1e15:+.3f} fC "
+              f"a cycle, phase error {np.mean(figures['errors'][LOCK_SKIP:]) * 1e12:+.2f} ps moving "
+              f"{figures['drift'] * 1e12:+.3f} ps a cycle")
+    require_lock(locked["mean_charge"], locked["drift"])
+    window = f"cycles {LOCK_SKIP} to {LOCK_CYCLES - 1} of lock pass {len(lock_passes) - 1}"
+    print(f"# {tenfold}, reference sidebands of clk_out over {window}, "
+          f"{locked['span'][0] * 1e9:.3f} to {locked['span'][1] * 1e9:.3f} ns")
+    print(f"ref_spur_dbc = {locked['spur']:.2f}")
+    edge_spur, edge_noise, noise_level = locked["edge_spur"]
+    print(f"# the same sideband from clk_out's rising edges averaged over the {LOCK_CYCLES - LOCK_SKIP} periods: "
+          f"{edge_spur:.1f} dBc; the transient places single edges {edge_noise * 1e12:.2f} ps rms off that average, "
+          f"which alone reads about {noise_level:.1f} dBc")
+    estimate = model.reference_spur_dbc(model_loop(parameters, band, lock_vctrl), charge(lock_vctrl, trim))
     print(f"# model estimate of the same sidebands from the net charge at code {trim} and the measured v2i "
           f"response: {estimate:.1f} dBc")
-    print(f"# {tenfold}, supply power over the last {SPUR_CYCLES} cycles, clk_out into {LINK_LOAD * 1e12:g} pF")
-    print(f"power_mw = {whole['power'] * 1e3:.3f}")
+    print(f"# {tenfold}, supply power over {window}, clk_out into {LINK_LOAD * 1e12:g} pF")
+    print(f"power_mw = {locked['power'] * 1e3:.3f}")
     print(f"# model against the settling run over its first {COMPARED * 1e6:g} us: {settling_agreement:.2f} % "
           f"of the step")
-    print(f"# model against the ten-cycle run: {ten_agreement:.2f} % of the step")
+    print(f"# model against the offset pass of the ten-cycle run: {ten_agreement:.2f} % of the step")
     print(f"# the larger of the two, from the {'ten-cycle' if ten_agreement >= settling_agreement else 'settling'} run")
     print(f"step_error_pct = {max(settling_agreement, ten_agreement):.2f}")
-    print(f"# {spent / 60:.1f} min of one core at {name} beyond the model fit")
+    print(f"# {spent / 60:.1f} min of one core at {name} beyond the model fit: ring fit and settling run "
+          f"{(settled_at - begin) / 60:.1f}, snapshot and pump-off passes {(offset_at - settled_at) / 60:.1f}, "
+          f"offset and lock passes side by side {(begin + spent - offset_at) / 60:.1f}")
 
 
 def run_whole():

@@ -1,3 +1,4 @@
+import concurrent.futures
 import json
 import math
 import os
@@ -11,14 +12,14 @@ from scipy import interpolate, optimize
 
 from berylpll import loop as pll
 from berylpll import measure, noise, spice
-from berylpll.characterise import chain
+from berylpll.characterise import chain, noise_runs, pump
+from berylpll.characterise.noise_runs import OFFSETS
+from berylpll.characterise.pump import MISMATCH_SAMPLES, VMID, WINDOW
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 REFERENCE_HZ = 50e6
 RATIOS = (12, 14, 16)
 NOISE_RATIO = 16
-VMID = 0.85
-WINDOW = (0.45, 1.25)
 EDGE_MARGIN = 0.2
 SLOPE_STEP = 0.03
 SUPPLY_RANGE = (1.71, 1.89)
@@ -26,105 +27,24 @@ SUPPLY_SPREAD = 0.05
 BANDS = range(8)
 SUPPLY_STEP_PCT = 1.0
 
-CHARGE_CONTROLS = (0.45, 0.85, 1.25)
-CHARGE_CODES = (0, 8, 15)
-EDGE = 60e-12
 POLE_FIT_HZ = 10e6
+# the pump's follower leaves a plain capacitance above a few MHz; fitted up to twice the crossover,
+# the filter meets the impedance on vctrl within 1 % and its phase at the crossover within 0.05 deg
+FILTER_FIT_HZ = 5e6
+FILTER_TOLERANCE = 0.05
 PHASE_TOLERANCE = math.radians(3)
-# decks of the pump alone take ipump from the v2i with vring held where the ring settles near 800 MHz
-VRING_HOLD = 1.1
-PUMP_REFERENCE = ["xv2i vctrl en pref vring ipump vdd 0 v2i", f"vringhold vring 0 {VRING_HOLD}"]
-
-MISMATCH_SAMPLES = 30
 MISMATCH_SIGMAS = 3
 TRIM_ENDS = (0, 15)
 
-KICKS = 24
-KICK_SPACING = 3
-KICK_CHARGE = 5e-15
-KICK_WIDTH = 10e-12
-KICK_EDGE = 4e-12
-KICK_START = 15e-9
-KICK_STEP = 10e-12
-NOISE_PHASES = 16
-ISF_HARMONICS = 6
-FLICKER_HZ = 10e3
-RING_NODES = 5
-
-OFFSETS = np.logspace(3, 8.5, 111)
 JITTER_BAND = (10e3, 100e6)
 RIPPLE_PP = 3e-3
 RIPPLE_HZ = (100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6, 20e6)
-START_STOP = 3e-6
+START_EN = 10e-9
+START_STOP = 250e-6
+START_STEP = 20e-9
 START_TOLERANCE = 0.01
-
-
-def read_raw(path):
-    """Vectors of an ASCII rawfile from ngspice's write, real plots only."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"rawfile {path} was not written")
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise spice.SimulationError(f"rawfile {path} has no variables or values") from None
-    names = [lines[start + index].split()[1] for index in range(count)]
-    numbers = " ".join(lines[values:]).split()
-    try:
-        table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
-    except ValueError:
-        raise spice.SimulationError(f"rawfile {path} holds {len(numbers)} numbers for {points} points of {count}") from None
-    return {name: table[:, index] for index, name in enumerate(names)}
-
-
-def device_noise(raw):
-    """Per-device output noise (V²/Hz) as flicker and the rest, keyed by device.
-
-    A device's own entry holds its total, and its parts hang below it. ngspice writes a
-    MOS device as onoise.m.NAME with parts .1overf, .id and so on, but a resistor or a
-    bipolar as onoise_r.NAME or onoise_q.NAME with parts _1overf, _thermal, _ic and so on.
-    The devices must add up to the run's total output noise.
-    """
-    names = {name for name in raw if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"}
-    parts = {name for name in names
-             if any(name.rsplit(mark, 1)[0] in names for mark in (".", "_") if mark in name)}
-    devices = {}
-    for name in names - parts:
-        total = raw[name] ** 2
-        flicker = np.zeros_like(total)
-        for mark in (".", "_"):
-            if f"{name}{mark}1overf" in parts:
-                flicker = raw[f"{name}{mark}1overf"] ** 2
-        devices[name[len("onoise."):]] = (flicker, np.maximum(total - flicker, 0.0))
-    orphans = [name for name in names if name.endswith("1overf") and name not in parts]
-    if orphans:
-        raise spice.SimulationError(f"the noise run holds flicker parts without their device: {', '.join(sorted(orphans))}")
-    if not devices:
-        raise spice.SimulationError("the noise run lists no device contributions")
-    if "onoise_spectrum" in raw:
-        summed = sum(flicker + rest for flicker, rest in devices.values())
-        total = raw["onoise_spectrum"] ** 2
-        if np.any(np.abs(summed - total) > 0.01 * total):
-            raise spice.SimulationError("the devices of the noise run do not add up to its total output noise")
-    return devices
-
-
-def grouped(devices, groups):
-    """Noise summed over the devices of each named instance (xbias, xv2i, ...)."""
-    sums = {}
-    for device, (flicker, rest) in devices.items():
-        for group, instance in groups.items():
-            if f".{instance}." in f".{device}.":
-                sums[group] = sums.get(group, 0.0) + flicker + rest
-                break
-    missing = set(groups) - set(sums)
-    if missing:
-        raise spice.SimulationError(f"the noise run names no device of {', '.join(sorted(missing))}")
-    return sums
+# the end of the logic's START, and a reading 50 us later
+START_REPORTED = (4e-6, 54e-6)
 
 
 # bands
@@ -248,15 +168,20 @@ class LockPoint:
         self.poles = ()
         self.response = None
         self.pump = {}
+        self.start = []
+        self.filter = None
 
     def label(self):
         return f"ratio {self.ratio}, band {self.band}, vctrl {self.vctrl:.3f} V"
 
 
-def lock_points(vdd, bands):
-    """Every band whose window holds each ratio's target, measured either side of the lock point."""
+def lock_points(vdd, bands, ratios=RATIOS, searched_only=False):
+    """Every band whose window holds each ratio's target, measured either side of the lock point.
+
+    With searched_only, only the band that the search picks (see searched) is measured.
+    """
     found = []
-    for ratio in RATIOS:
+    for ratio in ratios:
         target = ratio * REFERENCE_HZ
         holding = [band for band in bands if band.holds(target)]
         if not holding:
@@ -266,6 +191,9 @@ def lock_points(vdd, bands):
             for band in holding:
                 print(f"# no band holds {target / 1e6:.0f} MHz inside the control window, band {band.number} "
                       f"locks outside it")
+        if searched_only:
+            nearest = min(bands, key=lambda band: abs(float(band.f(VMID)) - target))
+            holding = [band for band in holding if band is nearest]
         for band in holding:
             vctrl = band.lock(target)
             found.append((ratio, band.number, vctrl, [
@@ -294,8 +222,24 @@ def searched(bands, points, ratio):
 # filter
 
 
-def filter_from_netlist():
-    """R, C1 and C2 of lpf, fitted to the impedance of the lpf in the run's netlist."""
+def fit_filter(frequency, measured, limit=FILTER_FIT_HZ):
+    """R, C1 and C2 fitted to an impedance at and below limit, and the worst log departure there and above."""
+    frequency, measured = np.asarray(frequency, dtype=float), np.asarray(measured, dtype=complex)
+    keep = frequency <= limit
+    if np.count_nonzero(keep) < 6 or not np.all(np.isfinite(measured)) or np.any(measured == 0):
+        raise ValueError("the impedance needs six finite points or more below the fit's limit")
+
+    def residual(logs, chosen=keep):
+        ratio = np.log(pll.impedance(pll.Filter(*np.exp(logs)), frequency[chosen]) / measured[chosen])
+        return np.concatenate([ratio.real, ratio.imag])
+
+    fit = optimize.least_squares(residual, np.log([13e3, 33e-12, 0.5e-12]), x_scale=1.0)
+    worst = float(np.max(np.abs(residual(fit.x))))
+    above = float(np.max(np.abs(residual(fit.x, ~keep)))) if np.any(~keep) else 0.0
+    return pll.Filter(*(float(value) for value in np.exp(fit.x))), worst, above
+
+
+def lpf_devices():
     netlist = spice.netlist_path()
     cells = spice.subcircuits(netlist.read_text(errors="replace"))
     if "lpf" not in cells:
@@ -305,265 +249,82 @@ def filter_from_netlist():
     capacitors = sum("cap_mim_m3_1" in device for device in devices)
     if not resistors or not capacitors:
         raise spice.SimulationError(f"the lpf of {netlist} has no res_high_po or no cap_mim_m3_1")
+    return resistors, capacitors
 
+
+def top_wires(nets):
+    """The top level's estimated wire loads on nets, as lines of this deck."""
+    wires = []
+    for line in spice.logical_lines((ROOT / "spice" / "berylpll.spice").read_text()):
+        words = line.split()
+        if words[0].lower().startswith("cw_") and words[1].lower() in nets:
+            wires.append(f"{words[0]} {words[1]} 0 {words[3]}")
+    missing = set(nets) - {line.split()[1].lower() for line in wires}
+    if missing:
+        raise ValueError(f"the top level puts no wire load on {', '.join(sorted(missing))}")
+    return wires
+
+
+def filter_on_vctrl(vdd, points, capacitance):
+    """The filter as the pump sees it at each lock point: lpf with the idle pump, bias, v2i and wires on vctrl.
+
+    The impedance is fitted by R, C1 and C2 below FILTER_FIT_HZ, so C2 carries the capacitance of
+    the pump's follower, switches and dummies, the v2i's input and the wire at that vctrl. The lpf
+    alone is fitted too, for comparison.
+    """
+    resistors, capacitors = lpf_devices()
     lines = [
-        "vsupply vdd 0 {vdd}", "vforce force 0 0", "xlpf vctrl force vdd 0 lpf",
+        f"vsupply vdd 0 {vdd}", "vforce force 0 0", "xlpf vctrl force vdd 0 lpf",
         "vbias bias 0 0.85", "rbias bias vctrl 1e12", "itest 0 vctrl dc 0 ac 1",
         *spice.control(["ac dec 10 10k 100meg", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
-                  "wrdata lpf_z.txt zr zi"]),
+                        "wrdata lpf_z.txt zr zi"]),
     ]
     spice.run_deck("lpf_z", "\n".join(lines))
     data = measure.load_wrdata(spice.run_folder() / "lpf_z.txt")
-    f = data["time"]
-    measured = data["zr"] + 1j * data["zi"]
+    alone, worst, above = fit_filter(data["time"], data["zr"] + 1j * data["zi"])
+    print(f"# lpf alone ({resistors} res_high_po, {capacitors} cap_mim_m3_1): R {alone.resistance / 1e3:.3f} kOhm, "
+          f"C1 {alone.c1 * 1e12:.3f} pF, C2 {alone.c2 * 1e12:.4f} pF, within {100 * worst:.2f} % below "
+          f"{FILTER_FIT_HZ / 1e6:g} MHz and {100 * above:.2f} % above")
 
-    def residual(logs):
-        model = pll.impedance(pll.Filter(*np.exp(logs)), f)
-        ratio = np.log(model / measured)
-        return np.concatenate([ratio.real, ratio.imag])
-
-    fit = optimize.least_squares(residual, np.log([13e3, 33e-12, 1.75e-12]), x_scale=1.0)
-    worst = np.max(np.abs(residual(fit.x)))
-    if worst > 0.05:
-        raise ValueError(f"the lpf impedance departs {worst:.3f} (log) from R, C1 and C2")
-    print(f"# lpf: {resistors} res_high_po and {capacitors} cap_mim_m3_1 in {netlist.name}, fit within {100 * worst:.2f} %")
-    return pll.Filter(*(float(value) for value in np.exp(fit.x)))
-
-
-# pump and phase detector
-
-
-def pump_dc(vdd):
+    first = points[0]
     lines = [
-        f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}",
-        *spice.bus("trim", 8, 4, vdd),
-        "vup up 0 0", f"vupb up_b 0 {vdd}", "vdn dn 0 0", f"vdnb dn_b 0 {vdd}",
-        f"vhold vctrl 0 {VMID}",
-        "xbias en pref vdd 0 bias", *PUMP_REFERENCE,
-        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp",
+        f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", *spice.bus("trim", 8, 4, vdd),
+        "vup up 0 0", f"vupb up_b 0 {vdd}", "vdn dn 0 0", f"vdnb dn_b 0 {vdd}", "vforce force 0 0",
+        "xbias en pref vdd 0 bias", "xv2i vctrl en pref vring ipump vdd 0 v2i",
+        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp", "xlpf vctrl force vdd 0 lpf",
+        *top_wires(("vctrl", "ipump", "pref")),
+        f"rring vring ringbase {first.load:.4f} noisy=0", f"vringbase ringbase 0 {first.vring - first.current * first.load:.5f}",
+        f"cring vring 0 {capacitance:.4e}",
+        # the inductor holds vctrl at the lock point for the operating point and opens for the ac test
+        f"vhold held 0 {first.vctrl:.5f}", "lhold held vctrl 1e6", "itest 0 vctrl dc 0 ac 1",
     ]
     runs = []
-    # each op's current is echoed at once, because vectors do not outlive their analysis
-    for index, vctrl in enumerate(WINDOW + (VMID,)):
-        runs += [f"alter vhold dc = {vctrl}", "op", f'echo "idle_{index} = $&i(vhold)"',
-                 f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "op", f'echo "down_{index} = $&i(vhold)"',
-                 "alter vdn dc = 0", f"alter vdnb dc = {vdd}", f"alter vup dc = {vdd}", "alter vupb dc = 0"]
-        for code in range(16) if vctrl == VMID else (8,):
-            runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(code, 4))]
-            runs += ["op", f'echo "up_{index}_{code} = $&i(vhold)"']
-        runs += ["alter vup dc = 0", f"alter vupb dc = {vdd}"]
-        runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(8, 4))]
-    log = spice.run_deck("pump_dc", "\n".join(lines + spice.control(runs)))
-    controls = [*WINDOW, VMID]
-    middle = len(WINDOW)
-    idle = [spice.measure(log, f"idle_{index}") for index in range(len(controls))]
-    down = [idle[index] - spice.measure(log, f"down_{index}") for index in range(len(controls))]
-    up8 = [spice.measure(log, f"up_{index}_8") - idle[index] for index in range(len(controls))]
-    up = [spice.measure(log, f"up_{middle}_{code}") - idle[middle] for code in range(16)]
-    order = np.argsort(controls)
-    mean = interpolate.interp1d(np.array(controls)[order], 0.5 * (np.array(up8) + np.array(down))[order])
-    pump_current = 0.5 * (up[8] + down[middle])
-    trim_step = (up[15] - up[0]) / (15 * pump_current)
-    print(f"# pump at vmid: up {up[8] * 1e6:.2f} uA at code 8, dn {down[middle] * 1e6:.2f} uA, "
-          f"trim {up[0] * 1e6:.2f} to {up[15] * 1e6:.2f} uA")
-    return pump_current, trim_step, mean
+    for index, point in enumerate(points):
+        runs += [f"alter vhold dc = {point.vctrl:.5f}", f"alter rring r = {point.load:.4f}",
+                 f"alter vringbase dc = {point.vring - point.current * point.load:.5f}", "ac dec 10 10k 100meg",
+                 "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))", f"wrdata vctrl_z_{index}.txt zr zi"]
+    spice.run_deck("vctrl_z", "\n".join(lines + spice.control(runs)))
+    for index, point in enumerate(points):
+        data = measure.load_wrdata(spice.run_folder() / f"vctrl_z_{index}.txt")
+        point.filter, worst, above = fit_filter(data["time"], data["zr"] + 1j * data["zi"])
+        if worst > FILTER_TOLERANCE:
+            raise ValueError(f"the impedance on vctrl at {point.label()} departs {worst:.3f} (log) from R, C1 and C2 "
+                             f"below {FILTER_FIT_HZ / 1e6:g} MHz")
+        print(f"# filter on vctrl at {point.label()}: R {point.filter.resistance / 1e3:.3f} kOhm, "
+              f"C1 {point.filter.c1 * 1e12:.3f} pF, C2 {point.filter.c2 * 1e12:.4f} pF "
+              f"({(point.filter.c2 - alone.c2) * 1e12:+.4f} pF beside the lpf), within {100 * worst:.2f} % below "
+              f"{FILTER_FIT_HZ / 1e6:g} MHz and {100 * above:.1f} % above")
+    return alone
 
 
-def pump_lines(vdd, vctrl, vring):
-    # the v2i's ipump passes through vipsense so that its copy of the ring current is read
-    return [
-        f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}",
-        *spice.bus("trim", 8, 4, vdd),
-        "vup up 0 0", f"vupb up_b 0 {vdd}", "vdn dn 0 0", f"vdnb dn_b 0 {vdd}",
-        f"vhold vctrl 0 {vctrl:.5f}", f"vringhold vring 0 {vring:.5f}",
-        "xbias en pref vdd 0 bias", "xv2i vctrl en pref vring ipump_v2i vdd 0 v2i", "vipsense ipump_v2i ipump 0",
-        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp",
-    ]
-
-
-def pump_runs(vdd, pairs, codes):
-    runs = []
-    for index, (vctrl, vring) in enumerate(pairs):
-        runs += [f"alter vhold dc = {vctrl:.5f}", f"alter vringhold dc = {vring:.5f}", "op",
-                 f'echo "idle_{index} = $&i(vhold)"', f'echo "iring_{index} = $&i(vringhold)"',
-                 f'echo "ipump_{index} = $&i(vipsense)"',
-                 f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "op", f'echo "down_{index} = $&i(vhold)"',
-                 "alter vdn dc = 0", f"alter vdnb dc = {vdd}", f"alter vup dc = {vdd}", "alter vupb dc = 0"]
-        for code in codes:
-            runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(code, 4))]
-            runs += ["op", f'echo "up_{index}_{code} = $&i(vhold)"']
-        runs += ["alter vup dc = 0", f"alter vupb dc = {vdd}"]
-        runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(8, 4))]
-    return runs
-
-
-def pump_read(log, count, codes):
-    found = []
-    for index in range(count):
-        idle = spice.measure(log, f"idle_{index}")
-        found.append({
-            "iring": spice.measure(log, f"iring_{index}"),
-            "ipump": abs(spice.measure(log, f"ipump_{index}")),
-            "dn": idle - spice.measure(log, f"down_{index}"),
-            "up": {code: spice.measure(log, f"up_{index}_{code}") - idle for code in codes},
-        })
-    return found
+def spread_supplies(vdd):
+    """Supplies of the design rows: the corner's own and ±5 % of it."""
+    return [round(vdd * (1 - SUPPLY_SPREAD), 4), vdd, round(vdd * (1 + SUPPLY_SPREAD), 4)]
 
 
 def supplies(vdd):
     """Supplies of the bandwidth and margin rows: the range of the specification, and ±5 % of the corner's own."""
-    return sorted({round(value, 4) for value in (vdd, *SUPPLY_RANGE, vdd * (1 - SUPPLY_SPREAD), vdd * (1 + SUPPLY_SPREAD))})
-
-
-def pump_at_points(vdd, points, curve):
-    """The pump's currents, the ring current and ipump at each lock point's vctrl and vring, at each supply.
-
-    The bias, v2i and pump run on the supply together, with vring held at the lock point's,
-    so the pump current is what the v2i's copy gives there. curve adds (vctrl, vring) pairs
-    read at the corner's own supply alone.
-    """
-    codes = range(16)
-    pairs = [(point.vctrl, point.vring) for point in points]
-    for supply in supplies(vdd):
-        extra = curve if supply == vdd else []
-        chosen = pairs + list(extra)
-        name = f"pump_points_{supply * 1000:.0f}"
-        log = spice.run_deck(name, "\n".join(pump_lines(supply, *chosen[0]) + spice.control(pump_runs(supply, chosen, codes))))
-        found = pump_read(log, len(chosen), codes)
-        for point, values in zip(points, found):
-            point.pump[supply] = values
-        if extra:
-            curve_values = found[len(pairs):]
-    return curve_values
-
-
-def pump_mismatch(vdd, point):
-    """Untrimmed UP over DN less one at code 8, one dc run for each of MISMATCH_SAMPLES device mismatch samples.
-
-    Each sample is the corner's header with the kit's mismatch switched on and its own seed,
-    as signoff samples the pump's mismatch bench, at the lock point's vctrl and vring.
-    """
-    text = spice.header_path().read_text()
-    if "MC_MM_SWITCH=0" not in text or not re.search(r"^\.option seed=\d+", text, re.M):
-        raise spice.SimulationError("the corner's header sets no mismatch switch or seed to sample with")
-    mismatch = []
-    for seed in range(1, MISMATCH_SAMPLES + 1):
-        header = spice.run_folder() / f"header_mismatch_{seed}.spice"
-        header.write_text(re.sub(r"^\.option seed=\d+", f".option seed={seed}",
-                                 text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), flags=re.M))
-        log = spice.run_deck(f"pump_mismatch_{seed}", "\n".join(
-            pump_lines(vdd, point.vctrl, point.vring) + spice.control(pump_runs(vdd, [(point.vctrl, point.vring)], (8,)))),
-            header=header)
-        values = pump_read(log, 1, (8,))[0]
-        mismatch.append(values["up"][8] / values["dn"] - 1)
-    return np.array(mismatch)
-
-
-def pfd_lines(vdd, vctrl, code):
-    rise = f"4n {4e-9 + EDGE:.4e}"
-    return [
-        f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}",
-        *spice.bus("trim", code, 4, vdd),
-        f"vref ref_src 0 pwl(0 0 {rise.split()[0]} 0 {rise.split()[1]} {vdd} 14n {vdd} {14e-9 + EDGE:.4e} 0)",
-        f"vfb fb_src 0 pwl(0 0 {rise.split()[0]} 0 {rise.split()[1]} {vdd} 14n {vdd} {14e-9 + EDGE:.4e} 0)",
-        "rref ref_src ref 100", "rfb fb_src fb 100",
-        "xbias en pref vdd 0 bias", *PUMP_REFERENCE,
-        "xpfd ref fb en up up_b dn dn_b early slip vdd 0 pfd",
-        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp",
-        f"vhold vctrl 0 {vctrl}",
-        # wire loads of the top level
-        "cw_up up 0 4f", "cw_up_b up_b 0 4f", "cw_dn dn 0 4f", "cw_dn_b dn_b 0 4f",
-        "cw_vctrl vctrl 0 12f", "cw_ipump ipump 0 8f", "cw_pref pref 0 8f",
-        "cw_ref ref 0 10f", "cw_fb fb 0 15f", "cearly early 0 5f", "cslip slip 0 5f",
-        ".options method=trap trtol=1 reltol=2e-4 abstol=1e-13",
-    ]
-
-
-def pfd_timing(vdd):
-    """Net pump charge per comparison at zero error, reset width, arbiter flip and slip threshold."""
-    # vectors made before the first run live in the const plot and outlast every run
-    runs = [f"let half = {vdd / 2}", f"let supply = {vdd}", "let edge = 60p"]
-    runs += [f"let {name} = 0" for name in ("low", "high", "middle", "rise", "top", "stop", "flip", "threshold",
-                                            "first_early", "charge", "width_up", "width_dn")]
-    for index, vctrl in enumerate(CHARGE_CONTROLS):
-        runs.append(f"alter vhold dc = {vctrl}")
-        for code in CHARGE_CODES:
-            runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(code, 4))]
-            runs += ["tran 20p 22n 0 200p", "meas tran charge integ i(vhold) from=2n to=22n",
-                     f'echo "charge_{index}_{code} = $&charge"']
-            if vctrl == VMID and code == 8:
-                runs += [
-                    "meas tran width_up trig v(up) val=half rise=1 targ v(up) val=half fall=1",
-                    "meas tran width_dn trig v(dn) val=half rise=1 targ v(dn) val=half fall=1",
-                    'echo "width_up = $&width_up"', 'echo "width_dn = $&width_dn"',
-                    *[f"meas tran {node}_{level} when v(xpfd.{node}_buf)={vdd * fraction} rise=1"
-                      for node in ("ref", "fb") for level, fraction in (("low", 0.4), ("high", 0.6))],
-                    *[f'echo "{node}_{level} = $&{node}_{level}"' for node in ("ref", "fb") for level in ("low", "high")],
-                ]
-    runs += [f"alter vhold dc = {VMID}"]
-    runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(8, 4))]
-
-    # the runs below give fb a single rising edge at 4 ns plus the error, as the pfd bench does
-    runs += [
-        "let low = -20p", "let high = 20p", "let rise = 4n + low", "let top = rise + edge",
-        "alter @vfb[pwl] = [ 0 0 $&rise 0 $&top $&supply ]",
-        "tran 20p 7.5n 0 200p", "meas tran early_low find v(early) at=7.5n", "let first_early = early_low",
-        "let rise = 4n + high", "let top = rise + edge",
-        "alter @vfb[pwl] = [ 0 0 $&rise 0 $&top $&supply ]",
-        "tran 20p 7.5n 0 200p", "meas tran early_high find v(early) at=7.5n",
-        "let flip = 1",
-        "if (first_early gt half) and (early_high lt half)",
-        "  while high - low > 0.5p",
-        "    let middle = (low + high)/2", "    let rise = 4n + middle", "    let top = rise + edge",
-        "    alter @vfb[pwl] = [ 0 0 $&rise 0 $&top $&supply ]",
-        "    tran 20p 7.5n 0 200p", "    meas tran early_middle find v(early) at=7.5n",
-        "    if early_middle > half", "      let low = middle", "    else", "      let high = middle", "    end",
-        "  end",
-        "  let flip = (low + high)/2",
-        "end",
-        'echo "arbiter_flip = $&flip"',
-    ]
-    for sign, label in ((1, "late"), (-1, "early")):
-        runs += [
-            "let low = 0", "let high = 2.56n", f"let rise = 4n + {sign}*high", "let top = rise + edge",
-            "let stop = 4n + high + 3n",
-            "alter @vfb[pwl] = [ 0 0 $&rise 0 $&top $&supply ]",
-            "tran 20p $&stop 0 200p", "let stop = stop - 10p", "meas tran slip_high find v(slip) at=$&stop",
-            "let threshold = 1",
-            "if slip_high > half",
-            "  while high - low > 40p",
-            "    let middle = (low + high)/2", f"    let rise = 4n + {sign}*middle", "    let top = rise + edge",
-            "    let stop = 4n + middle + 3n",
-            "    alter @vfb[pwl] = [ 0 0 $&rise 0 $&top $&supply ]",
-            "    tran 20p $&stop 0 200p", "    let stop = stop - 10p",
-            "    meas tran slip_middle find v(slip) at=$&stop",
-            "    if slip_middle > half", "      let high = middle", "    else", "      let low = middle", "    end",
-            "  end",
-            "  let threshold = (low + high)/2",
-            "end",
-            f'echo "slip_{label} = $&threshold"',
-        ]
-    log = spice.run_deck("pfd_pump", "\n".join(pfd_lines(vdd, VMID, 8) + [".control", "set num_threads=1", *runs, ".endc"]))
-    values = spice.measures(log)
-
-    charge = np.array([[spice.measure(log, f"charge_{index}_{code}") for code in CHARGE_CODES]
-                       for index in range(len(CHARGE_CONTROLS))])
-    table = [list(np.interp(range(16), CHARGE_CODES, row)) for row in charge]
-    flip = values.get("arbiter_flip")
-    if flip is None or flip == 1:
-        raise ValueError("the arbiter does not flip between fb 20 ps early and 20 ps late")
-    slips = [values.get("slip_late"), values.get("slip_early")]
-    if None in slips or 1 in slips:
-        raise ValueError("slip is not set by a 2.56 ns phase error on both sides")
-    width = 0.5 * (spice.measure(log, "width_up") + spice.measure(log, "width_dn"))
-    return {
-        "net_charge": {"vctrl": list(CHARGE_CONTROLS), "code": list(range(16)), "coulomb": table},
-        "reset_width": width,
-        "arbiter_offset": flip,
-        "slip_threshold": min(abs(value) for value in slips),
-        "slopes": tuple(0.2 * vdd / (spice.measure(log, f"{node}_high") - spice.measure(log, f"{node}_low"))
-                        for node in ("ref", "fb")),
-    }
+    return sorted({vdd, *SUPPLY_RANGE, *spread_supplies(vdd)})
 
 
 # ring load and v2i small signal
@@ -592,12 +353,13 @@ def ring_capacitance(vdd, band, vring, phases=8):
 
 
 def v2i_lines(vdd, point, capacitance):
-    # the ring stands as its dc conductance along the band and its capacitance, at the lock point
+    # the ring stands as its dc conductance along the band and its capacitance, at the lock point;
+    # the resistor is noiseless, because the ring's own noise enters through its impulse sensitivity
     offset = point.vring - point.current * point.load
     return [
         f"vsupply vdd 0 dc {vdd} ac 0", f"ven en 0 {vdd}", f"vctrl vctrl 0 dc {point.vctrl} ac 1",
         "xbias en pref vdd 0 bias", "xv2i vctrl en pref vring ipump vdd 0 v2i", *chain.PUMP_INPUT,
-        f"rring vring ringbase {point.load:.4f}", f"vringbase ringbase 0 {offset:.5f}",
+        f"rring vring ringbase {point.load:.4f} noisy=0", f"vringbase ringbase 0 {offset:.5f}",
         f"cring vring 0 {capacitance:.4e}",
     ]
 
@@ -656,69 +418,96 @@ def v2i_small_signal(vdd, points, capacitance):
               f"peak {abs(response[peak] / response[0]):.2f} at {data['time'][peak] / 1e6:.1f} MHz")
 
 
-def v2i_noise_and_supply(vdd, point, capacitance):
-    """Output noise on vring of the v2i and the bias, and vring's response to the supply."""
-    runs = [
-        "set filetype=ascii",
-        "noise v(vring) vctrl dec 10 1k 1g 1", "setplot previous", "write v2i_noise.raw", "setplot const",
-        "alter @vctrl[acmag] = 0", "alter @vsupply[acmag] = 1",
-        "ac dec 10 10k 100meg", "let sr = real(v(vring))", "let si = imag(v(vring))", "wrdata v2i_supply.txt sr si",
-    ]
-    spice.run_deck("v2i_noise", "\n".join(v2i_lines(vdd, point, capacitance) + spice.control(runs)))
-    raw = read_raw(spice.run_folder() / "v2i_noise.raw")
-    groups = grouped(device_noise(raw), {"v2i": "xv2i", "bias": "xbias"})
-    data = measure.load_wrdata(spice.run_folder() / "v2i_supply.txt")
-    return raw["frequency"], groups, data["time"], data["sr"] + 1j * data["si"]
+def settle_time(time, current, settled, begin, tolerance=START_TOLERANCE):
+    """Time after begin from which current stays within tolerance of settled; the record must end inside it."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise ValueError("the start-up record needs one current for every time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) <= 0):
+        raise ValueError("the start-up record is not a finite, time-ordered trace")
+    if not settled > 0:
+        raise ValueError("the v2i delivers no settled ring current")
+    outside = np.flatnonzero(np.abs(current / settled - 1) > tolerance)
+    if outside.size and outside[-1] == current.size - 1:
+        raise ValueError(f"the ring current is still {100 * (current[-1] / settled - 1):+.2f} % off its settled value "
+                         f"at the end of the start-up run, {time[-1] * 1e6:g} us")
+    return float((time[outside[-1] + 1] if outside.size else time[0]) - begin)
 
 
 def start_time(vdd, point, capacitance):
-    """Time from en rising until the ring current is within 1 % of its final value, vctrl at 0."""
+    """Time from en rising until the ring current stays within 1 % of its settled value, vctrl at 0.
+
+    The settled value is an operating point of the same circuit with en high, because the
+    offset filter's last few percent decay over tens of microseconds.
+    """
     lines = v2i_lines(vdd, point, capacitance)
     lines = [line for line in lines if not line.startswith(("ven ", "vctrl "))]
-    lines += [f"ven en 0 pwl(0 0 10n 0 10.1n {vdd})", "vctrl vctrl 0 0", "vsense vring sensed 0"]
+    lines += [f"ven en 0 pwl(0 0 {START_EN:g} 0 {START_EN + 0.1e-9:g} {vdd})", "vctrl vctrl 0 0", "vsense vring sensed 0"]
     lines = [line.replace("rring vring", "rring sensed") for line in lines]
-    runs = [f"tran 1n {START_STOP} 0 5n", "wrdata start.txt i(vsense)"]
-    spice.run_deck("start", "\n".join(lines + spice.control(runs)))
+    runs = [f"alter @ven[pwl] = [ 0 {vdd} {START_EN:g} {vdd} ]", "op", 'echo "settled = $&i(vsense)"',
+            f"alter @ven[pwl] = [ 0 0 {START_EN:g} 0 {START_EN + 0.1e-9:g} {vdd} ]",
+            f"tran 1n {START_STOP:g} 0 {START_STEP:g}", "wrdata start.txt i(vsense)"]
+    log = spice.run_deck("start", "\n".join(lines + spice.control(runs)))
+    settled = spice.measure(log, "settled")
     data = measure.load_wrdata(spice.run_folder() / "start.txt")
-    current = data["i(vsense)"]
-    final = current[-1]
-    if not final > 0:
-        raise ValueError("the v2i delivers no ring current after start-up")
-    outside = np.flatnonzero(np.abs(current / final - 1) > START_TOLERANCE)
-    if outside.size and outside[-1] == current.size - 1:
-        raise ValueError("the ring current has not settled at the end of the start-up run")
-    settled = data["time"][outside[-1] + 1] if outside.size else data["time"][0]
-    return float(settled - 10e-9)
+    for at in START_REPORTED:
+        error = np.interp(START_EN + at, data["time"], data["i(vsense)"]) / settled - 1
+        print(f"# ring current {at * 1e6:g} us after en: {100 * error:+.2f} % of its settled value {settled * 1e6:.1f} uA")
+    return settle_time(data["time"], data["i(vsense)"], settled, START_EN)
 
 
 # the model's parameters
 
 
-def characterise(vdd):
+def characterise(vdd, ratios=RATIOS, rows=True):
+    """The model's parameters and what the figures need, at the corner's supply vdd.
+
+    Without rows, only what the loop bench's own runs use is measured at the given ratios: the
+    bands for the search, the lock point that the search picks at the corner's supply, the filter
+    and the v2i's response there, the pump's curve and reference, the net charge at vmid and at
+    the lock point, the pfd's timing and the start time. Each comes from the same decks as in
+    the full run.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as background:
+        return _characterise(vdd, ratios, rows, background)
+
+
+def _characterise(vdd, ratios, rows, background):
+    # the pfd's deck needs no band in the full run, so it runs beside the band runs
     controls = [EDGE_MARGIN, WINDOW[0], VMID, WINDOW[1], vdd - EDGE_MARGIN]
+    pfd = background.submit(pump.pfd_timing, vdd) if rows else None
     frequency, vring = band_frequencies(vdd, controls)
     bands = [Band(band, controls, frequency[band], vring[band]) for band in BANDS]
     for band in bands:
         print(f"# band {band.number}: " + ", ".join(
             f"{f / 1e6:.1f}" for f in band.frequency) + f" MHz at vctrl {', '.join(f'{v:.2f}' for v in controls)} V")
 
-    points = lock_points(vdd, bands)
+    points = lock_points(vdd, bands, ratios, searched_only=not rows)
     noise_point = searched(bands, points, NOISE_RATIO)
+    if pfd is None:
+        pfd = background.submit(pump.pfd_timing, vdd, (round(noise_point.vctrl, 4),))
     picked = []
-    for ratio in RATIOS:
+    for ratio in ratios:
         try:
             picked.append(searched(bands, points, ratio))
         except ValueError as error:
             print(f"model: {error}", file=sys.stderr)
     capacitance = ring_capacitance(vdd, noise_point.band, noise_point.vring)
     v2i_small_signal(vdd, points, capacitance)
-    pump_current, trim_step, pump_mean = pump_dc(vdd)
+    filter_on_vctrl(vdd, points, capacitance)
+    filt = noise_point.filter
+
+    # UP at every code where the design rows read the trim, at code 8 where only the specification's rows do
+    spread = spread_supplies(vdd)
+    plan = {supply: range(16) if supply in spread else (8,) for supply in supplies(vdd)} if rows else {vdd: ()}
     noise_band = bands[noise_point.band]
-    curve = pump_at_points(vdd, points, [(vctrl, float(noise_band.ring(vctrl))) for vctrl in controls])
-    mismatch = pump_mismatch(vdd, noise_point)
-    timing = pfd_timing(vdd)
+    extra = [(vctrl, float(noise_band.ring(vctrl)), (8,)) for vctrl in controls]
+    extra.append((VMID, pump.VRING_HOLD, (0, 8, 15)))
+    *curve, reference = pump.pump_at_points(vdd, plan, points if rows else [], extra)
+    pump_current, trim_step = pump.pump_reference(reference)
+    mismatch = pump.pump_mismatch(vdd, noise_point, noise_point.start) if rows else None
+    timing = pfd.result()
     start = start_time(vdd, noise_point, capacitance)
-    filt = filter_from_netlist()
 
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     parameters = {
@@ -745,21 +534,21 @@ def characterise(vdd):
     }
     details = {
         "bands": bands, "points": points, "noise_point": noise_point, "capacitance": capacitance,
-        "pump_mean": pump_mean, "slopes": timing["slopes"], "filter": filt, "mismatch": mismatch,
+        "slopes": timing["slopes"], "filter": filt, "mismatch": mismatch,
         "trim_step": trim_step,
     }
     return parameters, details
 
 
-def fit(vdd):
-    return characterise(vdd)[0]
+def fit(vdd, ratios=RATIOS, rows=True):
+    return characterise(vdd, ratios, rows)[0]
 
 
 # figures
 
 
 def loop_at(parameters, details, point, pump_current, measured=True):
-    return pll.Loop(REFERENCE_HZ, point.ratio, pump_current, details["filter"], point.kvco,
+    return pll.Loop(REFERENCE_HZ, point.ratio, pump_current, point.filter, point.kvco,
                     parameters["reset_width"], point.poles, point.response if measured else None)
 
 
@@ -817,10 +606,9 @@ def print_dynamics(parameters, details, vdd):
             print(f"phase_margin_deg = {pll.phase_margin_deg(loop):.3f}")
 
     # the design's rows: vdd ±5 % of the corner's own, at the codes that cancel ±3 sigma, and at the trim ends
-    spread_supplies = [round(vdd * (1 - SUPPLY_SPREAD), 4), vdd, round(vdd * (1 + SUPPLY_SPREAD), 4)]
     bandwidths = []
     for point in details["points"]:
-        for supply in spread_supplies:
+        for supply in spread_supplies(vdd):
             up = point.pump[supply]["up"]
             # the mismatch is shared by UP and DN, so the loop's current after trimming is the
             # mean of the code's UP and DN, as at code 8 in the rows above
@@ -865,137 +653,31 @@ def print_spur(parameters, details, vdd):
               f"{net * 1e15:.2f} fC a comparison (measured v2i), {pll.reference_spur_dbc(loop_at(parameters, details, point, loop.pump_current, measured=False), net):.1f} dBc with its poles")
 
 
-def ring_noise(vdd, point):
-    """Phase density of the ring from charge kicks and from .noise at the cycle's bias points."""
-    period = 1 / point.target
-    times = [KICK_START + index * (KICK_SPACING * period + period / KICKS) for index in range(KICKS)]
-    stop = times[-1] + (KICK_SPACING + 0.5) * period
-    amplitude = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
-    pulse = ["0 0"]
-    for start in times:
-        pulse += [f"{start:.5e} 0", f"{start + KICK_EDGE:.5e} {amplitude:.4e}",
-                  f"{start + KICK_WIDTH:.5e} {amplitude:.4e}", f"{start + KICK_WIDTH + KICK_EDGE:.5e} 0"]
-    ring = [
-        f"vsupply vdd 0 {vdd}", f"vring vring 0 dc {point.vring:.5f} ac 1",
-        *spice.bus("band", point.band, 3, vdd),
-        "xring vring band0 band1 band2 ph0 ph1 ph2 ph3 ph4 vdd 0 ring_core",
-        *[f"xrestore{tap} ph{tap} out{tap} vring vdd 0 restorer" for tap in range(5)],
-        *[f"cload{tap} out{tap} 0 {chain.CLOCK_LOAD}" for tap in range(5)],
-    ]
-    # vring is held at the lock point's mean so that only the kick moves the phase
-    lines = ring + [
-        f"ikick 0 ph0 pwl({' '.join(pulse)})",
-        ".ic v(ph0)=0 v(ph1)=0.2 v(ph2)=0.4 v(ph3)=0.6 v(ph4)=0.8",
-        ".options method=trap",
-        *spice.control([f"tran {KICK_STEP} {stop} 0 {KICK_STEP}",
-                  "wrdata isf.txt " + " ".join(f"v(ph{tap})" for tap in range(5))]),
-    ]
-    spice.run_deck("isf", "\n".join(lines))
-    data = measure.load_wrdata(spice.run_folder() / "isf.txt")
-    kicks = np.array(times) + 0.5 * (KICK_WIDTH + KICK_EDGE)
-    phase, sensitivity, period, first_rise = noise.isf_from_kicks(
-        data["time"], [data[f"v(ph{tap})"] for tap in range(5)], point.vring / 2, kicks, KICK_CHARGE)
-
-    # bias points: the five taps at even phases of the cycle before the first kick
-    samples = []
-    for step in range(NOISE_PHASES):
-        at = first_rise + step / NOISE_PHASES * period
-        samples.append([float(np.interp(at, data["time"], data[f"v(ph{tap})"])) for tap in range(5)])
-    lines = ring + [f"vhold{tap} ph{tap} 0 {samples[0][tap]:.5f}" for tap in range(5)] + ["hsense sense 0 vhold0 1"]
-    runs = ["set filetype=ascii"]
-    for step, levels in enumerate(samples):
-        runs += [f"alter vhold{tap} dc = {level:.5f}" for tap, level in enumerate(levels)]
-        runs += [f"noise v(sense) vring dec 1 {FLICKER_HZ:g} {10 * FLICKER_HZ:g} 1",
-                 "setplot previous", f"write ring_noise_{step}.raw"]
-    spice.run_deck("ring_noise", "\n".join(lines + spice.control(runs)))
-
-    flicker, white, slope = {}, np.zeros(NOISE_PHASES), {}
-    for step in range(NOISE_PHASES):
-        for device, (low, rest) in device_noise(read_raw(spice.run_folder() / f"ring_noise_{step}.raw")).items():
-            flicker.setdefault(device, np.zeros(NOISE_PHASES))[step] = low[0]
-            white[step] += rest[0]
-            if low[0] > 0 and low[1] > 0:
-                slope.setdefault(device, []).append(math.log10(low[0] / low[1]))
-    names = sorted(flicker)
-    grid = 2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
-    isf = noise.periodic_fit(phase, sensitivity, ISF_HARMONICS)(grid)
-    exponents = [float(np.median(slope[name])) if name in slope else 1.0 for name in names]
-    density = noise.ring_phase_density(OFFSETS, grid, isf, white, np.array([flicker[name] for name in names]),
-                                       FLICKER_HZ, exponents, nodes=RING_NODES)
-    return density, isf, period
-
-
-def pump_noise(vdd, vctrl):
-    lines = [
-        f"vsupply vdd 0 dc {vdd} ac 1", f"ven en 0 {vdd}",
-        *spice.bus("trim", 8, 4, vdd),
-        f"vup up 0 {vdd}", "vupb up_b 0 0", f"vdn dn 0 {vdd}", "vdnb dn_b 0 0",
-        f"vhold vctrl 0 {vctrl}", "hsense sense 0 vhold 1",
-        "xbias en pref vdd 0 bias", *PUMP_REFERENCE,
-        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp",
-    ]
-    runs = ["set filetype=ascii", "noise v(sense) vsupply dec 10 1k 1g 1", "setplot previous", "write pump_noise.raw"]
-    spice.run_deck("pump_noise", "\n".join(lines + spice.control(runs)))
-    raw = read_raw(spice.run_folder() / "pump_noise.raw")
-    groups = grouped(device_noise(raw), {"pump": "xcp", "bias": "xbias"})
-    return raw["frequency"], groups
-
-
-def edge_noise(vdd):
-    """Output noise of the pfd's ref and fb input buffers held at their switching threshold."""
-    lines = [
-        f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", "vref ref 0 dc 0 ac 0", "vfb fb 0 dc 0 ac 0",
-        "xbias en pref vdd 0 bias", *PUMP_REFERENCE,
-        "xpfd ref fb en up up_b dn dn_b early slip vdd 0 pfd",
-        *spice.bus("trim", 8, 4, vdd),
-        "xcp up up_b dn dn_b en trim0 trim1 trim2 trim3 ipump vctrl vdd 0 cp",
-        f"vhold vctrl 0 {VMID}",
-    ]
-    half = vdd / 2
-    # the buffer's input is set by bisection on its output, so that the op sits on the steep part
-    runs = ["set filetype=ascii", "let low = 0", "let high = 0", "let middle = 0"]
-    for index, (source, node) in enumerate((("vref", "ref_buf"), ("vfb", "fb_buf"))):
-        runs += [
-            "let low = 0", f"let high = {vdd}",
-            "while high - low > 10u",
-            "  let middle = (low + high)/2", f"  alter {source} dc = $&middle", "  op",
-            f"  if v(xpfd.{node}) > {half}", "    let high = middle", "  else", "    let low = middle", "  end",
-            "end",
-            f"alter {source} dc = $&middle", f"alter @{source}[acmag] = 1",
-            f"noise v(xpfd.{node}) {source} dec 10 1k 10g 1",
-            "setplot previous", f"write edge_noise_{index}.raw", "setplot const",
-            f"alter {source} dc = 0", f"alter @{source}[acmag] = 0",
-        ]
-    spice.run_deck("edge_noise", "\n".join(lines + spice.control(runs)))
-    spreads = []
-    for index in range(2):
-        raw = read_raw(spice.run_folder() / f"edge_noise_{index}.raw")
-        spreads.append(math.sqrt(noise.integrate(raw["frequency"], raw["onoise_spectrum"] ** 2, 1e3, 10e9)))
-    return spreads
-
-
 def phase_noise(vdd, parameters, details):
     point = details["noise_point"]
     loop = loop_at(parameters, details, point, pump_mean_at(point, vdd))
     sources = {}
 
-    ring, isf, period = ring_noise(vdd, point)
-    rms, dc = noise.isf_coefficients(2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES, isf)
+    ring, isf, period = noise_runs.ring_noise(vdd, point)
+    phases = noise_runs.NOISE_PHASES
+    rms, dc = noise.isf_coefficients(2 * math.pi * np.arange(phases) / phases, isf)
     print(f"# ring impulse sensitivity over q_max: rms {rms:.3e}, dc {dc:.3e} rad/C at {1 / period / 1e6:.1f} MHz")
     vco = np.abs(noise.vco_transfer(loop, OFFSETS)) ** 2
     sources["ring devices"] = ring * vco
 
-    frequency, v2i_groups, supply_frequency, supply_response = v2i_noise_and_supply(vdd, point, details["capacitance"])
+    frequency, v2i_groups, supply_frequency, supply_response = noise_runs.v2i_noise_and_supply(
+        v2i_lines(vdd, point, details["capacitance"]))
     for name, density in v2i_groups.items():
         at = np.exp(np.interp(np.log(OFFSETS), np.log(frequency), np.log(np.maximum(density, 1e-300))))
         sources[f"{name} (ring current)" if name == "bias" else "v2i and source"] = (point.ring_gain ** 2 * at / OFFSETS ** 2) * vco
 
-    frequency, pump_groups = pump_noise(vdd, point.vctrl)
+    frequency, pump_groups = noise_runs.pump_noise(vdd, point.vctrl)
     duty = parameters["reset_width"] * REFERENCE_HZ
     pump_gain = np.abs(noise.pump_transfer(loop, OFFSETS)) ** 2
+    names = {"pump": "pump", "bias": "bias (pump current)", "v2i": "v2i (pump current)"}
     for name, density in pump_groups.items():
         at = np.exp(np.interp(np.log(OFFSETS), np.log(frequency), np.log(np.maximum(density, 1e-300))))
-        sources["pump" if name == "pump" else "bias (pump current)"] = duty * at * pump_gain
+        sources[names[name]] = duty * at * pump_gain
 
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     sources["loop resistor"] = (noise.resistor_density(details["filter"].resistance, temperature)
@@ -1003,13 +685,18 @@ def phase_noise(vdd, parameters, details):
     reference = np.abs(noise.input_transfer(loop, OFFSETS)) ** 2
     sources["reference"] = noise.reference_density(OFFSETS) * reference
 
-    spreads = edge_noise(vdd)
+    spreads = noise_runs.edge_noise(vdd)
     jitter = math.hypot(*(spread / slope for spread, slope in zip(spreads, details["slopes"])))
     print(f"# pfd input buffers: {jitter * 1e15:.1f} fs rms a comparison, ref and fb together")
     sources["pfd"] = noise.edge_density(jitter, REFERENCE_HZ) * reference
 
-    bias = sources.pop("bias (ring current)") + sources.pop("bias (pump current)")
-    sources["bias"] = bias
+    # the v2i's and the bias's devices reach the loop both through the ring current and through ipump
+    through_pump = sources.pop("v2i (pump current)")
+    carrier = point.target
+    print(f"# v2i devices through ipump: {noise.rms_jitter(OFFSETS, through_pump, carrier, *JITTER_BAND) * 1e12:.3f} ps rms, "
+          f"through the ring current: {noise.rms_jitter(OFFSETS, sources['v2i and source'], carrier, *JITTER_BAND) * 1e12:.3f} ps rms")
+    sources["v2i and source"] = sources["v2i and source"] + through_pump
+    sources["bias"] = sources.pop("bias (ring current)") + sources.pop("bias (pump current)")
     return sources, loop, (supply_frequency, supply_response)
 
 
@@ -1059,8 +746,8 @@ def print_ripple(vdd, details, loop, supply):
 def print_lock_time():
     runner = ROOT / "tb" / "run.py"
     if not runner.is_file():
-        print("model: tb/run.py is missing, so lock_time_us is not measured", file=sys.stderr)
-        return True
+        print("model: tb/run.py is missing, so lock_time_us cannot be measured", file=sys.stderr)
+        return False
     path = spice.run_folder() / "model_params.json"
     ok = True
     for ratio in RATIOS:

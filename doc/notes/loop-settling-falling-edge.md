@@ -15,7 +15,7 @@ blocks because their steps fell elsewhere.
 Fix: the pacer places the same windows half a period after each reference edge, so that every
 fb edge, rising and falling, is taken in steps of at most 100 ps.
 
-With the fix, `signoff sim signoff/berylpll.toml loop` at the three corners (run folder
-/tmp/coord/loop3, not kept) kept every fb edge inside its window and met every row but
+With the fix, `signoff sim signoff/berylpll.toml loop --corner CORNER` at the three corners on
+commit 87279ca kept every fb edge inside its window and met every row but
 loop_early_balance, with 10.9 ps of hold error at ff_m40c_1v89. The settling run took 9 to 10 minutes
 of one core on a loaded machine, about as long as the failed run at the same corner.
