@@ -343,3 +343,82 @@ schematic with the extracted ring core, `signoff sim signoff/berylpll.toml BENCH
      - medium
      - ACQUIRE restarts the dividers once after two windows of exactly 32 fb edges that still slip.
      - overlap_3pct, which fails without it (six searches).
+
+Review of the self-biased loop
+------------------------------
+
+The self-biased loop was read on short decks of its netlists and on controller cases that its benches had not
+been tuned on. The findings below were fixed in the v2i, the model, the loop bench and the sequencer. Figures
+are from the clean-clone CI run of commit 4ef66a7 (the datasheet's run), on the schematic with the ring fitted
+to the extracted core; model figures are the model's. Broken copies are those of the block pages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A6
+     - The filter bypass of pf opened while pf was about 12 mV from pref, and the rest decayed with a time
+       constant of about 90 µs: the ring current was +2.6 / +2.7 / +3.7 % off at the end of START at tt / ss /
+       ff. With en low, pf rose only to vdd less an nfet threshold, and the ring still drew 29 % of its current
+       0.2 µs after en fell.
+     - serious
+     - A pulse on M41 after en pulls pref and pf below their level so that the offset diode lifts them from
+       below, an rc timer (C3, R17 to R20) releases the bypass 1.9 to 3.4 µs after en, and M9 ties pf to pref,
+       which M3 lifts to vdd, while en is low. The model's start deck reads the settled current from an
+       operating point of the same circuit.
+     - Rows v2i_start_error (+0.039 / +0.018 / +0.036 %) and v2i_off_current (0.014 / 0.033 / 0.018 %) on the
+       v2i bench. Copies with the old timer, without M41 and with the old en-low network read 65.7 %, 2.06 %
+       and 5.57 %.
+   * - A7
+     - The filter was fitted on the lpf alone, while the pump, the v2i's input and the wire add 0.23 to 0.34 pF
+       on vctrl beside the 0.27 pF of C2. phase_margin_design at ff_m40c_1v89 fell to 61.01° with it.
+     - serious
+     - The model fits the filter on vctrl with the pump, bias, v2i and wire attached and idle, at each lock
+       point. The lpf lost its C2 unit, since that capacitance now serves as C2, and R (14.3 kΩ) and C1 (20
+       units) were set again for the zero and the bandwidth.
+     - Rows phase_margin_design (at least 63.57 / 62.53 / 62.31°), phase_margin, bandwidth and
+       bandwidth_spread (1.12 / 1.15 / 1.06) on the model bench. The lpf fault still fails bandwidth (1.18 to
+       1.20 MHz).
+   * - A8
+     - The pump's noise run kept the pump and bias instances and dropped the v2i's devices that ipump carries.
+       res_high_po has no flicker model, and v2i_jitter stood at 2.991 ps against 3 ps.
+     - medium
+     - Every device of every noise run falls in a named group, and a device in none fails the run. The model
+       page says beside v2i_jitter that resistor flicker is not modelled.
+     - test_a_stray_device_fails_the_sums (tests/test_characterise_noise_runs.py), rows v2i_jitter (2.44 /
+       2.86 / 2.02 ps, estimates) and jitter_rms (3.93 / 4.90 / 3.22 ps, estimates).
+   * - A9
+     - The zero-volt source Vloop sat between xs and the amplifier's input in the v2i's sheet.
+     - medium
+     - The sheet has no source. The v2i bench writes its own copy of the netlist with vloop in that place and
+       refuses a netlist in which M50's gate is not xs.
+     - Row v2i_loop_margin on the v2i bench.
+   * - A10
+     - The v2i bench held vring and ipump with ideal sources, and the cp bench took ipump from an ideal 40 µA
+       source and up and dn from ideal pulses.
+     - medium
+     - The v2i drives the ring fitted to the extracted core and the pump's diode. The cp is fed by the v2i's
+       ipump and the pfd. Held sources remain only for the rows defined at a held ipump or switch state, with
+       the reason beside them.
+     - Benches v2i and cp (commit 1934537) and every row they give.
+   * - A11
+     - The ten-cycle run that gave ref_spur and power_mw placed fb 300 ps late and was still pulling in over
+       its last five cycles (-55.2 / -61.5 / -46.2 dBc).
+     - medium
+     - A lock pass starts in lock, with a second pass at the deck's own balance error when the first does not
+       hold, and is read only when its net charge (at most 0.5 fC a cycle) and its phase drift (at most 1 ps
+       a cycle) hold. The offset pass keeps lock_count and lock_correction.
+     - Rows ref_spur and power from the lock pass, lock_count and lock_correction from the offset pass (loop
+       page). A copy whose lock pass starts 300 ps late is refused as not in lock.
+   * - L7
+     - The window count was not cleared on entry to a state, so after a band drop or a ratio write the dividers
+       were restarted 32 cycles into ACQUIRE on LOCKED's old count (ACQUIRE at 24.42 µs, div_rst at 25.06 µs in
+       the relock case).
+     - medium
+     - The count is cleared on entry to START, SEARCH and ACQUIRE and at an ACQUIRE time-out.
+     - Case relock_fresh_count of the logic bench (row logic_bench), which fails on the earlier sequencer.

@@ -25,30 +25,35 @@ Note that `--corner` judges every row at the named corners, including the rows t
 
 ## Benches
 
-| Block | Bench | Pass | Out folder |
+| Block | Bench | Pass | Run before commit |
 |---|---|---|---|
-| pfd | pfd | first | /tmp/crossings/pfd |
-| lpf | lpf | third | /tmp/crossings3/lpf |
-| div2, div678 | div | first | /tmp/crossings/div |
-| div2, div678 | div_fmax | first | /tmp/crossings/div_fmax |
-| outbuf | outbuf | first | /tmp/crossings/outbuf |
-| bias | bias | second | /tmp/crossings2/bias |
-| cp | cp | second | /tmp/crossings2/cp |
-| v2i | v2i | third | /tmp/crossings3/v2i |
-| ring_core, restorer | ring | third | /tmp/crossings3/ring |
-| bias, v2i, ring_core, restorer | pushing | third | /tmp/crossings3/pushing |
-| bias, v2i, ring_core, restorer | drift | third | /tmp/crossings3/drift |
+| pfd | pfd | first | 4c13ab2 |
+| lpf | lpf | third | db5f2cc |
+| div2, div678 | div | first | 4c13ab2 |
+| div2, div678 | div_fmax | first | 4c13ab2 |
+| outbuf | outbuf | first | 4c13ab2 |
+| bias | bias | second | db5f2cc |
+| cp | cp | second | db5f2cc |
+| v2i | v2i | third | db5f2cc |
+| ring_core, restorer | ring | third | db5f2cc |
+| bias, v2i, ring_core, restorer | pushing | third | db5f2cc |
+| bias, v2i, ring_core, restorer | drift | third | db5f2cc |
+| bias | bias | fourth | b62628f |
+| v2i | v2i | fourth | b62628f |
 
-The passes were run as follows.
+The passes were run as follows. Each ran on the working tree before the commit that first recorded its figures, and the tables name that commit.
 
 | Pass | Command |
 |---|---|
-| first | `make -o build/python.stamp crossings CROSSING_BENCHES="lpf outbuf pfd div div_fmax" CROSSINGS_OUT=/tmp/crossings CROSSINGS_JOBS=2` |
-| second | `make crossings CROSSING_BENCHES="bias cp v2i lpf ring pushing drift" CROSSINGS_OUT=/tmp/crossings2 CROSSINGS_JOBS=2`, stopped during v2i |
-| third | `make -o build/python.stamp crossings CROSSING_BENCHES="v2i lpf ring" CROSSINGS_OUT=/tmp/crossings3 CROSSINGS_JOBS=2` |
-| third | `signoff sim doc/crossings/crossings.toml pushing --corner ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high -j 1 --out /tmp/crossings3/pushing`, and the same for drift |
+| first | `make -o build/python.stamp crossings CROSSING_BENCHES="lpf outbuf pfd div div_fmax" CROSSINGS_JOBS=2`, before commit 4c13ab2 |
+| second | `make crossings CROSSING_BENCHES="bias cp v2i lpf ring pushing drift" CROSSINGS_JOBS=2`, stopped during v2i, before commit db5f2cc |
+| third | `make -o build/python.stamp crossings CROSSING_BENCHES="v2i lpf ring" CROSSINGS_JOBS=2`, before commit db5f2cc |
+| third | `signoff sim doc/crossings/crossings.toml pushing --corner ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high -j 1`, and the same for drift, before commit db5f2cc |
+| fourth | `signoff sim doc/crossings/crossings.toml BENCH --corner ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high -j 2` for bias and then v2i, on commit 5445972 |
 
 `-o` leaves the installed Python package alone. The package is installed in editable form, so the ring, pushing and drift benches run the checkout's own code. The first pass ran before the pump current and the bands were settled. pfd, div2, div678 and outbuf have not changed since, so its figures for them stand, but its lpf figures were taken with C2 of 1.75 pF. The second and third passes ran on the same circuits, with the recentred pump, the filtered offset reference and C2 of 1.05 pF, so the second pass's bias and cp figures stand for them, and the third pass repeated lpf for the new C2. Every bench of the Makefile's list has now run at the four crossings on the present circuits.
+
+The fourth pass ran bias and v2i again on the v2i with its start and stop circuit (M41's pull-down, the rc timer, M9), the bias bench with Gear integration and the v2i bench with its loads of the fitted ring and the pump's diode. Its figures replace those of the second and third passes for these two benches, and the sections on bias and v2i below give them.
 
 pfd, div2, div678 and outbuf contain no kit resistor or capacitor. At the two passives crossings they therefore give the figures of the locked corner with the same process, temperature and supply.
 
@@ -57,6 +62,18 @@ pfd, div2, div678 and outbuf contain no kit resistor or capacitor. At the two pa
 Every figure below comes from the schematic with estimated wire loads, from the run named in the tables above. A pair or a range of figures is given where the bench prints a row more than once.
 
 ### bias
+
+The fourth pass (schematic):
+
+| Row | Limit | ss_m40c_1v71 | ff_125c_1v71 | ss_125c_1v71_rc_low | ff_m40c_1v89_rc_high | Result |
+|---|---|---|---|---|---|---|
+| bias_pref_supply (%/%) | at most 0.05 | 0.142 | 0.0173 | 0.0755 | 0.0064 | missed at two |
+| bias_settle (µs) | at most 1 | 0.64 | 0.31 | 0.36 | 0.35 | met |
+| bias_off (µA) | at most 1 | 0.00002 | 0.065 | 0.0029 | 0.00002 | met |
+
+The offset reference delivers 24.4, 26.6, 29.5 and 21.7 µA. bias_pref_supply, 0.0106 and 0.0139 %/% at the two slow crossings in the second pass, is now missed there. At ss_m40c_1v71 pref sits at 0.315 V with vdd 1 % low and 0.349 V with it 1 % high (an operating point of the bench deck on commit 5445972), so the v2i's offset diode, which gained its source resistor after the second pass, leaves the bias block's cascoded sink (M31, M32) too little voltage, and pref's current follows the supply. The locked corners keep the row (0.0153 %/% at ss_125c_1v71). The sink's headroom at the slow crossings is open.
+
+The second pass, on the bias block and the v2i before the offset diode's source resistor:
 
 | Row | Limit | ss_m40c_1v71 | ff_125c_1v71 | ss_125c_1v71_rc_low | ff_m40c_1v89_rc_high | Result |
 |---|---|---|---|---|---|---|
@@ -67,7 +84,7 @@ Every figure below comes from the schematic with estimated wire loads, from the 
 | bias_settle (µs), mended bench | at most 1 | 0.51 | 0.55 | 0.56 | 0.47 | met |
 | bias_off (µA) | at most 1 | 0.00003 | 0.60 | 0.021 | 0.00016 | met |
 
-The offset reference delivers 24.4, 26.6, 29.6 and 21.8 µA, and the block draws 119, 149, 152 and 140 µW in the same order. The pump current's tracking of vdd/Rb comes closest to its bound at ss_m40c_1v71, with 0.79 % to spare. The two settling figures above 1 µs did not come from the circuit but from the bench's ammeter, which was then mended (see Settling of the bias block). The mended bench was run again with `signoff sim doc/crossings/crossings.toml bias --corner ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high -j 2 --out /tmp/coord/biasx` and gave the same figures for every other row. The bench takes about 5 s at each crossing.
+The offset reference delivers 24.4, 26.6, 29.6 and 21.8 µA, and the block draws 119, 149, 152 and 140 µW in the same order. The pump current's tracking of vdd/Rb comes closest to its bound at ss_m40c_1v71, with 0.79 % to spare. The two settling figures above 1 µs did not come from the circuit but from the bench's ammeter, which was then mended (see Settling of the bias block). The mended bench was run again with `signoff sim doc/crossings/crossings.toml bias --corner ss_m40c_1v71,ff_125c_1v71,ss_125c_1v71_rc_low,ff_m40c_1v89_rc_high -j 2` before commit db5f2cc and gave the same figures for every other row. The bench takes about 5 s at each crossing.
 
 ### cp
 
@@ -88,6 +105,27 @@ The offset reference delivers 24.4, 26.6, 29.6 and 21.8 µA, and the block draws
 The best trim codes are 10, 8, 9 and 8. At ff_125c_1v71 code 8 is already the best, and its 0.219 fC keeps 0.08 fC to the trimmed bound. The bench takes about 40 s at each crossing.
 
 ### v2i
+
+The fourth pass (schematic, the ring fitted to the extracted core at each crossing):
+
+| Row | Limit | ss_m40c_1v71 | ff_125c_1v71 | ss_125c_1v71_rc_low | ff_m40c_1v89_rc_high | Result |
+|---|---|---|---|---|---|---|
+| v2i_gm (mA/V) | 0.32 to 0.5 | 0.374 | 0.452 to 0.453 | 0.457 to 0.458 | 0.370 | met |
+| v2i_linearity (%) | at most 10 | 0.22 to 0.26 | 0.15 to 0.73 | 0.11 to 0.66 | 0.21 to 0.38 | met |
+| v2i_offset (V) | 1.4 to 1.9 | 1.571 to 1.573 | 1.428 to 1.429 | 1.569 to 1.572 | 1.426 | met |
+| v2i_mirror_headroom (V) | at least 0.2 | 0.231 | 0.200 | 0.198 | 0.377 | missed at one |
+| v2i_ring_headroom (V) | at least 1.31 | 1.425 | 1.370 | 1.354 | 1.614 | met |
+| v2i_supply (%/%) | at most 0.1 | 0.090 | 0.014 | 0.048 | 0.0097 | met |
+| v2i_lag (degrees) | at most 5 | 2.00 | 4.94 | 4.13 | not measured | met at three |
+| v2i_loop_margin (degrees) | at least 60 | 61.3 to 68.7 | 65.7 to 73.0 | 65.1 to 73.5 | not measured | met at three |
+| v2i_pump_ratio | 23.3 to 24.7 | 23.66 to 23.94 | 23.86 to 23.98 | 23.81 to 23.98 | 23.77 to 23.97 | met |
+| v2i_pump_tracking (%) | at most 2 | 1.16 | 0.51 | 0.72 | 0.83 | met |
+| v2i_start_error (%) | at most 0.5 | +0.339 | +0.109 | +0.137 | not measured | met at three |
+| v2i_off_current (%) | at most 1 | 0.034 | 0.011 | 0.018 | not measured | met at three |
+
+At ff_m40c_1v89_rc_high, and at its own temperature of -40 °C, the bench stopped after its dc rows: the ring fit that the dynamic rows drive (the loop bench's fit_ring) read -0.015 pF on vring from its 10 MHz probe and refused it as no capacitance. The lag, the loop margin, the start error and the off current were therefore not measured at that crossing, and signoff lists every v2i row there as not measured. The same run at 125 °C fitted the ring and read +0.531 % of start error and 0.019 % of off current, 0.03 % past the start row's limit at a combination that is none of the four crossings. The mirror headroom misses by 2 mV at ss_125c_1v71_rc_low (0.208 V in the third pass, before the start circuit). The temperature runs print every figure, and only the offset is judged there. The ring fit at the fast, cold, high-rc crossing and the mirror headroom at the slow, hot, low-rc crossing are open.
+
+The third pass, on the v2i before its start and stop circuit:
 
 | Row | Limit | ss_m40c_1v71 | ff_125c_1v71 | ss_125c_1v71_rc_low | ff_m40c_1v89_rc_high | Result |
 |---|---|---|---|---|---|---|
@@ -190,6 +228,6 @@ The pushing bench solves 800 MHz in the same bands as the ring bench (vctrl 1.08
 
 The first bench read bias_settle as 1.64 µs at ff_125c_1v71 and 1.04 µs at ss_125c_1v71_rc_low against its limit of 1 µs. The block settles in time at both. Its node voltages move by less than 0.3 mV after the filter's bypass opens, and the mean current into pref is within 1 % of its final value 0.18 µs after en. The bench reads the offset reference through vpref, a 0 V source that closes a loop of capacitances with no resistance between the bias block and the v2i. Around that loop the trapezoidal method leaves an undamped current that changes sign at every time step, by up to 1.1 % of the reference at these two corners, and the figure reports the time at which that alternation decays below 1 %. At tt_27c_1v80, ff_m40c_1v89 and ff_m40c_1v89_rc_high the alternation stayed above 1 % to the end of the run, and the bench read an earlier crossing and passed without having seen the current settle.
 
-The fix is in the bench, not the circuit: benches/bias.sp now has 100 ohm of estimated wire resistance in series with vpref, and takes settling as the last sample outside 1 %. Short decks of the bench with that change (/tmp/crossings3/bias_settle, schematic) give 0.553 µs at ff_125c_1v71 and 0.561 µs at ss_125c_1v71_rc_low, and 0.41 to 0.63 µs at every other corner and crossing, set by the pump reference. Gear integration gives 0.549 and 0.543 µs. The mended bench gives 0.553 and 0.561 µs at those two crossings (/tmp/coord/biasx), and 0.521, 0.628 and 0.410 µs at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (`signoff sim signoff/berylpll.toml bias --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 3 --out /tmp/coord/bias3`), with every other bias row unchanged. The design note on settling read on a ringing ammeter gives the short decks and the figures at every corner.
+The fix is in the bench, not the circuit: benches/bias.sp now has 100 ohm of estimated wire resistance in series with vpref, and takes settling as the last sample outside 1 %. Short decks of the bench with that change, run before commit db5f2cc (schematic), give 0.553 µs at ff_125c_1v71 and 0.561 µs at ss_125c_1v71_rc_low, and 0.41 to 0.63 µs at every other corner and crossing, set by the pump reference. Gear integration gives 0.549 and 0.543 µs. The mended bench gives 0.553 and 0.561 µs at those two crossings (the run of the mended bench named in the bias section), and 0.521, 0.628 and 0.410 µs at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (`signoff sim signoff/berylpll.toml bias --corner tt_27c_1v80,ss_125c_1v71,ff_m40c_1v89 -j 3`, before commit db5f2cc), with every other bias row unchanged. The design note on settling read on a ringing ammeter gives the short decks and the figures at every corner.
 
 No other block stopped working or missed a row that applies at a crossing.

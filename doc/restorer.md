@@ -38,4 +38,4 @@ From the ring bench (schematic), with the ph0 restorer driving 20 fF for the div
 | duty at the top of band 7 (%) | 50.22 | 49.61 | 50.49 |
 | power of the five restorers near 800 MHz (mW) | 0.37 | 0.34 | 0.46 |
 
-At the four crossing corners of the ring bench (slow and cold, fast and hot at 1.71 V, and both process corners with the passives swapped) the duty stayed between 48.49 and 51.46 % (`make crossings`, out folder /tmp/crossings3/ring, schematic).
+At the four crossing corners of the ring bench (slow and cold, fast and hot at 1.71 V, and both process corners with the passives swapped) the duty stayed between 48.49 and 51.46 % (`make crossings` with CROSSING_BENCHES="v2i lpf ring", the third pass of the crossings page, run before commit db5f2cc, schematic).

@@ -113,7 +113,7 @@ A band spans 28 to 32 % across the window, against the 41 % of the current ratio
 
 ## Extracted against schematic
 
-The ring bench was run at each corner on the extracted core (`signoff sim signoff/berylpll.toml ring --corner CORNER --out /tmp/final/ring-CORNER`, Magic's extraction with wiring capacitance and no resistance) and on the bare schematic (the same command with `--schematic`, out folders /tmp/refit/ring-schematic-CORNER), which has no wire loads since the core was drawn. Bias, v2i and restorers are schematic in both. The table gives the extracted frequency over the schematic one at the low end, the middle and the high end of the window (vctrl 0.45, 0.85 and 1.25 V), each from the bench's line for the start from the mode-2 pattern at phase 0.
+The ring bench was run at each corner on the extracted core (`signoff sim signoff/berylpll.toml ring --corner CORNER`, Magic's extraction with wiring capacitance and no resistance) and on the bare schematic (the same command with `--schematic`), which has no wire loads since the core was drawn. Both sets of runs were made before commit 6031ba2, which drew the core and first recorded these figures. Bias, v2i and restorers are schematic in both. The table gives the extracted frequency over the schematic one at the low end, the middle and the high end of the window (vctrl 0.45, 0.85 and 1.25 V), each from the bench's line for the start from the mode-2 pattern at phase 0.
 
 | Band | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
@@ -144,7 +144,7 @@ The ratio hardly moves across the window, because the wiring is a fixed load on 
 
 The extracted runs shared eight cores with eight other simulations, so their CPU times read high.
 
-On the extracted core every band row and ring_headroom hold at every corner, ring_overlap_typical holds at typical (11.81 % against 10 %) and ring_v2i_power at typical (2.131 mW against 2.5 mW). The overlap grows over the schematic because the fast bands lose more than the slow ones. The drift bench on the extracted core (`signoff sim signoff/berylpll.toml drift --corner CORNER --out /tmp/final/drift-CORNER`) gave vctrl of 0.753 to 0.969 V at tt_27c_1v80, 0.829 to 1.056 V at ss_125c_1v71 and 0.534 to 1.113 V at ff_m40c_1v89, inside the window of 0.45 to 1.25 V.
+On the extracted core every band row and ring_headroom hold at every corner, ring_overlap_typical holds at typical (11.81 % against 10 %) and ring_v2i_power at typical (2.131 mW against 2.5 mW). The overlap grows over the schematic because the fast bands lose more than the slow ones. The drift bench on the extracted core (`signoff sim signoff/berylpll.toml drift --corner CORNER`, run before commit 6031ba2) gave vctrl of 0.753 to 0.969 V at tt_27c_1v80, 0.829 to 1.056 V at ss_125c_1v71 and 0.534 to 1.113 V at ff_m40c_1v89, inside the window of 0.45 to 1.25 V.
 
 ## Band drift
 
@@ -158,7 +158,7 @@ The window is 0.45 to 1.25 V. The worst case at the slow corner is 800 MHz in ba
 
 ## Crossing corners
 
-The earlier ring bench, which fed vring from an ideal 0.84 to 1.16 mA with 50 fF beside it, was run once on the first cut at the crossings that the specification's ranges allow (schematic), and the table below keeps those figures. The present ring bench, with the real bias and v2i and the present sizes, was run again at the same four crossings (`make crossings`, out folder /tmp/crossings3/ring, schematic). Every start of every band ended in mode 1, band 0 reached down to 349.0 to 543.6 MHz and band 7 up to 1201.5 to 1473.2 MHz, the overlap was at least 9.18 % and vring stayed at or below 1.250 V. The crossings page gives every figure.
+The earlier ring bench, which fed vring from an ideal 0.84 to 1.16 mA with 50 fF beside it, was run once on the first cut at the crossings that the specification's ranges allow (schematic), and the table below keeps those figures. The present ring bench, with the real bias and v2i and the present sizes, was run again at the same four crossings (`make crossings` with CROSSING_BENCHES="v2i lpf ring", the third pass of the crossings page, run before commit db5f2cc, schematic). Every start of every band ended in mode 1, band 0 reached down to 349.0 to 543.6 MHz and band 7 up to 1201.5 to 1473.2 MHz, the overlap was at least 9.18 % and vring stayed at or below 1.250 V. The crossings page gives every figure.
 
 | Figure | ss, -40 C, 1.71 V, res and cap high | ff, 125 C, 1.71 V, res and cap low | ss, 125 C, 1.71 V, res and cap low | ff, -40 C, 1.89 V, res and cap high |
 |---|---|---|---|---|
