@@ -212,10 +212,18 @@ foreach wire up upb dn dnb
   alter r{$wire} r = 1e12
   alter rp{$wire} r = 1
 end
-set best = 8
-set qbest = 1
-foreach code 8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
-  let bits = $code
+* the trim code by successive approximation on the sign of the net charge, bit 8 first, as
+* berylpll_trim_sar decides it: a bit stays set while the charge is negative (down stronger).
+* The up current rises with the code (the dc sweep above), so the search ends on the largest
+* code with a negative charge, and the code above it is the last trial that was dropped; the
+* better of the two is the trimmed code. Code 0 runs only when every trial was dropped.
+set code = 0
+set low = -1
+set high = 16
+foreach bit 8 4 2 1
+  let trial = $code + $bit
+  set trial = "$&trial"
+  let bits = $trial
   alter vt0 dc = ( bits % 2 ) * $vhi
   alter vt1 dc = ( floor(bits / 2) % 2 ) * $vhi
   alter vt2 dc = ( floor(bits / 4) % 2 ) * $vhi
@@ -224,54 +232,49 @@ foreach code 8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
   tran 1p 40n 20n 5p
   let charge = integ(i(vsense))
   let qcycle = 1e15 * charge[length(charge) - 1]
-  echo "lock code $code: net charge $&qcycle fC"
-  if $code = 8
+  echo "lock code $trial: net charge $&qcycle fC"
+  if $bit = 8
     echo "net_charge_fc = $&qcycle"
     let halfway = $vhi / 2
     meas tran up_width trig v(up) val=$&halfway rise=1 targ v(up) val=$&halfway fall=1
     echo "up pulse from the pfd: $&up_width s"
   end
-  if abs(qcycle) < abs($qbest)
-    set qbest = "$&qcycle"
-    set best = $code
+  if qcycle < 0
+    set code = $trial
+    set low = $trial
+    set qlow = "$&qcycle"
+  else
+    set high = $trial
+    set qhigh = "$&qcycle"
   end
+end
+if $low < 0
+  alter vt0 dc = 0
+  alter vt1 dc = 0
+  alter vt2 dc = 0
+  alter vt3 dc = 0
+  tran 1p 40n 20n 5p
+  let charge = integ(i(vsense))
+  let qcycle = 1e15 * charge[length(charge) - 1]
+  echo "lock code 0: net charge $&qcycle fC"
+  set low = 0
+  set qlow = "$&qcycle"
+end
+set best = $low
+set qbest = $qlow
+if $high < 16
+  if abs($qhigh) < abs($qlow)
+    set best = $high
+    set qbest = $qhigh
+  end
+  let step_fc = $qhigh - $qlow
+  echo "net charge step between codes $low and $high: $&step_fc fC"
 end
 echo "best_code = $best"
 echo "net_charge_best_fc = $qbest"
 
-* across the window at code 8
-foreach point 0.45 0.55 0.65 0.75 0.95 1.05 1.15 1.25
-  alterparam vstart = $point
-  reset
-  alter rhold r = 1e12
-  foreach wire up upb dn dnb
-    alter r{$wire} r = 1e12
-    alter rp{$wire} r = 1
-  end
-  tran 1p 40n 20n 5p
-  let charge = integ(i(vsense))
-  let qcycle = 1e15 * charge[length(charge) - 1]
-  echo "lock at $point V, code 8: net charge $&qcycle fC"
-end
-
-* pulsed at the ends of the ipump range, code 8 at 0.85 V
-alterparam vstart = 0.85
-foreach ip 25u 60u
-  reset
-  alter rfeed r = 1e12
-  alter ibias dc = $ip
-  alter rhold r = 1e12
-  foreach wire up upb dn dnb
-    alter r{$wire} r = 1e12
-    alter rp{$wire} r = 1
-  end
-  tran 1p 40n 20n 5p
-  let charge = integ(i(vsense))
-  let qcycle = 1e15 * charge[length(charge) - 1]
-  echo "lock at ipump $ip, code 8: net charge $&qcycle fC"
-end
-
-* pump switched off in the first cycle, the pfd still pulsing
+* pump switched off in the first cycle, the pfd still pulsing; reset returns every source to
+* the netlist's value (code 8, vctrl from vstart, ipump from the v2i)
 alterparam vstart = 0.85
 alterparam toff = 10n
 reset
