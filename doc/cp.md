@@ -44,7 +44,7 @@ The complementary inputs must switch together. In a development run of the pulse
 
 ## Results
 
-Bench cp (benches/cp.sp) was run with `signoff sim signoff/berylpll.toml cp --corner CORNER` at each of the three corners and bench cp_match (benches/cp_match.sp) with `signoff sim signoff/berylpll.toml cp_match --corner tt_27c_1v80`, both on commit 1e35183, schematic with estimated wire loads. The pulsed rows (net charge, the step, the best code, the charge with en low) come from the clean-clone CI run of commit 4ef66a7, which removed the follower's input resistor of 1e35183; the dc rows and the power do not depend on that resistor and read the same in both. The rows defined at 25, 40 or 60 uA take ipump from a held bench source, and the others take it from the v2i at the point's vctrl. The currents are dc with one switch held on and vctrl held by a bench source. The net charge comes from up and down driven by the pfd at zero phase error, every 20 ns into the real loop filter. The pfd's up pulse is 252 ps wide at tt, 362 ps at ss and 179 ps at ff.
+Bench cp (benches/cp.sp) was run with `signoff sim signoff/berylpll.toml cp --corner CORNER` at each of the three corners and bench cp_match (benches/cp_match.sp) with `signoff sim signoff/berylpll.toml cp_match --corner tt_27c_1v80`, both on commit 1e35183, schematic with estimated wire loads. The pulsed rows (net charge, the step between codes, the best code, the charge with en low) come from the same command at each corner on commit 7a6912c, which removed the follower's input resistor of 1e35183 and finds the trim by successive approximation; the dc rows and the power do not depend on that resistor and read the same in both. The rows defined at 25, 40 or 60 uA take ipump from a held bench source, and the others take it from the v2i at the point's vctrl. The currents are dc with one switch held on and vctrl held by a bench source. The net charge comes from up and down driven by the pfd at zero phase error, every 20 ns into the real loop filter. The pfd's up pulse is 252 ps wide at tt, 362 ps at ss and 179 ps at ff.
 
 | Figure | Row | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
 |---|---|---|---|---|
@@ -57,13 +57,13 @@ Bench cp (benches/cp.sp) was run with `signoff sim signoff/berylpll.toml cp --co
 | mean trim step (%) | pump_trim_step | 3.02 | 3.01 | 3.03 |
 | mean trim step at 25 / 60 uA (%) | pump_trim_step_range | 3.02 / 3.02 | 3.01 / 3.01 | 3.03 / 3.03 |
 | net charge at code 8 (fC) | pump_net_charge | 0.16 | 0.10 | 0.41 |
-| net charge a code, mean from code 0 to 15 (fC) | | 0.54 | 0.72 | 0.45 |
+| net charge step between codes 7 and 8 (fC) | | 0.54 | 0.73 | 0.43 |
 | best code and its net charge (fC) | pump_net_charge_trimmed | 8, 0.16 | 8, 0.10 | 7, -0.03 |
 | leakage into vctrl with en low, largest (nA) | pump_off_leakage | 0.007 | 0.13 | 0.007 |
 | charge per cycle with en low (fC) | pump_off_charge | -0.24 | -0.35 | -0.25 |
 | supply power, en high, switches idle, 40 uA (uW) | pump_power | 178.9 | 169.6 | 188.5 |
 
-The net charge at code 8 with ipump held at the range ends, printed beside the rows and judged by none, was read on commit 1e35183 with the input resistor and is not given here for the design without it. Thirty mismatch samples at typical (cp_match) gave untrimmed mismatch from -3.73 % to 4.48 % over the 90 values, with a standard deviation of 1.99 %.
+The bench finds the trimmed code as berylpll_trim_sar does, by successive approximation on the sign of the net charge: bit 8 first, each bit kept while the charge is negative, so at most five pulsed runs (codes 8, 4, 6, 7 at every corner here) and code 0 only when every trial was dropped. The trimmed code is the better of the two codes around the sign change; the up current rises with the code at every corner (pump_trim_step), so that is also the code with the smallest charge. Earlier revisions of the bench ran all sixteen codes and gave the same best codes and charges (8, 8, 7 with 0.16, 0.10 and -0.03 fC). The net charge at code 8 with ipump held at the range ends was read on commit 1e35183 with the input resistor; the bench no longer runs it. Thirty mismatch samples at typical (cp_match) gave untrimmed mismatch from -3.73 % to 4.48 % over the 90 values, with a standard deviation of 1.99 %.
 
 Before the larger n tail and CU, the same bench at ss_125c_1v71 (commit a0241b2) read -0.35 fC at code 7 and 0.45 fC at code 8, so pump_net_charge_trimmed was missed, and one code moved 0.79 fC. With the tail and CU the row holds at every corner, but only because a code lands within 0.3 fC of zero: half of the step at ss is 0.36 fC, and no row judges the step itself.
 
@@ -73,7 +73,7 @@ The four crossing corners of the crossings page were last run on the design of c
 
 ## Mismatch across the window
 
-The table gives the untrimmed dc mismatch over the control window at code 8 and the net charge per cycle of the pulsed case at the same points, both with ipump from the v2i, from the bench cp runs of commit 1e35183 (schematic), which had the follower's input resistor. Without it the net charge at each point moves as at 0.85 V, where it fell by 0.42 to 0.65 fC. The window was not run again.
+The table gives the untrimmed dc mismatch over the control window at code 8 and the net charge per cycle of the pulsed case at the same points, both with ipump from the v2i, from the bench cp runs of commit 1e35183 (schematic), which had the follower's input resistor. Without it the net charge at each point moves as at 0.85 V, where it fell by 0.42 to 0.65 fC. The bench no longer runs the pulsed window, and it was not run again on the design without the resistor.
 
 | vctrl (V) | mismatch at tt (%) | net charge at code 8, tt / ss / ff (fC) |
 |---|---|---|
@@ -91,4 +91,4 @@ The net charge holds within 0.26 to 0.88 fC over the window, against -0.34 to 1.
 
 ## Not built
 
-The fine trim leg below the 4-bit trim is not part of this schematic, so the trimmed net charge can lie up to half a code (0.15 to 0.22 fC over the three corners) from zero at a lock point. The net charge at code 8 sits 0.7 to 0.8 fC above zero with the pfd's pulses. An ideal follower leaves 1.07 fC at ss (see the design note on the follower gates and the trim step), so this charge does not come from the follower, and only the trim takes it out. Bench cp feeds the pump from the v2i, so the v2i's output resistance and the capacitance on the ipump node are simulated with it, but it runs no noise analysis.
+The fine trim leg below the 4-bit trim is not part of this schematic, so the trimmed net charge can lie up to half a code step (0.22 to 0.37 fC over the three corners, from the step between codes 7 and 8 above) from zero at a lock point. The net charge at code 8 sits 0.10 to 0.41 fC above zero with the pfd's pulses, and only the trim takes it out. Bench cp feeds the pump from the v2i, so the v2i's output resistance and the capacitance on the ipump node are simulated with it, but it runs no noise analysis.
