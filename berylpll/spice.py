@@ -6,6 +6,9 @@ import resource
 import shutil
 import subprocess
 import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 class SimulationError(RuntimeError):
@@ -62,6 +65,17 @@ def corner():
         "vdd": _number("SIGNOFF_VDD"),
         "temp": _number("SIGNOFF_TEMP"),
     }
+
+
+def corner_temperature(name, config="signoff/berylpll.limits.toml"):
+    """The temperature of the named corner in the specification's corner table, in C."""
+    path = ROOT / config
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing, so the temperature of corner {name} is unknown")
+    for entry in tomllib.loads(path.read_text()).get("corner", []):
+        if entry.get("name") == name and "temp" in entry:
+            return float(entry["temp"])
+    raise SimulationError(f"corner {name} has no temperature in {path}")
 
 
 def _include(name):

@@ -166,3 +166,11 @@ def test_probe_copy_needs_xs_on_the_gate():
 def test_probe_copy_needs_one_whole_v2i(text):
     with pytest.raises(ValueError):
         v2i.probe_copy(text)
+
+
+def test_held_deck_away_from_the_corner_temperature_runs_the_transfer_sweeps_alone():
+    whole = v2i.held_deck(1.8)
+    transfer = v2i.held_deck(1.8, transfer_only=True)
+    assert transfer.count("dc vctrl") == len(v2i.RING_LEVELS)
+    assert "dc vring" in whole and "dc vring" not in transfer
+    assert "iring_sens_pct_per_pct" in whole and "iring_sens_pct_per_pct" not in transfer

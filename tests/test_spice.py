@@ -228,3 +228,12 @@ def test_operating_starts_give_the_solution_of_each_setting(signoff_files):
     values = [dict(line.split()[1].split("=") for line in start) for start in starts]
     assert float(values[0]["v(out)"]) == pytest.approx(2 / 3, rel=1e-5)
     assert float(values[1]["v(out)"]) == pytest.approx(2, rel=1e-5)
+
+
+def test_corner_temperature_reads_the_corner_table(tmp_path):
+    assert spice.corner_temperature("ss_125c_1v71") == 125.0
+    assert spice.corner_temperature("ff_m40c_1v89") == -40.0
+    with pytest.raises(spice.SimulationError, match="corner nokit_27c has no temperature"):
+        spice.corner_temperature("nokit_27c")
+    with pytest.raises(spice.SimulationError, match="is missing"):
+        spice.corner_temperature("tt_27c_1v80", config=str(tmp_path / "absent.toml"))

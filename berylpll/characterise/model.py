@@ -486,6 +486,9 @@ def _characterise(vdd, ratios, rows, background):
     noise_point = searched(bands, points, NOISE_RATIO)
     if pfd is None:
         pfd = background.submit(pump.pfd_timing, vdd, (round(noise_point.vctrl, 4),))
+    # the mismatch samples need only the noise point's operating point, so they run beside the
+    # v2i, filter and pump runs that follow (after the pfd's deck, on the same worker)
+    mismatch_run = background.submit(pump.pump_mismatch, vdd, noise_point, noise_point.start) if rows else None
     picked = []
     for ratio in ratios:
         try:
@@ -505,7 +508,7 @@ def _characterise(vdd, ratios, rows, background):
     extra.append((VMID, pump.VRING_HOLD, (0, 8, 15)))
     *curve, reference = pump.pump_at_points(vdd, plan, points if rows else [], extra)
     pump_current, trim_step = pump.pump_reference(reference)
-    mismatch = pump.pump_mismatch(vdd, noise_point, noise_point.start) if rows else None
+    mismatch = mismatch_run.result() if rows else None
     timing = pfd.result()
     start = start_time(vdd, noise_point, capacitance)
 
@@ -726,9 +729,9 @@ def print_noise(sources, point):
     print(f"# written to {write_spectrum(sources, point)}")
 
 
-def print_ripple(vdd, details, loop, supply):
+def print_ripple(vdd, details, loop, supply, frequencies):
     point = details["noise_point"]
-    low, high = supply_frequencies(vdd, point)
+    low, high = frequencies
     static = (high - low) / (2 * SUPPLY_STEP_PCT / 100 * vdd)
     frequency, response = supply
     through_vring = point.ring_gain * response
@@ -743,26 +746,40 @@ def print_ripple(vdd, details, loop, supply):
         print(f"ripple_jitter_pp_ps = {jitter * 1e12:.3f}")
 
 
-def print_lock_time():
+def cold_starts():
+    """The RTL's cold start around the model at every ratio, the three runs side by side: {ratio: (code, output)}."""
     runner = ROOT / "tb" / "run.py"
     if not runner.is_file():
-        print("model: tb/run.py is missing, so lock_time_us cannot be measured", file=sys.stderr)
-        return False
+        return None
     path = spice.run_folder() / "model_params.json"
-    ok = True
+    running = {}
     for ratio in RATIOS:
         out = spice.run_folder() / f"cold_start_{ratio}"
-        result = subprocess.run(
+        running[ratio] = subprocess.Popen(
             [sys.executable, str(runner), "--params", str(path), "--case", "cold_start", "--ratio", str(ratio), "--out", str(out)],
-            cwd=ROOT, capture_output=True, text=True,
+            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
         )
-        (spice.run_folder() / f"cold_start_{ratio}.log").write_text(result.stdout + result.stderr)
-        found = re.search(r"^lock_time_us\s*=\s*(\S+)", result.stdout, re.M)
-        if result.returncode != 0 or found is None:
+    results = {}
+    for ratio, process in running.items():
+        stdout, stderr = process.communicate()
+        results[ratio] = (process.returncode, stdout, stderr)
+    return results
+
+
+def print_lock_time(runs):
+    if runs is None:
+        print("model: tb/run.py is missing, so lock_time_us cannot be measured", file=sys.stderr)
+        return False
+    ok = True
+    for ratio in RATIOS:
+        code, stdout, stderr = runs[ratio]
+        (spice.run_folder() / f"cold_start_{ratio}.log").write_text(stdout + stderr)
+        found = re.search(r"^lock_time_us\s*=\s*(\S+)", stdout, re.M)
+        if code != 0 or found is None:
             print(f"model: cold start at ratio {ratio} failed, see cold_start_{ratio}.log", file=sys.stderr)
             ok = False
             continue
-        details = " ".join(re.findall(r"^((?:band|trim_code|trim_fail|search_fail)\s*=\s*\S+)", result.stdout, re.M))
+        details = " ".join(re.findall(r"^((?:band|trim_code|trim_fail|search_fail)\s*=\s*\S+)", stdout, re.M))
         print(f"# cold start at ratio {ratio}, RTL around the model: {details}")
         print(f"lock_time_us = {float(found.group(1)):.3f}")
     return ok
@@ -776,14 +793,18 @@ def run():
     path.write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"# parameters in {path}")
 
-    print_dynamics(parameters, details, vdd)
-    print_spur(parameters, details, vdd)
-    reached = {point.ratio for point in details["points"]}
-    unreached = [ratio for ratio in RATIOS if ratio not in reached]
-    sources, loop, supply = phase_noise(vdd, parameters, details)
-    print_noise(sources, details["noise_point"])
-    print_ripple(vdd, details, loop, supply)
-    ok = print_lock_time()
+    # the supply steps and the cold starts need only the parameters, so they run beside the noise runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as side:
+        stepped = side.submit(supply_frequencies, vdd, details["noise_point"])
+        started = side.submit(cold_starts)
+        print_dynamics(parameters, details, vdd)
+        print_spur(parameters, details, vdd)
+        reached = {point.ratio for point in details["points"]}
+        unreached = [ratio for ratio in RATIOS if ratio not in reached]
+        sources, loop, supply = phase_noise(vdd, parameters, details)
+        print_noise(sources, details["noise_point"])
+        print_ripple(vdd, details, loop, supply, stepped.result())
+        ok = print_lock_time(started.result())
     if unreached:
         # a ratio that no band reaches has no loop to judge, so the run fails
         print(f"model: no lock point at ratio {', '.join(map(str, unreached))}", file=sys.stderr)

@@ -171,7 +171,8 @@ def control(lines):
 
 # decks
 
-def held_deck(vdd):
+def held_deck(vdd, transfer_only=False):
+    rows = transfer_lines() if transfer_only else [*transfer_lines(), *headroom_lines(), *supply_lines()]
     return "\n".join([
         *supplies(vdd),
         f"ven en 0 {vdd}",
@@ -188,9 +189,7 @@ def held_deck(vdd):
             'set vnom = "$&supply"',
             "let overhead_uw = -1e6 * supply * (i(vsupv) + i(vring))",
             'echo "overhead_uw = $&overhead_uw"',
-            *transfer_lines(),
-            *headroom_lines(),
-            *supply_lines(),
+            *rows,
         ]),
     ])
 
@@ -404,9 +403,26 @@ def start_deck(vdd, fit, vctrl, name):
 
 # the bench
 
+def run_transfer(vdd, temperature):
+    """The transfer rows alone, with vring held, at a temperature away from the corner's own."""
+    values = spice.measures(spice.run_deck("v2i_held", held_deck(vdd, transfer_only=True)))
+    print(f"# {temperature:g} C, away from the corner's own temperature: the offset row is the only one judged "
+          "here, so only the transfer sweeps run; the headroom, supply, pump and ring-loaded decks run at the "
+          "corner's own temperature")
+    print(f"overhead_uw = {values['overhead_uw']:.2f}")
+    for index, level in enumerate(RING_LEVELS):
+        print(f"# vring held at {level} V")
+        print(f"gm_ma_per_v = {values[f'gm_{index}']:.5f}")
+        print(f"offset_equiv_v = {values[f'offset_{index}']:.5f}")
+        print(f"linearity_pct = {values[f'linearity_{index}']:.4f}")
+    spice.print_cpu_time()
+
+
 def run():
     corner = spice.corner()
     vdd, corner_name = corner["vdd"], corner["name"]
+    if corner["temp"] != spice.corner_temperature(corner_name):
+        return run_transfer(vdd, corner["temp"])
     before = spice.cpu_seconds()
 
     log = spice.run_deck("v2i_held", held_deck(vdd))
