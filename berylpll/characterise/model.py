@@ -86,20 +86,24 @@ def band_guess(frequency, vring, controls, band, index):
 def band_frequencies(vdd, controls):
     """Frequency and vring of every band at each held vctrl, each run started from the runs before it.
 
-    Band 0 goes one vctrl at a time, each run guessed from the last; every later band is guessed
-    from the two bands below it at the same vctrl, so its five runs share one deck.
+    Band 0 goes one vctrl at a time, each run guessed from the last. Every later band is guessed
+    from the two bands below it at the same vctrl, so the bands above band 0 run as one chain for
+    each vctrl, the chains side by side, one deck a run.
     """
     frequency = np.zeros((len(BANDS), len(controls)))
     vring = np.zeros_like(frequency)
     for index, vctrl in enumerate(controls):
         guess = band_guess(frequency, vring, controls, 0, index)
         frequency[0, index], vring[0, index] = oscillate(vdd, 0, vctrl, f"band0_{index}", guess[1], guess[0])
-    for band in BANDS[1:]:
-        points = []
-        for index, vctrl in enumerate(controls):
+
+    def upward(index):
+        for band in BANDS[1:]:
             guess = band_guess(frequency, vring, controls, band, index)
-            points.append(chain.Point(f"band{band}_{index}", band, vctrl, vring=guess[1], frequency=guess[0]))
-        frequency[band], vring[band] = np.array(oscillate_all(vdd, points, f"band{band}")).T
+            point = chain.Point(f"band{band}_{index}", band, controls[index], vring=guess[1], frequency=guess[0])
+            frequency[band, index], vring[band, index] = oscillate_all(vdd, [point], point.name)[0]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(controls)) as chains:
+        list(chains.map(upward, range(len(controls))))
     return frequency, vring
 
 
@@ -468,7 +472,8 @@ def characterise(vdd, ratios=RATIOS, rows=True):
     the lock point, the pfd's timing and the start time. Each comes from the same decks as in
     the full run.
     """
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as background:
+    # two workers: the pfd's long deck on one, the mismatch samples on the other
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as background:
         return _characterise(vdd, ratios, rows, background)
 
 
@@ -487,7 +492,7 @@ def _characterise(vdd, ratios, rows, background):
     if pfd is None:
         pfd = background.submit(pump.pfd_timing, vdd, (round(noise_point.vctrl, 4),))
     # the mismatch samples need only the noise point's operating point, so they run beside the
-    # v2i, filter and pump runs that follow (after the pfd's deck, on the same worker)
+    # pfd's deck and the v2i, filter and pump runs that follow
     mismatch_run = background.submit(pump.pump_mismatch, vdd, noise_point, noise_point.start) if rows else None
     picked = []
     for ratio in ratios:
