@@ -43,7 +43,7 @@ The reference cell is half the vctrl array, not a quarter of it, so the noise of
 
 ## Amplifier and its loop
 
-The amplifier is a folded cascode with a native nfet_03v3_nvt input pair (16/0.9), which works with inputs from 0.3 V to above 1.45 V. Each input has its own 25 uA tail (36/4), and R3 (0.35 by 3 um) between the two sources degenerates the pair and keeps the amplifier's transconductance from following temperature. The folding sources are 20/2 over 0.16 V of R54 and R55, the cascodes 20/0.5 at 6 uA, and the mirror 1/1 over 0.1 V of R59 and R61, with R73 lifting the cascode bias vbnc by the same drop. The degeneration lets these devices be small, so their drains and gates load the folding nodes fa and fb and the mirror node oa little.
+The amplifier is a folded cascode with a native nfet_03v3_nvt input pair (16/0.9), which works with inputs from 0.3 V to above 1.45 V. Each input has its own 25 uA tail (36/4), and R3 (0.35 by 3 um) between the two sources degenerates the pair and keeps the amplifier's transconductance from following temperature. The folding sources are 20/2 over 0.16 V of R54 and R55, the cascodes 20/0.5 at 6 uA, and the mirror 1/1 over 0.1 V of R59 and R61, with R73 lifting the cascode bias vbnc by the same drop. The degeneration lets these devices be small, so their drains and gates load the folding nodes fa and fb and the mirror node oa little. An operating point at typical shows the folding sources M54 and M55 in triode (0.14 V of source-drain voltage against a vdsat of 0.35 V, vbp at 0.19 V), so they act as resistors beside R54 and R55; every row is met, and the repair is open (see the design note on the folding sources in triode).
 
 The dominant pole is g with the gates of the cells, about 10 pF, and no capacitor is added there. The next poles are at x, where Rv meets the drain of M31, and in the folding nodes and the mirror. The 80/2 folding sources of the previous design put a pole near 25 MHz (see the design note on the folding pole). The wire loads of the high-impedance nodes are estimated at 2 fF per 10 um from a floorplan sketch that puts the amplifier beside the reference cell and runs g along the cells: g 300 um (60 fF), x 150 um (30 fF), xs 200 um (40 fF), fa and fb 60 um (12 fF) and oa 40 um (8 fF).
 
@@ -144,7 +144,7 @@ The ring fit is the one that the settling run of the loop bench uses. In the sta
 | ring current 0.2 us after en falls (%) | v2i_off_current | 0.014 | 0.033 | 0.018 |
 | supply power beside iring, ipump included (uW) | | 609 | 494 | 749 |
 
-On commit 85829ed the bench still ran every deck at the temperature runs, and those gave a start error of +0.093 and -0.021 % at tt (-40 and 125 C), +0.339 % at ss and -40 C, and +0.075 % at ff and 125 C, and an off current of at most 0.034 %. Slow and cold is the slowest start. There pref's own settling from below leaves a tail of about 2 us, and the bypass is released into it. Every row of the bench is met at every corner. One run of the bench at a corner's own temperature takes 140 to 210 s of ngspice CPU time, of which about 80 s go to the held decks, 55 to 100 s to the band search and the ring fit, and 5 s to the ring-loaded decks. Since then a run at a temperature away from the corner's own (the points of v2i_offset_temperature) runs only the transfer sweeps, because that row is the only one judged there: at tt_27c_1v80 and 125 C it took 51 s instead of 182 s and printed the same offset equivalents (1.50405 and 1.50369 V), and at -40 C the same 1.49941 and 1.49875 V (`signoff sim signoff/berylpll.toml v2i --corner tt_27c_1v80`, before and after the change). The start, off-current and supply figures at -40 and 125 C above are therefore not produced any more; the temperature point that equals a corner's own (125 C at ss_125c_1v71) still runs every deck. The lag at ss_125c_1v71 is the closest to its limit, with 0.5 degrees to spare.
+On commit 85829ed the bench still ran every deck at the temperature runs, and those gave a start error of +0.093 and -0.021 % at tt (-40 and 125 C), +0.339 % at ss and -40 C, and +0.075 % at ff and 125 C, and an off current of at most 0.034 %. Slow and cold is the slowest start. There pref's own settling from below leaves a tail of about 2 us, and the bypass is released into it. Every row of the bench is met at every corner. Every dc point of a deck that holds the v2i needs ngspice's dynamic gmin stepping, about 1,300 Newton iterations a point (0.3 s), because plain Newton iteration from the last point does not converge; holding net7, the node between the cells' replica current and R1, with a source at its solved value lets it converge in under 100 iterations (an operating point at tt_27c_1v80 from the held deck of commit 7361303, with and without that source), so the v2i's main loop (amplifier, M30 and M31, R1 and R2, xs) is where the iteration fails. The cause inside that loop is not found, and no solver option tried (more iterations, other gmin steps, looser tolerances) removed it. One run of the bench at a corner's own temperature takes 140 to 210 s of ngspice CPU time, of which about 80 s go to the held decks, 55 to 100 s to the band search and the ring fit, and 5 s to the ring-loaded decks. Since then a run at a temperature away from the corner's own (the points of v2i_offset_temperature) runs only the transfer sweeps, because that row is the only one judged there: at tt_27c_1v80 and 125 C it took 51 s instead of 182 s and printed the same offset equivalents (1.50405 and 1.50369 V), and at -40 C the same 1.49941 and 1.49875 V (`signoff sim signoff/berylpll.toml v2i --corner tt_27c_1v80`, before and after the change). The start, off-current and supply figures at -40 and 125 C above are therefore not produced any more; the temperature point that equals a corner's own (125 C at ss_125c_1v71) still runs every deck. The lag at ss_125c_1v71 is the closest to its limit, with 0.5 degrees to spare.
 
 ## Checks of the rows
 
