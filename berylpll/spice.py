@@ -1,3 +1,5 @@
+import contextlib
+import fcntl
 import math
 import os
 import pathlib
@@ -6,6 +8,8 @@ import resource
 import shutil
 import subprocess
 import sys
+import tempfile
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -263,6 +267,36 @@ def header_path():
     return _include("SIGNOFF_HEADER")
 
 
+# one slot a core, machine-wide: the benches run decks side by side within a run, and signoff runs
+# one job a core beside them, so without the slots a loaded machine would hold several ngspice
+# processes a core, each slower for it, while an idle one would leave cores unused
+CORE_SLOTS = pathlib.Path(tempfile.gettempdir()) / "berylpll-ngspice-slots"
+SLOT_POLL = 0.2
+
+
+@contextlib.contextmanager
+def core_slot(slots=None, count=None):
+    """Hold one of count (the machine's cores) slots in the folder slots while the block runs, waiting for one if all are held."""
+    slots = pathlib.Path(slots or CORE_SLOTS)
+    count = count or os.cpu_count() or 1
+    slots.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(slots / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
 def run_deck(name, body, folder=None, header=None):
     """Run a deck on the corner's header, or on header (a sampled copy of it) where given."""
     if not re.fullmatch(r"[\w.+-]+", name):
@@ -299,7 +333,7 @@ def run_deck(name, body, folder=None, header=None):
 
     # no timeout: the deck's own stop time bounds the run
     try:
-        with open(log, "w") as stream:
+        with core_slot(), open(log, "w") as stream:
             result = subprocess.run(
                 [stdbuf, "-oL", "ngspice", "-b", deck.name],
                 cwd=folder,

@@ -237,3 +237,21 @@ def test_corner_temperature_reads_the_corner_table(tmp_path):
         spice.corner_temperature("nokit_27c")
     with pytest.raises(spice.SimulationError, match="is missing"):
         spice.corner_temperature("tt_27c_1v80", config=str(tmp_path / "absent.toml"))
+
+
+def test_core_slots_hold_at_most_one_run_a_core(tmp_path):
+    import threading
+
+    held = []
+    with spice.core_slot(tmp_path, 2) as first, spice.core_slot(tmp_path, 2) as second:
+        assert {first, second} == {0, 1}
+        def third():
+            with spice.core_slot(tmp_path, 2) as index:
+                held.append(index)
+
+        waiter = threading.Thread(target=third)
+        waiter.start()
+        waiter.join(0.5)
+        assert waiter.is_alive() and not held
+    waiter.join(2)
+    assert held and held[0] in (0, 1)

@@ -204,8 +204,11 @@ def lock_points(vdd, bands, ratios=RATIOS, searched_only=False):
                 chain.Point(f"lock{ratio}_b{band.number}_{label}", band.number, vctrl + side * SLOPE_STEP,
                             vring=float(band.ring(vctrl + side * SLOPE_STEP)), frequency=float(band.f(vctrl + side * SLOPE_STEP)))
                 for side, label in ((-1, "low"), (1, "high"))]))
-    # the points either side of every lock point are guessed from the bands' curves alone, so they share a deck
-    results = iter(oscillate_all(vdd, [point for *_, sides in found for point in sides], "lock"))
+    # the points either side of every lock point are guessed from the bands' curves alone, so they
+    # run side by side, one deck a point
+    sides = [point for *_, pair in found for point in pair]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(sides))) as pool:
+        results = iter(list(pool.map(lambda point: oscillate_all(vdd, [point], point.name)[0], sides)))
     found = [(ratio, band, vctrl, [next(results), next(results)]) for ratio, band, vctrl, _ in found]
     pairs = [(vctrl + side * SLOPE_STEP, run[1]) for _, _, vctrl, runs in found for side, run in zip((-1, 1), runs)]
     currents = v2i_currents(vdd, pairs).reshape(-1, 2)
@@ -454,10 +457,11 @@ def start_time(vdd, point, capacitance):
     log = spice.run_deck("start", "\n".join(lines + spice.control(runs)))
     settled = spice.measure(log, "settled")
     data = measure.load_wrdata(spice.run_folder() / "start.txt")
+    notes = []
     for at in START_REPORTED:
         error = np.interp(START_EN + at, data["time"], data["i(vsense)"]) / settled - 1
-        print(f"# ring current {at * 1e6:g} us after en: {100 * error:+.2f} % of its settled value {settled * 1e6:.1f} uA")
-    return settle_time(data["time"], data["i(vsense)"], settled, START_EN)
+        notes.append(f"# ring current {at * 1e6:g} us after en: {100 * error:+.2f} % of its settled value {settled * 1e6:.1f} uA")
+    return settle_time(data["time"], data["i(vsense)"], settled, START_EN), notes
 
 
 # the model's parameters
@@ -472,8 +476,8 @@ def characterise(vdd, ratios=RATIOS, rows=True):
     the lock point, the pfd's timing and the start time. Each comes from the same decks as in
     the full run.
     """
-    # two workers: the pfd's long deck on one, the mismatch samples on the other
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as background:
+    # three workers: the pfd's decks, the mismatch samples and the start run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as background:
         return _characterise(vdd, ratios, rows, background)
 
 
@@ -501,6 +505,8 @@ def _characterise(vdd, ratios, rows, background):
         except ValueError as error:
             print(f"model: {error}", file=sys.stderr)
     capacitance = ring_capacitance(vdd, noise_point.band, noise_point.vring)
+    # the start run needs only the noise point and the ring's load, so it runs beside what follows
+    start_run = background.submit(start_time, vdd, noise_point, capacitance)
     v2i_small_signal(vdd, points, capacitance)
     filter_on_vctrl(vdd, points, capacitance)
     filt = noise_point.filter
@@ -515,7 +521,8 @@ def _characterise(vdd, ratios, rows, background):
     pump_current, trim_step = pump.pump_reference(reference)
     mismatch = mismatch_run.result() if rows else None
     timing = pfd.result()
-    start = start_time(vdd, noise_point, capacitance)
+    start, notes = start_run.result()
+    print("\n".join(notes))
 
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     parameters = {

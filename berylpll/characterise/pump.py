@@ -1,3 +1,4 @@
+import concurrent.futures
 import re
 
 import numpy as np
@@ -78,15 +79,20 @@ def pump_at_points(vdd, supplies, points, extra):
     The bias, v2i and pump run on the supply together, with vring held at the lock point's,
     so the pump current is what the v2i's copy gives there. supplies maps each supply to the
     UP codes read at the lock points, and extra holds (vctrl, vring, codes) read at the corner's
-    own supply alone. Each lock point keeps its operating point at vdd as point.start.
+    own supply alone. Each lock point keeps its operating point at vdd as point.start. The
+    supplies' decks run side by side.
     """
-    for supply, codes in supplies.items():
+    def at_supply(supply, codes):
         pairs = [(point.vctrl, point.vring) for point in points]
         chosen = [codes] * len(points)
         if supply == vdd:
             pairs += [(vctrl, vring) for vctrl, vring, _ in extra]
             chosen += [codes for *_, codes in extra]
-        found, starts = pump_currents(supply, pairs, chosen, f"pump_points_{supply * 1000:.0f}")
+        return pump_currents(supply, pairs, chosen, f"pump_points_{supply * 1000:.0f}")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(supplies))) as pool:
+        runs = list(pool.map(at_supply, supplies.keys(), supplies.values()))
+    for supply, (found, starts) in zip(supplies, runs):
         for point, values, start in zip(points, found, starts):
             point.pump[supply] = values
             if supply == vdd:
@@ -161,21 +167,26 @@ def end_check(seen, error, stop, read, node, wrong, result):
 
 
 def pfd_timing(vdd, controls=CHARGE_CONTROLS):
-    """Net pump charge per comparison at zero error at each vctrl of controls, reset width, arbiter flip and slip threshold."""
+    """Net pump charge per comparison at zero error at each vctrl of controls, reset width, arbiter flip and slip threshold.
+
+    Three decks of the same circuit run side by side, each tran from its own operating point: the
+    whole-cycle charge runs, the arbiter's flip search and the two slip searches.
+    """
     if VMID not in controls:
         controls = tuple(sorted({*controls, VMID}))
     # vectors made before the first run live in the const plot and outlast every run
-    runs = [f"let half = {vdd / 2}", f"let supply = {vdd}", "let edge = 60p"]
-    runs += [f"let {name} = 0" for name in ("low", "high", "middle", "rise", "top", "stop", "flip", "threshold",
-                                            "seen_early", "seen_late", "seen_slip", "charge", "width_up", "width_dn")]
+    setup = [f"let half = {vdd / 2}", f"let supply = {vdd}", "let edge = 60p"]
+    setup += [f"let {name} = 0" for name in ("low", "high", "middle", "rise", "top", "stop", "flip", "threshold",
+                                             "seen_early", "seen_late", "seen_slip", "charge", "width_up", "width_dn")]
+    charges = []
     for index, vctrl in enumerate(controls):
-        runs.append(f"alter vhold dc = {vctrl:.5f}")
+        charges.append(f"alter vhold dc = {vctrl:.5f}")
         for code in CHARGE_CODES:
-            runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(code, 4))]
-            runs += ["tran 20p 22n 0 200p", "meas tran charge integ i(vhold) from=2n to=22n",
-                     f'echo "charge_{index}_{code} = $&charge"']
+            charges += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(code, 4))]
+            charges += ["tran 20p 22n 0 200p", "meas tran charge integ i(vhold) from=2n to=22n",
+                        f'echo "charge_{index}_{code} = $&charge"']
             if vctrl == VMID and code == 8:
-                runs += [
+                charges += [
                     "meas tran width_up trig v(up) val=half rise=1 targ v(up) val=half fall=1",
                     "meas tran width_dn trig v(dn) val=half rise=1 targ v(dn) val=half fall=1",
                     'echo "width_up = $&width_up"', 'echo "width_dn = $&width_dn"',
@@ -183,12 +194,11 @@ def pfd_timing(vdd, controls=CHARGE_CONTROLS):
                       for node in ("ref", "fb") for level, fraction in (("low", 0.4), ("high", 0.6))],
                     *[f'echo "{node}_{level} = $&{node}_{level}"' for node in ("ref", "fb") for level in ("low", "high")],
                 ]
-    runs += [f"alter vhold dc = {VMID}"]
-    runs += [f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(8, 4))]
 
-    # the runs below give fb a single rising edge at 4 ns plus the error, as the pfd bench does; an
-    # end of a search range is run only when no step of the search fell on its side
-    runs += [
+    # the searches give fb a single rising edge at 4 ns plus the error, as the pfd bench does, at
+    # vmid and code 8; an end of a search range is run only when no step of the search fell on its side
+    held = [f"alter vhold dc = {VMID}", *[f"alter vtrim{bit} dc = {vdd * high}" for bit, high in enumerate(spice.bits(8, 4))]]
+    arbiter = held + [
         "let low = -20p", "let high = 20p", "let seen_early = 0", "let seen_late = 0",
         "while high - low > 0.5p",
         "  let middle = (low + high)/2", "  let rise = 4n + middle", "  let top = rise + edge",
@@ -202,8 +212,9 @@ def pfd_timing(vdd, controls=CHARGE_CONTROLS):
         *end_check("seen_late", "20p", "7.5n", "7.5n", "v(early)", "gt", "flip"),
         'echo "arbiter_flip = $&flip"',
     ]
+    slip = list(held)
     for sign, label in ((1, "late"), (-1, "early")):
-        runs += [
+        slip += [
             "let low = 0", "let high = 2.56n", "let seen_slip = 0",
             "while high - low > 40p",
             "  let middle = (low + high)/2", f"  let rise = 4n + {sign}*middle", "  let top = rise + edge",
@@ -218,8 +229,14 @@ def pfd_timing(vdd, controls=CHARGE_CONTROLS):
             f'echo "slip_{label} = $&threshold"',
         ]
     start = spice.operating_starts("pfd_start", pfd_lines(vdd, VMID, 8), [[]])[0]
-    log = spice.run_deck("pfd_pump", "\n".join(pfd_lines(vdd, VMID, 8) + start + [".control", "set num_threads=1", *runs, ".endc"]))
-    values = spice.measures(log)
+
+    def deck(name, runs):
+        return spice.run_deck(name, "\n".join(pfd_lines(vdd, VMID, 8) + start + [".control", "set num_threads=1", *setup, *runs, ".endc"]))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        logs = list(pool.map(deck, ("pfd_pump", "pfd_arbiter", "pfd_slip"), (charges, arbiter, slip)))
+    log = logs[0]
+    values = spice.measures(logs[1]) | spice.measures(logs[2])
 
     charge = np.array([[spice.measure(log, f"charge_{index}_{code}") for code in CHARGE_CODES]
                        for index in range(len(controls))])
