@@ -349,7 +349,7 @@ Review of the self-biased loop
 
 The self-biased loop was read on short decks of its netlists and on controller cases that its benches had not
 been tuned on. The findings below were fixed in the v2i, the model, the loop bench and the sequencer. Figures
-are from the clean-clone CI run of commit 4ef66a7 (the datasheet's run), on the schematic with the ring fitted
+are from the clean-clone CI run of commit ceeeca4 (the datasheet's run), on the schematic with the ring fitted
 to the extracted core; model figures are the model's. Broken copies are those of the block pages.
 
 .. list-table::
@@ -383,7 +383,8 @@ to the extracted core; model figures are the model's. Broken copies are those of
        units) were set again for the zero and the bandwidth.
      - Rows phase_margin_design (at least 63.57 / 62.53 / 62.31°), phase_margin, bandwidth and
        bandwidth_spread (1.12 / 1.15 / 1.06) on the model bench. The lpf fault still fails bandwidth (1.18 to
-       1.20 MHz).
+       1.20 MHz at tt in a copy at commit 9d80b30; 1.04 to 1.36 MHz over the three corners in the fault run
+       of commit ceeeca4's CI).
    * - A8
      - The pump's noise run kept the pump and bias instances and dropped the v2i's devices that ipump carries.
        res_high_po has no flicker model, and v2i_jitter stood at 2.991 ps against 3 ps.
