@@ -106,42 +106,34 @@ def test_cancelling_codes_take_the_up_current_nearest_the_mismatch():
     assert model.cancelling_codes(point, 1.8, 0.0) == [8, 8]
 
 
-def test_band_sweep_runs_band_0_point_by_point_and_each_vctrl_as_a_chain_of_bands(monkeypatch):
+def test_band_sweep_runs_band_0_first_and_each_vctrl_as_a_chain_of_bands(monkeypatch):
     controls = [0.2, 0.45, 0.85, 1.25, 1.6]
     # each band 9% above the last, and 40% across the controls
     truth = {(band, vctrl): (400e6 * 1.09 ** band * (1 + 0.25 * vctrl), 1.0 + 0.05 * vctrl) for band in range(8) for vctrl in controls}
-    singles, decks = [], []
+    runs = []
 
     def oscillate(vdd, band, vctrl, name, vring, frequency):
-        singles.append(name)
+        runs.append(name)
+        if name == "band2_3":
+            # guessed from the two bands below at the same vctrl
+            assert frequency == pytest.approx(truth[1, 1.25][0] ** 2 / truth[0, 1.25][0])
         value = truth[band, vctrl]
         return {"mode": 1, "frequency": value[0], "vring": value[1]}
 
-    def oscillate_all(vdd, points, name):
-        decks.append((name, [point.name for point in points]))
-        if name == "band2_3":
-            # guessed from the two bands below at the same vctrl
-            assert points[0].frequency == pytest.approx(truth[1, 1.25][0] ** 2 / truth[0, 1.25][0])
-        return [{"mode": 1, "frequency": truth[point.band, point.vctrl][0], "vring": truth[point.band, point.vctrl][1]}
-                for point in points]
-
     monkeypatch.setattr(model.chain, "oscillate", oscillate)
-    monkeypatch.setattr(model.chain, "oscillate_all", oscillate_all)
     frequency, vring = model.band_frequencies(1.8, controls)
-    assert singles == [f"band0_{index}" for index in range(5)]
-    # the chains run side by side, so only the set of decks and each chain's order are fixed
-    assert sorted(decks) == sorted((f"band{band}_{index}", [f"band{band}_{index}"]) for band in range(1, 8) for index in range(5))
+    assert runs[:5] == [f"band0_{index}" for index in range(5)]
+    # the chains run side by side, so only the set of runs and each chain's order are fixed
+    assert sorted(runs[5:]) == sorted(f"band{band}_{index}" for band in range(1, 8) for index in range(5))
     for index in range(5):
-        chain = [name for name, _ in decks if name.endswith(f"_{index}")]
-        assert chain == [f"band{band}_{index}" for band in range(1, 8)]
+        assert [name for name in runs[5:] if name.endswith(f"_{index}")] == [f"band{band}_{index}" for band in range(1, 8)]
     assert frequency[5, 2] == pytest.approx(truth[5, 0.85][0])
     assert vring[7, 4] == pytest.approx(truth[7, 1.6][1])
 
 
 def test_band_sweep_refuses_a_point_off_mode_1(monkeypatch):
-    monkeypatch.setattr(model.chain, "oscillate", lambda *args, **kwargs: {"mode": 1, "frequency": 500e6, "vring": 1.1})
-    monkeypatch.setattr(model.chain, "oscillate_all", lambda vdd, points, name: [
-        {"mode": 2 if (point.band, point.vctrl) == (1, 1.25) else 1, "frequency": 600e6, "vring": 1.1} for point in points])
+    monkeypatch.setattr(model.chain, "oscillate", lambda vdd, band, vctrl, name, **kwargs: {
+        "mode": 2 if (band, vctrl) == (1, 1.25) else 1, "frequency": 600e6, "vring": 1.1})
     with pytest.raises(ValueError, match="band 1 at vctrl 1.250 V runs in mode 2"):
         model.band_frequencies(1.8, [0.2, 0.45, 0.85, 1.25, 1.6])
 

@@ -299,50 +299,6 @@ class Point:
         self.frequency = frequency
 
 
-def sweep_deck(vdd, points, labels, steps=STEPS_PER_CYCLE):
-    """One deck that runs the running start at each point in turn, vctrl and the band altered between them.
-
-    Every tran begins from its own operating point, so each run is the one that oscillate makes
-    alone; the points share only ngspice's reading of the models, about 1.5 s of every deck.
-    """
-    vectors = " ".join(PROBES + list(SUPPLIES.values()))
-    runs = []
-    for point, label in zip(points, labels):
-        runs += [f"alter vctrl dc = {point.vctrl}"]
-        runs += [f"alter vband{index} dc = {vdd * bit}" for index, bit in enumerate(spice.bits(point.band, 3))]
-        runs += start_runs(running(point.vring), label, point.frequency, steps, vectors)
-    circuit = netlist(vdd, points[0].band, points[0].vctrl)
-    return circuit + fixture() + [".options method=trap", *spice.control(runs)]
-
-
-def oscillate_all(vdd, points, name, steps=STEPS_PER_CYCLE):
-    """oscillate at every point, the runs of each round of reruns in one deck: name, then name_1 and on.
-
-    A point's data file carries its own name as oscillate's would, and its reruns follow the same rule.
-    """
-    results = [None] * len(points)
-    guesses = {index: (point.vring, point.frequency) for index, point in enumerate(points)}
-    for attempt in range(4):
-        if not guesses:
-            break
-        order = sorted(guesses)
-        held = [Point(points[index].name, points[index].band, points[index].vctrl, *guesses[index]) for index in order]
-        labels = [point.name if attempt == 0 else f"{point.name}_{attempt}" for point in held]
-        deck_name = name if attempt == 0 else f"{name}_{attempt}"
-        spice.run_deck(deck_name, "\n".join(sweep_deck(vdd, held, labels, steps)))
-        for index, point, label in zip(order, held, labels):
-            result = results[index] = read_start(vdd, label, running(point.vring))
-            guess = judge(result, point.vring, point.frequency)
-            if guess is None:
-                del guesses[index]
-            else:
-                guesses[index] = guess
-    if guesses:
-        point = points[min(guesses)]
-        raise ValueError(f"band {point.band} at vctrl {point.vctrl:.3f} V finds no steady vring")
-    return results
-
-
 def frequency(vdd, band, vctrl, name):
     """Ring frequency of the whole chain at a held vctrl, read from tap ph0."""
     result = oscillate(vdd, band, vctrl, name)

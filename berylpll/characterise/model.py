@@ -60,12 +60,6 @@ def oscillate(vdd, band, vctrl, name, vring, frequency):
     return in_mode_1(chain.oscillate(vdd, band, vctrl, name, vring=vring, frequency=frequency), band, vctrl)
 
 
-def oscillate_all(vdd, points, name):
-    """Frequency and vring at each chain.Point, every round of runs in one deck."""
-    return [in_mode_1(result, point.band, point.vctrl)
-            for point, result in zip(points, chain.oscillate_all(vdd, points, name))]
-
-
 def band_guess(frequency, vring, controls, band, index):
     """The frequency and vring that a band's run at controls[index] is set from, from the runs before it."""
     vctrl = controls[index]
@@ -88,7 +82,7 @@ def band_frequencies(vdd, controls):
 
     Band 0 goes one vctrl at a time, each run guessed from the last. Every later band is guessed
     from the two bands below it at the same vctrl, so the bands above band 0 run as one chain for
-    each vctrl, the chains side by side, one deck a run.
+    each vctrl, the chains side by side.
     """
     frequency = np.zeros((len(BANDS), len(controls)))
     vring = np.zeros_like(frequency)
@@ -99,8 +93,8 @@ def band_frequencies(vdd, controls):
     def upward(index):
         for band in BANDS[1:]:
             guess = band_guess(frequency, vring, controls, band, index)
-            point = chain.Point(f"band{band}_{index}", band, controls[index], vring=guess[1], frequency=guess[0])
-            frequency[band, index], vring[band, index] = oscillate_all(vdd, [point], point.name)[0]
+            frequency[band, index], vring[band, index] = oscillate(
+                vdd, band, controls[index], f"band{band}_{index}", guess[1], guess[0])
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(controls)) as chains:
         list(chains.map(upward, range(len(controls))))
@@ -205,10 +199,11 @@ def lock_points(vdd, bands, ratios=RATIOS, searched_only=False):
                             vring=float(band.ring(vctrl + side * SLOPE_STEP)), frequency=float(band.f(vctrl + side * SLOPE_STEP)))
                 for side, label in ((-1, "low"), (1, "high"))]))
     # the points either side of every lock point are guessed from the bands' curves alone, so they
-    # run side by side, one deck a point
+    # run side by side
     sides = [point for *_, pair in found for point in pair]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(sides))) as pool:
-        results = iter(list(pool.map(lambda point: oscillate_all(vdd, [point], point.name)[0], sides)))
+        results = iter(list(pool.map(
+            lambda point: oscillate(vdd, point.band, point.vctrl, point.name, point.vring, point.frequency), sides)))
     found = [(ratio, band, vctrl, [next(results), next(results)]) for ratio, band, vctrl, _ in found]
     pairs = [(vctrl + side * SLOPE_STEP, run[1]) for _, _, vctrl, runs in found for side, run in zip((-1, 1), runs)]
     currents = v2i_currents(vdd, pairs).reshape(-1, 2)
