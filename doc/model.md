@@ -64,7 +64,7 @@ Each quantity is measured at the corner by berylpll/characterise (model.py, pump
 
 | Input | Where it is measured |
 |---|---|
-| f(vctrl) of every band | bias, v2i, ring core and restorers together (chain.oscillate) at vctrl 0.2, 0.45, 0.85, 1.25 V and vdd - 0.2 V. Band 0 runs one vctrl at a time, each run set from the last; each later band is set from the two below it at the same vctrl, so bands 1 to 7 run as five chains, one for each vctrl, side by side, one deck a run (chain.oscillate_all with one point), each tran from its own operating point |
+| f(vctrl) of every band | bias, v2i, ring core and restorers together (chain.oscillate) at vctrl 0.2, 0.45, 0.85, 1.25 V and vdd - 0.2 V. Band 0 runs one vctrl at a time, each run set from the last; each later band is set from the two below it at the same vctrl, so bands 1 to 7 run as five chains, one for each vctrl, side by side, each run its own deck (chain.oscillate, as for band 0) |
 | lock points | every band whose window of 0.45 to 1.25 V holds 600, 700 or 800 MHz, and the band nearest at vmid where none does |
 | Kvco, vring and the ring's load at a lock point | the same chain 30 mV either side of the lock point, with the v2i's dc current at the measured vring. The runs either side of the lock points run side by side, one deck a run |
 | v2i response | .ac of bias and v2i from vctrl to vring, the ring standing as its small-signal resistance along the band and its capacitance on vring (.ac with the taps held at snapshots of a cycle), 10 kHz to 1 GHz at every lock point. The response itself goes into the loop, and one or two real poles fitted to its phase below 10 MHz go into `transient` |
@@ -152,7 +152,7 @@ The rows bandwidth and phase_margin are read at every lock point with vdd of 1.7
 
 Every row of the model bench is met at every corner. On the filter of 13.0 kOhm, 36.4 pF and a 0.25 pF C2 unit, fitted on vctrl (commit bfbd411), phase_margin_design read 62.45, 61.49 and 61.01 degrees and v2i_jitter 2.59, 3.05 and 2.14 ps at tt, ss and ff, which the re-centred filter mends (see the note on the capacitance on vctrl beside the filter). The start time comes from the v2i's new start circuit: the ring current lies 0.13 to 0.22 % above its operating point at the end of START and 0.08 to 0.13 % above it 50 us later. The lock time from cold start is 10.18 to 11.46 us over the ratios and corners with START at 200 reference cycles, and the logic bench at tt_27c_1v80 (`signoff sim signoff/berylpll.toml logic --corner tt_27c_1v80` on commit 5e9ffe0, with the regenerated typical parameter file) reads lock_time_us = 10.82 with all 18 cases passed.
 
-The CPU time was 9.4 to 10.3 minutes a corner before the pump's decks were split by lock point and supply and its codes cut to those that a row reads (5e8fe38), and 5.4, 5.2 and 6.3 minutes at tt, ss and ff on commit bfbd411. The figures in the table come from three runs side by side on a machine shared with other runs, and every deck of them took 1.1 to 1.3 times as long as in the bfbd411 runs, so the load and not the code makes the difference. The largest parts at ff_m40c_1v89 are the pfd and pump transients (one deck, 107 s, of which 9 whole-cycle charge runs take about 35 s and the arbiter and slip searches about 60 s), the band curves (96 s), the runs either side of the 8 lock points (40 s), the pump's dc decks (26 s), the 30 mismatch samples (17 s) and the pfd's edge noise (15 s). The 250 us start run takes 5 to 7 s. The fast corner stays above the 5 minutes of the CPU budget. The pfd and pump transients need no band in the model bench, so their deck now runs in a second ngspice process beside the band curves. `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80` on commit 088e3c5 printed every figure as the same bench on commit 71c0f40 did, in 4.2 minutes of wall time against 4.8, on a machine shared with six other simulations. The CPU time is unchanged. Later the bands above band 0 were run as five chains side by side, the 30 mismatch samples beside the pfd's deck, and the supply steps and the three cold starts beside the noise runs: `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80` printed every line as `signoff run signoff/berylpll.toml --only spec` on commit 7a6912c did, in 3.3 minutes of wall time on an otherwise idle machine, against 6.5 minutes for the model at tt in that run, among seven other runs. The pfd and pump transients then ran as one deck of about 3.5 minutes, the longest path of the bench; they now run as three decks side by side (the whole-cycle charge runs, the arbiter's flip search and the two slip searches, each tran from its own operating point), and the pump's dc decks at the three supplies run side by side too. The same command then took 2.4 minutes of wall time at tt_27c_1v80 and again printed every line as on commit 7a6912c.
+The CPU time was 9.4 to 10.3 minutes a corner before the pump's decks were split by lock point and supply and its codes cut to those that a row reads (5e8fe38), and 5.4, 5.2 and 6.3 minutes at tt, ss and ff on commit bfbd411. The figures in the table come from three runs side by side on a machine shared with other runs, and every deck of them took 1.1 to 1.3 times as long as in the bfbd411 runs, so the load and not the code makes the difference. The largest parts at ff_m40c_1v89 are the pfd and pump transients (one deck, 107 s, of which 9 whole-cycle charge runs take about 35 s and the arbiter and slip searches about 60 s), the band curves (96 s), the runs either side of the 8 lock points (40 s), the pump's dc decks (26 s), the 30 mismatch samples (17 s) and the pfd's edge noise (15 s). The 250 us start run takes 5 to 7 s. The fast corner stays above the 5 minutes of the CPU budget. The pfd and pump transients need no band in the model bench, so their deck now runs in a second ngspice process beside the band curves. `signoff sim signoff/berylpll.toml model --corner tt_27c_1v80` on commit 088e3c5 printed every figure as the same bench on commit 71c0f40 did, in 4.2 minutes of wall time against 4.8, on a machine shared with six other simulations. The CPU time is unchanged. Later the bands above band 0 were run as five chains side by side, each run its own chain.oscillate deck as band 0's, the runs either side of the lock points side by side, the pfd and pump transients as three decks side by side (the whole-cycle charge runs, the arbiter's flip search and the two slip searches, each tran from its own operating point), and the pump's supplies, the 30 mismatch samples, the start run, the supply steps and the three cold starts beside the other runs; every ngspice run holds one of a core's machine-wide slots. With all of that (commit 89c1640), `signoff sim signoff/berylpll.toml model --corner CORNER` at the three corners side by side printed every line as `signoff run signoff/berylpll.toml --only spec` on commit 7a6912c did (model figures), in 192 / 177 / 196 s of wall time at tt / ss / ff on an otherwise idle machine, against 382 / 383 / 432 s for the model in that run among seven other runs.
 
 The noise estimate was checked by hand for its two largest sources before the redesign (see the design note on resistor and bipolar noise in the sums). The device noise of M30 of bias, worked through its mirror ratio, the v2i's gain from pref to the ring current, Kvco/Gm and the loop's high pass, gives 34.5 ps against the model's 36.1 ps, and M45 of the v2i gives 9.3 ps against 9.5 ps. The check found that the sums left out every resistor and bipolar, which is mended. Every device of every noise run now falls in a named group, or the run fails.
 

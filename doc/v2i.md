@@ -144,7 +144,7 @@ The ring fit is the one that the settling run of the loop bench uses. In the sta
 | ring current 0.2 us after en falls (%) | v2i_off_current | 0.014 | 0.033 | 0.018 |
 | supply power beside iring, ipump included (uW) | | 609 | 494 | 749 |
 
-On commit 85829ed the bench still ran every deck at the temperature runs, and those gave a start error of +0.093 and -0.021 % at tt (-40 and 125 C), +0.339 % at ss and -40 C, and +0.075 % at ff and 125 C, and an off current of at most 0.034 %. Slow and cold is the slowest start. There pref's own settling from below leaves a tail of about 2 us, and the bypass is released into it. Every row of the bench is met at every corner. Every dc point of a deck that holds the v2i needs ngspice's dynamic gmin stepping, about 1,300 Newton iterations a point (0.3 s), because plain Newton iteration from the last point does not converge; holding net7, the node between the cells' replica current and R1, with a source at its solved value lets it converge in under 100 iterations (an operating point at tt_27c_1v80 from the held deck of commit 7361303, with and without that source), so the v2i's main loop (amplifier, M30 and M31, R1 and R2, xs) is where the iteration fails. The cause inside that loop is not found, and no solver option tried (more iterations, other gmin steps, looser tolerances) removed it. One run of the bench at a corner's own temperature takes 140 to 210 s of ngspice CPU time, of which about 80 s go to the held decks, 55 to 100 s to the band search and the ring fit, and 5 s to the ring-loaded decks. Since then a run at a temperature away from the corner's own (the points of v2i_offset_temperature) runs only the transfer sweeps, because that row is the only one judged there: at tt_27c_1v80 and 125 C it took 51 s instead of 182 s and printed the same offset equivalents (1.50405 and 1.50369 V), and at -40 C the same 1.49941 and 1.49875 V (`signoff sim signoff/berylpll.toml v2i --corner tt_27c_1v80`, before and after the change). The start, off-current and supply figures at -40 and 125 C above are therefore not produced any more; the temperature point that equals a corner's own (125 C at ss_125c_1v71) still runs every deck. The lag at ss_125c_1v71 is the closest to its limit, with 0.5 degrees to spare.
+On commit 85829ed the bench still ran every deck at the temperature runs, and those gave a start error of +0.093 and -0.021 % at tt (-40 and 125 C), +0.339 % at ss and -40 C, and +0.075 % at ff and 125 C, and an off current of at most 0.034 %. Slow and cold is the slowest start. There pref's own settling from below leaves a tail of about 2 us, and the bypass is released into it. Every row of the bench is met at every corner. Every dc point of a deck that holds the v2i needs ngspice's dynamic gmin stepping, about 1,300 Newton iterations a point (0.3 s), because plain Newton iteration from the last point does not converge; holding net7, the node between the cells' replica current and R1, with a source at its solved value lets it converge in under 100 iterations (an operating point at tt_27c_1v80 from the held deck of commit 7361303, schematic, with and without that source), so the v2i's main loop (amplifier, M30 and M31, R1 and R2, xs) is where the iteration fails. The cause inside that loop is not found, and no solver option tried (more iterations, other gmin steps, looser tolerances) removed it. One run of the bench at a corner's own temperature takes 140 to 210 s of ngspice CPU time, of which about 80 s go to the held decks, 55 to 100 s to the band search and the ring fit, and 5 s to the ring-loaded decks. Since then a run at a temperature away from the corner's own (the points of v2i_offset_temperature) runs only the transfer sweeps, because that row is the only one judged there: at tt_27c_1v80 and 125 C it took 51 s instead of 182 s and printed the same offset equivalents (1.50405 and 1.50369 V), and at -40 C the same 1.49941 and 1.49875 V (`signoff sim signoff/berylpll.toml v2i --corner tt_27c_1v80` on commits 13426a1 and 325b97b, schematic). The start, off-current and supply figures at -40 and 125 C above are therefore not produced any more; the temperature point that equals a corner's own (125 C at ss_125c_1v71) still runs every deck. The lag at ss_125c_1v71 is the closest to its limit, with 0.5 degrees to spare.
 
 ## Checks of the rows
 
